@@ -1,0 +1,3 @@
+* substrate and well ties, row end
+.subckt mishift_tap_1 VDDH VDDL VSS
+.ends

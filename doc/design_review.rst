@@ -1,0 +1,140 @@
+Design review
+=============
+
+The project keeps its own review table here. Findings 1 to 10 are the review of the plan that was
+made before any design work. Finding 11 is the first case of the second review of the plan.
+Findings 12 to 16 were found while the synthesiser was written and run against the kit's DRC deck
+and signoff. A cover that names a ``signoff/pending`` row is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Cover
+   * - 1
+     - The hv NMOS band began 0.22 um from the substrate tie's pSD where pSD.j1 asks 0.40 um,
+       the hv PMOS band left no room for pSD.i1 below the well tie, and signal tracks sat
+       0.12 um from the rails.
+     - high
+     - Gates from 0.58 to 4.00 um and from 5.24 to 6.98 um, signal rows from 0.84 to 6.72 um.
+       ``template::check`` reads every rule of the plan's list before anything is drawn and
+       names the broken rule.
+     - ``tests/template.test`` (pSD.j1 and NW.b1 5 nm past and 5 nm inside, pSD.i1 5 nm past);
+       signoff drc on every cell in CI.
+   * - 2
+     - Magic grows ThickGateOx per cell, so abutted cells and a one-site fill left gaps narrower
+       than TGO.e, and ties flush with the side edges had no NWell, ThickGateOx or pSD
+       enclosure at a row end.
+     - high
+     - ``mishift/finish.py`` writes ThickGateOx over the whole cell, 0.27 um past both side
+       edges, less the pocket, and the tie's pSD past the side edges. NWell reaches NW.e1 past
+       both side edges. mishift_tap_1 is the row end.
+     - signoff drc (each cell between taps) and abutment (every pair and flip, rows that share
+       rails) in CI.
+   * - 3
+     - Cutting mo away from the complementary OR leaves Y = A & !EN, so the planted netlist
+       fault passes every check. A patch to the schematic alone leaves a stale layout.
+     - high
+     - The netlist cut disconnects MN2's drain from mo, and every fault's build reruns mishift.
+     - ``plan:fault:els-mirror-cut-netlist`` and the other ``plan:fault`` rows; mishift_els_1
+       is not built yet.
+   * - 4
+     - The down-shifter put VDDH on thin-oxide gates.
+     - high
+     - hv NMOS pull-downs into a cross-coupled lv PMOS pair on VDDL, and a safe-operating bench
+       for every cell.
+     - ``plan:cell:mishift_lsdn_1``, ``mishift:spec:lsup_lv_stress`` and
+       ``mishift:spec:els_lv_stress``.
+   * - 5
+     - An error in the Magic driver exited with status 0, or hung with standard input open, so
+       a stale layout was judged as new.
+     - high
+     - ``mishift/build.tcl`` catches every error and exits 1, make runs Magic under
+       ``timeout`` with standard input from ``/dev/null``, and the cell's old views are deleted
+       before it is drawn.
+     - ``tests/rules.test`` and ``tests/netlist.test``: a garbled rule file, a missing rule, a
+       garbled netlist, an unknown device and a device wider than its band each end Magic with
+       status 1, print the cause and leave none of the stale views planted before the run.
+   * - 6
+     - The lowest-input-supply study overran the CI budget.
+     - high
+     - 8 bisection steps, five combinations in CI and the full matrix as ``make study-full``,
+       jobs across the cores, and the time of every stage in the CI log.
+     - Stage times in every CI log (``scripts/stage``); the study itself is
+       ``plan:study:lowest-input-supply``.
+   * - 7
+     - The area goals were below what the template allows.
+     - medium
+     - Stretch goals of 55 and 80 um2.
+     - The stretch rows in signoff. mishift_lsup_1 is 87.1 um2, listed as
+       ``plan:spec:lsup_area_goal``.
+   * - 8
+     - An always-on keeper outdrives MN1 at 0.6 V on its gate.
+     - medium
+     - The 0.6 V goal stays a stretch row, and the keeper size and its ratio to MN1 at sf and
+       -40 C are to be documented with the cell.
+     - ``plan:cell:mishift_els_1`` and ``plan:study:lowest-input-supply``.
+   * - 9
+     - The critical-charge hand check could not catch a factor of 2.
+     - medium
+     - Compare at mi with its keeper held off, against C x (V0 - Vtrip), and report masked
+       pairs as no upset below 1000 fC.
+     - ``plan:study:hand-checks``.
+   * - 10
+     - The lowest-supply criterion accepted Y switching while a mirror node rested near 2 V.
+     - medium
+     - A supply works only when every internal node settles within 10% of a rail and the VDDH
+       current falls below 100 nA.
+     - ``mishift:spec:lsup_vddl_min`` and ``mishift:spec:els_vddl_min``; the vmin bench is not
+       built yet.
+   * - 11
+     - At ss the bisection of mishift_lsup_1 runs from 0.3 V to 1.08 V, which is also the row's
+       limit. A cell that fails at every supply moves only the lower bound, never simulates
+       1.08 V and returns 1.08 V, which meets the row.
+     - high
+     - The vmin bench must simulate the nominal VDDL first and print no figure, so that the row
+       fails, when the cell does not work there; its tests get a cell that works at no supply.
+     - ``plan:case:second-review-1``; the vmin bench is not built yet.
+   * - 12
+     - The lv gates began at 0.69 um. A flipped neighbour's ThickGateOx reaches 0.42 um, and
+       TGO.d asks 0.34 um between ThickGateOx and a thin-oxide gate, so the gates must start at
+       0.76 um.
+     - high
+     - The template's lv gate limit is 0.76 um, and the template check reads TGO.d as well.
+     - ``tests/template.test`` (TGO.d 5 nm past).
+   * - 13
+     - Below the pocket the substrate tie lies inside a flipped neighbour's ThickGateOx, so
+       NW.f1 (0.62 um) applies to the VDDL NWell, and a flipped neighbour's own pocket puts a
+       second VDDL NWell that NW.b1 keeps 1.8 um away when the deck cannot see the two as one
+       net.
+     - high
+     - The VDDL NWell starts at the larger of the two, 0.90 um, derived from the rules. The
+       guard ring keeps NW.f1 from the NWell where a flipped neighbour's ThickGateOx covers its
+       lower end.
+     - ``template::clearances`` (NW.f1 and NW.b1 rows); signoff abutment in CI.
+   * - 14
+     - With the pocket 0.54 um from the side edge, the ThickGateOx strip left of the pocket is
+       0.54 um wide, under TGO.f (0.86 um), in a cell alone.
+     - medium
+     - The finishing step opens ThickGateOx through the side edge as well wherever the strip
+       beside the pocket would be narrower than TGO.f.
+     - signoff drc of mishift_lsup_1 in CI.
+   * - 15
+     - In the pocket a gate contact placed at Cnt.e above the Activ is 0.15 um from the Metal1 of
+       the neighbouring source and drain contacts, under M1.b.
+     - medium
+     - Where the neighbouring contact columns are closer than M1.b, the gate contact is raised
+       until its Metal1 keeps M1.b from theirs, and the contact Metal1 grows away from the gate.
+     - signoff drc of mishift_lsup_1 in CI.
+   * - 16
+     - signoff's spec row for an area reads the bounding box of every layer, 111.65 um2 for
+       mishift_lsup_1 with its wells and ThickGateOx past the edges, where the cell outline is
+       87.1 um2.
+     - low
+     - None in the design: the cell outline, which signoff's lvs check reports as
+       ``mishift_lsup_1.area_um2``, stands in.
+     - ``plan:tool:spec-area``.

@@ -1,0 +1,235 @@
+mishift reference manual
+========================
+
+mishift draws each cell of the library from its schematic in ``cells/CELL.spice``. It runs in
+Magic 8.3 in batch mode with the kit's Magic technology, reads every rule value from the kit's
+KLayout deck, and hands the GDS to a finishing step in KLayout Python. The GDS after that step,
+``build/gds/CELL.gds``, is the layout that signoff judges.
+
+Running
+-------
+
+``make`` draws every cell. For one cell make runs::
+
+    MISHIFT_CELL=CELL timeout 120 magic -dnull -noconsole \
+        -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc mishift/build.tcl < /dev/null
+    $PYTHON_EXE mishift/finish.py build/magic/CELL.gds build/magic/CELL.finish build/gds/CELL.gds
+
+Magic in batch mode exits with status 0 after a script error when its standard input is at its
+end, and waits for console input when it is open. ``build.tcl`` therefore catches every error,
+prints it after ``mishift:`` and exits 1, and make gives Magic ``/dev/null`` as standard input
+under a time-out. The cell's old views are deleted before anything else, so a failed run leaves
+no view behind.
+
+.. list-table:: Settings of ``build.tcl``
+   :header-rows: 1
+
+   * - Variable
+     - Default
+     - Meaning
+   * - MISHIFT_CELL
+     - none
+     - the cell to draw
+   * - MISHIFT_NETLIST
+     - ``cells/CELL.spice``
+     - its schematic
+   * - MISHIFT_ORDER
+     - ``cells/CELL.order``
+     - an optional device order, one name per word
+   * - MISHIFT_RULES
+     - the kit's ``sg13g2_tech_default.json``
+     - the rule values
+   * - MISHIFT_OUT
+     - ``build``
+     - where the views go
+
+Views
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - View
+     - Path
+     - Written by
+   * - Magic layout
+     - ``build/mag/CELL.mag``
+     - Magic
+   * - GDS before finishing
+     - ``build/magic/CELL.gds``
+     - Magic, with ``random seed`` fixed
+   * - finishing rectangles
+     - ``build/magic/CELL.finish``
+     - ``views.tcl``
+   * - GDS
+     - ``build/gds/CELL.gds``
+     - ``finish.py``
+   * - LEF
+     - ``build/lef/CELL.lef``
+     - Magic's LEF writer
+   * - site
+     - ``build/lef/mishift_site.lef``
+     - ``views.tcl``, because Magic's LEF writer writes no SITE
+
+``make lef`` copies the LEF views into ``lef/``, where they are committed. signoff's rebuilt
+check compares the two.
+
+Steps
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - File
+     - Does
+   * - rules
+     - ``rules.tcl``
+     - reads the deck's JSON with tcllib and looks values up by the deck's names (``NW_b1``,
+       ``Cnt_c``, ``Mn_b``); a missing name or an unreadable file is an error
+   * - template
+     - ``template.tcl``
+     - holds the row template and checks every clearance it implies before drawing
+   * - netlist
+     - ``netlist.tcl``
+     - reads the one ``.subckt`` of X instances of ``sg13_lv_nmos``, ``sg13_lv_pmos``,
+       ``sg13_hv_nmos`` and ``sg13_hv_pmos`` with ``w``, ``l`` and ``ng``
+   * - placement and drawing
+     - ``layout.tcl``
+     - chains devices that share a diffusion net, draws the hv bands, the lv pocket, ties,
+       wells and rails as rectangles in nm
+   * - routing
+     - ``layout.tcl``
+     - joins each net on one Metal2 row, reached by Metal1 in the columns of its pins
+   * - views
+     - ``views.tcl``
+     - paints the rectangles in Magic, labels the ports and writes the views
+   * - finishing
+     - ``finish.py``
+     - writes ThickGateOx and the edge implants in place of Magic's own
+
+The layout code works on plain lists of rectangles and never calls Magic, so the unit tests run
+it under ``tclsh``.
+
+Template
+--------
+
+The row is 7.56 um high and a whole number of 0.48 um sites wide. Rows are flipped in turn and
+share their rails.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Feature
+     - Layer
+     - Cell coordinates (um)
+   * - VSS rail
+     - Metal1
+     - y -0.22 to 0.22
+   * - VDDH rail
+     - Metal1
+     - y 7.34 to 7.78
+   * - VDDL rail
+     - Metal3
+     - y 1.95 to 2.25
+   * - substrate tie
+     - pSD Activ, contacted
+     - y -0.15 to 0.15
+   * - well tie
+     - Activ in NWell, contacted
+     - y 7.41 to 7.71
+   * - VDDH NWell
+     - NWell
+     - from y 4.62, NW.e1 past the well tie and both side edges
+   * - hv NMOS gates
+     - GatPoly over Activ
+     - y 0.58 to 4.00
+   * - hv PMOS gates
+     - GatPoly over Activ
+     - y 5.24 to 6.98
+   * - lv gates
+     - GatPoly over Activ
+     - from y 0.76
+   * - VDDL NWell
+     - NWell
+     - from y 0.90, top at most 2.82
+   * - ThickGateOx
+     - ThickGateOx
+     - y -0.42 to 7.98, 0.27 um past both side edges, less the pocket
+   * - signal rows
+     - Metal2, reached by Via1
+     - y 0.84 to 6.72 on a 0.42 um pitch
+   * - Metal1 tracks
+     - Metal1
+     - x centres at 0.24 + 0.48 k
+
+The lv gates start at 0.76 um rather than the plan's 0.69 um because a flipped neighbour's
+ThickGateOx reaches 0.42 um and TGO.d asks 0.34 um from it. The VDDL NWell starts where NW.f1
+allows it beside the substrate tie inside that neighbour's ThickGateOx, and where NW.b1 keeps it
+from a flipped neighbour's own pocket. ``template::clearances`` lists each clearance with the rule
+it meets.
+
+Bands
+-----
+
+hv NMOS devices stand on 0.58 um and hv PMOS devices hang from 6.98 um. Source and drain
+contact columns lie on the Metal1 tracks, two tracks apart for gate lengths up to 0.58 um, with
+the gate midway. A chain shares a contact column between two devices that have a diffusion net
+at their ends; fingers of one device alternate their source and drain. Where two chained devices
+differ in width, the wider one's contact column steps its Activ down Gat.d clear of the narrower
+gate. Gate contacts lie beyond the Activ, above it in the NMOS band and below it in the PMOS
+band, and their Metal1 grows back over the gate to the least Metal1 area. The first and last
+contact columns keep one track from the cell edges, so that Act.b holds between any two cells.
+Contacts on VSS run on Metal1 into the VSS rail and contacts on VDDH into the VDDH rail.
+
+Pocket
+------
+
+A cell with lv devices has a pocket in its lower left, at least 0.54 um from the side edge:
+the lv NMOS devices, then the VDDL NWell with the lv PMOS devices and the NWell tie, all inside
+a pSD guard ring that closes on the substrate tie. The last lv PMOS column is on VDDL and is
+joined on Metal1 to the NWell tie, which carries a Via1 and Via2 stack to the VDDL rail. Gate
+contacts lie above the Activ, raised where the contact columns beside them are closer than M1.b.
+The hv NMOS band starts right of the pocket, TGO.b and TGO.a or TGO.c clear of the opening in
+ThickGateOx.
+
+Routing
+-------
+
+Nets are routed one at a time, those with the most columns first. A net whose pins all lie in
+one column is joined on Metal1 when nothing else is between them. Otherwise every signal row
+from 0.84 um to 6.72 um is tried: Metal1 grows in each pin's column to a Via1 pad on the row, and
+one Metal2 wire joins the pads. A row is taken only when none of its rectangles comes closer to
+another net's Metal1, Metal2 or Via1 than the deck's rule, and among such rows the one with the
+least new Metal1. A net with no such row stops the build with its name; an order file can then
+give another placement.
+
+Finishing
+---------
+
+Magic grows ThickGateOx and the implants from each cell's own diffusion, which leaves gaps
+between abutted cells. ``finish.py`` clears Magic's ThickGateOx and writes the rectangles of
+``CELL.finish``: ThickGateOx over the whole cell from y -0.42 to 7.98 um and 0.27 um past both
+side edges, less the pocket with a TGO.b margin, and the substrate tie's pSD past both side
+edges. The opening runs through the lower edge, and through the left edge as well where the
+strip left of it would be narrower than TGO.f.
+
+Cells
+-----
+
+Every cell so far is drawn without an order file (2 of 2).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Sites
+     - Area (um2)
+   * - mishift_lsup_1
+     - 24
+     - 87.1
+   * - mishift_tap_1
+     - 1
+     - 3.6
+
+The areas are the cell outlines that signoff's lvs check reported in the run of this commit.

@@ -1,0 +1,62 @@
+# run as: magic -dnull -noconsole -rcfile <kit magicrc> mishift/build.tcl
+# with MISHIFT_CELL set; Magic must read standard input from /dev/null
+
+set here [file dirname [file normalize [info script]]]
+
+proc setting {name default} {
+    global env
+    if {[info exists env($name)] && $env($name) ne ""} {
+        return $env($name)
+    }
+    return $default
+}
+
+proc build {here} {
+    global env
+    set cell [setting MISHIFT_CELL ""]
+    if {$cell eq ""} {
+        error "MISHIFT_CELL is not set"
+    }
+    set out [file normalize [setting MISHIFT_OUT build]]
+    foreach stale [list mag/$cell.mag magic/$cell.gds magic/$cell.finish lef/$cell.lef gds/$cell.gds] {
+        file delete -force $out/$stale
+    }
+    foreach source {rules template netlist layout views} {
+        source $here/$source.tcl
+    }
+    set pdk [setting PDK_ROOT ""]
+    set deck $pdk/ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json
+    rules::load [setting MISHIFT_RULES $deck]
+    template::check
+    set netlist [netlist::load [setting MISHIFT_NETLIST cells/$cell.spice] $cell]
+    set order {}
+    set order_file [setting MISHIFT_ORDER cells/$cell.order]
+    if {[file exists $order_file]} {
+        set handle [open $order_file r]
+        set order [regexp -all -inline {\S+} [read $handle]]
+        close $handle
+    }
+    set width [layout::build $netlist $order]
+
+    random seed 20261219
+    load $cell -force
+    views::paint_all $layout::shapes
+    views::label_all $layout::labels
+    select top cell
+    drc check
+    drc catchup
+    set count [drc list count total]
+    if {$count} {
+        puts "mishift: Magic DRC: [drc listall why]"
+    }
+    views::write $cell $width $out
+    views::write_site $out
+    views::write_finish $cell $width $layout::opening $out
+    puts "mishift: $cell [template::um $width] um wide, Magic DRC count $count"
+}
+
+if {[catch {build $here} message]} {
+    puts stderr "mishift: $message"
+    exit 1
+}
+exit 0

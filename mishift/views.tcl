@@ -1,0 +1,119 @@
+# the Magic side: paint the rectangles, label the ports, write the views
+
+namespace eval views {
+    variable order {
+        nwell hvndiff hvpdiff ndiff pdiff hvpsd psd hvnsd nsd poly
+        hvndc hvpdc ndc pdc hvpsc psc hvnsc nsc pc m1 v1 m2 v2 m3
+    }
+    variable types {m1 metal1 v1 via1 m2 metal2 v2 via2 m3 metal3}
+}
+
+proc views::um {nm} {
+    return "[format %.3f [expr {$nm / 1000.0}]]um"
+}
+
+proc views::area {x0 y0 x1 y1} {
+    box [um $x0] [um $y0] [um $x1] [um $y1]
+}
+
+# via cuts come out of Magic with a border, so their areas grow by it
+proc views::paint_all {shapes} {
+    variable order
+    variable types
+    set border [expr {([rule Mn_a] - [rule V1_a]) / 2}]
+    foreach layer $order {
+        set type [expr {[dict exists $types $layer] ? [dict get $types $layer] : $layer}]
+        foreach shape [lsearch -all -inline -index 0 $shapes $layer] {
+            lassign $shape - x0 y0 x1 y1
+            if {$layer in {v1 v2}} {
+                area [expr {$x0 - $border}] [expr {$y0 - $border}] [expr {$x1 + $border}] [expr {$y1 + $border}]
+            } else {
+                area $x0 $y0 $x1 $y1
+            }
+            paint $type
+        }
+    }
+}
+
+proc views::label_all {labels} {
+    variable types
+    foreach entry $labels {
+        lassign $entry name layer x y index direction use
+        area $x $y $x $y
+        label $name c [dict get $types $layer]
+        port make $index
+        port class $direction
+        port use $use
+    }
+}
+
+proc views::internal {nm} {
+    box 0 0 [um $nm] [um $nm]
+    return [lindex [box values] 2]
+}
+
+proc views::write {cell width out} {
+    set height [template::get row_height]
+    property LEFclass CORE
+    property LEFsite mishift_site
+    property LEFsymmetry "X Y"
+    property FIXED_BBOX "0 0 [internal $width] [internal $height]"
+    file mkdir $out/mag $out/magic $out/lef
+    set here [pwd]
+    foreach {folder command} {mag save magic "gds write" lef "lef write"} {
+        cd $out/$folder
+        {*}$command $cell
+        cd $here
+    }
+}
+
+# the site, which Magic's LEF writer does not write
+proc views::write_site {out} {
+    set handle [open $out/lef/mishift_site.lef w]
+    puts $handle "VERSION 5.7 ;"
+    puts $handle "SITE mishift_site"
+    puts $handle "  CLASS CORE ;"
+    puts $handle "  SYMMETRY X Y ;"
+    puts $handle "  SIZE [format %.3f [expr {[template::get site_width] / 1000.0}]] BY [format %.3f [expr {[template::get row_height] / 1000.0}]] ;"
+    puts $handle "END mishift_site"
+    puts $handle ""
+    puts $handle "END LIBRARY"
+    close $handle
+}
+
+# ThickGateOx and the edge implants, which the finishing step writes in
+# place of Magic's own; lines of "rect LAYER x0 y0 x1 y1" in nm
+proc views::write_finish {cell width opening out} {
+    lassign [template::get tgo] low high
+    set side [template::get tgo_side]
+    set rects [list [list ThickGateOx [expr {-$side}] $low [expr {$width + $side}] $high]]
+    if {[llength $opening]} {
+        lassign $opening x0 y0 x1 y1
+        set margin [rule TGO_b]
+        set x0 [expr {$x0 - $margin}]
+        set x1 [expr {$x1 + $margin}]
+        set y1 [expr {$y1 + $margin}]
+        if {$x0 - -$side < [rule TGO_f]} {
+            set x0 [expr {-$side}]
+        }
+        if {$width + $side - $x1 < [rule TGO_f]} {
+            error "finish: ThickGateOx right of the pocket would be narrower than TGO.f"
+        }
+        set rects [list \
+            [list ThickGateOx $x1 $low [expr {$width + $side}] $high] \
+            [list ThickGateOx [expr {-$side}] $y1 $x1 $high]]
+        if {$x0 > -$side} {
+            lappend rects [list ThickGateOx [expr {-$side}] $low $x0 $y1]
+        }
+    }
+    lassign [template::get substrate_tie] tie_low tie_high
+    set enclosure [rule pSD_c1]
+    lappend rects [list pSD [expr {-$enclosure}] [expr {$tie_low - $enclosure}] \
+        [expr {$width + $enclosure}] [expr {$tie_high + $enclosure}]]
+    set handle [open $out/magic/$cell.finish w]
+    puts $handle "replace ThickGateOx"
+    foreach rect $rects {
+        puts $handle "rect $rect"
+    }
+    close $handle
+}

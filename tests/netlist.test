@@ -1,0 +1,53 @@
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+rules::load $kit_rules
+
+test netlist-read {a schematic reads into devices with w, l and ng in nm} -body {
+    set cell [netlist::load [file join $cases inverter.spice] case_inverter]
+    list [dict get $cell ports] [lmap device [dict get $cell devices] {
+        dict with device { list $name $model $d $g $s $b $w $l $ng }
+    }]
+} -result {{A Y VDDH VDDL VSS} {{XMN sg13_hv_nmos Y A VSS VSS 1000 450 1} {XMP sg13_hv_pmos Y A VDDH VDDH 1500 450 1}}}
+
+test netlist-garbled-value {a garbled value is refused with its line} -body {
+    netlist::load [file join $cases garbled.spice] case_garbled
+} -returnCodes error -match glob -result {netlist: *garbled.spice line 3: not a length: 1.5q}
+
+test netlist-short-line {a device line without its terminals is refused} -body {
+    netlist::load [file join $cases short_line.spice] case_short
+} -returnCodes error -match glob -result {netlist: *short_line.spice line 2: a device needs d g s b and a model*}
+
+test netlist-unknown-device {a device the kit does not have is refused} -body {
+    netlist::load [file join $cases unknown_device.spice] case_unknown
+} -returnCodes error -match glob -result {netlist: *unknown_device.spice line 2: unknown device nokit_nmos}
+
+test netlist-missing-cell {a file without the cell is refused} -body {
+    netlist::load [file join $cases inverter.spice] case_other
+} -returnCodes error -match glob -result {netlist: *inverter.spice has no subcircuit case_other}
+
+test netlist-too-wide {an hv NMOS finger 10 nm wider than its band is refused} -body {
+    layout::build [netlist::load [file join $cases too_wide.spice] case_too_wide] {}
+} -returnCodes error -match glob -result {layout: XMN has fingers of 3.430 um, wider than the hv NMOS band of 3.420 um}
+
+test netlist-widest {fingers as wide as both bands are drawn} -body {
+    layout::build [netlist::load [file join $cases widest.spice] case_widest] {}
+} -result 2400
+
+test netlist-magic-garbled {Magic exits non-zero on a garbled netlist and leaves no view} -body {
+    lassign [synthesise case_garbled [list MISHIFT_NETLIST [file join $cases garbled.spice]]] code output out
+    list $code [regexp {mishift: netlist: .*line 3: not a length: 1.5q} $output] [views_left $out case_garbled]
+} -result {1 1 {}}
+
+test netlist-magic-unknown {Magic exits non-zero on an unknown device and leaves no view} -body {
+    lassign [synthesise case_unknown [list MISHIFT_NETLIST [file join $cases unknown_device.spice]]] code output out
+    list $code [regexp {unknown device nokit_nmos} $output] [views_left $out case_unknown]
+} -result {1 1 {}}
+
+test netlist-magic-too-wide {Magic exits non-zero on a device wider than its band and leaves no view} -body {
+    lassign [synthesise case_too_wide [list MISHIFT_NETLIST [file join $cases too_wide.spice]]] code output out
+    list $code [regexp {wider than the hv NMOS band} $output] [views_left $out case_too_wide]
+} -result {1 1 {}}
+
+file delete -force {*}[glob -nocomplain -directory $scratch *]
+cleanupTests
+file delete -force $scratch

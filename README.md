@@ -1,0 +1,54 @@
+# mishift
+
+mishift is a layout synthesiser for the IHP SG13G2 kit and the cell library that it draws. The
+synthesiser is Tcl that runs inside Magic 8.3 in batch mode with the kit's Magic technology. It
+draws each cell from its transistor netlist in `cells/`, reads every width, spacing and enclosure
+from the rule values of the kit's KLayout DRC deck, and ends with a finishing step in KLayout
+Python that writes ThickGateOx and the edge implants.
+
+The library crosses between the 1.2 V supply VDDL (`sg13_lv_*` devices) and the 3.3 V supply
+VDDH (`sg13_hv_*` devices) over a common VSS.
+
+| Cell | Function | Status |
+|---|---|---|
+| mishift_lsup_1 | Y = A, conventional cross-coupled level shifter, A on VDDL, Y on VDDH | drawn |
+| mishift_tap_1 | substrate and well ties, row end | drawn |
+
+The cells still to come are listed in `signoff/pending`.
+
+## Use
+
+On a fresh machine with the tools below:
+
+    make          # draws every cell into build/gds, build/lef and build/mag
+    make test     # draws, runs the unit tests and then signoff on the whole library
+
+`make lef` copies the rebuilt LEF views into `lef/`, where they are committed.
+
+## Tools
+
+| Tool | Used for |
+|---|---|
+| the IHP SG13G2 kit under `$PDK_ROOT` | Magic technology, DRC rule values, device models |
+| Magic 8.3 | drawing and the LEF and GDS writers |
+| KLayout with its Python module (`$PYTHON_EXE`) | the finishing step |
+| Tcl 8.6 with tcllib | the synthesiser's rule reader and the unit tests |
+| ngspice | schematic benches |
+| signoff | the project's sign-off |
+
+`signoff run signoff/mishift.toml` is the sign-off of the library: DRC, LVS, extraction, LEF,
+abutment and originality of every cell, and the specification's rows. Only a run whose last line
+reads SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has every failure listed in
+`signoff/pending`, which also lists every part of the plan that is not built yet.
+
+## Layout
+
+| Path | Holds |
+|---|---|
+| mishift/ | the synthesiser and the finishing step |
+| cells/ | schematics, which are both the synthesiser's input and the LVS reference |
+| benches/ | ngspice benches |
+| lef/ | the committed LEF views |
+| signoff/ | the signoff configuration, the locked limits and the pending list |
+| doc/ | the reference manual and the design review |
+| tests/ | unit tests, their cases and fixtures |
