@@ -7,7 +7,7 @@ SOURCES := $(wildcard mishift/*.tcl) mishift/finish.py
 GDS := $(CELLS:%=build/gds/%.gds)
 BUILT_LEF := $(CELLS:%=build/lef/%.lef) build/lef/mishift_site.lef
 
-.PHONY: all lef test signoff clean
+.PHONY: all lef test report-lsup clean
 .DELETE_ON_ERROR:
 
 all: $(GDS)
@@ -32,6 +32,10 @@ test:
 	@$(STAGE) build $(MAKE) --no-print-directory all
 	@$(STAGE) unit-tests tclsh tests/all.tcl
 	@$(STAGE) signoff signoff run signoff/mishift.toml
+
+# sizing runs of mishift_lsup_1 into reports/lsup_size.md
+report-lsup:
+	benches/lsup_report.sh
 
 clean:
 	rm -rf build

@@ -1,6 +1,6 @@
 #!/bin/sh
 # usage: benches/lsup_size.sh PROCESS VDDH VDDL TEMP, for example sf 3.6 1.08 -40
-# exit 1 when ngspice fails, 2 when a figure is missing, as when Y never switches
+# exit 1 when ngspice fails and 2 when a figure is missing or garbled
 set -eu
 
 if [ $# -ne 4 ]; then
@@ -37,15 +37,4 @@ if ! (cd "$run" && ngspice -b lsup_size.sp > ngspice.log 2>&1); then
 fi
 
 echo "corner: $proc VDDH=$vddh VDDL=$vddl T=$temp"
-status=0
-for f in tpd_rise tpd_fall y_rise_end y_fall_end y_rise_ok y_fall_ok \
-         ivddh_rise ivddh_fall ivddh_ok works; do
-    line=$(grep "^$f = [-+0-9.eE]*\$" "$run/ngspice.log" | tail -n 1 || true)
-    if [ -n "$line" ]; then
-        echo "$line"
-    else
-        echo "$0: figure $f missing, see $run/ngspice.log" >&2
-        status=2
-    fi
-done
-exit $status
+tclsh "$root/benches/works.tcl" "$run/ngspice.log"

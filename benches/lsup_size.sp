@@ -38,7 +38,7 @@ let tc_f = t_afall + 20e-9
 let tw_r = tc_r - 1e-9
 let tw_f = tc_f - 1e-9
 
-* delays; stay -1 when Y never crosses 50% of VDDH
+* delays stay -1 when Y never crosses 50% of VDDH
 let tpd_rise = -1
 let tpd_fall = -1
 meas tran tpd_rise trig v(a) val=$&a50 rise=1 targ v(y) val=$&y50 rise=1
@@ -50,25 +50,13 @@ meas tran y_fall_end find v(y) at=$&tc_f
 meas tran ivddh_rise max ih from=$&tw_r to=$&tc_r
 meas tran ivddh_fall max ih from=$&tw_f to=$&tc_f
 
-let y_rise_ok = y_rise_end ge 0.9*vh_v
-let y_fall_ok = y_fall_end le 0.1*vh_v
-let ivddh_ok = (ivddh_rise lt 100e-9) and (ivddh_fall lt 100e-9)
-let works = y_rise_ok and y_fall_ok and ivddh_ok and (tpd_rise gt 0) and (tpd_fall gt 0)
-
 echo
-if tpd_rise gt 0
-  echo "tpd_rise = $&tpd_rise"
-end
-if tpd_fall gt 0
-  echo "tpd_fall = $&tpd_fall"
-end
+echo "vddh = $&vh_v"
+echo "tpd_rise = $&tpd_rise"
+echo "tpd_fall = $&tpd_fall"
 echo "y_rise_end = $&y_rise_end"
 echo "y_fall_end = $&y_fall_end"
-echo "y_rise_ok = $&y_rise_ok"
-echo "y_fall_ok = $&y_fall_ok"
 echo "ivddh_rise = $&ivddh_rise"
 echo "ivddh_fall = $&ivddh_fall"
-echo "ivddh_ok = $&ivddh_ok"
-echo "works = $&works"
 .endc
 .end

@@ -53,16 +53,17 @@ proc layout::clash {layer rect net} {
     if {![dict exists $metal $layer]} {
         return ""
     }
+    # the wide-line spacing is kept whatever the parallel run
     switch -- $layer {
-        m1 { set space [rule M1_b]; set wide [rule M1_e] }
-        m2 { set space [rule Mn_b]; set wide [rule Mn_e] }
-        v1 { set space [rule V1_b]; set wide $space }
+        m1 { set space [rule M1_b]; set wide [rule M1_e]; set threshold [rule M1_e_w] }
+        m2 { set space [rule Mn_b]; set wide [rule Mn_e]; set threshold [rule Mn_e_w] }
+        v1 { set space [rule V1_b]; set wide $space; set threshold 0 }
         default { error "layout: no spacing for $layer" }
     }
     foreach other [dict get $metal $layer] {
         set other_net [lindex $other 4]
         lassign $other x0 y0 x1 y1
-        set least [expr {min($x1 - $x0, $y1 - $y0) > 300 ? $wide : $space}]
+        set least [expr {min($x1 - $x0, $y1 - $y0) > $threshold ? $wide : $space}]
         set apart [gap $rect [lrange $other 0 3]]
         if {$other_net eq $net && $apart <= 0} {
             continue

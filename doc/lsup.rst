@@ -1,0 +1,73 @@
+mishift_lsup_1
+==============
+
+mishift_lsup_1 is the conventional cross-coupled level shifter, Y = A, with A in the VDDL
+domain and Y in the VDDH domain. An lv inverter on VDDL makes ``an``. The hv pull-downs MN1
+(gate A) and MN2 (gate ``an``) pull ``x`` and ``xb`` against the cross-coupled hv PMOS loads
+MP1 and MP2, and an hv inverter driven by ``x`` buffers Y.
+
+.. list-table:: Devices of ``cells/mishift_lsup_1.spice``
+   :header-rows: 1
+
+   * - Device
+     - Type
+     - W / L (um)
+     - Fingers
+     - Role
+   * - XMPI
+     - sg13_lv_pmos
+     - 2.0 / 0.13
+     - 2
+     - input inverter
+   * - XMNI
+     - sg13_lv_nmos
+     - 1.0 / 0.13
+     - 1
+     - input inverter
+   * - XMN1
+     - sg13_hv_nmos
+     - 5.0 / 0.45
+     - 2
+     - pulls ``x`` low when A is high
+   * - XMN2
+     - sg13_hv_nmos
+     - 4.0 / 0.45
+     - 2
+     - pulls ``xb`` low when A is low
+   * - XMP1
+     - sg13_hv_pmos
+     - 0.5 / 0.40
+     - 1
+     - pulls ``x`` high
+   * - XMP2
+     - sg13_hv_pmos
+     - 0.3 / 0.40
+     - 1
+     - pulls ``xb`` high
+   * - XMPO
+     - sg13_hv_pmos
+     - 1.0 / 0.40
+     - 1
+     - output inverter
+   * - XMNO
+     - sg13_hv_nmos
+     - 0.8 / 0.45
+     - 1
+     - output inverter
+
+The cell is sized with ``benches/lsup_size.sh`` so that it switches at VDDL = 1.08 V with
+VDDH = 3.6 V in the ss and sf corners at -40, 25 and 125 C. The slow edge is A falling, when
+MN2 must overcome MP2 while ``an`` rises only to VDDL. Splitting the pull-downs into two
+fingers halves their drain capacitance, and a wider MP1 than MP2 speeds the rise of ``x`` on
+that edge. Smaller pull-downs would narrow the NMOS band at some cost in delay.
+
+``reports/lsup_size.md`` holds the runs. At sf, -40 C and VDDH = 3.6 V the cell still switches
+at VDDL = 0.90 V, with a 12.7 ns rise delay, and fails at 0.89 V. These runs judge Y and the VDDH
+current only. The lowest working VDDL of the specification, which also asks every internal node
+to settle, comes from the vmin bench, which is not built yet.
+
+Every lv device has its gate on A or ``an`` and its source and body on VDDL or VSS, so no lv
+terminal pair sees more than VDDL.
+
+The layout is 24 sites wide, 87.1 um2, drawn by mishift without an order file. The kit's
+sg13g2_LevelUp, an IO library cell, covers 4.75 um by 20.04 um in its GDS.
