@@ -64,7 +64,9 @@ that edge. Smaller pull-downs would narrow the NMOS band at some cost in delay.
 ``reports/lsup_size.md`` holds the runs. At sf, -40 C and VDDH = 3.6 V the cell still switches
 at VDDL = 0.90 V, with a 12.7 ns rise delay, and fails at 0.89 V. These runs judge Y and the VDDH
 current only. The lowest working VDDL of the specification, which also asks every internal node
-to settle, comes from the vmin bench, which is not built yet.
+to settle, comes from the vmin bench, which is not built yet. That bench must simulate the
+nominal VDDL before it bisects and print no figure when the cell fails there, because at ss the
+nominal 1.08 V is also the row's limit and a bisection alone never reaches it.
 
 Every lv device has its gate on A or ``an`` and its source and body on VDDL or VSS, so no lv
 terminal pair sees more than VDDL.

@@ -2,12 +2,6 @@
 # here calls Magic, so the same code runs under tclsh in the tests
 
 namespace eval layout {
-    variable shapes {}
-    variable metal {}
-    variable pins {}
-    variable labels {}
-    variable width 0
-    variable opening {}
     variable supplies {VDDH VDDL VSS}
 }
 
@@ -19,6 +13,8 @@ proc layout::reset {} {
     variable width 0
     variable opening {}
 }
+
+layout::reset
 
 proc layout::add {layer x0 y0 x1 y1 {net ""}} {
     variable shapes
@@ -47,7 +43,8 @@ proc layout::gap {a b} {
     return [expr {max($dx, $dy)}]
 }
 
-# the first shape of another net closer than the rule allows, or ""
+# the first shape closer than the rule allows, or ""; shapes of one net may
+# touch but never leave a gap under the rule between them
 proc layout::clash {layer rect net} {
     variable metal
     if {![dict exists $metal $layer]} {
@@ -112,7 +109,7 @@ proc layout::min_length {bottom top direction} {
     return [list [expr {$top - $least}] $top]
 }
 
-# ---- devices and chains
+# devices and chains
 
 proc layout::finger_width {device} {
     return [expr {[dict get $device w] / [dict get $device ng]}]
@@ -134,8 +131,8 @@ proc layout::ends {device} {
     return [list [lindex $nets 0] [lindex $nets end]]
 }
 
-# devices in order, chained where a diffusion net is shared and the finger
-# widths agree; each chain is a list of {device first-terminal}
+# devices in order, chained where a diffusion net is shared, preferring equal
+# finger widths; each chain is a list of {device first-terminal}
 proc layout::chains {devices {mixed 0}} {
     set remaining $devices
     set chains {}
@@ -240,7 +237,7 @@ proc layout::diffusion_half {} {
     return [expr {[rule Cnt_a] / 2 + [rule Cnt_c]}]
 }
 
-# ---- one row of devices: Activ, gates, contacts, Metal1 pins
+# one row of devices: Activ, gates, contacts, Metal1 pins
 
 proc layout::span {edge align width} {
     if {$align eq "bottom"} {
@@ -365,7 +362,7 @@ proc layout::draw_gate {x net length bottom top side neighbour_gap} {
     pin $net $x $low $high gate
 }
 
-# ---- the hv bands
+# the hv bands
 
 proc layout::band_limits {kind} {
     if {$kind eq "n"} {
@@ -398,7 +395,6 @@ proc layout::draw_band {devices kind first_track} {
     foreach chain [chains $devices $mixed] {
         set x [track_x $track]
         set columns [columns $chain $x track_pitch]
-        set w [finger_width [lindex $chain 0 0]]
         if {$kind eq "n"} {
             draw_chain $columns n hv [lindex $limits 0] bottom up down
         } else {
@@ -410,7 +406,7 @@ proc layout::draw_band {devices kind first_track} {
     return $last_track
 }
 
-# ---- the lv pocket: lv NMOS, then lv PMOS in the VDDL NWell, its tie, and a
+# the lv pocket: lv NMOS, then lv PMOS in the VDDL NWell, its tie, and a
 # guard ring that closes on the substrate tie
 
 proc layout::draw_pocket {devices} {
@@ -441,6 +437,12 @@ proc layout::draw_pocket {devices} {
     set tops {}
     set right $x
 
+    # the ring keeps NW.f1 from the NWell where a flipped neighbour's
+    # ThickGateOx covers its lower end, NW.f elsewhere
+    set below [expr {$nwell_bottom + [template::get tgo 0]}]
+    set apart [expr {$below >= [rule NW_f1] ? 0 : int(ceil(sqrt([rule NW_f1] ** 2 - $below ** 2)))}]
+    set ring_gap [snap [expr {max([rule NW_f], $apart)}]]
+
     foreach chain [chains $nmos] {
         set columns [columns $chain $x least_pitch]
         set top [expr {$nmos_bottom + [finger_width [lindex $chain 0 0]]}]
@@ -449,7 +451,7 @@ proc layout::draw_pocket {devices} {
         set right [expr {[lindex $columns end 1] + $half}]
         set x [expr {$right + [rule Act_b] + $half}]
     }
-    set nwell_left [expr {[llength $nmos] ? $right + [rule NW_d] : $left + $ring + [rule NW_f]}]
+    set nwell_left [expr {[llength $nmos] ? $right + [rule NW_d] : $left + $ring + $ring_gap}]
     set x [expr {$nwell_left + [rule NW_c] + $half}]
     set pmos_top $pmos_bottom
     set last {}
@@ -501,12 +503,8 @@ proc layout::draw_pocket {devices} {
     }
     add nwell $nwell_left $nwell_bottom $nwell_right $nwell_top
 
-    # guard ring, clear of the NWell also where a flipped neighbour's
-    # ThickGateOx covers its lower end
-    set flipped [expr {-[template::get tgo 0]}]
-    set below [expr {$nwell_bottom - $flipped}]
-    set apart [expr {$below >= [rule NW_f1] ? 0 : int(ceil(sqrt([rule NW_f1] ** 2 - $below ** 2)))}]
-    set ring_left [expr {$nwell_right + [snap [expr {max([rule NW_f], $apart)}]]}]
+    # guard ring
+    set ring_left [expr {$nwell_right + $ring_gap}]
     set ring_right [expr {$ring_left + $ring}]
     set highest [expr {max($nwell_top + [rule NW_f], [lindex [lsort -integer $tops] end] + $implant_gap)}]
     variable shapes
@@ -572,7 +570,7 @@ proc layout::via_stack {x y net} {
     add v2 [expr {$x - $via_half}] [expr {$y - $via_half}] [expr {$x + $via_half}] [expr {$y + $via_half}] $net
 }
 
-# ---- ties, wells and rails across the whole cell
+# ties, wells and rails across the whole cell
 
 proc layout::draw_frame {} {
     variable width
@@ -602,7 +600,7 @@ proc layout::draw_frame {} {
     add m3 0 $low $width $high VDDL
 }
 
-# ---- routing: each net on one Metal2 row, reached by Metal1 in its columns
+# routing: each net on one Metal2 row, reached by Metal1 in its columns
 
 proc layout::route {} {
     variable pins
@@ -716,7 +714,7 @@ proc layout::route_net {net} {
     return 1
 }
 
-# ---- the whole cell
+# the whole cell
 
 proc layout::build {cell order} {
     variable width
