@@ -437,9 +437,9 @@ proc layout::draw_pocket {devices} {
     set tops {}
     set right $x
 
-    # the ring keeps NW.f1 from the NWell where a flipped neighbour's
-    # ThickGateOx covers its lower end, NW.f elsewhere
-    set below [expr {$nwell_bottom + [template::get tgo 0]}]
+    # the ring keeps NW.f1 from the NWell where the ThickGateOx strip under
+    # the pocket covers its lower end, NW.f elsewhere
+    set below [expr {$nwell_bottom - [template::strip_top]}]
     set apart [expr {$below >= [rule NW_f1] ? 0 : int(ceil(sqrt([rule NW_f1] ** 2 - $below ** 2)))}]
     set ring_gap [snap [expr {max([rule NW_f], $apart)}]]
 
@@ -506,7 +506,8 @@ proc layout::draw_pocket {devices} {
     # guard ring
     set ring_left [expr {$nwell_right + $ring_gap}]
     set ring_right [expr {$ring_left + $ring}]
-    set highest [expr {max($nwell_top + [rule NW_f], [lindex [lsort -integer $tops] end] + $implant_gap)}]
+    set highest [expr {max($nwell_top + [rule NW_f], [lindex [lsort -integer $tops] end] + $implant_gap,
+        $pmos_top + [rule pSD_i] + [rule pSD_b] + [rule pSD_c1])}]
     variable shapes
     foreach shape $shapes {
         lassign $shape layer x0 y0 x1 y1

@@ -12,7 +12,7 @@ namespace eval template {
         nwell_bottom    4620
         ngate           {580 4000}
         pgate           {5240 6980}
-        lv_gate_bottom  760
+        lv_gate_bottom  780
         lv_nwell_top    2820
         tgo             {-420 7980}
         tgo_side        270
@@ -39,12 +39,18 @@ proc template::um {nm} {
     return [format %.3f [expr {$nm / 1000.0}]]
 }
 
-# the VDDL NWell of the pocket starts where both the substrate tie inside a
-# flipped neighbour's ThickGateOx and that neighbour's own pocket allow it
+# the VDDL NWell of the pocket starts where both the substrate tie under the
+# ThickGateOx strip and a flipped neighbour's own pocket allow it
 proc template::lv_nwell_bottom {} {
     set tie [expr {[get substrate_tie 1] + [rule NW_f1]}]
     set mirrored [expr {([rule NW_b1] + 1) / 2}]
     return [snap [expr {max($tie, $mirrored)}]]
+}
+
+# top of the ThickGateOx strip left under the pocket, as narrow as TGO.f
+# allows; it keeps the oxide whole below the rail whatever stands below
+proc template::strip_top {} {
+    return [expr {[get tgo 0] + [rule TGO_f]}]
 }
 
 proc template::snap {nm} {
@@ -57,6 +63,7 @@ proc template::snap {nm} {
 proc template::clearances {} {
     set tie_psd_top [expr {[get substrate_tie 1] + [rule pSD_c1]}]
     set flipped_tgo [expr {-[get tgo 0]}]
+    set strip [strip_top]
     set pmos_psd_bottom [expr {[get pgate 0] - [rule pSD_i1]}]
     set pmos_psd_top [expr {[get pgate 1] + [rule pSD_i1]}]
     set lv_nwell [lv_nwell_bottom]
@@ -81,8 +88,6 @@ proc template::clearances {} {
             [expr {[get nwell_bottom] - [get substrate_tie 1]}] [rule NW_f1]] \
         [list NW.f "VDDL NWell to the substrate tie" \
             [expr {$lv_nwell - [get substrate_tie 1]}] [rule NW_f]] \
-        [list NW.f1 "VDDL NWell to the substrate tie in a flipped neighbour's ThickGateOx" \
-            [expr {$lv_nwell - [get substrate_tie 1]}] [rule NW_f1]] \
         [list NW.c "room for lv PMOS in the VDDL NWell" $lv_room [rule Act_a]] \
         [list pSD.j1 "substrate tie implant to hv NMOS gates" \
             [expr {[get ngate 0] - $tie_psd_top}] [rule pSD_j1]] \
@@ -106,8 +111,12 @@ proc template::clearances {} {
             [get tgo_side] [rule TGO_a]] \
         [list TGO.b "lv Activ to a flipped neighbour's ThickGateOx" \
             [expr {[get lv_gate_bottom] - $flipped_tgo}] [rule TGO_b]] \
-        [list TGO.d "lv gates to a flipped neighbour's ThickGateOx" \
-            [expr {[get lv_gate_bottom] - $flipped_tgo}] [rule TGO_d]] \
+        [list TGO.b "lv Activ to the ThickGateOx strip under the pocket" \
+            [expr {[get lv_gate_bottom] - $strip}] [rule TGO_b]] \
+        [list TGO.d "lv gates to the ThickGateOx strip under the pocket" \
+            [expr {[get lv_gate_bottom] - $strip}] [rule TGO_d]] \
+        [list NW.f1 "VDDL NWell to the substrate tie under the ThickGateOx strip" \
+            [expr {$lv_nwell - [get substrate_tie 1]}] [rule NW_f1]] \
         [list TGO.b "pocket to a side neighbour's ThickGateOx" \
             [expr {[get pocket_margin] - [get tgo_side]}] [rule TGO_b]] \
         [list TGO.e "ThickGateOx of two abutted cells overlaps" \

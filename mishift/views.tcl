@@ -92,18 +92,20 @@ proc views::write_finish {cell width opening out} {
         set margin [rule TGO_b]
         set x0 [expr {$x0 - $margin}]
         set x1 [expr {$x1 + $margin}]
+        set y0 [template::strip_top]
         set y1 [expr {$y1 + $margin}]
-        if {$x0 - -$side < [rule TGO_f]} {
+        if {$x0 + $side < [rule TGO_f]} {
             set x0 [expr {-$side}]
         }
         if {$width + $side - $x1 < [rule TGO_f]} {
             error "finish: ThickGateOx right of the pocket would be narrower than TGO.f"
         }
         set rects [list \
-            [list ThickGateOx $x1 $low [expr {$width + $side}] $high] \
-            [list ThickGateOx [expr {-$side}] $y1 $x1 $high]]
+            [list ThickGateOx [expr {-$side}] $low [expr {$width + $side}] $y0] \
+            [list ThickGateOx [expr {-$side}] $y1 [expr {$width + $side}] $high] \
+            [list ThickGateOx $x1 $y0 [expr {$width + $side}] $y1]]
         if {$x0 > -$side} {
-            lappend rects [list ThickGateOx [expr {-$side}] $low $x0 $y1]
+            lappend rects [list ThickGateOx [expr {-$side}] $y0 $x0 $y1]
         }
     }
     lassign [template::get substrate_tie] tie_low tie_high

@@ -34,8 +34,8 @@ test template-psd-i1-past {hv PMOS gates 5 nm too high leave no room for pSD.i1}
     with pgate {5240 6985}
 } -match glob -result {1 {template: pSD.i1 broken: *}}
 
-test template-tgo-d-past {lv gates 5 nm too close to a flipped neighbour's ThickGateOx break TGO.d} -body {
-    with lv_gate_bottom 755
+test template-tgo-d-past {lv gates 5 nm too close to the ThickGateOx strip under the pocket break TGO.d} -body {
+    with lv_gate_bottom 775
 } -match glob -result {1 {template: TGO.d broken: *}}
 
 test template-unknown {a missing template number is an error} -body {

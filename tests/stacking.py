@@ -1,0 +1,157 @@
+"""Pairs of row cells in rows that share a rail, at every site offset.
+
+signoff's abutment check stacks rows with their cells aligned, so a cell over
+a flipped cell shifted by some sites is never judged. This lays every ordered
+pair of the given cells, the upper one flipped across the shared VSS rail and
+either way round, at each site offset, and runs the kit's DRC deck on it.
+
+usage: $PYTHON_EXE tests/stacking.py RUN_DIR FILLER CELL [CELL ...]
+with build/gds/CELL.gds and lef/CELL.lef, run from the project's root; rows
+are filled up to equal length with FILLER, a one-site cell
+"""
+
+import glob
+import os
+import subprocess
+import sys
+
+import klayout.db as db
+import klayout.rdb as rdb
+
+
+def outline(path):
+    """SIZE and SITE of a LEF macro, in um."""
+    if not os.path.isfile(path):
+        raise SystemExit(f"stacking: no LEF {path}")
+    size = site = None
+    with open(path) as handle:
+        for line in handle:
+            words = line.replace(";", " ").split()
+            if words[:1] == ["SIZE"] and len(words) >= 4 and words[2] == "BY":
+                size = (float(words[1]), float(words[3]))
+            elif words[:1] == ["SITE"] and len(words) >= 2:
+                site = words[1]
+    if size is None or site is None:
+        raise SystemExit(f"stacking: {path} has no SIZE or SITE")
+    return size, site
+
+
+def site_width(name):
+    path = os.path.join("lef", f"{name}.lef")
+    if not os.path.isfile(path):
+        raise SystemExit(f"stacking: no LEF {path}")
+    with open(path) as handle:
+        words = handle.read().replace(";", " ").split()
+    if "SIZE" not in words:
+        raise SystemExit(f"stacking: {path} has no SIZE")
+    return float(words[words.index("SIZE") + 1])
+
+
+def read_cells(target, names):
+    cells = []
+    for name in names:
+        path = os.path.join("build", "gds", f"{name}.gds")
+        if not os.path.isfile(path):
+            raise SystemExit(f"stacking: no layout {path}")
+        source = db.Layout()
+        source.read(path)
+        tops = source.top_cells()
+        if len(tops) != 1:
+            raise SystemExit(f"stacking: {path} has {len(tops)} top cells, not one")
+        cell = target.create_cell(tops[0].name)
+        cell.copy_tree(tops[0])
+        (width, _), site = outline(os.path.join("lef", f"{name}.lef"))
+        cells.append((cell, width, site))
+    return cells
+
+
+def lay(names, filler, gds):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cells = read_cells(layout, names)
+    sites = {site for _, _, site in cells}
+    if len(sites) != 1:
+        raise SystemExit(f"stacking: the cells stand on more than one site: {sorted(sites)}")
+    site = round(site_width(sites.pop()) / layout.dbu)
+    widths = {cell.name: round(width / layout.dbu) for cell, width, _ in cells}
+    cells = {cell.name: cell for cell, _, _ in cells}
+    if filler not in cells or widths[filler] != site:
+        raise SystemExit(f"stacking: the filler {filler} must be one of the cells and one site wide")
+    widest = max(widths.values()) // site
+    spacing = (3 * widest + 20) * site
+    top = layout.create_cell("stacking")
+
+    # one row of the given cells, filled up with the filler from begin to end
+    def row(entries, begin, length, x, y, flipped):
+        filled = []
+        place = begin
+        for start, name, mirrored in sorted(entries):
+            filled += [(at, filler, False) for at in range(place, start)]
+            filled.append((start, name, mirrored))
+            place = start + widths[name] // site
+        filled += [(at, filler, False) for at in range(place, length)]
+        for start, name, mirrored in filled:
+            left = x + start * site
+            right = left + widths[name]
+            if flipped:
+                move = db.Trans(db.Trans.R180, right, y) if mirrored else db.Trans(db.Trans.M0, left, y)
+            else:
+                move = db.Trans(db.Trans.M90, right, y) if mirrored else db.Trans(left, y)
+            top.insert(db.CellInstArray(cells[name].cell_index(), move))
+
+    count = 0
+    for line, (lower, upper) in enumerate((a, b) for a in names for b in names):
+        column = 0
+        for mirrored in (False, True):
+            for offset in range(-(widths[upper] // site) - 2, widths[lower] // site + 3):
+                x, y = column * spacing, line * spacing
+                base = widest + 3
+                begin = min(base, base + offset) - 2
+                length = max(base + widths[lower] // site, base + offset + widths[upper] // site) + 2
+                row([(base, lower, False)], begin, length, x, y, False)
+                row([(base + offset, upper, mirrored)], begin, length, x, y, True)
+                column += 1
+                count += 1
+    layout.write(gds)
+    return count
+
+
+def violations(run_dir):
+    reports = glob.glob(os.path.join(run_dir, "*.lyrdb"))
+    if not reports:
+        raise SystemExit(f"stacking: the DRC run left no report in {run_dir}")
+    found = {}
+    for path in reports:
+        database = rdb.ReportDatabase("")
+        database.load(path)
+        for item in database.each_item():
+            name = database.category_by_id(item.category_id()).name()
+            found[name] = found.get(name, 0) + 1
+    return found
+
+
+def main(arguments):
+    if len(arguments) < 3:
+        raise SystemExit("usage: stacking.py RUN_DIR FILLER CELL [CELL ...]")
+    run_dir, filler, names = arguments[0], arguments[1], arguments[2:]
+    os.makedirs(run_dir, exist_ok=True)
+    for stale in glob.glob(os.path.join(run_dir, "*.lyrdb")):
+        os.remove(stale)
+    gds = os.path.join(run_dir, "stacking.gds")
+    count = lay(list(dict.fromkeys(names + [filler])), filler, gds)
+    deck = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "tech", "drc", "run_drc.py")
+    command = [sys.executable, deck, f"--path={gds}", f"--run_dir={run_dir}", "--topcell=stacking", "--no_density",
+               "--no_beol", f"--mp={os.cpu_count() or 1}"]
+    with open(os.path.join(run_dir, "drc.log"), "w") as log:
+        result = subprocess.run(command, stdout=log, stderr=subprocess.STDOUT)
+    found = violations(run_dir)
+    for name, number in sorted(found.items()):
+        print(f"stacking: {number} of {name}")
+    print(f"stacking: {count} stacked pairs, {sum(found.values())} violations")
+    if result.returncode and not found:
+        raise SystemExit(f"stacking: the DRC run failed, see {run_dir}/drc.log")
+    return 1 if found else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
