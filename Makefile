@@ -7,7 +7,7 @@ SOURCES := $(wildcard mishift/*.tcl) mishift/finish.py
 GDS := $(CELLS:%=build/gds/%.gds)
 BUILT_LEF := $(CELLS:%=build/lef/%.lef) build/lef/mishift_site.lef
 
-.PHONY: all lef test report-lsup clean
+.PHONY: all lef test stacking report-lsup clean
 .DELETE_ON_ERROR:
 
 all: $(GDS)
@@ -31,7 +31,12 @@ STAGE := scripts/stage
 test:
 	@$(STAGE) build $(MAKE) --no-print-directory all
 	@$(STAGE) unit-tests tclsh tests/all.tcl
+	@$(STAGE) stacking $(MAKE) --no-print-directory stacking
 	@$(STAGE) signoff signoff run signoff/mishift.toml
+
+# every pair of cells in rows that share a rail, at every site offset
+stacking: all
+	$(PYTHON_EXE) tests/stacking.py build/stacking mishift_tap_1 $(CELLS)
 
 # sizing runs of mishift_lsup_1 into reports/lsup_size.md
 report-lsup:

@@ -4,7 +4,8 @@ Design review
 The project keeps its own review table here. Findings 1 to 10 are the review of the plan that was
 made before any design work. Finding 11 is the first case of the second review of the plan.
 Findings 12 to 16 were found while the synthesiser was written and run against the kit's DRC deck
-and signoff. A cover that names a ``signoff/pending`` row is not built yet.
+and signoff. Findings 17 to 22 come from a review of the changed template by one reviewer who had
+only the plan and the template as built, with probes on the kit's DRC deck. A cover that names a ``signoff/pending`` row is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -104,7 +105,7 @@ and signoff. A cover that names a ``signoff/pending`` row is not built yet.
        TGO.d asks 0.34 um between ThickGateOx and a thin-oxide gate, so the gates must start at
        0.76 um.
      - high
-     - The template's lv gate limit is 0.76 um, and the template check reads TGO.d as well.
+     - The template check reads TGO.d as well. Finding 17 moved the limit on to 0.78 um.
      - ``tests/template.test`` (TGO.d 5 nm past).
    * - 13
      - Below the pocket the substrate tie lies inside a flipped neighbour's ThickGateOx, so
@@ -138,3 +139,45 @@ and signoff. A cover that names a ``signoff/pending`` row is not built yet.
      - None in the design: the cell outline, which signoff's lvs check reports as
        ``mishift_lsup_1.area_um2``, stands in.
      - ``plan:tool:spec-area``.
+   * - 17
+     - With the pocket opened through the lower edge, a pocket cell over a flipped cell shifted
+       by some sites leaves the oxide below the shared VSS rail open where only one opening
+       lies: TGO.e where the openings overlap by less than 0.86 um and TGO.f where they miss
+       each other by less than 0.18 um. signoff's abutment check stacks cells aligned only.
+     - high
+     - ThickGateOx stays whole from -0.42 to 0.44 um under the pocket, the lv gates start at
+       0.78 um and the guard ring keeps NW.f1 from the NWell up to the strip. The stacking
+       check lays every pair at every site offset.
+     - ``make stacking`` in CI, and the ``[[fault]]`` pocket_opening_through_edge, which puts
+       the old opening back and must fail it; ``plan:tool:abutment-offsets``.
+   * - 18
+     - Where a flipped neighbour's ThickGateOx or the strip covers the lower end of the guard
+       ring, NW.f1 asks 0.42 um between the ring and the VDDL NWell, not NW.f's 0.24 um.
+     - high
+     - The ring gap is derived from NW.f1 and the height of the strip above the NWell's lower
+       edge.
+     - signoff drc and abutment, ``make stacking``.
+   * - 19
+     - The lv PMOS implant reaches 0.30 um past the Activ, so a guard ring placed NW.f above the
+       NWell leaves 0.22 um between the two implants, under pSD.b.
+     - medium
+     - The ring's top strip keeps pSD.b beyond the PMOS implant.
+     - signoff drc of mishift_lsup_1.
+   * - 20
+     - The routing rows are horizontal Metal2, against the kit's vertical Metal2, and block
+       vertical Metal2 routes and Via1 pin access over the cell.
+     - medium
+     - None yet: whether the block routes over the cells is measured when the block is built.
+     - ``plan:finding:metal2-rows``.
+   * - 21
+     - The 0.30 um VDDL rail on a 0.42 um track leaves 0.17 um to a wire on the next Metal3
+       track, so each rail takes three of the row's Metal3 tracks.
+     - low
+     - None: the rail's width is the plan's.
+     - The block's routing, not built yet.
+   * - 22
+     - The VDDL NWell start of 0.90 um keeps NW.b1 from a flipped neighbour's pocket, though the
+       two wells are one net once the grid joins them and only NW.b applies.
+     - low
+     - None: the deck cannot see the join in a cell array, so the larger distance stays.
+     - ``template::clearances``.

@@ -149,13 +149,13 @@ share their rails.
      - y 5.24 to 6.98
    * - lv gates
      - GatPoly over Activ
-     - from y 0.76
+     - from y 0.78
    * - VDDL NWell
      - NWell
      - from y 0.90, top at most 2.82
    * - ThickGateOx
      - ThickGateOx
-     - y -0.42 to 7.98, 0.27 um past both side edges, less the pocket
+     - y -0.42 to 7.98, 0.27 um past both side edges, less the pocket above y 0.44
    * - signal rows
      - Metal2, reached by Via1
      - y 0.84 to 6.72 on a 0.42 um pitch
@@ -163,10 +163,11 @@ share their rails.
      - Metal1
      - x centres at 0.24 + 0.48 k
 
-The lv gates start at 0.76 um rather than the plan's 0.69 um because a flipped neighbour's
-ThickGateOx reaches 0.42 um and TGO.d asks 0.34 um from it. The VDDL NWell starts where NW.f1
-allows it beside the substrate tie inside that neighbour's ThickGateOx, and where NW.b1 keeps it
-from a flipped neighbour's own pocket. ``template::clearances`` lists each clearance with the rule
+ThickGateOx stays whole from y -0.42 to 0.44 um under the pocket, a strip exactly TGO.f wide,
+so that the oxide below the shared VSS rail is one piece whatever cell stands below. The lv
+gates therefore start at 0.78 um rather than the plan's 0.69 um, TGO.d above that strip. The
+VDDL NWell starts where NW.f1 allows it beside the substrate tie under the strip, and where
+NW.b1 keeps it from a flipped neighbour's own pocket. ``template::clearances`` lists each clearance with the rule
 it meets.
 
 Bands
@@ -196,7 +197,9 @@ ThickGateOx.
 Routing
 -------
 
-Nets are routed one at a time, those with the most columns first. A net whose pins all lie in
+Nets are routed one at a time, those with the most columns first. The Metal2 rows run
+against the kit's preferred vertical direction for Metal2 and block vertical Metal2 over the
+cell, which the block will have to show it can live with. A net whose pins all lie in
 one column is joined on Metal1 when nothing else is between them. Otherwise every signal row
 from 0.84 um to 6.72 um is tried: Metal1 grows in each pin's column to a Via1 pad on the row, and
 one Metal2 wire joins the pads. A row is taken only when none of its rectangles comes closer to
@@ -210,9 +213,18 @@ Finishing
 Magic grows ThickGateOx and the implants from each cell's own diffusion, which leaves gaps
 between abutted cells. ``finish.py`` clears Magic's ThickGateOx and writes the rectangles of
 ``CELL.finish``: ThickGateOx over the whole cell from y -0.42 to 7.98 um and 0.27 um past both
-side edges, less the pocket with a TGO.b margin, and the substrate tie's pSD past both side
-edges. The opening runs through the lower edge, and through the left edge as well where the
-strip left of it would be narrower than TGO.f.
+side edges, less the pocket with a TGO.b margin above the strip, and the substrate tie's pSD
+past both side edges. The opening runs through the left edge where the oxide left of it would
+be narrower than TGO.f.
+
+Stacking
+--------
+
+signoff's abutment check stacks rows with their cells aligned. ``make stacking`` runs
+``tests/stacking.py``, which lays every ordered pair of cells in two rows that share a VSS rail,
+the upper row flipped, at every site offset and either way round in x, fills both rows to equal
+length with mishift_tap_1, and runs the kit's DRC deck on the front-end layers. Only Metal1 of
+the shared rail's own net meets across the rail, so the metal rules are left to signoff.
 
 Cells
 -----

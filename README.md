@@ -23,7 +23,9 @@ On a fresh machine with the tools below:
     make          # draws every cell into build/gds, build/lef and build/mag
     make test     # draws, runs the unit tests and then signoff on the whole library
 
-`make lef` copies the rebuilt LEF views into `lef/`, where they are committed.
+`make lef` copies the rebuilt LEF views into `lef/`, where they are committed. `make stacking`
+runs the kit's DRC deck on every pair of cells in rows that share a rail, at every site offset,
+and `make report-lsup` renews `reports/lsup_size.md`.
 
 ## Tools
 
