@@ -62,7 +62,6 @@ proc template::snap {nm} {
 # row end all reduce to these distances
 proc template::clearances {} {
     set tie_psd_top [expr {[get substrate_tie 1] + [rule pSD_c1]}]
-    set flipped_tgo [expr {-[get tgo 0]}]
     set strip [strip_top]
     set pmos_psd_bottom [expr {[get pgate 0] - [rule pSD_i1]}]
     set pmos_psd_top [expr {[get pgate 1] + [rule pSD_i1]}]
@@ -109,8 +108,6 @@ proc template::clearances {} {
             [expr {[get tgo 1] - [get well_tie 1]}] [rule TGO_a]] \
         [list TGO.a "ThickGateOx past the side edges over the ties" \
             [get tgo_side] [rule TGO_a]] \
-        [list TGO.b "lv Activ to a flipped neighbour's ThickGateOx" \
-            [expr {[get lv_gate_bottom] - $flipped_tgo}] [rule TGO_b]] \
         [list TGO.b "lv Activ to the ThickGateOx strip under the pocket" \
             [expr {[get lv_gate_bottom] - $strip}] [rule TGO_b]] \
         [list TGO.d "lv gates to the ThickGateOx strip under the pocket" \

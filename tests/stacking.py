@@ -36,17 +36,6 @@ def outline(path):
     return size, site
 
 
-def site_width(name):
-    path = os.path.join("lef", f"{name}.lef")
-    if not os.path.isfile(path):
-        raise SystemExit(f"stacking: no LEF {path}")
-    with open(path) as handle:
-        words = handle.read().replace(";", " ").split()
-    if "SIZE" not in words:
-        raise SystemExit(f"stacking: {path} has no SIZE")
-    return float(words[words.index("SIZE") + 1])
-
-
 def read_cells(target, names):
     cells = []
     for name in names:
@@ -72,7 +61,8 @@ def lay(names, filler, gds):
     sites = {site for _, _, site in cells}
     if len(sites) != 1:
         raise SystemExit(f"stacking: the cells stand on more than one site: {sorted(sites)}")
-    site = round(site_width(sites.pop()) / layout.dbu)
+    (site_um, _), _ = outline(os.path.join("lef", f"{sites.pop()}.lef"))
+    site = round(site_um / layout.dbu)
     widths = {cell.name: round(width / layout.dbu) for cell, width, _ in cells}
     cells = {cell.name: cell for cell, _, _ in cells}
     if filler not in cells or widths[filler] != site:
