@@ -1,24 +1,26 @@
 CELLS := mishift_lsup_1 mishift_tap_1
-MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+CORPUS := $(sort $(basename $(notdir $(wildcard tests/cases/corpus/*.spice))))
 PYTHON_EXE ?= python3
 MAGIC_SECONDS ?= 120
-SOURCES := $(wildcard mishift/*.tcl) mishift/finish.py
+export PYTHON_EXE MAGIC_SECONDS
+SOURCES := $(wildcard mishift/*.tcl) mishift/finish.py mishift/draw
 
 GDS := $(CELLS:%=build/gds/%.gds)
 BUILT_LEF := $(CELLS:%=build/lef/%.lef) build/lef/mishift_site.lef
 
-.PHONY: all lef test stacking report-lsup clean
+.PHONY: all lef test stacking corpus report-lsup clean
 .DELETE_ON_ERROR:
+.SECONDEXPANSION:
 
 all: $(GDS)
 
-build/gds/%.gds: cells/%.spice $(wildcard cells/%.order) $(SOURCES)
-	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set" >&2; exit 1; }
-	@mkdir -p build/gds
-	MISHIFT_CELL=$* timeout $(MAGIC_SECONDS) magic -dnull -noconsole -rcfile $(MAGICRC) mishift/build.tcl < /dev/null > build/magic-$*.log 2>&1 \
-		|| { tail -n 5 build/magic-$*.log >&2; exit 1; }
-	@grep '^mishift:' build/magic-$*.log
-	$(PYTHON_EXE) mishift/finish.py build/magic/$*.gds build/magic/$*.finish $@
+# the folder is a prerequisite too, so that adding or removing an order
+# file redraws; a missing schematic is named by mishift/draw
+build/gds/%.gds: $$(wildcard cells/$$*.spice cells/$$*.order) cells $(SOURCES)
+	@mishift/draw $* cells/$*.spice build
+
+build/corpus/gds/%.gds: $$(wildcard tests/cases/corpus/$$*.spice tests/cases/corpus/$$*.order) tests/cases/corpus $(SOURCES)
+	@mishift/draw $* tests/cases/corpus/$*.spice build/corpus
 
 build/lef/%.lef: build/gds/%.gds ;
 
@@ -32,11 +34,19 @@ test:
 	@$(STAGE) build $(MAKE) --no-print-directory all
 	@$(STAGE) unit-tests tclsh tests/all.tcl
 	@$(STAGE) stacking $(MAKE) --no-print-directory stacking
+	@$(STAGE) corpus $(MAKE) --no-print-directory corpus
 	@$(STAGE) signoff signoff run signoff/mishift.toml
 
 # every pair of cells in rows that share a rail, at every site offset
 stacking: all
 	$(PYTHON_EXE) tests/stacking.py build/stacking mishift_tap_1 $(CELLS)
+
+# netlists that exercise the synthesiser, through the kit's DRC and LVS; a
+# netlist that mishift cannot draw leaves no layout, which signoff then
+# fails unless signoff/pending lists it
+corpus: build/gds/mishift_tap_1.gds
+	-@$(MAKE) --no-print-directory -k $(CORPUS:%=build/corpus/gds/%.gds)
+	signoff run signoff/corpus.toml --only drc,lvs
 
 # sizing runs of mishift_lsup_1 into reports/lsup_size.md
 report-lsup:

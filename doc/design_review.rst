@@ -5,7 +5,9 @@ The project keeps its own review table here. Findings 1 to 10 are the review of 
 made before any design work. Finding 11 is the first case of the second review of the plan.
 Findings 12 to 16 were found while the synthesiser was written and run against the kit's DRC deck
 and signoff. Findings 17 to 22 come from a review of the changed template by one reviewer who had
-only the plan and the template as built, with probes on the kit's DRC deck. A cover that names a ``signoff/pending`` row is not built yet.
+only the plan and the template as built, with probes on the kit's DRC deck. Findings 23 to 31
+come from a review of the landed core that was tried as a new user would try it on a clean
+clone. A cover that names a ``signoff/pending`` row is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -63,8 +65,9 @@ only the plan and the template as built, with probes on the kit's DRC deck. A co
    * - 6
      - The lowest-input-supply study overran the CI budget.
      - high
-     - 8 bisection steps, five combinations in CI and the full matrix as ``make study-full``,
-       jobs across the cores, and the time of every stage in the CI log.
+     - 8 bisection steps, five combinations in CI, the full matrix as a make target of its own
+       (``make study-full``, which comes with the study and does not exist yet), jobs across the
+       cores, and the time of every stage in the CI log.
      - Stage times in every CI log (``scripts/stage``); the study itself is
        ``plan:study:lowest-input-supply``.
    * - 7
@@ -181,3 +184,81 @@ only the plan and the template as built, with probes on the kit's DRC deck. A co
      - low
      - None: the deck cannot see the join in a cell array, so the larger distance stays.
      - ``template::clearances``.
+   * - 23
+     - A gate on VSS or VDDH was drawn floating and the run ended with status 0, because routing
+       passed over every pin on those nets. A gate on VDDL in a cell with no pocket was never
+       joined to the VDDL rail.
+     - high
+     - Gates on VSS and VDDH are joined to their rail, on Metal1 in their own column or over a
+       Metal2 row to a drop in the nearest free track, and the run stops naming the device when
+       neither is possible. Gates on VDDL in a cell with no pocket are joined on the row under
+       the VDDL rail and a Via2.
+     - ``tests/layout.test`` (layout-gates-on-rails, layout-gates-on-rails-apart, layout-tie),
+       which follow the drawn metal by geometry; ``make corpus`` (signoff drc and lvs of
+       case_gate_rails and case_tie).
+   * - 24
+     - Supply names were compared with regard to case, so a netlist that wrote ``vss`` drew a
+       source on a floating signal net with status 0, though SPICE and LVS read it as VSS.
+     - high
+     - Every name is read without regard to case. The supplies take their upper-case names inside
+       mishift and each port keeps its own spelling on its label.
+     - ``tests/netlist.test`` (netlist-case, netlist-port-spelling), ``tests/layout.test``
+       (layout-lower-case-supply); ``make corpus`` (case_lower_vss).
+   * - 25
+     - A port left off the ``.subckt`` line was drawn as an internal net with no pin, and the cell
+       passed LVS because the schematic is also the reference.
+     - high
+     - The netlist reader stops, naming the net, at an internal net that drives gates and touches
+       no diffusion, one that joins NMOS and PMOS diffusion and drives no gate, and one that ends
+       on a single drain or source. It also asks for the three supply ports and refuses a port
+       listed twice. A series node stays legal.
+     - ``tests/netlist.test`` (netlist-no-output, netlist-no-input, netlist-dangling,
+       netlist-series-node, netlist-no-supply-port, netlist-port-twice, netlist-magic-no-output).
+   * - 26
+     - A length with no unit is in metres. ``l=0.45`` painted a gate 0.45 m long until the 120 s
+       time-out, wrote a log of 20 MB or more, and make showed only Magic's last five lines.
+     - medium
+     - Every device is checked against the room it will get before anything is drawn: gate
+       lengths against Gat.a1 to Gat.a4 and the widest cell of 48 um, finger widths against a
+       contact and the band or the pocket, and the guard ring against the VDDH NWell.
+       ``mishift/draw`` prints the ``mishift:`` line of a failed run, or says that the time-out
+       was reached.
+     - ``tests/netlist.test`` (netlist-magic-no-unit), ``tests/layout.test`` (layout-short-gate
+       to layout-cell-widest), ``tests/make.test`` (make-shows-cause, make-time-out).
+   * - 27
+     - ``$(wildcard cells/%.order)`` expanded to nothing when the Makefile was read, so adding an
+       order file left the old layout.
+     - medium
+     - The rule names the order file through secondary expansion, and the ``cells`` folder is a
+       prerequisite as well, so that adding or removing an order file redraws.
+     - ``tests/make.test`` (make-order-added, make-order-edited, make-order-removed).
+   * - 28
+     - A build that stopped before Magic left all five old views, and a failed finishing step
+       left the LEF and the ``.mag``, so stale views could be judged.
+     - high
+     - ``mishift/draw`` deletes every view of the cell first and again after any failure.
+     - ``tests/make.test`` (make-no-pdk, make-finish-fails, make-shows-cause, make-time-out).
+   * - 29
+     - ``make build/gds/nosuch.gds`` said only that there was no rule for the target.
+     - low
+     - ``mishift/draw`` names the missing ``cells/NAME.spice``.
+     - ``tests/make.test`` (make-no-schematic).
+   * - 30
+     - In the template check the row labelled pSD.i1 compared against pSD.d1 and repeated the
+       pSD.d1 row, so its test passed only through that duplicate, and the row labelled Gat.c
+       compared against Gat.d.
+     - medium
+     - Each row names one rule and is compared with that rule's value, by construction, and the
+       check names every row that breaks. The gate end-cap rows are Gat.d rows. Rows were added
+       for the VDDL tie under the rail's Via2 (NW.e) and the lv gate end caps (Gat.d).
+     - ``tests/template.test``: a case 5 nm past and 5 nm inside for each of the 33 rows that a
+       template number can break, and a test that lists the three rows of the derived VDDL
+       NWell edge as the only ones without a case.
+   * - 31
+     - ``doc/lsup.rst`` named A falling as the slow edge, where the sizing runs show the rise
+       slower at sf with VDDH = 3.6 V, ``doc/mishift.rst`` gave the wrong routing order, finding
+       6 named a make target that does not exist yet, and the README left out the stacking stage
+       and the tools patch and timeout.
+     - low
+     - The text is corrected.
+     - None; text only.

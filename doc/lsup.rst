@@ -56,14 +56,24 @@ MP1 and MP2, and an hv inverter driven by ``x`` buffers Y.
      - output inverter
 
 The cell is sized with ``benches/lsup_size.sh`` so that it switches at VDDL = 1.08 V with
-VDDH = 3.6 V in the ss and sf corners at -40, 25 and 125 C. The slow edge is A falling, when
-MN2 must overcome MP2 while ``an`` rises only to VDDL. Splitting the pull-downs into two
-fingers halves their drain capacitance, and a wider MP1 than MP2 speeds the rise of ``x`` on
-that edge. Smaller pull-downs would narrow the NMOS band at some cost in delay.
+VDDH = 3.6 V in the ss and sf corners at -40, 25 and 125 C. The figures below are from the runs
+in ``reports/lsup_size.md``, made by ``benches/lsup_report.sh``. Which edge is slower depends on
+the corner. When A rises, MN1 must pull ``x`` down against MP1 with only VDDL on its gate, and MP1
+stays fully on until ``xb`` rises. When A falls, MN2 pulls ``xb`` down against MP2 with ``an`` at
+VDDL, and MP1 then pulls ``x`` up alone. At tt, ss, ff and fs the fall is the slower edge (324 ps
+against 233 ps at tt). At sf with VDDH = 3.6 V and VDDL = 1.08 V the rise is slower at every
+temperature (377 ps against 350 ps at -40 C, 463 against 399 at 25 C and 530 against 454 at
+125 C), because slow NMOS and fast PMOS make MN1's contest with MP1 the hardest, and it is the
+rise that fails first as VDDL falls (12651 ps against 2690 ps at 0.90 V).
 
-``reports/lsup_size.md`` holds the runs. At sf, -40 C and VDDH = 3.6 V the cell still switches
-at VDDL = 0.90 V, with a 12.7 ns rise delay, and fails at 0.89 V. These runs judge Y and the VDDH
-current only. The lowest working VDDL of the specification, which also asks every internal node
+MN1 is therefore the widest device, 5.0 um against 4.0 um for MN2. MP1 is wider than MP2 because
+it alone pulls ``x`` up on the falling edge, which is the slower edge at the other corners. That
+costs margin on the rising edge at sf, which the width of MN1 buys back. Splitting the pull-downs
+into two fingers halves their drain capacitance. Smaller pull-downs would narrow the NMOS band at
+some cost in delay.
+
+At sf, -40 C and VDDH = 3.6 V the cell still switches at VDDL = 0.90 V, with a 12.7 ns rise
+delay, and fails at 0.89 V. These runs judge Y and the VDDH current only. The lowest working VDDL of the specification, which also asks every internal node
 to settle, comes from the vmin bench, which is not built yet. That bench must simulate the
 nominal VDDL before it bisects and print no figure when the cell fails there, because at ss the
 nominal 1.08 V is also the row's limit and a bisection alone never reaches it.

@@ -3,6 +3,13 @@
 
 namespace eval layout {
     variable supplies {VDDH VDDL VSS}
+    variable rails {n,hv VSS p,hv VDDH n,lv VSS p,lv VDDL}
+}
+
+# the supply that a device's body and its supply-side diffusion go to
+proc layout::rail_of {kind flavour} {
+    variable rails
+    return [dict get $rails $kind,$flavour]
 }
 
 proc layout::reset {} {
@@ -28,9 +35,9 @@ proc layout::add {layer x0 y0 x1 y1 {net ""}} {
     }
 }
 
-proc layout::pin {net x y0 y1 kind} {
+proc layout::pin {net x y0 y1 kind {device ""}} {
     variable pins
-    dict lappend pins $net [list $x $y0 $y1 $kind]
+    dict lappend pins $net [list $x $y0 $y1 $kind $device]
 }
 
 # gap between two rectangles along the axis where they are apart; 0 or less
@@ -267,7 +274,7 @@ proc layout::draw_chain {columns kind flavour edge align gate_side supply_side} 
             set width [finger_width $device]
             lassign [span $edge $align $width] bottom top
             add $diffusion [lindex $columns $i-1 1] $bottom [lindex $columns $i+1 1] $top
-            draw_gate $x $net [dict get $device l] $bottom $top $gate_side $neighbour_gap
+            draw_gate $x $net [dict get $device name] [dict get $device l] $bottom $top $gate_side $neighbour_gap
             continue
         }
         set left [expr {$x - $half}]
@@ -314,7 +321,7 @@ proc layout::draw_chain {columns kind flavour edge align gate_side supply_side} 
 proc layout::draw_terminal {x net bottom top kind flavour supply_side stretch} {
     variable supplies
     set half [expr {[rule M1_a] / 2}]
-    set rail [dict get {n,hv VSS p,hv VDDH n,lv VSS p,lv VDDL} $kind,$flavour]
+    set rail [rail_of $kind $flavour]
     if {$net in $supplies && $net ne $rail} {
         error "layout: $net on a [string toupper $flavour] [string toupper $kind]MOS diffusion is not drawn"
     }
@@ -332,7 +339,7 @@ proc layout::draw_terminal {x net bottom top kind flavour supply_side stretch} {
 }
 
 # a gate with its contact beyond the Activ, on the side named
-proc layout::draw_gate {x net length bottom top side neighbour_gap} {
+proc layout::draw_gate {x net device length bottom top side neighbour_gap} {
     set contact_half [expr {[rule Cnt_a] / 2}]
     set pad_half [expr {$contact_half + [rule Cnt_d]}]
     set endcap [rule Gat_c]
@@ -359,7 +366,7 @@ proc layout::draw_gate {x net length bottom top side neighbour_gap} {
     set direction [expr {($side eq "up") == ($grow eq "away") ? "up" : "down"}]
     lassign [min_length [expr {$y - $metal_end}] [expr {$y + $metal_end}] $direction] low high
     add m1 [expr {$x - $metal_half}] $low [expr {$x + $metal_half}] $high $net
-    pin $net $x $low $high gate
+    pin $net $x $low $high gate $device
 }
 
 # the hv bands
@@ -373,13 +380,6 @@ proc layout::band_limits {kind} {
 
 proc layout::draw_band {devices kind first_track} {
     set limits [band_limits $kind]
-    set room [expr {[lindex $limits 1] - [lindex $limits 0]}]
-    foreach device $devices {
-        if {[finger_width $device] > $room} {
-            error "layout: [dict get $device name] has fingers of [template::um [finger_width $device]] um,\
-                wider than the hv [string toupper $kind]MOS band of [template::um $room] um"
-        }
-    }
     set site [template::get site_width]
     set gap_tracks [expr {int(ceil(double(2 * [diffusion_half] + [rule Act_b]) / $site))}]
     set track $first_track
@@ -525,6 +525,10 @@ proc layout::draw_pocket {devices} {
     }
     set ring_bottom [snap $highest]
     set ring_top [expr {$ring_bottom + $ring}]
+    if {$ring_top + [rule NW_f] > [template::get nwell_bottom]} {
+        error "layout: the pocket's guard ring would reach [template::um $ring_top] um, closer to the\
+            VDDH NWell than NW.f allows; its lv NMOS are too wide"
+    }
     set tie_low [template::get substrate_tie 0]
     set tie_high [template::get substrate_tie 1]
     add psd $left $tie_high [expr {$left + $ring}] $ring_top
@@ -581,13 +585,14 @@ proc layout::draw_frame {} {
     lassign [template::get well_tie] well_low well_high
     add hvpsd 0 $tie_low $width $tie_high
     add hvnsd 0 $well_low $width $well_high
+    set tie_y [expr {($tie_low + $tie_high) / 2}]
+    set well_y [expr {($well_low + $well_high) / 2}]
     set track 0
     while {[set x [track_x $track]] < $width} {
-        add hvpsc [expr {$x - $contact_half}] [expr {-$contact_half}] \
-            [expr {$x + $contact_half}] $contact_half
-        set y [expr {($well_low + $well_high) / 2}]
-        add hvnsc [expr {$x - $contact_half}] [expr {$y - $contact_half}] \
-            [expr {$x + $contact_half}] [expr {$y + $contact_half}]
+        add hvpsc [expr {$x - $contact_half}] [expr {$tie_y - $contact_half}] \
+            [expr {$x + $contact_half}] [expr {$tie_y + $contact_half}]
+        add hvnsc [expr {$x - $contact_half}] [expr {$well_y - $contact_half}] \
+            [expr {$x + $contact_half}] [expr {$well_y + $contact_half}]
         incr track
     }
     set enclosure [rule NW_e1]
@@ -605,10 +610,13 @@ proc layout::draw_frame {} {
 
 proc layout::route {} {
     variable pins
-    variable supplies
+    set skip {VDDH VSS}
+    if {[route_vddl_gates]} {
+        lappend skip VDDL
+    }
     set nets {}
     dict for {net list} $pins {
-        if {$net in {VDDH VSS}} {
+        if {$net in $skip} {
             continue
         }
         set xs [lsort -unique -integer [lmap pin $list {lindex $pin 0}]]
@@ -624,9 +632,81 @@ proc layout::route {} {
             continue
         }
         if {![route_net $net]} {
+            set gates [lmap pin [dict get $pins $net] {
+                expr {[lindex $pin 3] eq "gate" ? [lindex $pin 4] : [continue]}
+            }]
+            if {$net eq "VDDL" && [llength $gates]} {
+                error "routing: no free Metal2 row joins the gate of [join $gates {, }] to VDDL"
+            }
             error "routing: no free Metal2 row for net $net"
         }
     }
+    route_rail_gates VSS
+    route_rail_gates VDDH
+}
+
+# gates on VSS or VDDH: straight on Metal1 in the gate's own column to the
+# rail, else over a Metal2 row to a Metal1 drop onto the rail in the
+# nearest free track
+proc layout::route_rail_gates {net} {
+    variable pins
+    variable width
+    if {![dict exists $pins $net]} {
+        return
+    }
+    set half [expr {[rule M1_a] / 2}]
+    set edge [expr {$net eq "VSS" ? 0 : [template::get row_height]}]
+    set tracks {}
+    for {set track 0} {[track_x $track] < $width} {incr track} {
+        lappend tracks [track_x $track]
+    }
+    foreach pin [dict get $pins $net] {
+        lassign $pin x low high kind device
+        if {$kind ne "gate"} {
+            continue
+        }
+        set rect [list [expr {$x - $half}] [expr {min($low, $edge)}] [expr {$x + $half}] [expr {max($high, $edge)}]]
+        if {[clash m1 $rect $net] eq ""} {
+            add m1 {*}$rect $net
+            continue
+        }
+        set done 0
+        foreach drop [lsort -integer -command [list layout::nearer $x] $tracks] {
+            if {[route_net $net [list $pin [list $drop $edge $edge drop]]]} {
+                set done 1
+                break
+            }
+        }
+        if {!$done} {
+            error "routing: the gate of $device is on $net, and neither Metal1 nor a Metal2 row reaches the $net rail"
+        }
+    }
+}
+
+proc layout::nearer {x a b} {
+    return [expr {abs($a - $x) - abs($b - $x)}]
+}
+
+# hv gates on VDDL in a cell with no pocket, whose VDDL tie would otherwise
+# join them: one Metal2 wire on the row under the VDDL rail and a Via2 up
+proc layout::route_vddl_gates {} {
+    variable pins
+    if {![dict exists $pins VDDL]} {
+        return 0
+    }
+    set list [dict get $pins VDDL]
+    if {[lsearch -index 3 $list contact] >= 0} {
+        return 0
+    }
+    set y [expr {([template::get vddl_rail 0] + [template::get vddl_rail 1]) / 2}]
+    if {![route_net VDDL $list [list $y]]} {
+        error "routing: the gates on VDDL ([join [lmap pin $list {lindex $pin 4}] {, }]) cannot reach\
+            the Metal2 row under the VDDL rail"
+    }
+    set x [lindex [lsort -integer [lmap pin $list {lindex $pin 0}]] 0]
+    set via_half [expr {[rule V1_a] / 2}]
+    add v2 [expr {$x - $via_half}] [expr {$y - $via_half}] [expr {$x + $via_half}] [expr {$y + $via_half}] VDDL
+    return 1
 }
 
 # pins of one net in one column, joined straight on Metal1 when nothing is between
@@ -654,9 +734,14 @@ proc layout::rows {} {
     return $rows
 }
 
-proc layout::route_net {net} {
+proc layout::route_net {net {list ""} {rows ""}} {
     variable pins
-    set list [dict get $pins $net]
+    if {$list eq ""} {
+        set list [dict get $pins $net]
+    }
+    if {$rows eq ""} {
+        set rows [rows]
+    }
     set via_half [expr {[rule V1_a] / 2}]
     set pad_half [expr {$via_half + [rule V1_c]}]
     set pad_end [expr {$via_half + [rule V1_c1]}]
@@ -665,7 +750,7 @@ proc layout::route_net {net} {
     set metal_half [expr {[rule M1_a] / 2}]
     set xs [lsort -integer [lmap pin $list {lindex $pin 0}]]
     set best {}
-    foreach y [rows] {
+    foreach y $rows {
         set cost 0
         set rects {}
         set ok 1
@@ -715,6 +800,55 @@ proc layout::route_net {net} {
     return 1
 }
 
+# every device against the room that its band or the pocket gives, before
+# anything is drawn; a SPICE value without a unit is in metres, so l=0.45
+# asks for a gate 0.45 m long
+
+proc layout::room {kind flavour} {
+    if {$flavour eq "hv"} {
+        lassign [band_limits $kind] low high
+        return [expr {$high - $low}]
+    }
+    if {$kind eq "n"} {
+        return [expr {[template::get ngate 1] - [template::get lv_gate_bottom]}]
+    }
+    return [expr {[template::get lv_nwell_top] - [template::lv_nwell_bottom] - 2 * [rule NW_c]}]
+}
+
+proc layout::check_devices {devices} {
+    set widest [template::get widest_cell]
+    set narrowest [expr {[rule Cnt_a] + 2 * [rule Cnt_c]}]
+    foreach device $devices {
+        dict with device {}
+        set where [expr {$flavour eq "hv" ? "hv [string toupper $kind]MOS band" : "lv pocket"}]
+        set wanted [rail_of $kind $flavour]
+        if {$b ne $wanted} {
+            error "layout: the body of $name is $b, the template ties it to $wanted"
+        }
+        set shortest [dict get {n,lv Gat_a1 p,lv Gat_a2 n,hv Gat_a3 p,hv Gat_a4} $kind,$flavour]
+        if {$l < [rule $shortest]} {
+            error "layout: $name has l = [template::um $l] um, under the\
+                [string map {_ .} $shortest] least of [template::um [rule $shortest]] um"
+        }
+        set pitch [expr {$flavour eq "hv" ? [track_pitch $l] : [least_pitch $l]}]
+        if {$ng * $pitch > $widest} {
+            error "layout: $name needs [template::um [expr {$ng * $pitch}]] um for its fingers at\
+                l = [template::um $l] um, more than the widest cell of [template::um $widest] um\
+                (a value without a unit is in metres)"
+        }
+        set finger [finger_width $device]
+        set room [room $kind $flavour]
+        if {$finger > $room} {
+            error "layout: $name has fingers of [template::um $finger] um,\
+                wider than the $where of [template::um $room] um"
+        }
+        if {$finger < $narrowest} {
+            error "layout: $name has fingers of [template::um $finger] um, narrower than a contact\
+                needs ([template::um $narrowest] um)"
+        }
+    }
+}
+
 # the whole cell
 
 proc layout::build {cell order} {
@@ -741,14 +875,7 @@ proc layout::build {cell order} {
         }
         set devices $sorted
     }
-    foreach device $devices {
-        set body [dict get $device b]
-        set wanted [dict get {n,hv VSS p,hv VDDH n,lv VSS p,lv VDDL} \
-            [dict get $device kind],[dict get $device flavour]]
-        if {$body ne $wanted} {
-            error "layout: the body of [dict get $device name] is $body, the template ties it to $wanted"
-        }
-    }
+    check_devices $devices
     set lv [lmap device $devices {expr {[dict get $device flavour] eq "lv" ? $device : [continue]}}]
     set hn [lmap device $devices {expr {[dict get $device flavour] eq "hv" && [dict get $device kind] eq "n" ? $device : [continue]}}]
     set hp [lmap device $devices {expr {[dict get $device flavour] eq "hv" && [dict get $device kind] eq "p" ? $device : [continue]}}]
@@ -774,42 +901,47 @@ proc layout::build {cell order} {
         set sites [expr {max($sites, int(ceil(double($pocket_right + [template::get pocket_margin]) / $site)))}]
     }
     set width [expr {$sites * $site}]
+    if {$width > [template::get widest_cell]} {
+        error "layout: the cell would be [template::um $width] um wide,\
+            more than the widest cell of [template::um [template::get widest_cell]] um"
+    }
     draw_frame
     route
-    label_ports [dict get $cell ports]
+    label_ports [dict get $cell ports] [dict get $cell spelling]
     return $width
 }
 
-# port labels: supplies on their rails, signals on their first Metal1 pin
-proc layout::label_ports {ports} {
+# port labels: supplies on their rails, signals on their first Metal1 pin,
+# each in the spelling of the .subckt line
+proc layout::label_ports {ports spelling} {
     variable labels
     variable pins
-    variable metal
     variable width
     set index 0
     foreach port $ports {
         incr index
+        set text [expr {[dict exists $spelling $port] ? [dict get $spelling $port] : $port}]
         switch -- $port {
             VSS {
-                lappend labels [list $port m1 [expr {$width / 2}] 0 $index inout ground]
+                lappend labels [list $text m1 [expr {$width / 2}] 0 $index inout ground]
                 continue
             }
             VDDH {
-                lappend labels [list $port m1 [expr {$width / 2}] [template::get row_height] $index inout power]
+                lappend labels [list $text m1 [expr {$width / 2}] [template::get row_height] $index inout power]
                 continue
             }
             VDDL {
                 set y [expr {([template::get vddl_rail 0] + [template::get vddl_rail 1]) / 2}]
-                lappend labels [list $port m3 [expr {$width / 2}] $y $index inout power]
+                lappend labels [list $text m3 [expr {$width / 2}] $y $index inout power]
                 continue
             }
         }
         if {![dict exists $pins $port]} {
             error "layout: port $port touches no device"
         }
-        set pin [lindex [dict get $pins $port] 0]
-        lassign $pin x low high kind
-        set direction [expr {$kind eq "gate" ? "input" : "output"}]
-        lappend labels [list $port m1 $x [expr {($low + $high) / 2}] $index $direction signal]
+        set list [dict get $pins $port]
+        lassign [lindex $list 0] x low high
+        set direction [expr {[lsearch -index 3 $list contact] >= 0 ? "output" : "input"}]
+        lappend labels [list $text m1 $x [expr {($low + $high) / 2}] $index $direction signal]
     }
 }

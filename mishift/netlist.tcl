@@ -5,6 +5,7 @@ namespace eval netlist {
         sg13_hv_nmos {n hv}
         sg13_hv_pmos {p hv}
     }
+    variable supplies {VDDH VDDL VSS}
     variable scale {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6}
 }
 
@@ -49,7 +50,10 @@ proc netlist::lines {text} {
     return $result
 }
 
-# a dict: name, ports, devices (each a dict of name kind flavour d g s b w l ng)
+# a dict: name, ports, spelling, devices (each a dict of name model kind
+# flavour d g s b w l ng); SPICE ignores case, so every net takes one
+# spelling, the supplies their upper-case one and the other ports theirs,
+# and spelling keeps each port's own for its label
 proc netlist::load {path cell} {
     variable kinds
     if {![file readable $path]} {
@@ -62,6 +66,8 @@ proc netlist::load {path cell} {
     set inside 0
     set reading 0
     set ports {}
+    set spelling {}
+    set names {}
     set devices {}
     if {[catch {lines $text} entries]} {
         error "netlist: $path: $entries"
@@ -79,15 +85,22 @@ proc netlist::load {path cell} {
             }
             set inside 1
             set reading 0
-            if {[lindex $line 1] eq $cell} {
+            if {[string equal -nocase [lindex $line 1] $cell]} {
                 if {$found} {
                     error "$where: a second subcircuit $cell"
                 }
                 set reading 1
                 set found 1
-                set ports [lrange $line 2 end]
-                if {![llength $ports]} {
+                if {$count < 3} {
                     error "$where: $cell has no ports"
+                }
+                foreach port [lrange $line 2 end] {
+                    if {[dict exists $names [string tolower $port]]} {
+                        error "$where: port $port is listed twice"
+                    }
+                    set net [net_name names $port]
+                    lappend ports $net
+                    dict set spelling $net $port
                 }
             }
             continue
@@ -113,12 +126,15 @@ proc netlist::load {path cell} {
             error "$where: a device needs d g s b and a model: '$line'"
         }
         lassign $line name d g s b model
+        set model [string tolower $model]
         if {![dict exists $kinds $model]} {
             error "$where: unknown device $model"
         }
         lassign [dict get $kinds $model] kind flavour
-        set device [dict create name $name model $model kind $kind flavour $flavour \
-            d $d g $g s $s b $b ng 1]
+        set device [dict create name $name model $model kind $kind flavour $flavour ng 1]
+        foreach terminal {d g s b} net [list $d $g $s $b] {
+            dict set device $terminal [net_name names $net]
+        }
         foreach parameter [lrange $line 6 end] {
             if {![regexp {^([A-Za-z_]+)=(\S+)$} $parameter -> key value]} {
                 error "$where: cannot read parameter '$parameter'"
@@ -163,5 +179,63 @@ proc netlist::load {path cell} {
     if {!$found} {
         error "netlist: $path has no subcircuit $cell"
     }
-    return [dict create name $cell ports $ports devices $devices]
+    check_nets "netlist: $path" $cell $ports $devices
+    return [dict create name $cell ports $ports spelling $spelling devices $devices]
+}
+
+# one spelling per net, whatever the case it is written in
+proc netlist::net_name {namesVar net} {
+    variable supplies
+    upvar 1 $namesVar names
+    set key [string tolower $net]
+    if {![dict exists $names $key]} {
+        set index [lsearch -exact [string tolower $supplies] $key]
+        dict set names $key [expr {$index >= 0 ? [lindex $supplies $index] : $net}]
+    }
+    return [dict get $names $key]
+}
+
+# every cell carries the three supply rails, and an internal net must both
+# be driven and lead somewhere; a series node of a stack does both
+proc netlist::check_nets {where cell ports devices} {
+    variable supplies
+    foreach supply $supplies {
+        if {$supply ni $ports} {
+            error "$where: $cell has no port $supply, and every cell carries the VDDH, VDDL and VSS rails"
+        }
+    }
+    set gates {}
+    set terminals {}
+    foreach device $devices {
+        set name [dict get $device name]
+        dict lappend gates [dict get $device g] $name
+        foreach terminal {d s} {
+            dict lappend terminals [dict get $device $terminal] [list $name [dict get $device kind] $terminal]
+        }
+    }
+    set nets [lsort -unique [concat [dict keys $gates] [dict keys $terminals]]]
+    foreach net $nets {
+        if {$net in $ports} {
+            continue
+        }
+        set driven [expr {[dict exists $gates $net] ? [dict get $gates $net] : {}}]
+        set touched [expr {[dict exists $terminals $net] ? [dict get $terminals $net] : {}}]
+        if {![llength $touched]} {
+            error "$where: net $net drives the gate of [join $driven {, }] but no device drives it\
+                and it is no port of $cell"
+        }
+        if {[llength $driven]} {
+            continue
+        }
+        set kinds [lsort -unique [lmap entry $touched {lindex $entry 1}]]
+        if {[llength $kinds] > 1} {
+            error "$where: net $net joins NMOS and PMOS diffusion but drives no gate and is no port\
+                of $cell, so it is an output that goes nowhere"
+        }
+        if {[llength $touched] == 1} {
+            lassign [lindex $touched 0] name kind terminal
+            error "$where: net $net ends on the [dict get {d drain s source} $terminal] of $name\
+                and leads nowhere, for it drives no gate and is no port of $cell"
+        }
+    }
 }

@@ -20,6 +20,7 @@ namespace eval template {
         pin_rows        {840 6720}
         pin_pitch       420
         track_offset    240
+        widest_cell     48000
     }
 }
 
@@ -57,96 +58,112 @@ proc template::snap {nm} {
     return [expr {(($nm + 4) / 5) * 5}]
 }
 
-# each entry: rule, what is measured, the measured value in nm, and the least
-# value the rule allows; the cell alone, flipped across either rail and at a
-# row end all reduce to these distances
+# each entry: the deck's rule, what is measured and the measured value in
+# nm, which must be at least the rule's value; the cell alone, flipped across
+# either rail and at a row end all reduce to these distances. pSD.c1 and
+# Gat.c set how far the tie implant and the gate end caps reach, and enter
+# the pSD.j1, pSD.j and Gat.d rows.
 proc template::clearances {} {
     set tie_psd_top [expr {[get substrate_tie 1] + [rule pSD_c1]}]
     set strip [strip_top]
-    set pmos_psd_bottom [expr {[get pgate 0] - [rule pSD_i1]}]
-    set pmos_psd_top [expr {[get pgate 1] + [rule pSD_i1]}]
     set lv_nwell [lv_nwell_bottom]
     set via_half [expr {[rule V1_a] / 2 + [rule V1_c1]}]
     set tie_height [expr {[get substrate_tie 1] - [get substrate_tie 0]}]
     set well_tie_height [expr {[get well_tie 1] - [get well_tie 0]}]
     set rail_width [expr {[get vddl_rail 1] - [get vddl_rail 0]}]
     set rail_centre [expr {([get vddl_rail 0] + [get vddl_rail 1]) / 2}]
-    set lv_room [expr {[get lv_nwell_top] - $lv_nwell - 2 * [rule NW_c]}]
+    set m2_width [expr {[rule V1_a] + 2 * [rule Mn_c]}]
+    set row_offset [expr {($rail_centre - [get pin_rows 0]) % [get pin_pitch]}]
+    set row_offset [expr {min($row_offset, [get pin_pitch] - $row_offset)}]
+    # abutted cells whose oxide overlaps leave no gap, which TGO.e allows
+    set tgo_gap [expr {-2 * [get tgo_side]}]
+    set diffusion_half [expr {[rule Cnt_a] / 2 + [rule Cnt_c]}]
     list \
         [list NW.b1 "VDDL NWell top to VDDH NWell" \
-            [expr {[get nwell_bottom] - [get lv_nwell_top]}] [rule NW_b1]] \
+            [expr {[get nwell_bottom] - [get lv_nwell_top]}]] \
         [list NW.b1 "VDDL NWell to a flipped neighbour's VDDL NWell" \
-            [expr {2 * $lv_nwell}] [rule NW_b1]] \
-        [list NW.d1 "VDDH NWell to hv NMOS gates" \
-            [expr {[get nwell_bottom] - [get ngate 1]}] [rule NW_d1]] \
-        [list NW.c1 "VDDH NWell to hv PMOS gates" \
-            [expr {[get pgate 0] - [get nwell_bottom]}] [rule NW_c1]] \
-        [list NW.e1 "VDDH NWell below the well tie" \
-            [expr {[get well_tie 0] - [get nwell_bottom]}] [rule NW_e1]] \
+            [expr {2 * $lv_nwell}]] \
+        [list NW.d1 "VDDH NWell to hv NMOS Activ" \
+            [expr {[get nwell_bottom] - [get ngate 1]}]] \
+        [list NW.c1 "VDDH NWell enclosure of hv PMOS Activ" \
+            [expr {[get pgate 0] - [get nwell_bottom]}]] \
+        [list NW.e1 "VDDH NWell enclosure of the well tie" \
+            [expr {[get well_tie 0] - [get nwell_bottom]}]] \
         [list NW.f1 "VDDH NWell to the substrate tie" \
-            [expr {[get nwell_bottom] - [get substrate_tie 1]}] [rule NW_f1]] \
+            [expr {[get nwell_bottom] - [get substrate_tie 1]}]] \
         [list NW.f "VDDL NWell to the substrate tie" \
-            [expr {$lv_nwell - [get substrate_tie 1]}] [rule NW_f]] \
-        [list NW.c "room for lv PMOS in the VDDL NWell" $lv_room [rule Act_a]] \
-        [list pSD.j1 "substrate tie implant to hv NMOS gates" \
-            [expr {[get ngate 0] - $tie_psd_top}] [rule pSD_j1]] \
-        [list pSD.j1 "hv PMOS implant to hv NMOS gates" \
-            [expr {$pmos_psd_bottom - [get ngate 1]}] [rule pSD_j1]] \
-        [list pSD.i1 "hv PMOS implant above the gates to the well tie" \
-            [expr {[get well_tie 0] - $pmos_psd_top}] [rule pSD_d1]] \
-        [list pSD.d1 "hv PMOS implant to the well tie" \
-            [expr {[get well_tie 0] - $pmos_psd_top}] [rule pSD_d1]] \
-        [list pSD.j "substrate tie implant to lv NMOS gates" \
-            [expr {[get lv_gate_bottom] - $tie_psd_top}] [rule pSD_j]] \
-        [list Gat.c "hv NMOS gate end caps to the substrate tie" \
-            [expr {[get ngate 0] - [rule Gat_c] - [get substrate_tie 1]}] [rule Gat_d]] \
-        [list Gat.d "hv PMOS gate end caps to the well tie" \
-            [expr {[get well_tie 0] - [get pgate 1] - [rule Gat_c]}] [rule Gat_d]] \
-        [list TGO.a "ThickGateOx below the substrate tie" \
-            [expr {[get substrate_tie 0] - [get tgo 0]}] [rule TGO_a]] \
-        [list TGO.a "ThickGateOx above the well tie" \
-            [expr {[get tgo 1] - [get well_tie 1]}] [rule TGO_a]] \
-        [list TGO.a "ThickGateOx past the side edges over the ties" \
-            [get tgo_side] [rule TGO_a]] \
-        [list TGO.b "lv Activ to the ThickGateOx strip under the pocket" \
-            [expr {[get lv_gate_bottom] - $strip}] [rule TGO_b]] \
-        [list TGO.d "lv gates to the ThickGateOx strip under the pocket" \
-            [expr {[get lv_gate_bottom] - $strip}] [rule TGO_d]] \
+            [expr {$lv_nwell - [get substrate_tie 1]}]] \
         [list NW.f1 "VDDL NWell to the substrate tie under the ThickGateOx strip" \
-            [expr {$lv_nwell - [get substrate_tie 1]}] [rule NW_f1]] \
+            [expr {$lv_nwell - [get substrate_tie 1]}]] \
+        [list NW.e "VDDL NWell enclosure of the VDDL tie under the rail's Via2" \
+            [expr {[get lv_nwell_top] - $rail_centre - $diffusion_half}]] \
+        [list Act.a "lv PMOS Activ in the VDDL NWell, NW.c inside both edges" \
+            [expr {[get lv_nwell_top] - $lv_nwell - 2 * [rule NW_c]}]] \
+        [list pSD.j1 "substrate tie implant to hv NMOS gates" \
+            [expr {[get ngate 0] - $tie_psd_top}]] \
+        [list pSD.j1 "hv PMOS implant to hv NMOS gates" \
+            [expr {[get pgate 0] - [rule pSD_i1] - [get ngate 1]}]] \
+        [list pSD.i1 "hv PMOS implant past the gates, up to pSD.d1 below the well tie" \
+            [expr {[get well_tie 0] - [rule pSD_d1] - [get pgate 1]}]] \
+        [list pSD.d1 "hv PMOS implant, pSD.i1 past the gates, to the well tie" \
+            [expr {[get well_tie 0] - [get pgate 1] - [rule pSD_i1]}]] \
+        [list pSD.j "substrate tie implant to lv NMOS gates" \
+            [expr {[get lv_gate_bottom] - $tie_psd_top}]] \
+        [list Gat.d "hv NMOS gate end caps to the substrate tie" \
+            [expr {[get ngate 0] - [rule Gat_c] - [get substrate_tie 1]}]] \
+        [list Gat.d "hv PMOS gate end caps to the well tie" \
+            [expr {[get well_tie 0] - [get pgate 1] - [rule Gat_c]}]] \
+        [list Gat.d "lv NMOS gate end caps to the substrate tie" \
+            [expr {[get lv_gate_bottom] - [rule Gat_c] - [get substrate_tie 1]}]] \
+        [list TGO.a "ThickGateOx below the substrate tie" \
+            [expr {[get substrate_tie 0] - [get tgo 0]}]] \
+        [list TGO.a "ThickGateOx above the well tie" \
+            [expr {[get tgo 1] - [get well_tie 1]}]] \
+        [list TGO.a "ThickGateOx past the side edges over the ties" \
+            [get tgo_side]] \
+        [list TGO.b "lv Activ to the ThickGateOx strip under the pocket" \
+            [expr {[get lv_gate_bottom] - $strip}]] \
+        [list TGO.d "lv gates to the ThickGateOx strip under the pocket" \
+            [expr {[get lv_gate_bottom] - $strip}]] \
         [list TGO.b "pocket to a side neighbour's ThickGateOx" \
-            [expr {[get pocket_margin] - [get tgo_side]}] [rule TGO_b]] \
-        [list TGO.e "ThickGateOx of two abutted cells overlaps" \
-            [expr {2 * [get tgo_side]}] 0] \
-        [list TGO.f "ThickGateOx of one site" \
-            [expr {[get site_width] + 2 * [get tgo_side]}] [rule TGO_f]] \
-        [list Cnt.c "substrate tie height for a contact" $tie_height \
-            [expr {[rule Cnt_a] + 2 * [rule Cnt_c]}]] \
-        [list Cnt.c "well tie height for a contact" $well_tie_height \
-            [expr {[rule Cnt_a] + 2 * [rule Cnt_c]}]] \
+            [expr {[get pocket_margin] - [get tgo_side]}]] \
+        [list TGO.e "gap between the ThickGateOx of two abutted cells" \
+            [expr {$tgo_gap <= 0 ? [rule TGO_e] : $tgo_gap}]] \
+        [list TGO.f "ThickGateOx of a one-site cell" \
+            [expr {[get site_width] + 2 * [get tgo_side]}]] \
+        [list Cnt.c "substrate tie enclosure of its contacts" \
+            [expr {($tie_height - [rule Cnt_a]) / 2}]] \
+        [list Cnt.c "well tie enclosure of its contacts" \
+            [expr {($well_tie_height - [rule Cnt_a]) / 2}]] \
         [list M1.e "lowest signal row to the VSS rail" \
-            [expr {[get pin_rows 0] - $via_half - [get vss_rail 1]}] [rule M1_e]] \
+            [expr {[get pin_rows 0] - $via_half - [get vss_rail 1]}]] \
         [list M1.e "highest signal row to the VDDH rail" \
-            [expr {[get vddh_rail 0] - [get pin_rows 1] - $via_half}] [rule M1_e]] \
-        [list Mn.b "Metal2 signal row pitch" \
-            [expr {[get pin_pitch] - [rule V1_a] - 2 * [rule Mn_c]}] [rule Mn_b]] \
-        [list M1.b "Metal1 signal track pitch" \
-            [expr {[get site_width] - [rule V1_a] - 2 * [rule V1_c]}] [rule M1_b]] \
-        [list Mn.a "VDDL rail width" $rail_width [rule Mn_a]] \
+            [expr {[get vddh_rail 0] - [get pin_rows 1] - $via_half}]] \
+        [list M1.b "Via1 pads on neighbouring Metal1 tracks" \
+            [expr {[get site_width] - [rule V1_a] - 2 * [rule V1_c]}]] \
+        [list Mn.b "Metal2 of neighbouring signal rows" \
+            [expr {[get pin_pitch] - $m2_width}]] \
+        [list Mn.b "Metal2 under the VDDL rail's Via2 to the signal rows beside it" \
+            [expr {$row_offset == 0 ? [get pin_pitch] - $m2_width : $row_offset - $m2_width}]] \
+        [list Mn.a "VDDL rail width" $rail_width] \
+        [list Mn.c "VDDL rail enclosure of its Via2" \
+            [expr {($rail_width - [rule Vn_a]) / 2}]] \
         [list Mn.b "VDDL rail to a flipped neighbour's VDDL rail" \
-            [expr {2 * [get vddl_rail 0]}] [rule Mn_b]] \
-        [list Mn.c1 "VDDL rail on a signal row for its Via2" \
-            [expr {$rail_width - [rule Vn_a] - ($rail_centre % [get pin_pitch] == 0 ? 0 : $rail_width)}] \
-            [expr {2 * [rule Vn_c]}]]
+            [expr {2 * [get vddl_rail 0]}]]
 }
 
-# stops at the first broken rule, naming it
+# lists every broken rule, each with what broke it
 proc template::check {} {
+    set broken {}
     foreach clearance [clearances] {
-        lassign $clearance name what measured least
+        lassign $clearance name what measured
+        set least [rule [string map {. _} $name]]
         if {$measured < $least} {
-            error "template: $name broken: $what is [um $measured] um, the rule asks [um $least] um"
+            lappend broken "$name broken: $what is [um $measured] um, the rule asks [um $least] um"
         }
+    }
+    if {[llength $broken]} {
+        error "template: [join $broken "\ntemplate: "]"
     }
     return [llength [clearances]]
 }

@@ -50,3 +50,97 @@ proc views_left {out cell} {
     }
     return $left
 }
+
+# connectivity of the drawn metal, by geometry alone: shapes on one layer
+# join where they touch, a via joins the layers above and below where it
+# overlaps them; returns the shapes reached from those under a point
+proc reach {layer x y} {
+    set conductors {}
+    foreach shape $layout::shapes {
+        if {[lindex $shape 0] in {m1 v1 m2 v2 m3}} {
+            lappend conductors $shape
+        }
+    }
+    set joins {m1 {m1 v1} v1 {v1 m1 m2} m2 {m2 v1 v2} v2 {v2 m2 m3} m3 {m3 v2}}
+    set reached {}
+    set queue {}
+    foreach shape $conductors {
+        if {[lindex $shape 0] eq $layer && [covers $shape $x $y]} {
+            lappend queue $shape
+            dict set reached $shape 1
+        }
+    }
+    while {[llength $queue]} {
+        set shape [lindex $queue 0]
+        set queue [lrange $queue 1 end]
+        lassign $shape from x0 y0 x1 y1
+        foreach other $conductors {
+            lassign $other to u0 v0 u1 v1
+            if {[dict exists $reached $other] || $to ni [dict get $joins $from]} {
+                continue
+            }
+            set strict [expr {$to ne $from}]
+            set dx [expr {min($x1, $u1) - max($x0, $u0)}]
+            set dy [expr {min($y1, $v1) - max($y0, $v0)}]
+            if {$strict ? ($dx > 0 && $dy > 0) : ($dx >= 0 && $dy >= 0 && $dx + $dy > 0)} {
+                dict set reached $other 1
+                lappend queue $other
+            }
+        }
+    }
+    return [dict keys $reached]
+}
+
+proc covers {shape x y} {
+    lassign $shape - x0 y0 x1 y1
+    expr {$x0 <= $x && $x <= $x1 && $y0 <= $y && $y <= $y1}
+}
+
+proc touched {shapes layer x y} {
+    foreach shape $shapes {
+        if {[lindex $shape 0] eq $layer && [covers $shape $x $y]} {
+            return 1
+        }
+    }
+    return 0
+}
+
+# the middle of a device's poly contact, found under the gate pin that the
+# layout recorded
+proc gate_pad {net device} {
+    foreach pin [dict get $layout::pins $net] {
+        lassign $pin x low high kind name
+        if {$kind ne "gate" || $name ne $device} {
+            continue
+        }
+        foreach shape [lsearch -inline -all -index 0 $layout::shapes pc] {
+            lassign $shape - x0 y0 x1 y1
+            if {$x0 <= $x && $x <= $x1 && $y0 >= $low && $y1 <= $high} {
+                return [list [expr {($x0 + $x1) / 2}] [expr {($y0 + $y1) / 2}]]
+            }
+        }
+    }
+    error "no poly contact under a gate pin of $device on $net"
+}
+
+# points on the three rails and the first pin of a net
+proc rail_point {net} {
+    set x [expr {$layout::width / 2}]
+    switch -- $net {
+        VSS { return [list m1 $x 0] }
+        VDDH { return [list m1 $x [template::get row_height]] }
+        VDDL { return [list m3 $x [expr {([template::get vddl_rail 0] + [template::get vddl_rail 1]) / 2}]] }
+    }
+    lassign [lindex [dict get $layout::pins $net] 0] x low high
+    return [list m1 $x [expr {($low + $high) / 2}]]
+}
+
+# whether the Metal1 over a gate's poly contact is joined to a net
+proc gate_joined {device gate net} {
+    lassign [gate_pad $gate $device] x y
+    touched [reach {*}[rail_point $net]] m1 $x $y
+}
+
+proc nets_joined {a b} {
+    touched [reach {*}[rail_point $a]] {*}[rail_point $b]
+}

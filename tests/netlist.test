@@ -33,6 +33,54 @@ test netlist-widest {fingers as wide as both bands are drawn} -body {
     layout::build [netlist::load [file join $cases widest.spice] case_widest] {}
 } -result 2400
 
+test netlist-case {names are read whatever their case, supplies in upper case} -body {
+    set cell [netlist::load [file join $cases mixed_case.spice] case_mixed]
+    list [dict get $cell ports] [lmap device [dict get $cell devices] {
+        dict with device { list $name $model $d $g $s $b }
+    }]
+} -result {{A Y VDDH VDDL VSS} {{XMN sg13_hv_nmos Y A VSS VSS} {XMP sg13_hv_pmos Y A VDDH VDDH}}}
+
+test netlist-port-spelling {a supply port written in lower case keeps that spelling for its label} -body {
+    set cell [netlist::load [file join $cases corpus case_lower_vss.spice] case_lower_vss]
+    list [dict get $cell ports] [dict get $cell spelling VSS] [lsort -unique [lmap device [dict get $cell devices] {dict get $device s}]]
+} -result {{A Y VDDH VDDL VSS} vss {VDDH VSS}}
+
+test netlist-no-output {an output left off the .subckt line is refused with its name} -body {
+    netlist::load [file join $cases no_port_y.spice] case_no_y
+} -returnCodes error -match glob -result {netlist: *no_port_y.spice: net Y joins NMOS and PMOS diffusion but drives no gate and is no port of case_no_y*}
+
+test netlist-no-input {an input left off the .subckt line is refused with its name} -body {
+    netlist::load [file join $cases no_port_a.spice] case_no_a
+} -returnCodes error -match glob -result {netlist: *no_port_a.spice: net A drives the gate of XMN, XMP but no device drives it*}
+
+test netlist-dangling {a drain that leads nowhere is refused} -body {
+    netlist::load [file join $cases dangling.spice] case_dangling
+} -returnCodes error -match glob -result {netlist: *dangling.spice: net n1 ends on the drain of XMN2 and leads nowhere*}
+
+test netlist-series-node {the node inside a series stack is legal} -body {
+    set cell [netlist::load [file join $cases nand.spice] case_nand]
+    llength [dict get $cell devices]
+} -result 4
+
+test netlist-no-supply-port {a cell without one of the three supply ports is refused} -body {
+    netlist::load [file join $cases no_vddl_port.spice] case_no_vddl
+} -returnCodes error -match glob -result {netlist: *no_vddl_port.spice: case_no_vddl has no port VDDL, *}
+
+test netlist-port-twice {a port listed twice, in any case, is refused} -body {
+    netlist::load [file join $cases port_twice.spice] case_port_twice
+} -returnCodes error -match glob -result {netlist: *port_twice.spice line 1: port y is listed twice}
+
+test netlist-magic-no-output {Magic exits non-zero on an output left off the ports and leaves no view} -body {
+    lassign [synthesise case_no_y [list MISHIFT_NETLIST [file join $cases no_port_y.spice]]] code output out
+    list $code [regexp {mishift: netlist: .*net Y joins NMOS and PMOS diffusion} $output] [views_left $out case_no_y]
+} -result {1 1 {}}
+
+test netlist-magic-no-unit {a length without a unit stops the run at once, naming the device} -body {
+    lassign [synthesise case_no_unit [list MISHIFT_NETLIST [file join $cases no_unit.spice]]] code output out
+    list $code [regexp {mishift: layout: XMP needs \S+ um for its fingers at l = 450000.000 um, more than the widest cell} $output] \
+        [views_left $out case_no_unit]
+} -result {1 1 {}}
+
 test netlist-magic-garbled {Magic exits non-zero on a garbled netlist and leaves no view} -body {
     lassign [synthesise case_garbled [list MISHIFT_NETLIST [file join $cases garbled.spice]]] code output out
     list $code [regexp {mishift: netlist: .*line 3: not a length: 1.5q} $output] [views_left $out case_garbled]

@@ -1,0 +1,6 @@
+* a drain that leads nowhere
+.subckt case_dangling A Y VDDH VDDL VSS
+XMN Y A VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XMP Y A VDDH VDDH sg13_hv_pmos w=1.5u l=0.45u ng=1
+XMN2 n1 A VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+.ends

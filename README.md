@@ -21,11 +21,16 @@ The cells still to come are listed in `signoff/pending`.
 On a fresh machine with the tools below:
 
     make          # draws every cell into build/gds, build/lef and build/mag
-    make test     # draws, runs the unit tests and then signoff on the whole library
+    make test     # draws, runs the unit tests, the stacking check, the corpus and signoff
 
-`make lef` copies the rebuilt LEF views into `lef/`, where they are committed. `make stacking`
-runs the kit's DRC deck on every pair of cells in rows that share a rail, at every site offset,
-and `make report-lsup` renews `reports/lsup_size.md`.
+`make test` runs its stages in turn and prints the time of each: build, unit-tests, stacking
+(`make stacking`, the kit's DRC deck on every pair of cells in rows that share a rail, at every
+site offset), corpus (`make corpus`, signoff's drc and lvs on the netlists of
+`tests/cases/corpus`) and signoff. It stops at the first stage that fails. signoff's run exits 0
+on SIGNOFF OPEN as well as on SIGNOFF PASS, so the last line of its output must be read.
+
+`make lef` copies the rebuilt LEF views into `lef/`, where they are committed, and
+`make report-lsup` renews `reports/lsup_size.md`.
 
 ## Tools
 
@@ -36,6 +41,7 @@ and `make report-lsup` renews `reports/lsup_size.md`.
 | KLayout with its Python module (`$PYTHON_EXE`) | the finishing step |
 | Tcl 8.6 with tcllib | the synthesiser's rule reader and the unit tests |
 | ngspice | schematic benches |
+| GNU make, timeout (coreutils) and patch | the build, the time-out on Magic, signoff's planted faults |
 | signoff | the project's sign-off |
 
 `signoff run signoff/mishift.toml` is the sign-off of the library: DRC, LVS, extraction, LEF,
@@ -47,7 +53,7 @@ reads SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has every fail
 
 | Path | Holds |
 |---|---|
-| mishift/ | the synthesiser and the finishing step |
+| mishift/ | the synthesiser, its driver `mishift/draw` and the finishing step |
 | cells/ | schematics, which are both the synthesiser's input and the LVS reference |
 | benches/ | ngspice benches |
 | lef/ | the committed LEF views |
