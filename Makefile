@@ -14,8 +14,8 @@ BUILT_LEF := $(CELLS:%=build/lef/%.lef) build/lef/mishift_site.lef
 
 all: $(GDS)
 
-# the folder is a prerequisite too, so that adding or removing an order
-# file redraws; a missing schematic is named by mishift/draw
+# The folder is a prerequisite too, so that adding or removing an order file
+# redraws. mishift/draw names a missing schematic.
 build/gds/%.gds: $$(wildcard cells/$$*.spice cells/$$*.order) cells $(SOURCES)
 	@mishift/draw $* cells/$*.spice build
 
@@ -41,9 +41,9 @@ test:
 stacking: all
 	$(PYTHON_EXE) tests/stacking.py build/stacking mishift_tap_1 $(CELLS)
 
-# netlists that exercise the synthesiser, through the kit's DRC and LVS; a
-# netlist that mishift cannot draw leaves no layout, which signoff then
-# fails unless signoff/pending lists it
+# netlists that exercise the synthesiser, through the kit's DRC and LVS
+# A netlist that mishift cannot draw leaves no layout, which signoff fails
+# unless signoff/pending lists it.
 corpus: build/gds/mishift_tap_1.gds
 	-@$(MAKE) --no-print-directory -k $(CORPUS:%=build/corpus/gds/%.gds)
 	signoff run signoff/corpus.toml --only drc,lvs

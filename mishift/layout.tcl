@@ -645,9 +645,8 @@ proc layout::route {} {
     route_rail_gates VDDH
 }
 
-# gates on VSS or VDDH: straight on Metal1 in the gate's own column to the
-# rail, else over a Metal2 row to a Metal1 drop onto the rail in the
-# nearest free track
+# gates on VSS and VDDH, in their own column where it is free, else over a
+# Metal2 row to a drop onto the rail in the nearest free track
 proc layout::route_rail_gates {net} {
     variable pins
     variable width
@@ -687,8 +686,8 @@ proc layout::nearer {x a b} {
     return [expr {abs($a - $x) - abs($b - $x)}]
 }
 
-# hv gates on VDDL in a cell with no pocket, whose VDDL tie would otherwise
-# join them: one Metal2 wire on the row under the VDDL rail and a Via2 up
+# gates on VDDL in a cell with no pocket, and so no VDDL tie, take the
+# Metal2 row under the VDDL rail and a Via2 up to it
 proc layout::route_vddl_gates {} {
     variable pins
     if {![dict exists $pins VDDL]} {
@@ -800,9 +799,9 @@ proc layout::route_net {net {list ""} {rows ""}} {
     return 1
 }
 
-# every device against the room that its band or the pocket gives, before
-# anything is drawn; a SPICE value without a unit is in metres, so l=0.45
-# asks for a gate 0.45 m long
+# room for each device, checked before anything is drawn
+# A SPICE value without a unit is in metres, so l=0.45 asks for a gate 0.45 m
+# long and must stop here.
 
 proc layout::room {kind flavour} {
     if {$flavour eq "hv"} {

@@ -50,10 +50,10 @@ proc netlist::lines {text} {
     return $result
 }
 
-# a dict: name, ports, spelling, devices (each a dict of name model kind
-# flavour d g s b w l ng); SPICE ignores case, so every net takes one
-# spelling, the supplies their upper-case one and the other ports theirs,
-# and spelling keeps each port's own for its label
+# name, ports, spelling and devices of one subcircuit
+# SPICE ignores case. Each net keeps one spelling, the supplies their
+# upper-case names, and spelling holds each port as the .subckt line writes
+# it, for its label.
 proc netlist::load {path cell} {
     variable kinds
     if {![file readable $path]} {
@@ -195,8 +195,8 @@ proc netlist::net_name {namesVar net} {
     return [dict get $names $key]
 }
 
-# every cell carries the three supply rails, and an internal net must both
-# be driven and lead somewhere; a series node of a stack does both
+# supply ports, and internal nets that are driven and lead somewhere
+# The node inside a series stack does both.
 proc netlist::check_nets {where cell ports devices} {
     variable supplies
     foreach supply $supplies {

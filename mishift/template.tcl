@@ -58,11 +58,10 @@ proc template::snap {nm} {
     return [expr {(($nm + 4) / 5) * 5}]
 }
 
-# each entry: the deck's rule, what is measured and the measured value in
-# nm, which must be at least the rule's value; the cell alone, flipped across
-# either rail and at a row end all reduce to these distances. pSD.c1 and
-# Gat.c set how far the tie implant and the gate end caps reach, and enter
-# the pSD.j1, pSD.j and Gat.d rows.
+# rule, what is measured and the value in nm, which must reach the rule's
+# The cell alone, flipped across either rail and at a row end all reduce to
+# these distances. pSD.c1 and Gat.c set how far the tie implant and the gate
+# end caps reach, and enter the pSD.j1, pSD.j and Gat.d rows.
 proc template::clearances {} {
     set tie_psd_top [expr {[get substrate_tie 1] + [rule pSD_c1]}]
     set strip [strip_top]

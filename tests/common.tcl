@@ -51,9 +51,10 @@ proc views_left {out cell} {
     return $left
 }
 
-# connectivity of the drawn metal, by geometry alone: shapes on one layer
-# join where they touch, a via joins the layers above and below where it
-# overlaps them; returns the shapes reached from those under a point
+# connectivity of the drawn metal by geometry alone
+# Shapes on one layer join where they touch, and a via joins the layers above
+# and below where it overlaps them. Returns the shapes reached from those
+# under a point.
 proc reach {layer x y} {
     set conductors {}
     foreach shape $layout::shapes {

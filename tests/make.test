@@ -7,8 +7,7 @@ foreach part {Makefile mishift cells scripts} {
     file copy [file join $root $part] $tree
 }
 
-# runs make in the copy, with env(1) to unset or set variables first;
-# returns {status output}
+# make in the copy after env(1) sets or unsets variables, as {status output}
 proc make_in {environment args} {
     global tree
     set status [catch {exec env {*}$environment make --no-print-directory -C $tree {*}$args 2>@1} output]

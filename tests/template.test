@@ -30,12 +30,13 @@ test template-unknown {a missing template number is an error} -body {
     template::get no_such_number
 } -returnCodes error -result {template: no template number no_such_number}
 
-# each row that a template number can break, with that number 5 nm past the
-# point where the row breaks and 5 nm inside it, worked out by hand from the
-# kit's rule values; where the move breaks other rows as well, only the row
-# named is judged. The VDDL NWell's lower edge is derived from NW.f1 and
-# NW.b1, so its NW.b1, NW.f and NW.f1 rows have no case. The VDDL rail's
-# Via2 must sit on a signal row, so that row's inside case is the template.
+# rows that a template number can break, with the number 5 nm past the point
+# where the row breaks and 5 nm inside it
+# The values were worked out by hand from the kit's rule values. Where a move
+# breaks other rows as well, only the row named is judged. The VDDL NWell's
+# lower edge is derived from NW.f1 and NW.b1, so its NW.b1, NW.f and NW.f1
+# rows have no case. The VDDL rail's Via2 must sit on a signal row, so that
+# row's inside case is the template itself.
 set cases {
     NW.b1 "VDDL NWell top to VDDH NWell" {lv_nwell_top 2825} {lv_nwell_top 2815}
     NW.d1 "VDDH NWell to hv NMOS Activ" {ngate {580 4005}} {ngate {580 3995}}
