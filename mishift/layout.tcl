@@ -433,7 +433,7 @@ proc layout::draw_pocket {devices} {
     set nmos_bottom [template::get lv_gate_bottom]
     set nwell_bottom [template::lv_nwell_bottom]
     set pmos_bottom [expr {$nwell_bottom + [rule NW_c]}]
-    set vddl_y [expr {([template::get vddl_rail 0] + [template::get vddl_rail 1]) / 2}]
+    set vddl_y [template::vddl_centre]
     set tops {}
     set right $x
 
@@ -697,7 +697,7 @@ proc layout::route_vddl_gates {} {
     if {[lsearch -index 3 $list contact] >= 0} {
         return 0
     }
-    set y [expr {([template::get vddl_rail 0] + [template::get vddl_rail 1]) / 2}]
+    set y [template::vddl_centre]
     if {![route_net VDDL $list [list $y]]} {
         error "routing: the gates on VDDL ([join [lmap pin $list {lindex $pin 4}] {, }]) cannot reach\
             the Metal2 row under the VDDL rail"
@@ -930,7 +930,7 @@ proc layout::label_ports {ports spelling} {
                 continue
             }
             VDDL {
-                set y [expr {([template::get vddl_rail 0] + [template::get vddl_rail 1]) / 2}]
+                set y [template::vddl_centre]
                 lappend labels [list $text m3 [expr {$width / 2}] $y $index inout power]
                 continue
             }

@@ -54,6 +54,11 @@ proc template::strip_top {} {
     return [expr {[get tgo 0] + [rule TGO_f]}]
 }
 
+# the VDDL rail's centre line, where its Via2 stacks land
+proc template::vddl_centre {} {
+    return [expr {([get vddl_rail 0] + [get vddl_rail 1]) / 2}]
+}
+
 proc template::snap {nm} {
     return [expr {(($nm + 4) / 5) * 5}]
 }
@@ -70,7 +75,7 @@ proc template::clearances {} {
     set tie_height [expr {[get substrate_tie 1] - [get substrate_tie 0]}]
     set well_tie_height [expr {[get well_tie 1] - [get well_tie 0]}]
     set rail_width [expr {[get vddl_rail 1] - [get vddl_rail 0]}]
-    set rail_centre [expr {([get vddl_rail 0] + [get vddl_rail 1]) / 2}]
+    set rail_centre [vddl_centre]
     set m2_width [expr {[rule V1_a] + 2 * [rule Mn_c]}]
     set row_offset [expr {($rail_centre - [get pin_rows 0]) % [get pin_pitch]}]
     set row_offset [expr {min($row_offset, [get pin_pitch] - $row_offset)}]

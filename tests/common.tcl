@@ -130,7 +130,7 @@ proc rail_point {net} {
     switch -- $net {
         VSS { return [list m1 $x 0] }
         VDDH { return [list m1 $x [template::get row_height]] }
-        VDDL { return [list m3 $x [expr {([template::get vddl_rail 0] + [template::get vddl_rail 1]) / 2}]] }
+        VDDL { return [list m3 $x [template::vddl_centre]] }
     }
     lassign [lindex [dict get $layout::pins $net] 0] x low high
     return [list m1 $x [expr {($low + $high) / 2}]]
