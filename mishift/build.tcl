@@ -21,7 +21,7 @@ proc build {here} {
     foreach stale [list mag/$cell.mag magic/$cell.gds magic/$cell.finish lef/$cell.lef gds/$cell.gds] {
         file delete -force $out/$stale
     }
-    foreach source {rules template netlist layout views} {
+    foreach source {rules template devices netlist layout views} {
         source $here/$source.tcl
     }
     set pdk [setting PDK_ROOT ""]

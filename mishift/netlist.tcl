@@ -1,10 +1,4 @@
 namespace eval netlist {
-    variable kinds {
-        sg13_lv_nmos {n lv}
-        sg13_lv_pmos {p lv}
-        sg13_hv_nmos {n hv}
-        sg13_hv_pmos {p hv}
-    }
     variable supplies {VDDH VDDL VSS}
     variable scale {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6}
 }
@@ -55,7 +49,6 @@ proc netlist::lines {text} {
 # upper-case names, and spelling holds each port as the .subckt line writes
 # it, for its label.
 proc netlist::load {path cell} {
-    variable kinds
     if {![file readable $path]} {
         error "netlist: cannot read $path"
     }
@@ -127,10 +120,10 @@ proc netlist::load {path cell} {
         }
         lassign $line name d g s b model
         set model [string tolower $model]
-        if {![dict exists $kinds $model]} {
+        if {![devices::known $model]} {
             error "$where: unknown device $model"
         }
-        lassign [dict get $kinds $model] kind flavour
+        lassign [devices::of_model $model] kind flavour
         set device [dict create name $name model $model kind $kind flavour $flavour ng 1]
         foreach terminal {d g s b} net [list $d $g $s $b] {
             dict set device $terminal [net_name names $net]

@@ -3,7 +3,7 @@ namespace import tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set cases [file join $root tests cases]
-foreach part {rules template netlist layout} {
+foreach part {rules template devices netlist layout} {
     source [file join $root mishift $part.tcl]
 }
 set scratch [file join $root build tests [file rootname [file tail [info script]]]-[pid]]

@@ -1,0 +1,201 @@
+# contacts of a column over an Activ span: centres, evenly spread
+proc layout::contact_rows {bottom top} {
+    set size [rule Cnt_a]
+    set pitch [expr {$size + [rule Cnt_b]}]
+    set room [expr {$top - $bottom - 2 * [rule Cnt_c] - $size}]
+    if {$room < 0} {
+        error "layout: Activ of [template::um [expr {$top - $bottom}]] um is too narrow for a contact"
+    }
+    set count [expr {$room / $pitch + 1}]
+    set first [expr {($bottom + $top - ($count - 1) * $pitch) / 2}]
+    set rows {}
+    for {set i 0} {$i < $count} {incr i} {
+        lappend rows [expr {$first + $i * $pitch}]
+    }
+    return $rows
+}
+
+# Metal1 long enough for the least area, grown away from the device
+proc layout::min_length {bottom top direction} {
+    set least [snap [expr {int(ceil(1e6 * [rules::raw M1_d] / [rule M1_a]))}]]
+    if {$top - $bottom >= $least} {
+        return [list $bottom $top]
+    }
+    if {$direction eq "up"} {
+        return [list $bottom [expr {$bottom + $least}]]
+    }
+    return [list [expr {$top - $least}] $top]
+}
+
+# one row of devices: Activ, gates, contacts, Metal1 pins
+
+proc layout::span {edge align width} {
+    if {$align eq "bottom"} {
+        return [list $edge [expr {$edge + $width}]]
+    }
+    return [list [expr {$edge - $width}] $edge]
+}
+
+# Activ of a chain: each gate at its own finger width, each contact column as
+# wide as its wider neighbour, stepping down clear of a narrower gate
+proc layout::draw_chain {columns kind flavour edge align gate_side supply_side} {
+    set half [diffusion_half]
+    set diffusion [devices::get $kind $flavour diffusion]
+    set contact [devices::get $kind $flavour contact]
+    set contact_half [expr {[rule Cnt_a] / 2}]
+    set endcap [rule M1_c1]
+    set count [llength $columns]
+    set neighbour_gap {}
+    for {set i 1} {$i < $count} {incr i 2} {
+        set pitch [expr {[lindex $columns $i+1 1] - [lindex $columns $i-1 1]}]
+        lappend neighbour_gap [expr {$pitch / 2 - [rule M1_a]}]
+    }
+    set neighbour_gap [tcl::mathfunc::min {*}$neighbour_gap]
+    for {set i 0} {$i < $count} {incr i} {
+        lassign [lindex $columns $i] type x net device
+        if {$type eq "gate"} {
+            set width [finger_width $device]
+            lassign [span $edge $align $width] bottom top
+            add $diffusion [lindex $columns $i-1 1] $bottom [lindex $columns $i+1 1] $top
+            draw_gate $x $net [dict get $device name] [dict get $device l] $bottom $top $gate_side $neighbour_gap
+            continue
+        }
+        set left [expr {$x - $half}]
+        set right [expr {$x + $half}]
+        set width 0
+        foreach side {-1 1} {
+            set gate [lindex $columns [expr {$i + $side}]]
+            if {$gate ne ""} {
+                set width [expr {max($width, [finger_width [lindex $gate 3]])}]
+            }
+        }
+        foreach side {-1 1} {
+            set gate [lindex $columns [expr {$i + $side}]]
+            if {$gate eq "" || [finger_width [lindex $gate 3]] == $width} {
+                continue
+            }
+            set clear [expr {[lindex $gate 1] - $side * ([dict get [lindex $gate 3] l] / 2 + [rule Gat_d])}]
+            if {$side < 0} {
+                set left $clear
+            } else {
+                set right $clear
+            }
+            if {abs($clear - $x) < $contact_half + [rule Cnt_c]} {
+                error "layout: no room to step the Activ beside [dict get [lindex $gate 3] name]"
+            }
+        }
+        lassign [span $edge $align $width] bottom top
+        add $diffusion $left $bottom $right $top
+        set rows [contact_rows $bottom $top]
+        foreach y $rows {
+            add $contact [expr {$x - $contact_half}] [expr {$y - $contact_half}] \
+                [expr {$x + $contact_half}] [expr {$y + $contact_half}]
+        }
+        set stretch $gate_side
+        if {$neighbour_gap < [rule M1_b]} {
+            set stretch [expr {$gate_side eq "up" ? "down" : "up"}]
+        }
+        set stripe_bottom [expr {[lindex $rows 0] - $contact_half - $endcap}]
+        set stripe_top [expr {[lindex $rows end] + $contact_half + $endcap}]
+        draw_terminal $x $net $stripe_bottom $stripe_top $kind $flavour $supply_side $stretch
+    }
+}
+
+proc layout::draw_terminal {x net bottom top kind flavour supply_side stretch} {
+    variable supplies
+    set half [expr {[rule M1_a] / 2}]
+    set rail [devices::rail $kind $flavour]
+    if {$net in $supplies && $net ne $rail} {
+        error "layout: $net on a [string toupper $flavour] [string toupper $kind]MOS diffusion is not drawn"
+    }
+    if {$net eq $rail && $rail ne "VDDL"} {
+        if {$supply_side eq "down"} {
+            add m1 [expr {$x - $half}] 0 [expr {$x + $half}] $top $net
+        } else {
+            add m1 [expr {$x - $half}] $bottom [expr {$x + $half}] [template::get row_height] $net
+        }
+        return
+    }
+    lassign [min_length $bottom $top $stretch] bottom top
+    add m1 [expr {$x - $half}] $bottom [expr {$x + $half}] $top $net
+    pin $net $x $bottom $top contact
+}
+
+# a gate with its contact beyond the Activ, on the side named
+proc layout::draw_gate {x net device length bottom top side neighbour_gap} {
+    set contact_half [expr {[rule Cnt_a] / 2}]
+    set pad_half [expr {$contact_half + [rule Cnt_d]}]
+    set endcap [rule Gat_c]
+    set metal_half [expr {[rule M1_a] / 2}]
+    set metal_end [expr {$contact_half + [rule M1_c1]}]
+    set offset [expr {[rule Cnt_e] + $contact_half}]
+    if {$neighbour_gap < [rule M1_b]} {
+        set offset [expr {max($offset, [rule M1_b] - [rule Cnt_c] + [rule M1_c1] + $metal_end)}]
+    }
+    set poly_half [expr {max($length / 2, $pad_half)}]
+    if {$side eq "up"} {
+        set y [expr {$top + $offset}]
+        add poly [expr {$x - $length / 2}] [expr {$bottom - $endcap}] \
+            [expr {$x + $length - $length / 2}] $y
+    } else {
+        set y [expr {$bottom - $offset}]
+        add poly [expr {$x - $length / 2}] $y [expr {$x + $length - $length / 2}] \
+            [expr {$top + $endcap}]
+    }
+    add poly [expr {$x - $poly_half}] [expr {$y - $pad_half}] [expr {$x + $poly_half}] [expr {$y + $pad_half}]
+    add pc [expr {$x - $contact_half}] [expr {$y - $contact_half}] \
+        [expr {$x + $contact_half}] [expr {$y + $contact_half}]
+    set grow [expr {$neighbour_gap < [rule M1_b] ? "away" : "over"}]
+    set direction [expr {($side eq "up") == ($grow eq "away") ? "up" : "down"}]
+    lassign [min_length [expr {$y - $metal_end}] [expr {$y + $metal_end}] $direction] low high
+    add m1 [expr {$x - $metal_half}] $low [expr {$x + $metal_half}] $high $net
+    pin $net $x $low $high gate $device
+}
+
+proc layout::m2_least_length {} {
+    set width [expr {[rule V1_a] + 2 * [rule Mn_c]}]
+    return [expr {2 * [snap [expr {int(ceil(1e6 * [rules::raw Mn_d] / $width / 2))}]]}]
+}
+
+proc layout::via_stack {x y net} {
+    set via_half [expr {[rule V1_a] / 2}]
+    set m1_half [expr {$via_half + [rule V1_c]}]
+    set m1_end [expr {$via_half + [rule V1_c1]}]
+    set m2_half [expr {$via_half + [rule Mn_c]}]
+    set m2_end [expr {max($via_half + [rule Vn_c1], [m2_least_length] / 2)}]
+    add m1 [expr {$x - $m1_half}] [expr {$y - $m1_end}] [expr {$x + $m1_half}] [expr {$y + $m1_end}] $net
+    add v1 [expr {$x - $via_half}] [expr {$y - $via_half}] [expr {$x + $via_half}] [expr {$y + $via_half}] $net
+    add m2 [expr {$x - $m2_end}] [expr {$y - $m2_half}] [expr {$x + $m2_end}] [expr {$y + $m2_half}] $net
+    add v2 [expr {$x - $via_half}] [expr {$y - $via_half}] [expr {$x + $via_half}] [expr {$y + $via_half}] $net
+}
+
+# ties, wells and rails across the whole cell
+
+proc layout::draw_frame {} {
+    variable width
+    set height [template::get row_height]
+    set contact_half [expr {[rule Cnt_a] / 2}]
+    lassign [template::get substrate_tie] tie_low tie_high
+    lassign [template::get well_tie] well_low well_high
+    add hvpsd 0 $tie_low $width $tie_high
+    add hvnsd 0 $well_low $width $well_high
+    set tie_y [expr {($tie_low + $tie_high) / 2}]
+    set well_y [expr {($well_low + $well_high) / 2}]
+    set track 0
+    while {[set x [track_x $track]] < $width} {
+        add hvpsc [expr {$x - $contact_half}] [expr {$tie_y - $contact_half}] \
+            [expr {$x + $contact_half}] [expr {$tie_y + $contact_half}]
+        add hvnsc [expr {$x - $contact_half}] [expr {$well_y - $contact_half}] \
+            [expr {$x + $contact_half}] [expr {$well_y + $contact_half}]
+        incr track
+    }
+    set enclosure [rule NW_e1]
+    add nwell [expr {-$enclosure}] [template::get nwell_bottom] \
+        [expr {$width + $enclosure}] [expr {$well_high + $enclosure}]
+    lassign [template::get vss_rail] low high
+    add m1 0 $low $width $high VSS
+    lassign [template::get vddh_rail] low high
+    add m1 0 $low $width $high VDDH
+    lassign [template::get vddl_rail] low high
+    add m3 0 $low $width $high VDDL
+}

@@ -1,0 +1,164 @@
+# devices and chains
+
+proc layout::finger_width {device} {
+    return [expr {[dict get $device w] / [dict get $device ng]}]
+}
+
+# nets along a device from one end: a g b g a ...
+proc layout::sequence {device first} {
+    set a [dict get $device $first]
+    set b [dict get $device [expr {$first eq "s" ? "d" : "s"}]]
+    set nets [list $a]
+    for {set finger 0} {$finger < [dict get $device ng]} {incr finger} {
+        lappend nets [dict get $device g] [expr {$finger % 2 ? $a : $b}]
+    }
+    return $nets
+}
+
+proc layout::ends {device} {
+    set nets [sequence $device s]
+    return [list [lindex $nets 0] [lindex $nets end]]
+}
+
+# devices in order, chained where a diffusion net is shared, preferring equal
+# finger widths; each chain is a list of {device first-terminal}
+proc layout::chains {devices {mixed 0}} {
+    set remaining $devices
+    set chains {}
+    while {[llength $remaining]} {
+        set device [lindex $remaining 0]
+        set remaining [lrange $remaining 1 end]
+        set first s
+        foreach side {s d} {
+            set right [lindex [sequence $device $side] end]
+            if {[partner $remaining $right [finger_width $device] $mixed] >= 0} {
+                set first $side
+                break
+            }
+        }
+        set chain [list [list $device $first]]
+        set right [lindex [sequence $device $first] end]
+        while {[set index [partner $remaining $right [finger_width $device] $mixed]] >= 0} {
+            set next [lindex $remaining $index]
+            set remaining [lreplace $remaining $index $index]
+            set side [expr {[lindex [sequence $next s] 0] eq $right ? "s" : "d"}]
+            lappend chain [list $next $side]
+            set right [lindex [sequence $next $side] end]
+        }
+        lappend chains $chain
+    }
+    return $chains
+}
+
+proc layout::reverse {chain} {
+    set result {}
+    foreach link [lreverse $chain] {
+        lassign $link device side
+        if {[dict get $device ng] % 2} {
+            set side [expr {$side eq "s" ? "d" : "s"}]
+        }
+        lappend result [list $device $side]
+    }
+    return $result
+}
+
+proc layout::right_net {chain} {
+    lassign [lindex $chain end] device side
+    return [lindex [sequence $device $side] end]
+}
+
+proc layout::left_net {chain} {
+    lassign [lindex $chain 0] device side
+    return [lindex [sequence $device $side] 0]
+}
+
+# the first device with an end on net, of the same finger width if there is one
+proc layout::partner {devices net width mixed} {
+    set other -1
+    set index 0
+    foreach device $devices {
+        if {$net in [ends $device]} {
+            if {[finger_width $device] == $width} {
+                return $index
+            }
+            if {$mixed && $other < 0} {
+                set other $index
+            }
+        }
+        incr index
+    }
+    return $other
+}
+
+# contact and gate columns of a chain from x, with a pitch function
+proc layout::columns {chain x pitch_command} {
+    set columns {}
+    set first 1
+    foreach link $chain {
+        lassign $link device side
+        set nets [sequence $device $side]
+        if {$first} {
+            lappend columns [list contact $x [lindex $nets 0] $device]
+            set first 0
+        }
+        set length [dict get $device l]
+        set pitch [{*}$pitch_command $length]
+        foreach {gate net} [lrange $nets 1 end] {
+            lappend columns [list gate [expr {$x + $pitch / 2}] $gate $device]
+            incr x $pitch
+            lappend columns [list contact $x $net $device]
+        }
+    }
+    return $columns
+}
+
+proc layout::least_pitch {length} {
+    return [snap [expr {$length + 2 * [rule Cnt_f] + [rule Cnt_a]}]]
+}
+
+proc layout::track_pitch {length} {
+    set site [template::get site_width]
+    set least [expr {$length + 2 * [rule Cnt_f] + [rule Cnt_a]}]
+    return [expr {int(ceil(double($least) / $site)) * $site}]
+}
+
+proc layout::diffusion_half {} {
+    return [expr {[rule Cnt_a] / 2 + [rule Cnt_c]}]
+}
+
+# the hv bands
+
+proc layout::band_limits {kind} {
+    if {$kind eq "n"} {
+        return [template::get ngate]
+    }
+    return [template::get pgate]
+}
+
+proc layout::draw_band {devices kind first_track} {
+    set limits [band_limits $kind]
+    set site [template::get site_width]
+    set gap_tracks [expr {int(ceil(double(2 * [diffusion_half] + [rule Act_b]) / $site))}]
+    set track $first_track
+    set last_track $first_track
+    set mixed 1
+    foreach device $devices {
+        set length [dict get $device l]
+        if {$length < [rule Cnt_a] + 2 * [rule Cnt_d] ||
+            [track_pitch $length] < $length + 2 * ([rule Gat_d] + [rule Cnt_c]) + [rule Cnt_a]} {
+            set mixed 0
+        }
+    }
+    foreach chain [chains $devices $mixed] {
+        set x [track_x $track]
+        set columns [columns $chain $x track_pitch]
+        if {$kind eq "n"} {
+            draw_chain $columns n hv [lindex $limits 0] bottom up down
+        } else {
+            draw_chain $columns p hv [lindex $limits 1] top down up
+        }
+        set last_track [expr {([lindex $columns end 1] - [template::get track_offset]) / $site}]
+        set track [expr {$last_track + $gap_tracks}]
+    }
+    return $last_track
+}
