@@ -8,7 +8,7 @@ SOURCES := $(wildcard mishift/*.tcl) mishift/finish.py mishift/draw
 GDS := $(CELLS:%=build/gds/%.gds)
 BUILT_LEF := $(CELLS:%=build/lef/%.lef) build/lef/mishift_site.lef
 
-.PHONY: all lef test stacking corpus report-lsup clean
+.PHONY: all lef test stacking corpus report-lsup report-parasitics clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -46,11 +46,17 @@ stacking: all
 # unless signoff/pending lists it.
 corpus: build/gds/mishift_tap_1.gds
 	-@$(MAKE) --no-print-directory -k $(CORPUS:%=build/corpus/gds/%.gds)
-	signoff run signoff/corpus.toml --only drc,lvs
+	@status=0; signoff run signoff/corpus.toml --only drc,lvs || status=$$?; \
+	tclsh scripts/corpus_count.tcl signoff/corpus.toml build/signoff/corpus/report.json || status=1; \
+	exit $$status
 
 # sizing runs of mishift_lsup_1 into reports/lsup_size.md
 report-lsup:
 	benches/lsup_report.sh
+
+# delays of mishift_lsup_1 and sg13g2_LevelUp, schematic against extracted
+report-parasitics: all
+	benches/parasitics.sh
 
 clean:
 	rm -rf build

@@ -7,7 +7,10 @@ Findings 12 to 16 were found while the synthesiser was written and run against t
 and signoff. Findings 17 to 22 come from a review of the changed template by one reviewer who had
 only the plan and the template as built, with probes on the kit's DRC deck. Findings 23 to 31
 come from a review of the landed core that was tried as a new user would try it on a clean
-clone. A cover that names a ``signoff/pending`` row is not built yet.
+clone. Findings 32 to 40 come from a review of the routing change (several Metal2 rows for a net,
+any number of chains in the pocket, the placement search) by one reviewer who had only the
+requirements and the plan as changed, and finding 41 from the delay bench of mishift_lsup_1. A
+cover that names a ``signoff/pending`` row is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -262,3 +265,79 @@ clone. A cover that names a ``signoff/pending`` row is not built yet.
      - low
      - The text is corrected.
      - None; text only.
+   * - 32
+     - Two pocket cells abutted with their pockets facing, one of them flipped about Y, would
+       leave ThickGateOx narrower than TGO.f between the two openings.
+     - high
+     - None needed. The finishing step runs the opening through the side edge wherever the oxide
+       beside it would be narrower than TGO.f, so facing openings merge.
+     - signoff abutment (every pair in every flip) in CI, which passed on mishift_lsup_1.
+   * - 33
+     - Metal2 rows block the block router's vertical Metal2 and its access to pins.
+     - high
+     - Not fixed here. It stays open until the block is routed.
+     - ``signoff/pending`` (plan:finding:metal2-rows).
+   * - 34
+     - The charge on latch partners on neighbouring rows is soft, misses their Metal1 side by
+       side and leaves the extracted delay of mishift_lsup_1 out of any check.
+     - high
+     - The placement search and the partner charge brought the rise and fall ratios from 1.244
+       and 1.499 to 1.110 and 1.171. The Metal1 of x and xb in neighbouring columns follows from
+       the cross-coupled chain and is not avoided. ``benches/parasitics.sh`` measures the ratios
+       and ``reports/parasitics.md`` gives them. The fall ratio misses 15%.
+     - ``tests/parasitics.test``, ``tests/routing.test`` (routing-coupling, routing-partners);
+       ``signoff/pending`` (plan:finding:lsup-parasitics).
+   * - 35
+     - The down-shifter's lv PMOS drains reach only the rows across their Activ, and the VDDL
+       tie's Via2 stands in the row at 2.10 um, so x and xb might find no rows out of the pocket.
+     - high
+     - The guard ring stands as high as NW.f allows, a net may take two or three rows, and the
+       pocket chains are ordered and turned by the placement search. The structure routes.
+     - corpus lsdn_pair (drc and lvs in CI); ``tests/routing.test`` (routing-down-shifter,
+       routing-rows, routing-ring-high).
+   * - 36
+     - A Via1 pad in the first or last track ends its Metal2 0.095 um from the side edge, so two
+       abutted cells would be 0.19 um apart where Mn.b asks 0.21 um. Joints and drops could take
+       those tracks.
+     - high
+     - Joints and drops keep off the two edge tracks. Device columns already start one track
+       in. A cell that then routes in no placement is tried once with a spare track, which
+       case_tie needs (2.88 um instead of 2.40 um).
+     - ``tests/routing.test`` (routing-edges, routing-inner-tracks); corpus case_tie.
+   * - 37
+     - Supply gates joined after the signals might stop a build that another placement would
+       finish, and the paths of the pocket's supply columns were not stated.
+     - medium
+     - A placement routes only when its supply gates are joined too, and the next placement is
+       tried when they are not. VSS columns of the lv NMOS run on Metal1 into the VSS rail and
+       VDDL columns are routed to the VDDL tie like a signal net. The manual says so.
+     - corpus case_pocket_rails and case_pocket_vddl_gate (drc and lvs in CI).
+   * - 38
+     - The reroute order, what the count of 3,000 row sets bounds, and the time for a large
+       cell were not stated.
+     - medium
+     - The manual states the reorder rule, that 15 rows give at most 575 sets a net, and the
+       8.9 s that lsdn_pair took to draw.
+     - ``tests/routing.test`` (routing-search-bounded); the corpus stage time in each CI log.
+   * - 39
+     - The raised guard ring lies outside the template's check.
+     - medium
+     - The ring's top is set NW.f below the VDDH NWell by construction, inside the ThickGateOx
+       opening, and the existing check stops a ring that would come closer.
+     - ``tests/routing.test`` (routing-ring-high); signoff drc on every corpus cell.
+   * - 40
+     - The text left tie-breaks, the order file's reach and the meaning of latch partners
+       unclear.
+     - low
+     - The manual states that placements at one distance come in a fixed order, that an order
+       file fixes the chains of the pocket and the bands, and that partners gate each other's
+       drain or source.
+     - None; text only.
+   * - 41
+     - mishift_lsup_1's extracted delay grew by 24% on the rise and 50% on the fall against its
+       schematic, because the PMOS band started at the first track and x and xb ran side by side
+       across the cell.
+     - high
+     - The PMOS band may start over the NMOS band, placements are compared by their wiring, and
+       a net may take two rows where that is shorter. The fall ratio is 1.171 against 1.15.
+     - ``reports/parasitics.md``; ``signoff/pending`` (plan:finding:lsup-parasitics).

@@ -101,13 +101,23 @@ Steps
      - ``netlist.tcl``
      - reads the one ``.subckt`` of X instances of ``sg13_lv_nmos``, ``sg13_lv_pmos``,
        ``sg13_hv_nmos`` and ``sg13_hv_pmos`` with ``w``, ``l`` and ``ng``, and checks its nets
-   * - placement and drawing
-     - ``layout.tcl``
-     - chains devices that share a diffusion net, draws the hv bands, the lv pocket, ties,
-       wells and rails as rectangles in nm
+   * - devices
+     - ``devices.tcl``
+     - maps each model to its kind and flavour, and each kind to its supply, its diffusion and
+       contact layers and its least gate length
+   * - placement
+     - ``placement.tcl``, ``layout.tcl``
+     - chains devices that share a diffusion net, arranges the chains and places the hv bands;
+       ``layout.tcl`` tries the placements and keeps the best one that routes
+   * - pocket
+     - ``pocket.tcl``
+     - places the lv devices, the VDDL NWell and its tie, and the guard ring
+   * - drawing
+     - ``drawing.tcl``
+     - draws chains, gates, contacts, ties, wells and rails as rectangles in nm
    * - routing
-     - ``layout.tcl``
-     - joins each net on one Metal2 row, reached by Metal1 in the columns of its pins
+     - ``routing.tcl``
+     - joins each net on one to three Metal2 rows, reached by Metal1 in the columns of its pins
    * - views
      - ``views.tcl``
      - paints the rectangles in Magic, labels the ports and writes the views
@@ -233,19 +243,68 @@ contacts lie above the Activ, raised where the contact columns beside them are c
 The hv NMOS band starts right of the pocket, TGO.b and TGO.a or TGO.c clear of the opening in
 ThickGateOx.
 
+The NMOS and PMOS rows of the pocket each take any number of chains, found by the same chain
+finder as the hv bands, left to right in the order of the placement. The guard ring stands as
+high as NW.f to the VDDH NWell allows, so that the Metal2 rows between the lv gates and the ring
+stay free for the pocket's nets. Their gate contacts lie above the Activ and the contact columns
+beside a gate are too close for a Metal1 run past it, so a gate is reached only from a row above
+it and a source or drain only from a row across its own Activ. The run stops when the lv NMOS
+are too wide for the ring to keep NW.f from the VDDH NWell, when the VDDL NWell would pass the
+pocket's top at 2.82 um, when the pocket holds no lv PMOS, or when no placement routes.
+
+Placement
+---------
+
+A cell is placed more than once and the narrowest placement that routes is kept, and among
+those the one with the least signal wiring: the length of every Metal1 and Metal2 shape off the
+supplies, with the parallel run of latch partners on neighbouring rows counted four times more.
+A placement chooses, for the pocket's NMOS and PMOS rows and for the two hv bands, an order of
+the chains and which of them are turned end for end, and it starts the PMOS band at the first
+track, above the first track of the NMOS band, or with its end above the NMOS band's end,
+where that does not widen the cell. Placements are tried in rising distance from the one the
+chain finder gives, a step in the pocket counting one and a step in a band two, up to 48 tried
+and 16 that route. Placements at one distance are taken in a fixed order, so a rebuilt view is
+the same. A placement routes when its signals and its supply gates are all joined. When none
+routes, the placements are tried once more with a spare track at the right edge, which gives a
+gate on the far rail a free track to drop on. With an order file the chains of the pocket and
+the bands keep its order and are not turned, and only the PMOS band's start is chosen.
+
 Routing
 -------
 
 Nets are routed one at a time, the one whose pins span the widest first, and among nets of equal
-span the one with the most columns. The Metal2 rows run
-against the kit's preferred vertical direction for Metal2 and block vertical Metal2 over the
-cell, which the block will have to show it can live with. A net whose pins all lie in
-one column is joined on Metal1 when nothing else is between them. Otherwise every signal row
-from 0.84 um to 6.72 um is tried: Metal1 grows in each pin's column to a Via1 pad on the row, and
-one Metal2 wire joins the pads. A row is taken only when none of its rectangles comes closer to
-another net's Metal1, Metal2 or Via1 than the deck's rule, and among such rows the one with the
-least new Metal1. A net with no such row stops the build with its name; an order file can then
-give another placement.
+span the one with the most columns. The Metal2 rows run against the kit's preferred vertical
+direction for Metal2 and block vertical Metal2 over the cell, which the block will have to show
+it can live with. A net whose pins all lie in one column is joined on Metal1 when nothing else
+is between them.
+
+For any other net, every signal row from 0.84 um to 6.72 um that a column of the net reaches is
+found first: Metal1 grows in the column from its pins to a Via1 pad on the row, and none of its
+rectangles may come closer to another net's Metal1 or Via1 than the deck's rule. Sets of one and
+two of those rows are then tried, and sets of three when no smaller set routes. Each column goes
+to the row of the set that it reaches with the least Metal1, every row takes a Metal2 wire from
+its first to its last column, and neighbouring rows of the set are joined by Metal1 in a column
+of the net or a free track whose stripe reaches both. In the pocket such a joint is found right
+of the guard ring, because Metal1 cannot pass the gates inside it. Joints and drops never use
+the track at either side edge, where a Via1 pad's Metal2 would come within Mn.b of an abutted
+cell's. A set is taken only when its Metal2 keeps
+Mn.b from every other net. Its cost is the new Metal1 and Metal2 length, the joints, four times
+the length that a Metal2 wire runs beside a latch partner's Metal2 on the next row, and a
+charge for each pin of a net still to route that can reach only three rows or fewer and would
+lose one under the wire. The cheapest set is drawn. A via pad under M1.b from a shape of its own
+net is joined to it with Metal1, so that no notch is left.
+
+Latch partners are the nets that gate each other's drain or source in two devices of one kind
+and flavour, such as x and xb of a cross-coupled pair. Their charge keeps them off neighbouring rows
+where another set or placement allows it, which is the rule chosen for the latch nodes.
+
+When a net finds no set, the nets are routed again from the start with that net first and the
+others in their previous order, until an order comes back that was tried already. That ends the
+placement. Fifteen rows give at most 575 sets for a net, so the count of 3,000 sets per net
+stops only a search on a taller row. The build stops with the message of the chain finder's own
+placement when no placement routes. Drawing the down-shifter's structure (lsdn_pair) took 8.9 s
+in Magic in a run of ``mishift/draw`` on this commit, most of it in placements that do not
+route, against the budget of 10 s a cell.
 
 Gates on a supply are joined to its rail after the signals. A gate on VSS or VDDH is joined on
 Metal1 in its own column when nothing lies between its contact and the rail. Otherwise a Metal2
@@ -276,10 +335,32 @@ the shared rail's own net meets across the rail, so the metal rules are left to 
 Corpus
 ------
 
-``tests/cases/corpus`` holds netlists that exercise the synthesiser: gates on every supply, gates
-on the far rail and supplies written in lower case. ``make corpus`` draws them into
-``build/corpus`` and runs signoff's drc and lvs on them through ``signoff/corpus.toml``, with
-mishift_tap_1 as their tap.
+``tests/cases/corpus`` holds netlists that exercise the synthesiser. ``make corpus`` draws them
+into ``build/corpus``, runs signoff's drc and lvs on them through ``signoff/corpus.toml``, with
+mishift_tap_1 as their tap, and prints how many passed both (``scripts/corpus_count.tcl``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlists
+     - Exercise
+   * - case_gate_rails, case_tie, case_lower_vss, case_pocket_rails, case_pocket_vddl_gate
+     - gates on every supply and on the far rail, supplies in lower case
+   * - lsup_buffered, lsup_buffered_out2
+     - the conventional shifter with a buffered input, A, an and ab in the pocket, with one- and
+       two-finger output stages
+   * - lsup_out2, lsup_out4
+     - two- and four-finger output stages
+   * - lsup_smallest, lsup_largest
+     - every finger as narrow as a contact allows, and as wide as the bands and the pocket take
+   * - lsdn_pair
+     - hv pull-downs into a cross-coupled lv PMOS pair on VDDL with an lv output inverter, the
+       down-shifter's structure
+   * - hv_inv2, hv_inv4, hv_buf3, hv_nand2, hv_nor2, hv_aoi21
+     - hv logic with two, three and four fingers
+
+In the run of this commit all 18 corpus netlists passed drc and lvs. A netlist that does not draw
+clean stays in the corpus with a row in ``signoff/pending``.
 
 Cells
 -----

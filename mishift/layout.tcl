@@ -3,6 +3,8 @@
 
 namespace eval layout {
     variable supplies {VDDH VDDL VSS}
+    variable placements_tried 48
+    variable placements_kept 16
 }
 
 foreach part {placement drawing pocket routing} {
@@ -16,6 +18,9 @@ proc layout::reset {} {
     variable labels {}
     variable width 0
     variable opening {}
+    variable partners {}
+    variable demand {}
+    variable spacing {}
 }
 
 layout::reset
@@ -48,32 +53,65 @@ proc layout::gap {a b} {
 }
 
 # the first shape closer than the rule allows, or ""; shapes of one net may
-# touch but never leave a gap under the rule between them
-proc layout::clash {layer rect net} {
+# touch but never leave a gap under the rule between them, unless same is
+# -net, where the caller fills such gaps itself; among, where given, holds
+# the only shapes that can come that close
+proc layout::clash {layer rect net {same ""} {among -all}} {
     variable metal
-    if {![dict exists $metal $layer]} {
-        return ""
+    if {$among eq "-all"} {
+        if {![dict exists $metal $layer]} {
+            return ""
+        }
+        set among [dict get $metal $layer]
     }
-    # the wide-line spacing is kept whatever the parallel run
-    switch -- $layer {
-        m1 { set space [rule M1_b]; set wide [rule M1_e]; set threshold [rule M1_e_w] }
-        m2 { set space [rule Mn_b]; set wide [rule Mn_e]; set threshold [rule Mn_e_w] }
-        v1 { set space [rule V1_b]; set wide $space; set threshold 0 }
-        default { error "layout: no spacing for $layer" }
-    }
-    foreach other [dict get $metal $layer] {
-        set other_net [lindex $other 4]
-        lassign $other x0 y0 x1 y1
-        set least [expr {min($x1 - $x0, $y1 - $y0) > $threshold ? $wide : $space}]
-        set apart [gap $rect [lrange $other 0 3]]
-        if {$other_net eq $net && $apart <= 0} {
+    lassign [spacing $layer] space wide threshold
+    lassign $rect ax0 ay0 ax1 ay1
+    foreach other $among {
+        lassign $other x0 y0 x1 y1 other_net
+        set apart [expr {max($x0 - $ax1, $ax0 - $x1, $y0 - $ay1, $ay0 - $y1)}]
+        if {$apart >= $wide} {
             continue
         }
+        if {$other_net eq $net && ($apart <= 0 || $same eq "-net")} {
+            continue
+        }
+        # the wide-line spacing is kept whatever the parallel run
+        set least [expr {min($x1 - $x0, $y1 - $y0) > $threshold ? $wide : $space}]
         if {$apart < $least} {
             return $other
         }
     }
     return ""
+}
+
+# least spacing, wide-line spacing and the width that makes a line wide
+proc layout::spacing {layer} {
+    variable spacing
+    if {![dict exists $spacing $layer]} {
+        switch -- $layer {
+            m1 { dict set spacing m1 [list [rule M1_b] [rule M1_e] [rule M1_e_w]] }
+            m2 { dict set spacing m2 [list [rule Mn_b] [rule Mn_e] [rule Mn_e_w]] }
+            v1 { dict set spacing v1 [list [rule V1_b] [rule V1_b] 0] }
+            default { error "layout: no spacing for $layer" }
+        }
+    }
+    return [dict get $spacing $layer]
+}
+
+# shapes of a layer whose x range comes within reach of the band x0 to x1
+proc layout::near {layer x0 x1} {
+    variable metal
+    if {![dict exists $metal $layer]} {
+        return {}
+    }
+    set reach [lindex [spacing $layer] 1]
+    set result {}
+    foreach other [dict get $metal $layer] {
+        if {[lindex $other 0] < $x1 + $reach && [lindex $other 2] > $x0 - $reach} {
+            lappend result $other
+        }
+    }
+    return $result
 }
 
 proc layout::snap {nm} {
@@ -139,7 +177,11 @@ proc layout::build {cell order} {
     variable width
     variable labels
     variable opening
-    reset
+    variable shapes
+    variable metal
+    variable pins
+    variable placements_tried
+    variable placements_kept
     set devices [dict get $cell devices]
     if {[llength $order]} {
         set named [lmap device $devices {dict get $device name}]
@@ -163,24 +205,130 @@ proc layout::build {cell order} {
     set lv [lmap device $devices {expr {[dict get $device flavour] eq "lv" ? $device : [continue]}}]
     set hn [lmap device $devices {expr {[dict get $device flavour] eq "hv" && [dict get $device kind] eq "n" ? $device : [continue]}}]
     set hp [lmap device $devices {expr {[dict get $device flavour] eq "hv" && [dict get $device kind] eq "p" ? $device : [continue]}}]
+    set ln [lmap device $lv {expr {[dict get $device kind] eq "n" ? $device : [continue]}}]
+    set lp [lmap device $lv {expr {[dict get $device kind] eq "p" ? $device : [continue]}}]
+    set n_chains [band_chains $hn]
+    set p_chains [band_chains $hp]
+    set sizes [list [arrangements [llength [chains $ln]]] [arrangements [llength [chains $lp]]] \
+        [arrangements [llength $n_chains]] [arrangements [llength $p_chains]] 3]
+    if {[llength $order]} {
+        set sizes {1 1 1 1 3}
+    }
 
+    # placements in rising distance from the one found first, the chains
+    # kept in the order file's order where there is one; the narrowest cell
+    # with the least wiring among those that route is kept
+    set best {}
+    set first_error ""
+    set tried 0
+    set kept 0
+    set farthest 0
+    foreach size $sizes weight {1 1 2 2 1} {
+        incr farthest [expr {($size - 1) * $weight}]
+    }
+    set spare 0
+    for {set distance 0} {$distance <= $farthest && $tried < $placements_tried && $kept < $placements_kept} {incr distance} {
+        foreach placement [placements $sizes $distance] {
+            if {$tried >= $placements_tried || $kept >= $placements_kept} {
+                break
+            }
+            reset
+            variable partners [find_partners $devices]
+            set status [catch {place $cell $devices $lv $n_chains $p_chains $placement $spare} result]
+            if {!$status && !$result} {
+                continue
+            }
+            if {$status} {
+                incr tried
+                if {$first_error eq ""} {
+                    set first_error $result
+                }
+                continue
+            }
+            incr tried
+            incr kept
+            set score [list $width [wiring]]
+            if {$best eq "" || [better $score [lindex $best 0]]} {
+                set best [list $score [list $shapes $metal $pins $labels $width $opening]]
+            }
+        }
+
+        # a cell that routes in no placement gets a spare track, once
+        if {$best eq "" && !$spare && ($distance == $farthest || $tried >= $placements_tried)} {
+            set spare 1
+            set distance -1
+            set tried 0
+        }
+    }
+    if {$best eq ""} {
+        error $first_error
+    }
+    lassign [lindex $best 1] shapes metal pins labels width opening
+    return $width
+}
+
+# whether a placement scored {width wiring} beats another: the narrower
+# cell, then the less wiring
+proc layout::better {score other} {
+    lassign $score width wiring
+    lassign $other other_width other_wiring
+    return [expr {$width < $other_width || ($width == $other_width && $wiring < $other_wiring)}]
+}
+
+# every placement at distance, the sum of its arrangement indices each
+# times its weight, each index under its size
+# The bands weigh twice as much as the pocket, because the pocket decides
+# whether a cell routes and the bands mostly how long its wires are.
+proc layout::placements {sizes distance {weights {1 1 2 2 1}}} {
+    if {![llength $sizes]} {
+        return [expr {$distance == 0 ? [list {}] : {}}]
+    }
+    set result {}
+    set size [lindex $sizes 0]
+    set weight [lindex $weights 0]
+    for {set index 0} {$index < $size && $index * $weight <= $distance} {incr index} {
+        foreach rest [placements [lrange $sizes 1 end] [expr {$distance - $index * $weight}] [lrange $weights 1 end]] {
+            lappend result [linsert $rest 0 $index]
+        }
+    }
+    return $result
+}
+
+# one placement: pocket, then the NMOS band clear of it, then the PMOS band
+# from the first track, over the start of the NMOS band or over its end,
+# and spare free tracks at the right; 0 where the PMOS band would widen the
+# cell or there is none to shift
+proc layout::place {cell devices lv n_chains p_chains placement {spare 0}} {
+    variable width
+    lassign $placement pocket_n pocket_p band_n band_p shift
     set site [template::get site_width]
     set first_n 1
     set pocket_right 0
     if {[llength $lv]} {
-        set pocket_right [draw_pocket $lv]
+        set pocket_right [draw_pocket $lv [list $pocket_n $pocket_p]]
         set clear [expr {$pocket_right + [rule TGO_b] + max([rule TGO_a] + [diffusion_half], \
             [rule TGO_c] - [rule Cnt_f] - [rule Cnt_a] / 2)}]
         set first_n [expr {int(ceil(double($clear - [template::get track_offset]) / $site))}]
     }
+    set n_chains [arrange $n_chains $band_n]
+    set p_chains [arrange $p_chains $band_p]
     set last 0
-    if {[llength $hn]} {
-        set last [expr {max($last, [draw_band $hn n $first_n])}]
+    set n_last $first_n
+    if {[llength $n_chains]} {
+        set n_last [draw_band $n_chains n $first_n]
+        set last $n_last
     }
-    if {[llength $hp]} {
-        set last [expr {max($last, [draw_band $hp p 1])}]
+    if {[llength $p_chains]} {
+        set p_tracks [expr {[lindex [band_columns $p_chains 1] 1] - 1}]
+        set start [lindex [list 1 $first_n [expr {max(1, $n_last - $p_tracks)}]] $shift]
+        if {$shift && ($start == 1 || $start + $p_tracks > max($n_last, 1 + $p_tracks))} {
+            return 0
+        }
+        set last [expr {max($last, [draw_band $p_chains p $start])}]
+    } elseif {$shift} {
+        return 0
     }
-    set sites [expr {[llength $devices] ? $last + 2 : 1}]
+    set sites [expr {[llength $devices] ? $last + 2 + $spare : 1}]
     if {$pocket_right} {
         set sites [expr {max($sites, int(ceil(double($pocket_right + [template::get pocket_margin]) / $site)))}]
     }
@@ -192,7 +340,31 @@ proc layout::build {cell order} {
     draw_frame
     route
     label_ports [dict get $cell ports] [dict get $cell spelling]
-    return $width
+    return 1
+}
+
+# signal wiring of a routed cell: the length of every Metal1 and Metal2
+# shape off the supplies, and the weighted run of partner nets side by side
+proc layout::wiring {} {
+    variable metal
+    variable supplies
+    set total 0
+    foreach layer {m1 m2} {
+        if {![dict exists $metal $layer]} {
+            continue
+        }
+        foreach rect [dict get $metal $layer] {
+            lassign $rect x0 y0 x1 y1 net
+            if {$net eq "" || $net in $supplies} {
+                continue
+            }
+            incr total [expr {max($x1 - $x0, $y1 - $y0)}]
+            if {$layer eq "m2"} {
+                incr total [coupling $net [list $x0 $y0 $x1 $y1]]
+            }
+        }
+    }
+    return $total
 }
 
 # port labels: supplies on their rails, signals on their first Metal1 pin,

@@ -135,12 +135,50 @@ proc layout::band_limits {kind} {
     return [template::get pgate]
 }
 
-proc layout::draw_band {devices kind first_track} {
-    set limits [band_limits $kind]
-    set site [template::get site_width]
-    set gap_tracks [expr {int(ceil(double(2 * [diffusion_half] + [rule Act_b]) / $site))}]
-    set track $first_track
-    set last_track $first_track
+# every order of a list, the given order first
+proc layout::permutations {items} {
+    if {[llength $items] <= 1} {
+        return [list $items]
+    }
+    set result {}
+    for {set i 0} {$i < [llength $items]} {incr i} {
+        foreach rest [permutations [lreplace $items $i $i]] {
+            lappend result [linsert $rest 0 [lindex $items $i]]
+        }
+    }
+    return $result
+}
+
+# how many arrangements arrange takes for count chains
+proc layout::arrangements {count} {
+    set orders 1
+    for {set i 2} {$i <= $count} {incr i} {
+        set orders [expr {$orders * $i}]
+    }
+    return [expr {$orders * (1 << $count)}]
+}
+
+# chains in one of their orders, each turned end for end where the mask
+# says; arrangement 0 leaves them as found
+proc layout::arrange {chains arrangement {keep_right ""}} {
+    set count [llength $chains]
+    set orders [permutations [lsearch -all $chains *]]
+    set order [lindex $orders [expr {$arrangement % [llength $orders]}]]
+    set mask [expr {$arrangement / [llength $orders]}]
+    set result [lmap index $order {lindex $chains $index}]
+    if {$keep_right ne "" && $count && [right_net [lindex $result end]] ne $keep_right &&
+        [left_net [lindex $result end]] eq $keep_right} {
+        lset result end [reverse [lindex $result end]]
+    }
+    for {set i 0} {$i < $count} {incr i} {
+        if {$mask & (1 << $i)} {
+            lset result $i [reverse [lindex $result $i]]
+        }
+    }
+    return $result
+}
+
+proc layout::band_chains {devices} {
     set mixed 1
     foreach device $devices {
         set length [dict get $device l]
@@ -149,16 +187,35 @@ proc layout::draw_band {devices kind first_track} {
             set mixed 0
         }
     }
-    foreach chain [chains $devices $mixed] {
-        set x [track_x $track]
-        set columns [columns $chain $x track_pitch]
+    return [chains $devices $mixed]
+}
+
+# contact and gate columns of each chain of a band from first_track, chains
+# apart by Act.b, and the last track that the band takes
+proc layout::band_columns {chains first_track} {
+    set site [template::get site_width]
+    set gap_tracks [expr {int(ceil(double(2 * [diffusion_half] + [rule Act_b]) / $site))}]
+    set track $first_track
+    set last_track $first_track
+    set placed {}
+    foreach chain $chains {
+        set columns [columns $chain [track_x $track] track_pitch]
+        lappend placed $columns
+        set last_track [expr {([lindex $columns end 1] - [template::get track_offset]) / $site}]
+        set track [expr {$last_track + $gap_tracks}]
+    }
+    return [list $placed $last_track]
+}
+
+proc layout::draw_band {chains kind first_track} {
+    set limits [band_limits $kind]
+    lassign [band_columns $chains $first_track] placed last_track
+    foreach columns $placed {
         if {$kind eq "n"} {
             draw_chain $columns n hv [lindex $limits 0] bottom up down
         } else {
             draw_chain $columns p hv [lindex $limits 1] top down up
         }
-        set last_track [expr {([lindex $columns end 1] - [template::get track_offset]) / $site}]
-        set track [expr {$last_track + $gap_tracks}]
     }
     return $last_track
 }

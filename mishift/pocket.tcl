@@ -1,7 +1,7 @@
 # the lv pocket: lv NMOS, then lv PMOS in the VDDL NWell, its tie, and a
 # guard ring that closes on the substrate tie
 
-proc layout::draw_pocket {devices} {
+proc layout::draw_pocket {devices {arrangements {0 0}}} {
     variable opening
     set nmos {}
     set pmos {}
@@ -35,7 +35,7 @@ proc layout::draw_pocket {devices} {
     set apart [expr {$below >= [rule NW_f1] ? 0 : int(ceil(sqrt([rule NW_f1] ** 2 - $below ** 2)))}]
     set ring_gap [snap [expr {max([rule NW_f], $apart)}]]
 
-    foreach chain [chains $nmos] {
+    foreach chain [arrange [chains $nmos] [lindex $arrangements 0]] {
         set columns [columns $chain $x least_pitch]
         set top [expr {$nmos_bottom + [finger_width [lindex $chain 0 0]]}]
         draw_chain $columns n lv $nmos_bottom bottom up down
@@ -47,11 +47,7 @@ proc layout::draw_pocket {devices} {
     set x [expr {$nwell_left + [rule NW_c] + $half}]
     set pmos_top $pmos_bottom
     set last {}
-    set chains [chains $pmos]
-    if {[llength $chains] && [right_net [lindex $chains end]] ne "VDDL" && [left_net [lindex $chains end]] eq "VDDL"} {
-        lset chains end [reverse [lindex $chains end]]
-    }
-    foreach chain $chains {
+    foreach chain [arrange [chains $pmos] [lindex $arrangements 1] VDDL] {
         set columns [columns $chain $x least_pitch]
         set top [expr {$pmos_bottom + [finger_width [lindex $chain 0 0]]}]
         set pmos_top [expr {max($pmos_top, $top)}]
@@ -115,6 +111,11 @@ proc layout::draw_pocket {devices} {
             }
         }
     }
+
+    # as high as NW.f to the VDDH NWell allows, because the pins of the lv
+    # gates are reached only from above and each net on them needs a row
+    set highest [expr {max($highest, [template::get nwell_bottom] - [rule NW_f] - $ring)}]
+
     set ring_bottom [snap $highest]
     set ring_top [expr {$ring_bottom + $ring}]
     if {$ring_top + [rule NW_f] > [template::get nwell_bottom]} {

@@ -1,40 +1,479 @@
-# routing: each net on one Metal2 row, reached by Metal1 in its columns
+# routing: a net takes one Metal2 row where one reaches all its columns,
+# else two or three rows, each column on a row it reaches, joined by Metal1
+# in a column or a free track; nets that failed are tried again first
+
+namespace eval layout {
+    variable row_sets_per_net 3000
+    variable coupling_weight 4
+    variable blocking_weight 4200
+    variable scarce_rows 3
+}
 
 proc layout::route {} {
     variable pins
+    variable shapes
+    variable metal
     set skip {VDDH VSS}
     if {[route_vddl_gates]} {
         lappend skip VDDL
     }
     set nets {}
     dict for {net list} $pins {
-        if {$net in $skip} {
+        if {$net in $skip || [llength $list] < 2} {
             continue
         }
         set xs [lsort -unique -integer [lmap pin $list {lindex $pin 0}]]
         lappend nets [list $net [llength $xs] [expr {[lindex $xs end] - [lindex $xs 0]}]]
     }
-    set nets [lsort -integer -decreasing -index 2 [lsort -integer -decreasing -index 1 $nets]]
-    foreach entry $nets {
-        lassign $entry net columns span
-        if {[llength [dict get $pins $net]] < 2} {
-            continue
+    set order [lmap entry [lsort -integer -decreasing -index 2 [lsort -integer -decreasing -index 1 $nets]] {
+        lindex $entry 0
+    }]
+    set saved [list $shapes $metal]
+    demand $order
+    set tried {}
+    while 1 {
+        set failed [route_in_order $order]
+        if {$failed eq ""} {
+            break
         }
-        if {$columns == 1 && [join_column $net]} {
-            continue
-        }
-        if {![route_net $net]} {
-            set gates [lmap pin [dict get $pins $net] {
-                expr {[lindex $pin 3] eq "gate" ? [lindex $pin 4] : [continue]}
-            }]
-            if {$net eq "VDDL" && [llength $gates]} {
-                error "routing: no free Metal2 row joins the gate of [join $gates {, }] to VDDL"
-            }
-            error "routing: no free Metal2 row for net $net"
+        lassign $saved shapes metal
+        lappend tried $order
+        set order [linsert [lsearch -all -inline -not -exact $order $failed] 0 $failed]
+        if {$order in $tried} {
+            route_failure $failed
         }
     }
     route_rail_gates VSS
     route_rail_gates VDDH
+}
+
+# for each row, the columns of every net that reach it, each weighted by
+# how few rows that column reaches, in the cell before any net is routed
+proc layout::demand {nets} {
+    variable scarce_rows
+    variable pins
+    variable demand {}
+    variable drawn {}
+    set sizes [wire_sizes]
+    foreach net $nets {
+        set columns {}
+        foreach pin [dict get $pins $net] {
+            dict lappend columns [lindex $pin 0] $pin
+        }
+        dict for {x rows} [reach $net $columns $sizes] {
+            if {[dict size $rows] > $scarce_rows} {
+                continue
+            }
+            set share [expr {1.0 / max(1, [dict size $rows])}]
+            foreach y [dict keys $rows] {
+                dict lappend demand $y [list $x $net $share]
+            }
+        }
+    }
+}
+
+# what a Metal2 row takes from the columns of other nets under it
+proc layout::blocking {net rect} {
+    variable demand
+    variable blocking_weight
+    lassign $rect left bottom right top
+    set y [expr {($bottom + $top) / 2}]
+    if {![dict exists $demand $y]} {
+        return 0
+    }
+    set cost 0.0
+    foreach entry [dict get $demand $y] {
+        lassign $entry x owner share
+        if {$owner ne $net && $x > $left && $x < $right} {
+            set cost [expr {$cost + $blocking_weight * $share}]
+        }
+    }
+    return [expr {int($cost)}]
+}
+
+# the first net of the order that found no rows, or ""
+proc layout::route_in_order {order} {
+    variable pins
+    foreach net $order {
+        set list [dict get $pins $net]
+        if {[llength [lsort -unique [lmap pin $list {lindex $pin 0}]]] == 1 && [join_column $net]} {
+            continue
+        }
+        if {![route_rows $net $list]} {
+            return $net
+        }
+    }
+    return ""
+}
+
+proc layout::route_failure {net} {
+    variable pins
+    set gates [lmap pin [dict get $pins $net] {
+        expr {[lindex $pin 3] eq "gate" ? [lindex $pin 4] : [continue]}
+    }]
+    if {$net eq "VDDL" && [llength $gates]} {
+        error "routing: no free Metal2 rows join the gate of [join $gates {, }] to VDDL"
+    }
+    error "routing: no free Metal2 rows for net $net"
+}
+
+proc layout::commit {net rects} {
+    foreach rect $rects {
+        lassign $rect layer box
+        add $layer {*}$box $net
+    }
+}
+
+# wire shapes of a net, the same for every row set
+proc layout::wire_sizes {} {
+    set via_half [expr {[rule V1_a] / 2}]
+    return [dict create via_half $via_half \
+        pad_half [expr {$via_half + [rule V1_c]}] \
+        pad_end [expr {$via_half + [rule V1_c1]}] \
+        m2_half [expr {$via_half + [rule Mn_c]}] \
+        m2_end [expr {$via_half + [rule Vn_c1]}] \
+        metal_half [expr {[rule M1_a] / 2}]]
+}
+
+# Metal1 stripe of a column from its pins to the rows given, with a pad and
+# a Via1 on each row, or "" where one of them clashes; remembered until the
+# next net is routed
+proc layout::column_rects {net x pins rows sizes {among ""}} {
+    variable drawn
+    set rows [lsort -unique -integer $rows]
+    set key [list $net $x $rows]
+    if {![dict exists $drawn $key]} {
+        dict set drawn $key [draw_column $net $x $pins $rows $sizes $among]
+    }
+    return [dict get $drawn $key]
+}
+
+proc layout::draw_column {net x pins rows sizes among} {
+    dict with sizes {}
+    if {$among eq ""} {
+        set among [nearby $x $sizes]
+    }
+    set low [expr {[tcl::mathfunc::min {*}$rows] - $pad_end}]
+    set high [expr {[tcl::mathfunc::max {*}$rows] + $pad_end}]
+    foreach pin $pins {
+        set low [expr {min($low, [lindex $pin 1])}]
+        set high [expr {max($high, [lindex $pin 2])}]
+    }
+    set stripe [list [expr {$x - $metal_half}] $low [expr {$x + $metal_half}] $high]
+    if {[clash m1 $stripe $net "" [dict get $among m1]] ne ""} {
+        return ""
+    }
+    set rects [list [list m1 $stripe]]
+    set own {}
+    foreach y $rows {
+        set pad [list [expr {$x - $pad_half}] [expr {$y - $pad_end}] [expr {$x + $pad_half}] [expr {$y + $pad_end}]]
+        set via [list [expr {$x - $via_half}] [expr {$y - $via_half}] [expr {$x + $via_half}] [expr {$y + $via_half}]]
+        if {[clash m1 $pad $net -net [dict get $among m1]] ne "" ||
+            [clash v1 $via $net "" [dict get $among v1]] ne ""} {
+            return ""
+        }
+        set fills [fills $pad $net [concat [dict get $among m1] $own]]
+        if {$fills eq "-"} {
+            return ""
+        }
+        foreach fill $fills {
+            if {[clash m1 $fill $net -net [dict get $among m1]] ne ""} {
+                return ""
+            }
+            lappend rects [list m1 $fill]
+        }
+        lappend rects [list m1 $pad] [list v1 $via]
+        lappend own [concat $pad [list $net]]
+    }
+    return $rects
+}
+
+# Metal1 that closes each gap under M1.b between a via pad and a shape of
+# its own net, which would otherwise leave a notch; "-" where the two only
+# face each other across a corner
+proc layout::fills {pad net among} {
+    lassign [spacing m1] space wide threshold
+    lassign $pad px0 py0 px1 py1
+    set fills {}
+    foreach other $among {
+        lassign $other x0 y0 x1 y1 owner
+        if {$owner ne $net} {
+            continue
+        }
+        set dx [expr {max($x0 - $px1, $px0 - $x1)}]
+        set dy [expr {max($y0 - $py1, $py0 - $y1)}]
+        set apart [expr {max($dx, $dy)}]
+        set least [expr {min($x1 - $x0, $y1 - $y0) > $threshold ? $wide : $space}]
+        if {$apart <= 0 || $apart >= $least} {
+            continue
+        }
+        if {$dx < 0} {
+            lappend fills [list [expr {max($x0, $px0)}] [expr {min($y1, $py1)}] [expr {min($x1, $px1)}] [expr {max($y0, $py0)}]]
+        } elseif {$dy < 0} {
+            lappend fills [list [expr {min($x1, $px1)}] [expr {max($y0, $py0)}] [expr {max($x0, $px0)}] [expr {min($y1, $py1)}]]
+        } else {
+            return -
+        }
+    }
+    return $fills
+}
+
+# the Metal1 and Via1 shapes that a column at x can come near
+proc layout::nearby {x sizes} {
+    set pad_half [dict get $sizes pad_half]
+    set via_half [dict get $sizes via_half]
+    return [dict create m1 [near m1 [expr {$x - $pad_half}] [expr {$x + $pad_half}]] \
+        v1 [near v1 [expr {$x - $via_half}] [expr {$x + $via_half}]]]
+}
+
+# Metal2 of a row from its leftmost to its rightmost column, at least as
+# long as Mn.d asks, or "" where it clashes
+proc layout::row_rect {net y xs sizes} {
+    dict with sizes {}
+    set left [expr {[tcl::mathfunc::min {*}$xs] - $m2_end}]
+    set right [expr {[tcl::mathfunc::max {*}$xs] + $m2_end}]
+    set short [expr {[m2_least_length] - ($right - $left)}]
+    if {$short > 0} {
+        set left [expr {$left - [snap [expr {($short + 1) / 2}]]}]
+        set right [expr {$right + [snap [expr {($short + 1) / 2}]]}]
+    }
+    set rect [list $left [expr {$y - $m2_half}] $right [expr {$y + $m2_half}]]
+    if {[clash m2 $rect $net] ne ""} {
+        return ""
+    }
+    return $rect
+}
+
+# weighted parallel run of a Metal2 row beside a partner net's Metal2 on the
+# next row
+proc layout::coupling {net rect} {
+    variable metal
+    variable partners
+    variable coupling_weight
+    if {![dict exists $partners $net] || ![dict exists $metal m2]} {
+        return 0
+    }
+    lassign $rect left bottom right top
+    set y [expr {($bottom + $top) / 2}]
+    set cost 0
+    foreach other [dict get $metal m2] {
+        lassign $other x0 y0 x1 y1 owner
+        if {$owner in [dict get $partners $net] && abs(($y0 + $y1) / 2 - $y) <= [template::get pin_pitch]} {
+            incr cost [expr {$coupling_weight * max(0, min($x1, $right) - max($x0, $left))}]
+        }
+    }
+    return $cost
+}
+
+# the rows that each column of a net reaches, as a dict of column to a dict
+# of row to the Metal1 run that it takes
+proc layout::reach {net columns sizes {nearby ""}} {
+    set reach {}
+    dict for {x list} $columns {
+        dict set reach $x {}
+        set among [expr {[dict exists $nearby $x] ? [dict get $nearby $x] : [nearby $x $sizes]}]
+        foreach y [rows] {
+            if {[column_rects $net $x $list [list $y] $sizes $among] eq ""} {
+                continue
+            }
+            set run 0
+            foreach pin $list {
+                incr run [expr {max(0, $y - [lindex $pin 2], [lindex $pin 1] - $y)}]
+            }
+            dict set reach $x $y $run
+        }
+    }
+    return $reach
+}
+
+# the cheapest set of one, two or three rows that joins every column of the
+# net; each column goes to the row it reaches at least cost, and each row to
+# the next by a joint, a column whose stripe reaches both or a free track
+# The count of row sets tried is bounded, and a search cut short fails.
+proc layout::route_rows {net list} {
+    variable width
+    variable row_sets_per_net
+    variable drawn {}
+    set sizes [wire_sizes]
+    set columns {}
+    foreach pin $list {
+        dict lappend columns [lindex $pin 0] $pin
+    }
+    set nearby {}
+    set tracks [lmap x [inner_tracks] {expr {[dict exists $columns $x] ? [continue] : $x}}]
+    foreach x [concat [dict keys $columns] $tracks] {
+        dict set nearby $x [nearby $x $sizes]
+    }
+    set reach [reach $net $columns $sizes $nearby]
+    set usable [lsort -integer -unique [concat {*}[lmap {x rows} $reach {dict keys $rows}]]]
+    set tried 0
+    set best {}
+    foreach size {1 2 3} {
+        if {$size == 3 && $best ne ""} {
+            break
+        }
+        foreach set [row_sets $usable $size] {
+            if {[incr tried] > $row_sets_per_net} {
+                return 0
+            }
+            set option [row_set $net $columns $reach $set $tracks $sizes $nearby]
+            if {$option ne "" && ($best eq "" || [lindex $option 0] < [lindex $best 0])} {
+                set best $option
+            }
+        }
+    }
+    if {$best eq ""} {
+        return 0
+    }
+    commit $net [lindex $best 1]
+    return 1
+}
+
+# every set of size rows out of rows, each in rising order
+proc layout::row_sets {rows size} {
+    if {$size == 0} {
+        return [list {}]
+    }
+    set sets {}
+    for {set i 0} {$i <= [llength $rows] - $size} {incr i} {
+        foreach rest [row_sets [lrange $rows $i+1 end] [expr {$size - 1}]] {
+            lappend sets [linsert $rest 0 [lindex $rows $i]]
+        }
+    }
+    return $sets
+}
+
+# one row set drawn: {cost rects}, or "" where a column reaches none of its
+# rows, a row takes no column or no joint is free
+proc layout::row_set {net columns reach set tracks sizes nearby} {
+    set cost 0
+    set on {}
+    dict for {x list} $columns {
+        set choice ""
+        foreach y $set {
+            if {[dict exists $reach $x $y] && ($choice eq "" || [dict get $reach $x $y] < [dict get $reach $x $choice])} {
+                set choice $y
+            }
+        }
+        if {$choice eq ""} {
+            return ""
+        }
+        dict set on $x $choice
+        incr cost [dict get $reach $x $choice]
+    }
+    set row_xs {}
+    foreach y $set {
+        set xs [lmap {x y_on} $on {expr {$y_on == $y ? $x : [continue]}}]
+        if {![llength $xs]} {
+            return ""
+        }
+        dict set row_xs $y $xs
+    }
+
+    # joints between neighbouring rows of the set, nearest the columns first
+    set extra {}
+    foreach low [lrange $set 0 end-1] high [lrange $set 1 end] {
+        set xs [concat [dict get $row_xs $low] [dict get $row_xs $high]]
+        set left [tcl::mathfunc::min {*}$xs]
+        set right [tcl::mathfunc::max {*}$xs]
+        set found ""
+        set candidates [concat [dict keys $columns] $tracks]
+        foreach x [lsort -integer -command [list layout::outside $left $right] $candidates] {
+            set pins [expr {[dict exists $columns $x] ? [dict get $columns $x] : {}}]
+            set rows [list $low $high]
+            if {[dict exists $on $x]} {
+                lappend rows [dict get $on $x]
+            }
+            if {[dict exists $extra $x]} {
+                lappend rows {*}[dict get $extra $x]
+            }
+            if {[column_rects $net $x $pins $rows $sizes [dict get $nearby $x]] ne ""} {
+                set found $x
+                break
+            }
+        }
+        if {$found eq ""} {
+            return ""
+        }
+        dict lappend extra $found $low $high
+        dict lappend row_xs $low $found
+        dict lappend row_xs $high $found
+        incr cost [expr {$high - $low + [outside $left $right $found]}]
+    }
+
+    # each column once, with every row it meets
+    set rects {}
+    set meets {}
+    dict for {x y} $on {
+        dict lappend meets $x $y
+    }
+    dict for {x rows} $extra {
+        dict lappend meets $x {*}$rows
+    }
+    dict for {x rows} $meets {
+        set pins [expr {[dict exists $columns $x] ? [dict get $columns $x] : {}}]
+        set column [column_rects $net $x $pins [lsort -unique -integer $rows] $sizes [dict get $nearby $x]]
+        if {$column eq ""} {
+            return ""
+        }
+        lappend rects {*}$column
+    }
+    foreach y $set {
+        set rect [row_rect $net $y [dict get $row_xs $y] $sizes]
+        if {$rect eq ""} {
+            return ""
+        }
+        lappend rects [list m2 $rect]
+        incr cost [expr {[lindex $rect 2] - [lindex $rect 0] + [coupling $net $rect] + [blocking $net $rect]}]
+    }
+    return [list $cost $rects]
+}
+
+# how far x lies outside left to right; as a sort command, which of two
+# candidates lies less far out
+proc layout::outside {left right a {b ""}} {
+    set far_a [expr {max(0, $left - $a, $a - $right)}]
+    if {$b eq ""} {
+        return $far_a
+    }
+    return [expr {$far_a - max(0, $left - $b, $b - $right)}]
+}
+
+# nets that gate each other's diffusion in a pair of alike devices, such as
+# the latch nodes of a cross-coupled pair
+proc layout::find_partners {devices} {
+    variable supplies
+    set partners {}
+    foreach one $devices {
+        foreach other $devices {
+            set a [dict get $one g]
+            set b [dict get $other g]
+            if {$a eq $b || $a in $supplies || $b in $supplies ||
+                [dict get $one kind] ne [dict get $other kind] ||
+                [dict get $one flavour] ne [dict get $other flavour]} {
+                continue
+            }
+            if {$b in [list [dict get $one d] [dict get $one s]] &&
+                $a in [list [dict get $other d] [dict get $other s]]} {
+                dict lappend partners $a $b
+            }
+        }
+    }
+    dict for {net list} $partners {
+        dict set partners $net [lsort -unique $list]
+    }
+    return $partners
+}
+
+# tracks for joints and drops, all but the two at the side edges, where a
+# Via1 pad's Metal2 would come within Mn.b of an abutted cell's
+proc layout::inner_tracks {} {
+    variable width
+    set tracks {}
+    for {set track 1} {[track_x [expr {$track + 1}]] < $width} {incr track} {
+        lappend tracks [track_x $track]
+    }
+    return $tracks
 }
 
 # gates on VSS and VDDH, in their own column where it is free, else over a
@@ -47,10 +486,7 @@ proc layout::route_rail_gates {net} {
     }
     set half [expr {[rule M1_a] / 2}]
     set edge [expr {$net eq "VSS" ? 0 : [template::get row_height]}]
-    set tracks {}
-    for {set track 0} {[track_x $track] < $width} {incr track} {
-        lappend tracks [track_x $track]
-    }
+    set tracks [inner_tracks]
     foreach pin [dict get $pins $net] {
         lassign $pin x low high kind device
         if {$kind ne "gate"} {
@@ -130,6 +566,22 @@ proc layout::route_net {net {list ""} {rows ""}} {
     if {$list eq ""} {
         set list [dict get $pins $net]
     }
+    set options [row_options $net $list $rows]
+    if {![llength $options]} {
+        return 0
+    }
+    commit $net [lindex $options 0 1]
+    return 1
+}
+
+# every row that joins the pins of list on Metal2, each as {cost rects y},
+# cheapest first; the cost is the Metal1 run from each pin to the row, and a
+# weighted parallel run beside a partner net's Metal2 on the next row
+# A joint pin with no span is a free column that takes only a via pad.
+proc layout::row_options {net list {rows ""}} {
+    variable metal
+    variable partners
+    variable coupling_weight
     if {$rows eq ""} {
         set rows [rows]
     }
@@ -139,8 +591,17 @@ proc layout::route_net {net {list ""} {rows ""}} {
     set m2_half [expr {$via_half + [rule Mn_c]}]
     set m2_end [expr {$via_half + [rule Vn_c1]}]
     set metal_half [expr {[rule M1_a] / 2}]
+    set pitch [template::get pin_pitch]
     set xs [lsort -integer [lmap pin $list {lindex $pin 0}]]
-    set best {}
+    set near {}
+    if {[dict exists $partners $net] && [dict exists $metal m2]} {
+        foreach other [dict get $metal m2] {
+            if {[lindex $other 4] in [dict get $partners $net]} {
+                lappend near $other
+            }
+        }
+    }
+    set options {}
     foreach y $rows {
         set cost 0
         set rects {}
@@ -156,14 +617,24 @@ proc layout::route_net {net {list ""} {rows ""}} {
         if {[clash m2 $m2 $net] ne ""} {
             continue
         }
+        foreach other $near {
+            lassign $other x0 y0 x1 y1
+            if {abs(($y0 + $y1) / 2 - $y) <= $pitch} {
+                incr cost [expr {$coupling_weight * max(0, min($x1, $m2_right) - max($x0, $m2_left))}]
+            }
+        }
         foreach x [lsort -unique -integer $xs] {
             set mine [lsearch -all -inline -index 0 $list $x]
             set low [expr {$y - $pad_end}]
             set high [expr {$y + $pad_end}]
             foreach pin $mine {
-                set low [expr {min($low, [lindex $pin 1])}]
-                set high [expr {max($high, [lindex $pin 2])}]
-                incr cost [expr {max(0, $y - [lindex $pin 2], [lindex $pin 1] - $y)}]
+                lassign $pin - pin_low pin_high
+                if {$pin_low eq ""} {
+                    continue
+                }
+                set low [expr {min($low, $pin_low)}]
+                set high [expr {max($high, $pin_high)}]
+                incr cost [expr {max(0, $y - $pin_high, $pin_low - $y)}]
             }
             set stripe [list [expr {$x - $metal_half}] $low [expr {$x + $metal_half}] $high]
             set pad [list [expr {$x - $pad_half}] [expr {$y - $pad_end}] [expr {$x + $pad_half}] [expr {$y + $pad_end}]]
@@ -174,19 +645,9 @@ proc layout::route_net {net {list ""} {rows ""}} {
             }
             lappend rects [list m1 $stripe] [list m1 $pad] [list v1 $via]
         }
-        if {!$ok} {
-            continue
-        }
-        if {$best eq "" || $cost < [lindex $best 0]} {
-            set best [list $cost [linsert $rects 0 [list m2 $m2]]]
+        if {$ok} {
+            lappend options [list $cost [linsert $rects 0 [list m2 $m2]] $y]
         }
     }
-    if {$best eq ""} {
-        return 0
-    }
-    foreach rect [lindex $best 1] {
-        lassign $rect layer box
-        add $layer {*}$box $net
-    }
-    return 1
+    return [lsort -integer -index 0 $options]
 }

@@ -1,0 +1,11 @@
+* the conventional shifter with fingers as wide as its bands and pocket take
+.subckt lsup_largest A Y VDDH VDDL VSS
+XMPI an A VDDL VDDL sg13_lv_pmos w=2.6u ng=2 l=0.13u
+XMNI an A VSS VSS sg13_lv_nmos w=1.0u ng=1 l=0.13u
+XMN1 x A VSS VSS sg13_hv_nmos w=6.84u ng=2 l=0.45u
+XMN2 xb an VSS VSS sg13_hv_nmos w=6.84u ng=2 l=0.45u
+XMP1 x xb VDDH VDDH sg13_hv_pmos w=1.74u ng=1 l=0.4u
+XMP2 xb x VDDH VDDH sg13_hv_pmos w=1.74u ng=1 l=0.4u
+XMPO Y x VDDH VDDH sg13_hv_pmos w=3.48u ng=2 l=0.4u
+XMNO Y x VSS VSS sg13_hv_nmos w=3.42u ng=1 l=0.45u
+.ends

@@ -1,0 +1,3 @@
+name = "corpus"
+[library]
+cells = ["one", "two"]

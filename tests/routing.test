@@ -1,0 +1,155 @@
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+rules::load $kit_rules
+set corpus [file join $cases corpus]
+
+# every pin of each signal net is reached from the net's first pin through
+# the drawn metal, and no two of the nets listed reach each other
+proc joined_apart {nets} {
+    set result {}
+    foreach net $nets {
+        set shapes [reach {*}[rail_point $net]]
+        foreach pin [dict get $layout::pins $net] {
+            lassign $pin x low high
+            if {![touched $shapes m1 $x [expr {($low + $high) / 2}]]} {
+                lappend result "$net pin at $x not joined"
+            }
+        }
+        foreach other $nets {
+            if {$other ne $net && [touched $shapes {*}[rail_point $other]]} {
+                lappend result "$net joined to $other"
+            }
+        }
+    }
+    return $result
+}
+
+proc device {name g d s {kind n} {flavour hv}} {
+    dict create name $name g $g d $d s $s b VSS kind $kind flavour $flavour w 1000 l 450 ng 1
+}
+
+test routing-buffered {the buffered-input shifter routes, every net joined and apart} -body {
+    layout::build [netlist::load [file join $corpus lsup_buffered.spice] lsup_buffered] {}
+    joined_apart {A an ab x xb Y}
+} -result {}
+
+test routing-down-shifter {the down-shifter's structure routes, every net joined and apart} -body {
+    layout::build [netlist::load [file join $corpus lsdn_pair.spice] lsdn_pair] {}
+    joined_apart {A ab x xb Y}
+} -result {}
+
+test routing-rows {a net takes more than one Metal2 row where one row reaches not all its columns} -body {
+    layout::build [netlist::load [file join $corpus lsdn_pair.spice] lsdn_pair] {}
+    set most 0
+    foreach net {A ab x xb Y} {
+        set rows [llength [lsearch -all -index 4 [dict get $layout::metal m2] $net]]
+        set most [expr {max($most, $rows)}]
+    }
+    expr {$most > 1}
+} -result 1
+
+test routing-search-bounded {a search cut short by its count fails the net} -body {
+    set saved $layout::row_sets_per_net
+    set layout::row_sets_per_net 1
+    catch {layout::build [netlist::load [file join $corpus lsdn_pair.spice] lsdn_pair] {}} message
+    set layout::row_sets_per_net $saved
+    string match "routing: no free Metal2 rows for net *" $message
+} -result 1
+
+test routing-partners {the latch nodes of a cross-coupled pair are partners} -body {
+    layout::find_partners [list [device MP1 xb x VDDH p] [device MP2 x xb VDDH p] [device MN x Y VSS]]
+} -result {xb x x xb}
+
+test routing-partners-kind {an NMOS and a PMOS that gate each other are no pair} -body {
+    layout::find_partners [list [device MP1 xb x VDDH p] [device MN x xb VSS]]
+} -result {}
+
+test routing-partners-supply {a gate on a supply makes no partner} -body {
+    layout::find_partners [list [device MN1 VSS x VSS] [device MN2 x VSS VSS]]
+} -result {}
+
+# a partner's Metal2 on the next row costs its weighted parallel run, and
+# one two rows away costs nothing
+test routing-coupling {a row beside a partner's row costs its parallel run} -body {
+    layout::reset
+    set layout::partners {x xb xb x}
+    layout::add m2 1000 2420 5000 2620 xb
+    list [layout::coupling x {3000 2000 8000 2200}] [layout::coupling x {3000 1580 8000 1780}] \
+        [layout::coupling Y {3000 2000 8000 2200}]
+} -result [list [expr {$layout::coupling_weight * 2000}] 0 0]
+
+test routing-fills {a pad under M1.b from its own net's shape is filled, not refused} -body {
+    layout::reset
+    set space [rule M1_b]
+    layout::add m1 0 0 1000 200 x
+    list [layout::fills [list 400 [expr {200 + $space - 5}] 610 800] x [dict get $layout::metal m1]] \
+        [layout::fills [list 400 [expr {200 + $space}] 610 800] x [dict get $layout::metal m1]] \
+        [layout::fills [list 400 [expr {200 + $space - 5}] 610 800] y [dict get $layout::metal m1]] \
+        [layout::fills [list 1050 250 1260 800] x [dict get $layout::metal m1]]
+} -result [list [list [list 400 200 610 [expr {200 + [rule M1_b] - 5}]]] {} {} -]
+
+test routing-better {the narrower cell wins, then the less wiring, in either order} -body {
+    list [layout::better {960 500} {1440 100}] [layout::better {1440 100} {960 500}] \
+        [layout::better {960 100} {960 500}] [layout::better {960 500} {960 100}] \
+        [layout::better {960 100} {960 100}]
+} -result {1 0 1 0 0}
+
+test routing-placements {placements come in rising weighted distance, each index under its size} -body {
+    list [layout::placements {2 2 2 2 3} 0] [layout::placements {2 2 2 2 3} 1] \
+        [llength [layout::placements {2 2 2 2 3} 2]] [layout::placements {1 1 1 1 1} 1]
+} -result {{{0 0 0 0 0}} {{0 0 0 0 1} {0 1 0 0 0} {1 0 0 0 0}} 6 {}}
+
+test routing-arrange {arrangement 0 keeps the chains, others reorder and turn them} -body {
+    set one [list [list [device M1 a b c] s]]
+    set two [list [list [device M2 d e f] s]]
+    set chains [list $one $two]
+    set names {}
+    foreach arrangement {0 1 2} {
+        set arranged [layout::arrange $chains $arrangement]
+        lappend names [lmap chain $arranged {
+            list [dict get [lindex $chain 0 0] name] [lindex $chain 0 1]
+        }]
+    }
+    list [layout::arrangements 2] {*}$names
+} -result {8 {{M1 s} {M2 s}} {{M2 s} {M1 s}} {{M1 d} {M2 s}}}
+
+test routing-order-file {with an order file the chains keep its order} -body {
+    set cell [netlist::load [file join $corpus lsup_buffered.spice] lsup_buffered]
+    layout::build $cell {XMN2 XMN1}
+    set xs {}
+    foreach net {an ab} {
+        lappend xs [lindex [lsearch -inline -index 3 [lsearch -all -inline -index 4 [dict get $layout::pins $net] XMN*] gate] 0]
+    }
+    expr {[lindex $xs 0] < [lindex $xs 1]}
+} -result 1
+
+test routing-ring-high {the pocket's guard ring stands NW.f below the VDDH NWell} -body {
+    layout::build [netlist::load [file join $corpus lsup_buffered.spice] lsup_buffered] {}
+    lassign $layout::opening - - - top
+    expr {[template::get nwell_bottom] - $top}
+} -result [rule NW_f]
+
+# Metal2 half of Mn.b from both side edges keeps Mn.b to an abutted cell
+test routing-edges {no Metal2 comes within half of Mn.b of a side edge} -body {
+    set close {}
+    foreach name {lsup_buffered lsdn_pair hv_aoi21} {
+        layout::build [netlist::load [file join $corpus $name.spice] $name] {}
+        foreach rect [dict get $layout::metal m2] {
+            lassign $rect x0 - x1
+            if {$x0 < [rule Mn_b] / 2 || $x1 > $layout::width - [rule Mn_b] / 2} {
+                lappend close "$name $rect"
+            }
+        }
+    }
+    set close
+} -result {}
+
+test routing-inner-tracks {joints and drops keep off the two edge tracks} -body {
+    layout::reset
+    set layout::width 2400
+    layout::inner_tracks
+} -result {720 1200 1680}
+
+file delete -force {*}[glob -nocomplain -directory $scratch *]
+cleanupTests
+file delete -force $scratch

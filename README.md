@@ -26,11 +26,14 @@ On a fresh machine with the tools below:
 `make test` runs its stages in turn and prints the time of each: build, unit-tests, stacking
 (`make stacking`, the kit's DRC deck on every pair of cells in rows that share a rail, at every
 site offset), corpus (`make corpus`, signoff's drc and lvs on the netlists of
-`tests/cases/corpus`) and signoff. It stops at the first stage that fails. signoff's run exits 0
+`tests/cases/corpus`, followed by the count that passed both) and signoff. It stops at the first stage that fails. signoff's run exits 0
 on SIGNOFF OPEN as well as on SIGNOFF PASS, so the last line of its output must be read.
 
-`make lef` copies the rebuilt LEF views into `lef/`, where they are committed, and
-`make report-lsup` renews `reports/lsup_size.md`.
+`make lef` copies the rebuilt LEF views into `lef/`, where they are committed,
+`make report-lsup` renews `reports/lsup_size.md`, and `make report-parasitics` prints the
+delays of mishift_lsup_1 and the kit's sg13g2_LevelUp on their schematics and on the netlists
+that `signoff extract` writes (`signoff/kit.toml` names the kit cell), for
+`reports/parasitics.md`.
 
 ## Tools
 
@@ -56,7 +59,9 @@ reads SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has every fail
 | mishift/ | the synthesiser, its driver `mishift/draw` and the finishing step |
 | cells/ | schematics, which are both the synthesiser's input and the LVS reference |
 | benches/ | ngspice benches |
+| reports/ | short reports of bench runs |
+| scripts/ | the stage timer and the corpus count |
 | lef/ | the committed LEF views |
-| signoff/ | the signoff configuration, the locked limits and the pending list |
+| signoff/ | the signoff configurations of the library, the corpus and the kit cell, the locked limits and the pending list |
 | doc/ | the reference manual and the design review |
 | tests/ | unit tests, their cases and fixtures |
