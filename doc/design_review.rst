@@ -281,12 +281,13 @@ cover that names a ``signoff/pending`` row is not built yet.
      - The charge on latch partners on neighbouring rows is soft, misses their Metal1 side by
        side and leaves the extracted delay of mishift_lsup_1 out of any check.
      - high
-     - The placement search and the partner charge brought the rise and fall ratios from 1.244
-       and 1.499 to 1.110 and 1.171. The Metal1 of x and xb in neighbouring columns follows from
-       the cross-coupled chain and is not avoided. ``benches/parasitics.sh`` measures the ratios
-       and ``reports/parasitics.md`` gives them. The fall ratio misses 15%.
-     - ``tests/parasitics.test``, ``tests/routing.test`` (routing-coupling, routing-partners);
-       ``signoff/pending`` (plan:finding:lsup-parasitics).
+     - The placement search, the partner charge and units of pins that may go to different rows
+       brought the rise and fall ratios from 1.244 and 1.499 to 1.061 and 1.140. The Metal1 of
+       x and xb in neighbouring columns follows from the cross-coupled chain and is not avoided.
+       ``benches/parasitics.sh`` measures the ratios and ``reports/parasitics.md`` gives them.
+       The ratio is a report, not a limit of the specification, so no check gates it.
+     - ``tests/parasitics.test``, ``tests/routing.test`` (routing-coupling, routing-partners,
+       routing-units); ``make report-parasitics``.
    * - 35
      - The down-shifter's lv PMOS drains reach only the rows across their Activ, and the VDDL
        tie's Via2 stands in the row at 2.10 um, so x and xb might find no rows out of the pocket.
@@ -317,7 +318,7 @@ cover that names a ``signoff/pending`` row is not built yet.
        cell were not stated.
      - medium
      - The manual states the reorder rule, that 15 rows give at most 575 sets a net, and the
-       8.9 s that lsdn_pair took to draw.
+       9.6 s that lsdn_pair took to draw.
      - ``tests/routing.test`` (routing-search-bounded); the corpus stage time in each CI log.
    * - 39
      - The raised guard ring lies outside the template's check.
@@ -338,6 +339,8 @@ cover that names a ``signoff/pending`` row is not built yet.
        schematic, because the PMOS band started at the first track and x and xb ran side by side
        across the cell.
      - high
-     - The PMOS band may start over the NMOS band, placements are compared by their wiring, and
-       a net may take two rows where that is shorter. The fall ratio is 1.171 against 1.15.
-     - ``reports/parasitics.md``; ``signoff/pending`` (plan:finding:lsup-parasitics).
+     - The PMOS band may start over the NMOS band, the chain finder may start from another
+       device, placements are compared by their wiring, a net may take two rows where that is
+       shorter, and the two gates of the output inverter may go to different rows. The ratios
+       are 1.061 on the rise and 1.140 on the fall, against at most 1.15.
+     - ``reports/parasitics.md`` (``make report-parasitics``).

@@ -259,15 +259,18 @@ A cell is placed more than once and the narrowest placement that routes is kept,
 those the one with the least signal wiring: the length of every Metal1 and Metal2 shape off the
 supplies, with the parallel run of latch partners on neighbouring rows counted four times more.
 A placement chooses, for the pocket's NMOS and PMOS rows and for the two hv bands, an order of
-the chains and which of them are turned end for end, and it starts the PMOS band at the first
-track, above the first track of the NMOS band, or with its end above the NMOS band's end,
-where that does not widen the cell. Placements are tried in rising distance from the one the
-chain finder gives, a step in the pocket counting one and a step in a band two, up to 48 tried
-and 16 that route. Placements at one distance are taken in a fixed order, so a rebuilt view is
+the chains and which of them are turned end for end. For each hv band it chooses the device
+that the chain finder starts from, which changes the order of devices inside a chain, and it
+starts the PMOS band at the first track, above the first track of the NMOS band, or with its end
+above the NMOS band's end, where that does not widen the cell. Placements are tried in rising
+distance from the one the chain finder gives, where a step in the pocket or in the PMOS band's
+start counts one and a step in a band's arrangement or its first device counts two, up to 48
+placements. Placements at one distance are taken in a fixed order, so a rebuilt view is
 the same. A placement routes when its signals and its supply gates are all joined. When none
 routes, the placements are tried once more with a spare track at the right edge, which gives a
 gate on the far rail a free track to drop on. With an order file the chains of the pocket and
-the bands keep its order and are not turned, and only the PMOS band's start is chosen.
+the bands keep its order and are not turned, the chain finder starts from the first device
+named, and only the PMOS band's start is chosen.
 
 Routing
 -------
@@ -278,17 +281,21 @@ direction for Metal2 and block vertical Metal2 over the cell, which the block wi
 it can live with. A net whose pins all lie in one column is joined on Metal1 when nothing else
 is between them.
 
-For any other net, every signal row from 0.84 um to 6.72 um that a column of the net reaches is
-found first: Metal1 grows in the column from its pins to a Via1 pad on the row, and none of its
+For any other net, the pins are taken in units: the pins of one column form one unit unless
+more than a row pitch (0.42 um) lies between them, as between the gate of an NMOS and the gate
+of a PMOS in one column. Every signal row from 0.84 um to 6.72 um that a unit reaches is found
+first: Metal1 grows in the column from the unit's pins to a Via1 pad on the row, and none of its
 rectangles may come closer to another net's Metal1 or Via1 than the deck's rule. Sets of one and
-two of those rows are then tried, and sets of three when no smaller set routes. Each column goes
+two of those rows are then tried, and sets of three when no smaller set routes. Each unit goes
 to the row of the set that it reaches with the least Metal1, every row takes a Metal2 wire from
 its first to its last column, and neighbouring rows of the set are joined by Metal1 in a column
-of the net or a free track whose stripe reaches both. In the pocket such a joint is found right
+of the net or a free track whose stripe reaches both. Stripes of one column closer than M1.b
+are drawn as one. In the pocket such a joint is found right
 of the guard ring, because Metal1 cannot pass the gates inside it. Joints and drops never use
 the track at either side edge, where a Via1 pad's Metal2 would come within Mn.b of an abutted
 cell's. A set is taken only when its Metal2 keeps
-Mn.b from every other net. Its cost is the new Metal1 and Metal2 length, the joints, four times
+Mn.b from every other net. Its cost is the new Metal1 and Metal2 length, the part of each joint
+that no pin of its column covers already, four times
 the length that a Metal2 wire runs beside a latch partner's Metal2 on the next row, and a
 charge for each pin of a net still to route that can reach only three rows or fewer and would
 lose one under the wire. The cheapest set is drawn. A via pad under M1.b from a shape of its own
@@ -302,9 +309,9 @@ When a net finds no set, the nets are routed again from the start with that net 
 others in their previous order, until an order comes back that was tried already. That ends the
 placement. Fifteen rows give at most 575 sets for a net, so the count of 3,000 sets per net
 stops only a search on a taller row. The build stops with the message of the chain finder's own
-placement when no placement routes. Drawing the down-shifter's structure (lsdn_pair) took 8.9 s
-in Magic in a run of ``mishift/draw`` on this commit, most of it in placements that do not
-route, against the budget of 10 s a cell.
+placement when no placement routes. Drawing the down-shifter's structure (lsdn_pair) took 9.6 s and
+mishift_lsup_1 6.3 s in Magic in runs of ``mishift/draw`` on this commit, most of it in
+placements that do not route or are compared, against the budget of 10 s a cell.
 
 Gates on a supply are joined to its rail after the signals. A gate on VSS or VDDH is joined on
 Metal1 in its own column when nothing lies between its contact and the rail. Otherwise a Metal2

@@ -4,7 +4,7 @@
 namespace eval layout {
     variable supplies {VDDH VDDL VSS}
     variable placements_tried 48
-    variable placements_kept 16
+    variable placement_weights {1 1 2 2 1 2 2}
 }
 
 foreach part {placement drawing pocket routing} {
@@ -181,7 +181,7 @@ proc layout::build {cell order} {
     variable metal
     variable pins
     variable placements_tried
-    variable placements_kept
+    variable placement_weights
     set devices [dict get $cell devices]
     if {[llength $order]} {
         set named [lmap device $devices {dict get $device name}]
@@ -210,9 +210,10 @@ proc layout::build {cell order} {
     set n_chains [band_chains $hn]
     set p_chains [band_chains $hp]
     set sizes [list [arrangements [llength [chains $ln]]] [arrangements [llength [chains $lp]]] \
-        [arrangements [llength $n_chains]] [arrangements [llength $p_chains]] 3]
+        [arrangements [llength $n_chains]] [arrangements [llength $p_chains]] 3 \
+        [expr {max(1, [llength $hn])}] [expr {max(1, [llength $hp])}]]
     if {[llength $order]} {
-        set sizes {1 1 1 1 3}
+        set sizes [list 1 1 1 1 3 1 1]
     }
 
     # placements in rising distance from the one found first, the chains
@@ -221,20 +222,19 @@ proc layout::build {cell order} {
     set best {}
     set first_error ""
     set tried 0
-    set kept 0
     set farthest 0
-    foreach size $sizes weight {1 1 2 2 1} {
+    foreach size $sizes weight $placement_weights {
         incr farthest [expr {($size - 1) * $weight}]
     }
     set spare 0
-    for {set distance 0} {$distance <= $farthest && $tried < $placements_tried && $kept < $placements_kept} {incr distance} {
+    for {set distance 0} {$distance <= $farthest && $tried < $placements_tried} {incr distance} {
         foreach placement [placements $sizes $distance] {
-            if {$tried >= $placements_tried || $kept >= $placements_kept} {
+            if {$tried >= $placements_tried} {
                 break
             }
             reset
             variable partners [find_partners $devices]
-            set status [catch {place $cell $devices $lv $n_chains $p_chains $placement $spare} result]
+            set status [catch {place $cell $devices $lv $hn $hp $placement $spare} result]
             if {!$status && !$result} {
                 continue
             }
@@ -246,7 +246,6 @@ proc layout::build {cell order} {
                 continue
             }
             incr tried
-            incr kept
             set score [list $width [wiring]]
             if {$best eq "" || [better $score [lindex $best 0]]} {
                 set best [list $score [list $shapes $metal $pins $labels $width $opening]]
@@ -261,10 +260,19 @@ proc layout::build {cell order} {
         }
     }
     if {$best eq ""} {
-        error $first_error
+        error [expr {$first_error eq "" ? "layout: no placement was tried" : $first_error}]
     }
     lassign [lindex $best 1] shapes metal pins labels width opening
     return $width
+}
+
+# the devices with the one at index moved to the front, where the chain
+# finder starts
+proc layout::first {devices index} {
+    if {$index == 0} {
+        return $devices
+    }
+    return [linsert [lreplace $devices $index $index] 0 [lindex $devices $index]]
 }
 
 # whether a placement scored {width wiring} beats another: the narrower
@@ -275,11 +283,15 @@ proc layout::better {score other} {
     return [expr {$width < $other_width || ($width == $other_width && $wiring < $other_wiring)}]
 }
 
-# every placement at distance, the sum of its arrangement indices each
-# times its weight, each index under its size
+# every placement at distance, the sum of its indices each times its
+# weight, each index under its size
 # The bands weigh twice as much as the pocket, because the pocket decides
 # whether a cell routes and the bands mostly how long its wires are.
-proc layout::placements {sizes distance {weights {1 1 2 2 1}}} {
+proc layout::placements {sizes distance {weights ""}} {
+    variable placement_weights
+    if {$weights eq ""} {
+        set weights $placement_weights
+    }
     if {![llength $sizes]} {
         return [expr {$distance == 0 ? [list {}] : {}}]
     }
@@ -298,9 +310,9 @@ proc layout::placements {sizes distance {weights {1 1 2 2 1}}} {
 # from the first track, over the start of the NMOS band or over its end,
 # and spare free tracks at the right; 0 where the PMOS band would widen the
 # cell or there is none to shift
-proc layout::place {cell devices lv n_chains p_chains placement {spare 0}} {
+proc layout::place {cell devices lv hn hp placement {spare 0}} {
     variable width
-    lassign $placement pocket_n pocket_p band_n band_p shift
+    lassign $placement pocket_n pocket_p band_n band_p shift n_first p_first
     set site [template::get site_width]
     set first_n 1
     set pocket_right 0
@@ -310,8 +322,8 @@ proc layout::place {cell devices lv n_chains p_chains placement {spare 0}} {
             [rule TGO_c] - [rule Cnt_f] - [rule Cnt_a] / 2)}]
         set first_n [expr {int(ceil(double($clear - [template::get track_offset]) / $site))}]
     }
-    set n_chains [arrange $n_chains $band_n]
-    set p_chains [arrange $p_chains $band_p]
+    set n_chains [arrange [band_chains [first $hn $n_first]] $band_n]
+    set p_chains [arrange [band_chains [first $hp $p_first]] $band_p]
     set last 0
     set n_last $first_n
     if {[llength $n_chains]} {

@@ -56,11 +56,8 @@ proc layout::demand {nets} {
     variable drawn {}
     set sizes [wire_sizes]
     foreach net $nets {
-        set columns {}
-        foreach pin [dict get $pins $net] {
-            dict lappend columns [lindex $pin 0] $pin
-        }
-        dict for {x rows} [reach $net $columns $sizes] {
+        dict for {unit rows} [reach $net [units [dict get $pins $net]] $sizes] {
+            set x [lindex [split $unit /] 0]
             if {[dict size $rows] > $scarce_rows} {
                 continue
             }
@@ -141,7 +138,7 @@ proc layout::wire_sizes {} {
 proc layout::column_rects {net x pins rows sizes {among ""}} {
     variable drawn
     set rows [lsort -unique -integer $rows]
-    set key [list $net $x $rows]
+    set key [list $net $x $pins $rows]
     if {![dict exists $drawn $key]} {
         dict set drawn $key [draw_column $net $x $pins $rows $sizes $among]
     }
@@ -265,12 +262,13 @@ proc layout::coupling {net rect} {
     return $cost
 }
 
-# the rows that each column of a net reaches, as a dict of column to a dict
-# of row to the Metal1 run that it takes
-proc layout::reach {net columns sizes {nearby ""}} {
+# the rows that each unit of a net reaches, as a dict of unit to a dict of
+# row to the Metal1 run that it takes
+proc layout::reach {net units sizes {nearby ""}} {
     set reach {}
-    dict for {x list} $columns {
-        dict set reach $x {}
+    dict for {unit list} $units {
+        set x [lindex [split $unit /] 0]
+        dict set reach $unit {}
         set among [expr {[dict exists $nearby $x] ? [dict get $nearby $x] : [nearby $x $sizes]}]
         foreach y [rows] {
             if {[column_rects $net $x $list [list $y] $sizes $among] eq ""} {
@@ -280,14 +278,37 @@ proc layout::reach {net columns sizes {nearby ""}} {
             foreach pin $list {
                 incr run [expr {max(0, $y - [lindex $pin 2], [lindex $pin 1] - $y)}]
             }
-            dict set reach $x $y $run
+            dict set reach $unit $y $run
         }
     }
     return $reach
 }
 
-# the cheapest set of one, two or three rows that joins every column of the
-# net; each column goes to the row it reaches at least cost, and each row to
+# the pins of a net in units, x/n: pins of one column stay together unless
+# more than a row pitch lies between them, so that the gate of an NMOS and
+# the gate of a PMOS in one column may go to different rows
+proc layout::units {list} {
+    set columns {}
+    foreach pin $list {
+        dict lappend columns [lindex $pin 0] $pin
+    }
+    set units {}
+    dict for {x pins} $columns {
+        set index 0
+        set high ""
+        foreach pin [lsort -integer -index 1 $pins] {
+            if {$high ne "" && [lindex $pin 1] - $high > [template::get pin_pitch]} {
+                incr index
+            }
+            dict lappend units $x/$index $pin
+            set high [expr {$high eq "" ? [lindex $pin 2] : max($high, [lindex $pin 2])}]
+        }
+    }
+    return $units
+}
+
+# the cheapest set of one, two or three rows that joins every unit of the
+# net; each unit goes to the row it reaches at least cost, and each row to
 # the next by a joint, a column whose stripe reaches both or a free track
 # The count of row sets tried is bounded, and a search cut short fails.
 proc layout::route_rows {net list} {
@@ -295,17 +316,15 @@ proc layout::route_rows {net list} {
     variable row_sets_per_net
     variable drawn {}
     set sizes [wire_sizes]
-    set columns {}
-    foreach pin $list {
-        dict lappend columns [lindex $pin 0] $pin
-    }
+    set units [units $list]
+    set xs [lsort -unique -integer [lmap unit [dict keys $units] {lindex [split $unit /] 0}]]
     set nearby {}
-    set tracks [lmap x [inner_tracks] {expr {[dict exists $columns $x] ? [continue] : $x}}]
-    foreach x [concat [dict keys $columns] $tracks] {
+    set tracks [lmap x [inner_tracks] {expr {$x in $xs ? [continue] : $x}}]
+    foreach x [concat $xs $tracks] {
         dict set nearby $x [nearby $x $sizes]
     }
-    set reach [reach $net $columns $sizes $nearby]
-    set usable [lsort -integer -unique [concat {*}[lmap {x rows} $reach {dict keys $rows}]]]
+    set reach [reach $net $units $sizes $nearby]
+    set usable [lsort -integer -unique [concat {*}[lmap {unit rows} $reach {dict keys $rows}]]]
     set tried 0
     set best {}
     foreach size {1 2 3} {
@@ -316,7 +335,7 @@ proc layout::route_rows {net list} {
             if {[incr tried] > $row_sets_per_net} {
                 return 0
             }
-            set option [row_set $net $columns $reach $set $tracks $sizes $nearby]
+            set option [row_set $net $units $reach $set [concat $xs $tracks] $sizes $nearby]
             if {$option ne "" && ($best eq "" || [lindex $option 0] < [lindex $best 0])} {
                 set best $option
             }
@@ -343,51 +362,48 @@ proc layout::row_sets {rows size} {
     return $sets
 }
 
-# one row set drawn: {cost rects}, or "" where a column reaches none of its
-# rows, a row takes no column or no joint is free
-proc layout::row_set {net columns reach set tracks sizes nearby} {
+# one row set drawn: {cost rects}, or "" where a unit reaches none of its
+# rows, a row takes no unit or no joint is free
+proc layout::row_set {net units reach set candidates sizes nearby} {
+    lassign [spacing m1] space
+    set pad_end [dict get $sizes pad_end]
     set cost 0
     set on {}
-    dict for {x list} $columns {
+    dict for {unit list} $units {
         set choice ""
         foreach y $set {
-            if {[dict exists $reach $x $y] && ($choice eq "" || [dict get $reach $x $y] < [dict get $reach $x $choice])} {
+            if {[dict exists $reach $unit $y] && ($choice eq "" || [dict get $reach $unit $y] < [dict get $reach $unit $choice])} {
                 set choice $y
             }
         }
         if {$choice eq ""} {
             return ""
         }
-        dict set on $x $choice
-        incr cost [dict get $reach $x $choice]
+        dict set on $unit $choice
+        incr cost [dict get $reach $unit $choice]
     }
     set row_xs {}
     foreach y $set {
-        set xs [lmap {x y_on} $on {expr {$y_on == $y ? $x : [continue]}}]
+        set xs [lmap {unit y_on} $on {expr {$y_on == $y ? [lindex [split $unit /] 0] : [continue]}}]
         if {![llength $xs]} {
             return ""
         }
         dict set row_xs $y $xs
     }
 
-    # joints between neighbouring rows of the set, nearest the columns first
-    set extra {}
+    # joints between neighbouring rows of the set, nearest the units first
+    set items {}
+    dict for {unit y} $on {
+        dict lappend items [lindex [split $unit /] 0] [list [dict get $units $unit] [list $y]]
+    }
     foreach low [lrange $set 0 end-1] high [lrange $set 1 end] {
         set xs [concat [dict get $row_xs $low] [dict get $row_xs $high]]
         set left [tcl::mathfunc::min {*}$xs]
         set right [tcl::mathfunc::max {*}$xs]
         set found ""
-        set candidates [concat [dict keys $columns] $tracks]
-        foreach x [lsort -integer -command [list layout::outside $left $right] $candidates] {
-            set pins [expr {[dict exists $columns $x] ? [dict get $columns $x] : {}}]
-            set rows [list $low $high]
-            if {[dict exists $on $x]} {
-                lappend rows [dict get $on $x]
-            }
-            if {[dict exists $extra $x]} {
-                lappend rows {*}[dict get $extra $x]
-            }
-            if {[column_rects $net $x $pins $rows $sizes [dict get $nearby $x]] ne ""} {
+        set nearest [lmap x $candidates {list [expr {max(0, $left - $x, $x - $right)}] $x}]
+        foreach x [lmap entry [lsort -integer -index 0 $nearest] {lindex $entry 1}] {
+            if {[column_rects $net $x {} [list $low $high] $sizes [dict get $nearby $x]] ne ""} {
                 set found $x
                 break
             }
@@ -395,28 +411,54 @@ proc layout::row_set {net columns reach set tracks sizes nearby} {
         if {$found eq ""} {
             return ""
         }
-        dict lappend extra $found $low $high
+        dict lappend items $found [list {} [list $low $high]]
         dict lappend row_xs $low $found
         dict lappend row_xs $high $found
-        incr cost [expr {$high - $low + [outside $left $right $found]}]
+        set covered 0
+        dict for {unit list} $units {
+            if {[lindex [split $unit /] 0] != $found} {
+                continue
+            }
+            foreach pin $list {
+                incr covered [expr {max(0, min($high, [lindex $pin 2]) - max($low, [lindex $pin 1]))}]
+            }
+        }
+        incr cost [expr {max(0, $high - $low - $covered) + [outside $left $right $found]}]
     }
 
-    # each column once, with every row it meets
+    # each column's stripes, those closer than M1.b merged into one
     set rects {}
-    set meets {}
-    dict for {x y} $on {
-        dict lappend meets $x $y
-    }
-    dict for {x rows} $extra {
-        dict lappend meets $x {*}$rows
-    }
-    dict for {x rows} $meets {
-        set pins [expr {[dict exists $columns $x] ? [dict get $columns $x] : {}}]
-        set column [column_rects $net $x $pins [lsort -unique -integer $rows] $sizes [dict get $nearby $x]]
-        if {$column eq ""} {
-            return ""
+    dict for {x list} $items {
+        set spans {}
+        foreach item $list {
+            lassign $item pins rows
+            set bottom [expr {[tcl::mathfunc::min {*}$rows] - $pad_end}]
+            set top [expr {[tcl::mathfunc::max {*}$rows] + $pad_end}]
+            foreach pin $pins {
+                set bottom [expr {min($bottom, [lindex $pin 1])}]
+                set top [expr {max($top, [lindex $pin 2])}]
+            }
+            lappend spans [list $bottom $top $pins $rows]
         }
-        lappend rects {*}$column
+        set merged {}
+        foreach span [lsort -integer -index 0 $spans] {
+            lassign $span bottom top pins rows
+            if {[llength $merged] && $bottom < [lindex $merged end 1] + $space} {
+                lassign [lindex $merged end] last_bottom last_top last_pins last_rows
+                lset merged end [list $last_bottom [expr {max($top, $last_top)}] \
+                    [concat $last_pins $pins] [concat $last_rows $rows]]
+            } else {
+                lappend merged $span
+            }
+        }
+        foreach span $merged {
+            lassign $span - - pins rows
+            set column [column_rects $net $x $pins $rows $sizes [dict get $nearby $x]]
+            if {$column eq ""} {
+                return ""
+            }
+            lappend rects {*}$column
+        }
     }
     foreach y $set {
         set rect [row_rect $net $y [dict get $row_xs $y] $sizes]
@@ -429,17 +471,12 @@ proc layout::row_set {net columns reach set tracks sizes nearby} {
     return [list $cost $rects]
 }
 
-# how far x lies outside left to right; as a sort command, which of two
-# candidates lies less far out
-proc layout::outside {left right a {b ""}} {
-    set far_a [expr {max(0, $left - $a, $a - $right)}]
-    if {$b eq ""} {
-        return $far_a
-    }
-    return [expr {$far_a - max(0, $left - $b, $b - $right)}]
+# how far x lies outside left to right
+proc layout::outside {left right x} {
+    return [expr {max(0, $left - $x, $x - $right)}]
 }
 
-# nets that gate each other's diffusion in a pair of alike devices, such as
+# nets that gate each other's drain or source in a pair of alike devices, such as
 # the latch nodes of a cross-coupled pair
 proc layout::find_partners {devices} {
     variable supplies

@@ -24,22 +24,32 @@ proc joined_apart {nets} {
     return $result
 }
 
+# a corpus cell built once, and its layout restored on later calls
+proc built {name} {
+    global corpus built_cells
+    if {![info exists built_cells($name)]} {
+        layout::build [netlist::load [file join $corpus $name.spice] $name] {}
+        set built_cells($name) [list $layout::shapes $layout::metal $layout::pins $layout::width $layout::opening]
+    }
+    lassign $built_cells($name) layout::shapes layout::metal layout::pins layout::width layout::opening
+}
+
 proc device {name g d s {kind n} {flavour hv}} {
     dict create name $name g $g d $d s $s b VSS kind $kind flavour $flavour w 1000 l 450 ng 1
 }
 
 test routing-buffered {the buffered-input shifter routes, every net joined and apart} -body {
-    layout::build [netlist::load [file join $corpus lsup_buffered.spice] lsup_buffered] {}
+    built lsup_buffered
     joined_apart {A an ab x xb Y}
 } -result {}
 
 test routing-down-shifter {the down-shifter's structure routes, every net joined and apart} -body {
-    layout::build [netlist::load [file join $corpus lsdn_pair.spice] lsdn_pair] {}
+    built lsdn_pair
     joined_apart {A ab x xb Y}
 } -result {}
 
 test routing-rows {a net takes more than one Metal2 row where one row reaches not all its columns} -body {
-    layout::build [netlist::load [file join $corpus lsdn_pair.spice] lsdn_pair] {}
+    built lsdn_pair
     set most 0
     foreach net {A ab x xb Y} {
         set rows [llength [lsearch -all -index 4 [dict get $layout::metal m2] $net]]
@@ -88,6 +98,18 @@ test routing-fills {a pad under M1.b from its own net's shape is filled, not ref
         [layout::fills [list 1050 250 1260 800] x [dict get $layout::metal m1]]
 } -result [list [list [list 400 200 610 [expr {200 + [rule M1_b] - 5}]]] {} {} -]
 
+test routing-units {pins of one column split where more than a row pitch lies between them} -body {
+    set pitch [template::get pin_pitch]
+    set low {1000 500 900 gate G1}
+    list [dict keys [layout::units [list $low [list 1000 [expr {900 + $pitch + 5}] 2000 gate G2]]]] \
+        [dict keys [layout::units [list [list 1000 [expr {900 + $pitch}] 2000 gate G2] $low]]] \
+        [dict keys [layout::units [list $low {1480 500 900 contact {}}]]]
+} -result {{1000/0 1000/1} 1000/0 {1000/0 1480/0}}
+
+test routing-first {a band's device at an index moves to the front for the chain finder} -body {
+    list [layout::first {a b c} 0] [layout::first {a b c} 2]
+} -result {{a b c} {c a b}}
+
 test routing-better {the narrower cell wins, then the less wiring, in either order} -body {
     list [layout::better {960 500} {1440 100}] [layout::better {1440 100} {960 500}] \
         [layout::better {960 100} {960 500}] [layout::better {960 500} {960 100}] \
@@ -95,9 +117,9 @@ test routing-better {the narrower cell wins, then the less wiring, in either ord
 } -result {1 0 1 0 0}
 
 test routing-placements {placements come in rising weighted distance, each index under its size} -body {
-    list [layout::placements {2 2 2 2 3} 0] [layout::placements {2 2 2 2 3} 1] \
-        [llength [layout::placements {2 2 2 2 3} 2]] [layout::placements {1 1 1 1 1} 1]
-} -result {{{0 0 0 0 0}} {{0 0 0 0 1} {0 1 0 0 0} {1 0 0 0 0}} 6 {}}
+    list [layout::placements {2 2 2 2 3 2 2} 0] [layout::placements {2 2 2 2 3 2 2} 1] \
+        [llength [layout::placements {2 2 2 2 3 2 2} 2]] [layout::placements {1 1 1 1 1 1 1} 1]
+} -result {{{0 0 0 0 0 0 0}} {{0 0 0 0 1 0 0} {0 1 0 0 0 0 0} {1 0 0 0 0 0 0}} 8 {}}
 
 test routing-arrange {arrangement 0 keeps the chains, others reorder and turn them} -body {
     set one [list [list [device M1 a b c] s]]
@@ -124,7 +146,7 @@ test routing-order-file {with an order file the chains keep its order} -body {
 } -result 1
 
 test routing-ring-high {the pocket's guard ring stands NW.f below the VDDH NWell} -body {
-    layout::build [netlist::load [file join $corpus lsup_buffered.spice] lsup_buffered] {}
+    built lsup_buffered
     lassign $layout::opening - - - top
     expr {[template::get nwell_bottom] - $top}
 } -result [rule NW_f]
@@ -133,7 +155,7 @@ test routing-ring-high {the pocket's guard ring stands NW.f below the VDDH NWell
 test routing-edges {no Metal2 comes within half of Mn.b of a side edge} -body {
     set close {}
     foreach name {lsup_buffered lsdn_pair hv_aoi21} {
-        layout::build [netlist::load [file join $corpus $name.spice] $name] {}
+        built $name
         foreach rect [dict get $layout::metal m2] {
             lassign $rect x0 - x1
             if {$x0 < [rule Mn_b] / 2 || $x1 > $layout::width - [rule Mn_b] / 2} {

@@ -16,12 +16,12 @@ Both cells are run at tt (VDDH 3.3 V, VDDL 1.2 V, 25 C). A is driven from 0 to V
 
 | cell | edge | schematic (ps) | extracted (ps) | extracted/schematic |
 |---|---|---|---|---|
-| mishift_lsup_1 | rise | 232.6 | 258.3 | 1.110 |
-| mishift_lsup_1 | fall | 323.4 | 378.7 | 1.171 |
+| mishift_lsup_1 | rise | 232.6 | 246.7 | 1.061 |
+| mishift_lsup_1 | fall | 323.4 | 368.6 | 1.140 |
 | sg13g2_LevelUp | rise | 573.3 | 559.4 | 0.976 |
 | sg13g2_LevelUp | fall | 640.2 | 624.8 | 0.976 |
 
-The rise meets the aim of at most 15% over the schematic and the fall does not. The fall passes through the input inverter in the pocket, whose output an carries 2.6 fF of wiring to the two fingers of MN2, and then through xb and x.
+Both edges are within 15% of the schematic. The fall is the slower to recover, because it passes through the input inverter in the pocket, whose output an carries 2.7 fF of wiring to the two fingers of MN2, and then through xb and the rise of x through MP1.
 
 The kit cell is slightly faster extracted than as a schematic. Its CDL gives no drain and source areas, so the models estimate them, and the estimate is larger than the drawn diffusion by more than the cell's wiring capacitance adds.
 
@@ -31,9 +31,9 @@ The sums below are over the capacitors of the extracted mishift_lsup_1.
 
 | nets | capacitance (fF) |
 |---|---|
-| x to xb | 0.520 |
-| x, total | 2.893 |
-| xb, total | 1.542 |
+| x to xb | 0.480 |
+| x, total | 2.379 |
+| xb, total | 1.768 |
 
 ## Layouts tried
 
@@ -44,10 +44,12 @@ Each layout was drawn by mishift from the same schematic, 11.52 um wide (87.1 um
 | PMOS band from the first track, each net on one Metal2 row (the commit before this change) | 1.244 | 1.499 | 2.072 |
 | PMOS band over the NMOS band chosen by the placement search, with a charge on every column a row covers | 1.117 | 1.187 | 0.533 |
 | the same, with the charge only on columns that reach three rows or fewer | 1.111 | 1.180 | 0.521 |
-| the same, with a set of two rows taken wherever it costs less than one (the layout now built) | 1.110 | 1.171 | 0.520 |
+| the same, with a set of two rows taken wherever it costs less than one | 1.110 | 1.171 | 0.520 |
+| the same, with the gates of MNO and MPO in one column routed to different rows | 1.086 | 1.152 | 0.500 |
+| the same, with the device that each band's chain starts from chosen by the search and 48 placements compared (the layout now built) | 1.061 | 1.140 | 0.480 |
 
-A fifth try, which took joints on free tracks before the net's own columns, routed an on one row again and gave 1.111 and 1.180.
+Three more tries were dropped: joints on free tracks taken before the net's own columns (1.111 and 1.180), a charge on every signal net's Metal2 on the next row (1.110 and 1.171), and Metal1 counted twice against Metal2 (1.086 and 1.152). The layout now built places MN2 first in the NMOS band, next to the pocket, which the earlier search did not reach.
 
 ## Run
 
-The delay and capacitance tables are from `benches/parasitics.sh` (`make report-parasitics`), run on commit COMMIT on 2026-12-20. The rows of the layouts tried before it are from the same bench run on the working tree of this change while it was made. The bench extracts both cells again from build/gds/mishift_lsup_1.gds and the kit's GDS before it simulates, and takes about 5 s.
+The delay and capacitance tables are from `benches/parasitics.sh` (`make report-parasitics`), run on the commit that adds this report, on 2026-12-20. The rows of the layouts tried before it are from the same bench, run on the working tree while the change was made. The bench extracts both cells again from build/gds/mishift_lsup_1.gds and the kit's GDS before it simulates, and takes about 5 s.
