@@ -1,5 +1,5 @@
-# routing: a net takes one Metal2 row where one reaches all its columns,
-# else two or three rows, each column on a row it reaches, joined by Metal1
+# routing: a net takes one Metal2 row where one reaches all its pins, else
+# two or three rows, each unit of pins on a row it reaches, joined by Metal1
 # in a column or a free track; nets that failed are tried again first
 
 namespace eval layout {
@@ -47,8 +47,9 @@ proc layout::route {} {
     route_rail_gates VDDH
 }
 
-# for each row, the columns of every net that reach it, each weighted by
-# how few rows that column reaches, in the cell before any net is routed
+# for each row, the units of every net that reach it and reach no more than
+# scarce_rows rows, each weighted by how few rows it reaches, in the cell
+# before any net is routed
 proc layout::demand {nets} {
     variable scarce_rows
     variable pins
@@ -600,91 +601,44 @@ proc layout::rows {} {
 
 proc layout::route_net {net {list ""} {rows ""}} {
     variable pins
+    variable drawn {}
     if {$list eq ""} {
         set list [dict get $pins $net]
     }
-    set options [row_options $net $list $rows]
-    if {![llength $options]} {
-        return 0
-    }
-    commit $net [lindex $options 0 1]
-    return 1
-}
-
-# every row that joins the pins of list on Metal2, each as {cost rects y},
-# cheapest first; the cost is the Metal1 run from each pin to the row, and a
-# weighted parallel run beside a partner net's Metal2 on the next row
-# A joint pin with no span is a free column that takes only a via pad.
-proc layout::row_options {net list {rows ""}} {
-    variable metal
-    variable partners
-    variable coupling_weight
     if {$rows eq ""} {
         set rows [rows]
     }
-    set via_half [expr {[rule V1_a] / 2}]
-    set pad_half [expr {$via_half + [rule V1_c]}]
-    set pad_end [expr {$via_half + [rule V1_c1]}]
-    set m2_half [expr {$via_half + [rule Mn_c]}]
-    set m2_end [expr {$via_half + [rule Vn_c1]}]
-    set metal_half [expr {[rule M1_a] / 2}]
-    set pitch [template::get pin_pitch]
-    set xs [lsort -integer [lmap pin $list {lindex $pin 0}]]
-    set near {}
-    if {[dict exists $partners $net] && [dict exists $metal m2]} {
-        foreach other [dict get $metal m2] {
-            if {[lindex $other 4] in [dict get $partners $net]} {
-                lappend near $other
-            }
-        }
+    set sizes [wire_sizes]
+    set columns {}
+    foreach pin $list {
+        dict lappend columns [lindex $pin 0] $pin
     }
-    set options {}
+    set best {}
     foreach y $rows {
-        set cost 0
-        set rects {}
-        set ok 1
-        set m2_left [expr {[lindex $xs 0] - $m2_end}]
-        set m2_right [expr {[lindex $xs end] + $m2_end}]
-        set short [expr {[m2_least_length] - ($m2_right - $m2_left)}]
-        if {$short > 0} {
-            set m2_left [expr {$m2_left - [snap [expr {($short + 1) / 2}]]}]
-            set m2_right [expr {$m2_right + [snap [expr {($short + 1) / 2}]]}]
-        }
-        set m2 [list $m2_left [expr {$y - $m2_half}] $m2_right [expr {$y + $m2_half}]]
-        if {[clash m2 $m2 $net] ne ""} {
+        set rect [row_rect $net $y [dict keys $columns] $sizes]
+        if {$rect eq ""} {
             continue
         }
-        foreach other $near {
-            lassign $other x0 y0 x1 y1
-            if {abs(($y0 + $y1) / 2 - $y) <= $pitch} {
-                incr cost [expr {$coupling_weight * max(0, min($x1, $m2_right) - max($x0, $m2_left))}]
-            }
-        }
-        foreach x [lsort -unique -integer $xs] {
-            set mine [lsearch -all -inline -index 0 $list $x]
-            set low [expr {$y - $pad_end}]
-            set high [expr {$y + $pad_end}]
-            foreach pin $mine {
-                lassign $pin - pin_low pin_high
-                if {$pin_low eq ""} {
-                    continue
-                }
-                set low [expr {min($low, $pin_low)}]
-                set high [expr {max($high, $pin_high)}]
-                incr cost [expr {max(0, $y - $pin_high, $pin_low - $y)}]
-            }
-            set stripe [list [expr {$x - $metal_half}] $low [expr {$x + $metal_half}] $high]
-            set pad [list [expr {$x - $pad_half}] [expr {$y - $pad_end}] [expr {$x + $pad_half}] [expr {$y + $pad_end}]]
-            set via [list [expr {$x - $via_half}] [expr {$y - $via_half}] [expr {$x + $via_half}] [expr {$y + $via_half}]]
-            if {[clash m1 $stripe $net] ne "" || [clash m1 $pad $net] ne "" || [clash v1 $via $net] ne ""} {
-                set ok 0
+        set cost 0
+        set rects [list [list m2 $rect]]
+        dict for {x list} $columns {
+            set column [column_rects $net $x $list [list $y] $sizes]
+            if {$column eq ""} {
+                set rects {}
                 break
             }
-            lappend rects [list m1 $stripe] [list m1 $pad] [list v1 $via]
+            lappend rects {*}$column
+            foreach pin $list {
+                incr cost [expr {max(0, $y - [lindex $pin 2], [lindex $pin 1] - $y)}]
+            }
         }
-        if {$ok} {
-            lappend options [list $cost [linsert $rects 0 [list m2 $m2]] $y]
+        if {[llength $rects] && ($best eq "" || $cost < [lindex $best 0])} {
+            set best [list $cost $rects]
         }
     }
-    return [lsort -integer -index 0 $options]
+    if {$best eq ""} {
+        return 0
+    }
+    commit $net [lindex $best 1]
+    return 1
 }
