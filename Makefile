@@ -1,4 +1,4 @@
-CELLS := mishift_lsup_1 mishift_tap_1
+CELLS := mishift_lsup_1 mishift_els_1 mishift_tap_1
 CORPUS := $(sort $(basename $(notdir $(wildcard tests/cases/corpus/*.spice))))
 PYTHON_EXE ?= python3
 MAGIC_SECONDS ?= 120
@@ -8,7 +8,7 @@ SOURCES := $(wildcard mishift/*.tcl) mishift/finish.py mishift/draw
 GDS := $(CELLS:%=build/gds/%.gds)
 BUILT_LEF := $(CELLS:%=build/lef/%.lef) build/lef/mishift_site.lef
 
-.PHONY: all lef test stacking corpus report-lsup report-parasitics clean
+.PHONY: all lef test stacking corpus report-lsup report-parasitics report-keepers report-vmin clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -57,6 +57,15 @@ report-lsup:
 # delays of mishift_lsup_1 and sg13g2_LevelUp, schematic against extracted
 report-parasitics: all
 	benches/parasitics.sh
+
+# keeper length of mishift_els_1 against its lowest VDDL and static current
+report-keepers:
+	tclsh benches/keepers.tcl
+
+# lowest working VDDL of both extracted shifters at five corners
+report-vmin: all
+	signoff extract signoff/mishift.toml mishift_els_1 mishift_lsup_1
+	tclsh benches/vmin_report.tcl
 
 clean:
 	rm -rf build

@@ -12,7 +12,7 @@ namespace eval works {
 proc works::parse {text} {
     set figures {}
     foreach line [split $text \n] {
-        if {![regexp {^\s*([a-z_]+)\s*=\s*(\S+)\s*$} $line -> name value]} {
+        if {![regexp {^\s*([A-Za-z_][\w#]*)\s*=\s*(\S+)\s*$} $line -> name value]} {
             continue
         }
         if {![string is double -strict $value]} {
@@ -56,6 +56,34 @@ proc works::judge {figures} {
         lappend reasons "VDDH draws [format %.4g $worst] A"
     }
     return [dict create works [expr {[llength $reasons] == 0}] ivddh_worst $worst reasons $reasons]
+}
+
+# gate nets that rest more than 10% away from every rail
+# nodes is a dict of net to {rise VOLTS fall VOLTS}, read 20 ns after each
+# edge. VSS and VDDL allow 10% of VDDL and VDDH allows 10% of VDDH, so an
+# hv net halfway up passes at no supply.
+proc works::unsettled {nodes vddh vddl} {
+    variable low_share
+    if {$vddl <= 0 || $vddh <= $vddl} {
+        error "works: supplies VDDH $vddh V and VDDL $vddl V are out of order"
+    }
+    set rails [list 0 [expr {$low_share * $vddl}] $vddl [expr {$low_share * $vddl}] $vddh [expr {$low_share * $vddh}]]
+    set reasons {}
+    dict for {net edges} $nodes {
+        foreach edge {rise fall} {
+            set volts [dict get $edges $edge]
+            set settled 0
+            foreach {rail allowance} $rails {
+                if {abs($volts - $rail) <= $allowance} {
+                    set settled 1
+                }
+            }
+            if {!$settled} {
+                lappend reasons "$net rests at [format %.4g $volts] V after the $edge of A"
+            }
+        }
+    }
+    return $reasons
 }
 
 proc works::main {path} {

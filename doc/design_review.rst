@@ -9,8 +9,9 @@ only the plan and the template as built, with probes on the kit's DRC deck. Find
 come from a review of the landed core that was tried as a new user would try it on a clean
 clone. Findings 32 to 40 come from a review of the routing change (several Metal2 rows for a net,
 any number of chains in the pocket, the placement search) by one reviewer who had only the
-requirements and the plan as changed, and finding 41 from the delay bench of mishift_lsup_1. A
-cover that names a ``signoff/pending`` row is not built yet.
+requirements and the plan as changed, and finding 41 from the delay bench of mishift_lsup_1.
+Findings 42 to 44 were found while mishift_els_1 and its benches were built. A cover that names
+a ``signoff/pending`` row is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -46,15 +47,18 @@ cover that names a ``signoff/pending`` row is not built yet.
        fault passes every check. A patch to the schematic alone leaves a stale layout.
      - high
      - The netlist cut disconnects MN2's drain from mo, and every fault's build reruns mishift.
-     - ``plan:fault:els-mirror-cut-netlist`` and the other ``plan:fault`` rows; mishift_els_1
-       is not built yet.
+     - The layout faults ``els_pins_exchanged_layout`` and ``els_mirror_cut_layout`` in
+       ``signoff/mishift.toml``, each rebuilding the cell and failing lvs in signoff's faults
+       check. The netlist faults are ``plan:fault:els-pins-exchanged-netlist`` and
+       ``plan:fault:els-mirror-cut-netlist``, which wait for the Verilog models that logic
+       needs.
    * - 4
      - The down-shifter put VDDH on thin-oxide gates.
      - high
      - hv NMOS pull-downs into a cross-coupled lv PMOS pair on VDDL, and a safe-operating bench
        for every cell.
-     - ``plan:cell:mishift_lsdn_1``, ``mishift:spec:lsup_lv_stress`` and
-       ``mishift:spec:els_lv_stress``.
+     - ``plan:cell:mishift_lsdn_1``; the soa bench in signoff's spec check, rows
+       lsup_lv_stress and els_lv_stress, at most 1.331 V at ff in the run of this commit.
    * - 5
      - An error in the Magic driver exited with status 0, or hung with standard input open, so
        a stale layout was judged as new.
@@ -82,9 +86,12 @@ cover that names a ``signoff/pending`` row is not built yet.
    * - 8
      - An always-on keeper outdrives MN1 at 0.6 V on its gate.
      - medium
-     - The 0.6 V goal stays a stretch row, and the keeper size and its ratio to MN1 at sf and
-       -40 C are to be documented with the cell.
-     - ``plan:cell:mishift_els_1`` and ``plan:study:lowest-input-supply``.
+     - The 0.6 V goal stays a stretch row. The keepers of mishift_els_1 are 0.3/1.9 um and
+       carry 0.58 times MN1's current at the lowest working VDDL at sf and -40 C, which is
+       stated in ``doc/els.rst`` with the runs at four keeper lengths.
+     - ``reports/els_keepers.md`` (``make report-keepers``) and ``reports/vmin_corners.md``
+       (``make report-vmin``, sf and fs at -40 C on the extracted cell);
+       ``plan:spec:els_vddl_min_goal`` and ``plan:study:lowest-input-supply``.
    * - 9
      - The critical-charge hand check could not catch a factor of 2.
      - medium
@@ -96,8 +103,9 @@ cover that names a ``signoff/pending`` row is not built yet.
      - medium
      - A supply works only when every internal node settles within 10% of a rail and the VDDH
        current falls below 100 nA.
-     - ``mishift:spec:lsup_vddl_min`` and ``mishift:spec:els_vddl_min``; the vmin bench is not
-       built yet.
+     - ``tests/benches.test`` (verdict-unsettled: Y switches while ``mi`` rests at 1.9 V and
+       the run does not work; the settle cases 0.1 mV past and inside the band); the vmin bench in
+       signoff's spec check, rows els_vddl_min and lsup_vddl_min.
    * - 11
      - At ss the bisection of mishift_lsup_1 runs from 0.3 V to 1.08 V, which is also the row's
        limit. A cell that fails at every supply moves only the lower bound, never simulates
@@ -105,7 +113,9 @@ cover that names a ``signoff/pending`` row is not built yet.
      - high
      - The vmin bench must simulate the nominal VDDL first and print no figure, so that the row
        fails, when the cell does not work there; its tests get a cell that works at no supply.
-     - ``plan:case:second-review-1``; the vmin bench is not built yet.
+     - ``tests/benches.test`` (vmin-search-nominal-first, vmin-search-fails-nominal, and
+       vmin-dead-cell, which runs the bench on ``tests/cases/vmin_dead.spice`` and finds one
+       run, at 1.2 V, and no figure).
    * - 12
      - The lv gates began at 0.69 um. A flipped neighbour's ThickGateOx reaches 0.42 um, and
        TGO.d asks 0.34 um between ThickGateOx and a thin-oxide gate, so the gates must start at
@@ -344,3 +354,33 @@ cover that names a ``signoff/pending`` row is not built yet.
        shorter, and the two gates of the output inverter may go to different rows. The ratios
        are 1.061 on the rise and 1.140 on the fall, against at most 1.15.
      - ``reports/parasitics.md`` (``make report-parasitics``).
+   * - 42
+     - The settle criterion of finding 10 fails mishift_els_1 at every supply, because the
+       series nodes ``mx``, ``sp`` and ``yp`` rest between two devices that are off (``mx`` at
+       0.95 V 10 us after A rises, at tt).
+     - medium
+     - The criterion is applied to every internal net on a gate, which the bench reads from
+       the netlist it simulates. A series node drives no gate and draws no current through a
+       following stage, and the VDDH current limit still covers any path through it. ``my``
+       drives MP1 and MP2 and rested 0.45 V below VDDH with A low, so MKY now lifts it.
+     - ``tests/benches.test`` (subcircuit-gates, the settle cases); ``doc/els.rst``, Settling.
+   * - 43
+     - The chain finder joins only devices of equal finger width where widths may mix, and
+       even-fingered devices only on their source side, so mishift_els_1 was drawn with five
+       or six PMOS chains, 21.6 to 26.4 um wide, in 41 to 82 s against the 10 s budget.
+     - high
+     - With an order file, a chain goes on while the next device named shares a diffusion net
+       on either side, and a chain's first device takes the side that gives the longer chain.
+       The PMOS band holds three chains, the least its nets allow, and the cell draws in about
+       3 s at 22.56 um. Cells without an order file are drawn as before.
+     - signoff drc, lvs and abutment of mishift_els_1; the draw time in the build stage of
+       each CI log.
+   * - 44
+     - The falling delay of mishift_els_1 at ss at 50 fF was 3.09 ns extracted against 1.73 ns
+       on the schematic, past the 2.5 ns limit, because ``s`` and ``mi`` took 10.4 fF and
+       8.0 fF of wiring.
+     - high
+     - The order file places the complementary OR beside the output NOR and the mirror's input
+       branch over MN1, and the mirror, the inverter path and the complementary OR were
+       resized. The extracted delay is 1.98 ns at ss.
+     - signoff's spec check, row els_delay_50f.

@@ -73,10 +73,13 @@ into two fingers halves their drain capacitance. Smaller pull-downs would narrow
 some cost in delay.
 
 At sf, -40 C and VDDH = 3.6 V the cell still switches at VDDL = 0.90 V, with a 12.7 ns rise
-delay, and fails at 0.89 V. These runs judge Y and the VDDH current only. The lowest working VDDL of the specification, which also asks every internal node
-to settle, comes from the vmin bench, which is not built yet. That bench must simulate the
-nominal VDDL before it bisects and print no figure when the cell fails there, because at ss the
-nominal 1.08 V is also the row's limit and a bisection alone never reaches it.
+delay, and fails at 0.89 V. These runs judge Y and the VDDH current only. The lowest working
+VDDL of the specification comes from the vmin bench (``benches/vmin.tcl``), which also asks
+every internal net on a gate to settle within 10% of a rail. It simulates the nominal VDDL before
+it bisects and prints no figure when the cell fails there, because at ss the nominal 1.08 V is
+also the row's limit and a bisection alone never reaches it. On the extracted cell it gives
+0.838 V at tt, 0.839 V at ss and 0.786 V at ff in the signoff run of this commit, and 0.898 V at
+sf and 0.799 V at fs, -40 C and VDDH = 3.6 V, in ``reports/vmin_corners.md``.
 
 Every lv device has its gate on A or ``an`` and its source and body on VDDL or VSS, so no lv
 terminal pair sees more than VDDL.

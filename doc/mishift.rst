@@ -224,7 +224,13 @@ Bands
 hv NMOS devices stand on 0.58 um and hv PMOS devices hang from 6.98 um. Source and drain
 contact columns lie on the Metal1 tracks, two tracks apart for gate lengths up to 0.58 um, with
 the gate midway. A chain shares a contact column between two devices that have a diffusion net
-at their ends; fingers of one device alternate their source and drain. Where two chained devices
+at their ends; fingers of one device alternate their source and drain. The chain finder takes
+the devices in netlist order and joins the first one left that has the chain's last net at an
+end, of the same finger width where one is left. With an order file it joins only the next
+device named, on whichever side shares the net and whatever its width, and turns the first
+device of each chain to the side that gives the longer chain, so the file names the chains
+exactly. A band whose gate lengths leave no room for a width step joins equal widths only, in
+either case. Where two chained devices
 differ in width, the wider one's contact column steps its Activ down Gat.d clear of the narrower
 gate. Gate contacts lie beyond the Activ, above it in the NMOS band and below it in the PMOS
 band, and their Metal1 grows back over the gate to the least Metal1 area. The first and last
@@ -372,7 +378,9 @@ clean stays in the corpus with a row in ``signoff/pending``.
 Cells
 -----
 
-Every cell so far is drawn without an order file (2 of 2).
+Two of the three cells are drawn without an order file. mishift_els_1 has one, because the
+chain finder alone gave its PMOS band five or six chains and routed ``s`` and ``mi`` across the
+whole cell (design review findings 43 and 44).
 
 .. list-table::
    :header-rows: 1
@@ -383,6 +391,9 @@ Every cell so far is drawn without an order file (2 of 2).
    * - mishift_lsup_1
      - 24
      - 87.1
+   * - mishift_els_1
+     - 47
+     - 170.55
    * - mishift_tap_1
      - 1
      - 3.6

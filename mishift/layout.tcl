@@ -5,6 +5,7 @@ namespace eval layout {
     variable supplies {VDDH VDDL VSS}
     variable placements_tried 48
     variable placement_weights {1 1 2 2 1 2 2}
+    variable ordered 0
 }
 
 foreach part {placement drawing pocket routing} {
@@ -183,6 +184,7 @@ proc layout::build {cell order} {
     variable placements_tried
     variable placement_weights
     set devices [dict get $cell devices]
+    variable ordered [expr {[llength $order] > 0}]
     if {[llength $order]} {
         set named [lmap device $devices {dict get $device name}]
         foreach name $order {

@@ -22,32 +22,43 @@ proc layout::ends {device} {
 
 # devices in order, chained where a diffusion net is shared, preferring equal
 # finger widths; each chain is a list of {device first-terminal}
+# A chain starts on the side of its first device that gives it a partner, or
+# with an order file, the side that makes the longer chain.
 proc layout::chains {devices {mixed 0}} {
+    variable ordered
     set remaining $devices
     set chains {}
     while {[llength $remaining]} {
         set device [lindex $remaining 0]
         set remaining [lrange $remaining 1 end]
-        set first s
+        set best {}
         foreach side {s d} {
-            set right [lindex [sequence $device $side] end]
-            if {[partner $remaining $right [finger_width $device] $mixed] >= 0} {
-                set first $side
+            lassign [grow $device $side $remaining $mixed] chain left
+            if {$best eq "" || [llength $chain] > [llength [lindex $best 0]]} {
+                set best [list $chain $left]
+            }
+            if {!($mixed && $ordered) && [llength $chain] > 1} {
                 break
             }
         }
-        set chain [list [list $device $first]]
-        set right [lindex [sequence $device $first] end]
-        while {[set index [partner $remaining $right [finger_width $device] $mixed]] >= 0} {
-            set next [lindex $remaining $index]
-            set remaining [lreplace $remaining $index $index]
-            set side [expr {[lindex [sequence $next s] 0] eq $right ? "s" : "d"}]
-            lappend chain [list $next $side]
-            set right [lindex [sequence $next $side] end]
-        }
+        lassign $best chain remaining
         lappend chains $chain
     }
     return $chains
+}
+
+# a chain from device on the side first, and the devices left over
+proc layout::grow {device first remaining mixed} {
+    set chain [list [list $device $first]]
+    set right [lindex [sequence $device $first] end]
+    while {[set index [partner $remaining $right [finger_width $device] $mixed]] >= 0} {
+        set next [lindex $remaining $index]
+        set remaining [lreplace $remaining $index $index]
+        set side [expr {[lindex [sequence $next s] 0] eq $right ? "s" : "d"}]
+        lappend chain [list $next $side]
+        set right [lindex [sequence $next $side] end]
+    }
+    return [list $chain $remaining]
 }
 
 proc layout::reverse {chain} {
@@ -73,9 +84,17 @@ proc layout::left_net {chain} {
 }
 
 # the first device with an end on net, of the same finger width if there is one
+# A cell with an order file takes the next device of its order when that has
+# the net on either side, whatever its width, where widths may mix, so that
+# the file names the chains.
 proc layout::partner {devices net width mixed} {
+    variable ordered
     set other -1
     set index 0
+    if {$mixed && $ordered} {
+        set next [lindex $devices 0]
+        return [expr {[llength $devices] && $net in [list [dict get $next s] [dict get $next d]] ? 0 : -1}]
+    }
     foreach device $devices {
         if {$net in [ends $device]} {
             if {[finger_width $device] == $width} {

@@ -145,6 +145,28 @@ test routing-order-file {with an order file the chains keep its order} -body {
     expr {[lindex $xs 0] < [lindex $xs 1]}
 } -result 1
 
+# names of a band's chains, each device with the net it starts from
+proc chain_names {devices ordered} {
+    set layout::ordered $ordered
+    set hp [lmap device $devices {expr {[dict get $device kind] eq "p" ? $device : [continue]}}]
+    set names [lmap chain [layout::band_chains $hp] {
+        lmap link $chain {
+            lassign $link device side
+            list [dict get $device name] [dict get $device $side]
+        }
+    }]
+    set layout::ordered 0
+    return $names
+}
+
+test chains-width-first {without an order file a chain takes a device of its own width first} -body {
+    chain_names [dict get [netlist::load [file join $cases ordered_chain.spice] ordered_chain] devices] 0
+} -result {{{XP2 n1} {XP4 VDDH}} {{XP1 VDDH} {XP3 n2}}}
+
+test chains-ordered {with an order file a chain takes the next device named, on either side} -body {
+    chain_names [dict get [netlist::load [file join $cases ordered_chain.spice] ordered_chain] devices] 1
+} -result {{{XP2 n1} {XP1 VDDH} {XP3 n2}} {{XP4 VDDH}}}
+
 test routing-ring-high {the pocket's guard ring stands NW.f below the VDDH NWell} -body {
     built lsup_buffered
     lassign $layout::opening - - - top

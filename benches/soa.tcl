@@ -1,0 +1,179 @@
+# largest voltage across any lv device of the shifters, in every state of A
+# and EN and in both power-up orders, for signoff's soa bench
+# usage: tclsh benches/soa.tcl, with the SIGNOFF_ variables of a command bench
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here works.tcl]
+source [file join $here subcircuit.tcl]
+
+namespace eval soa {
+    variable cells {mishift_els_1 els_lv_vmax_v mishift_lsup_1 lsup_lv_vmax_v}
+    variable wired {A a EN en Y y VDDH vddh VDDL vddl VSS 0}
+
+    # supply ramps in ns for each order: first supply up, second up, and
+    # then the first one off while the second stays, both off at the end
+    variable orders {
+        hv_first {vddh {5 15 200 210} vddl {30 40 160 170}}
+        lv_first {vddl {5 15 200 210} vddh {30 40 160 170}}
+    }
+
+    # A and EN from 60 ns, 20 ns in each state
+    variable states {{0 0} {1 0} {1 1} {0 1} {0 0} {1 0}}
+}
+
+# probe of a net as an ngspice expression
+proc soa::probe {net ports} {
+    variable wired
+    if {$net in $ports} {
+        set node [subcircuit::nodes [list $net] $wired]
+        return [expr {$node eq "0" ? "0" : "v($node)"}]
+    }
+    return "v(x1.$net)"
+}
+
+# pairs of distinct nets that share an lv device, each once
+proc soa::pairs {found} {
+    set pairs {}
+    foreach device [dict get $found devices] {
+        if {![string match sg13_lv_* [lindex $device 5]]} {
+            continue
+        }
+        set terminals [lsort -unique [lrange $device 1 4]]
+        foreach first $terminals {
+            foreach second $terminals {
+                if {[string compare $first $second] < 0 && [list $first $second] ni $pairs} {
+                    lappend pairs [list $first $second]
+                }
+            }
+        }
+    }
+    return $pairs
+}
+
+# piecewise-linear source text of a supply that ramps up, holds and ramps off
+proc soa::supply {name node level times} {
+    lassign $times up upped down downed
+    return "$name $node 0 pwl(0 0 ${up}n 0 ${upped}n $level ${down}n $level ${downed}n 0)"
+}
+
+# A follows VDDL and EN follows VDDH, each driven from its own supply
+proc soa::pattern {column} {
+    variable states
+    set points {0 0}
+    set time 60
+    foreach state $states {
+        set level [lindex $state $column]
+        lappend points ${time}n [lindex $points end] [expr {$time + 0.2}]n $level
+        incr time 20
+    }
+    return "pwl([join $points { }])"
+}
+
+proc soa::deck {header netlist cell ports pairs order} {
+    variable orders
+    set ramps [dict get $orders $order]
+    set lines [list "$cell, $order" ".include \"$header\"" ".include \"$netlist\"" \
+        [supply VH vddh {{vdd}} [dict get $ramps vddh]] \
+        [supply VL vddl {{vddl}} [dict get $ramps vddl]] \
+        "VPA pa 0 [pattern 0]" "VPE pe 0 [pattern 1]" \
+        "BA a 0 v=v(pa)*v(vddl)" "BE en 0 v=v(pe)*v(vddh)" \
+        "X1 [subcircuit::nodes $ports $soa::wired] $cell" "CL y 0 7.5f" \
+        ".options method=gear reltol=1e-4 abstol=1e-15" \
+        ".control" "set num_threads=1" "tran 10p 230n 0 50p"]
+    set echoes {}
+    set index 0
+    foreach pair $pairs {
+        lassign $pair first second
+        lappend lines "let across$index = abs([probe $first $ports] - [probe $second $ports])" \
+            "meas tran pair$index max across$index"
+        lappend echoes "echo \"pair$index = \$&pair$index\""
+        incr index
+    }
+    return [join [concat $lines $echoes [list ".endc" ".end"]] \n]\n
+}
+
+# largest of the pair figures of one run, with the pair that gave it
+proc soa::largest {text pairs} {
+    foreach line [split $text \n] {
+        if {[regexp {^\s*(Error|ERROR|Fatal)\y|Timestep too small|simulation\(s\) aborted} $line]} {
+            error "soa: ngspice reported: [string trim $line]"
+        }
+    }
+    set values [works::parse $text]
+    set names {}
+    for {set index 0} {$index < [llength $pairs]} {incr index} {
+        lappend names pair$index
+    }
+    lassign [worst_of $values $names] value which
+    return [list $value [lindex $pairs [string range $which 4 end]]]
+}
+
+# the greatest of the named figures; a missing one is an error
+proc soa::worst_of {values names} {
+    set largest ""
+    set which ""
+    foreach name $names {
+        if {![dict exists $values $name]} {
+            error "soa: figure $name is missing"
+        }
+        set value [dict get $values $name]
+        if {$largest eq "" || $value > $largest} {
+            set largest $value
+            set which $name
+        }
+    }
+    if {$which eq ""} {
+        error "soa: no lv device to judge"
+    }
+    return [list $largest $which]
+}
+
+proc soa::run {folder header netlist cell found order} {
+    set pairs [pairs $found]
+    file mkdir $folder
+    set deck [file join $folder run.sp]
+    set handle [open $deck w]
+    puts -nonewline $handle [deck $header $netlist $cell [dict get $found ports] $pairs $order]
+    close $handle
+    set log [file join $folder run.log]
+    if {[catch {exec ngspice -b $deck > $log 2>@1}]} {
+        error "soa: ngspice failed on $deck, see $log"
+    }
+    set handle [open $log r]
+    set text [read $handle]
+    close $handle
+    return [largest $text $pairs]
+}
+
+proc soa::main {} {
+    variable cells
+    variable orders
+    global env
+    foreach name {SIGNOFF_NETLIST SIGNOFF_HEADER SIGNOFF_DIR} {
+        if {![info exists env($name)]} {
+            error "soa: $name is not set"
+        }
+    }
+    set handle [open $env(SIGNOFF_NETLIST) r]
+    set text [read $handle]
+    close $handle
+    foreach {cell figure} $cells {
+        set found [subcircuit::read $text $cell]
+        set results {}
+        foreach order [dict keys $orders] {
+            set folder [file join $env(SIGNOFF_DIR) $cell-$order]
+            lassign [run $folder $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $cell $found $order] value pair
+            puts "$cell, $order: largest across [join $pair { and }]"
+            dict set results $order $value
+        }
+        lassign [worst_of $results [dict keys $orders]] value order
+        puts "$figure = [format %.4f $value]"
+    }
+}
+
+if {[info exists argv0] && [file tail $argv0] eq "soa.tcl"} {
+    if {[catch soa::main message]} {
+        puts stderr $message
+        exit 1
+    }
+}

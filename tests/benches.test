@@ -1,0 +1,216 @@
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+foreach script {vmin worst soa} {
+    source [file join $root benches $script.tcl]
+}
+
+proc read_case {name} {
+    set handle [open [file join $::cases $name]]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+# a search probe that works from a threshold up and records each supply
+proc threshold_probe {threshold vddl} {
+    lappend ::probed $vddl
+    return [expr {$vddl >= $threshold}]
+}
+
+# search
+
+test vmin-search-inside {the search ends just above a threshold inside its range} -body {
+    set ::probed {}
+    set lowest [vmin::search {threshold_probe 0.7} 1.2]
+    list [expr {$lowest >= 0.7}] [expr {$lowest - 0.7 < 0.9 / 256}] [llength $::probed]
+} -result {1 1 9}
+
+test vmin-search-nominal-first {the nominal supply is simulated before the bisection} -body {
+    set ::probed {}
+    vmin::search {threshold_probe 0.7} 1.2
+    lindex $::probed 0
+} -result 1.2
+
+test vmin-search-fails-nominal {a cell that fails at the nominal supply has no figure} -body {
+    set ::probed {}
+    list [vmin::search {threshold_probe 1.3} 1.2] $::probed
+} -result {{} 1.2}
+
+test vmin-search-floor {a cell that works everywhere ends one step above the floor} -body {
+    expr {abs([vmin::search {threshold_probe 0.0} 1.2] - (0.3 + 0.9 / 256)) < 1e-12}
+} -result 1
+
+# settling of gate nets
+
+test settle-high-past {a net just over 10% of VDDH below it is unsettled} -body {
+    works::unsettled {mi {rise 0 fall 2.9699}} 3.3 1.2
+} -result {{mi rests at 2.97 V after the fall of A}}
+
+test settle-high-inside {a net just within 10% of VDDH below it is settled} -body {
+    works::unsettled {mi {rise 0 fall 2.9701}} 3.3 1.2
+} -result {}
+
+test settle-low-past {a net just over 10% of VDDL above VSS is unsettled} -body {
+    llength [works::unsettled {mo {rise 0.1201 fall 3.3}} 3.3 1.2]
+} -result 1
+
+test settle-low-inside {a net just within 10% of VDDL above VSS is settled} -body {
+    works::unsettled {mo {rise 0.1199 fall 3.3}} 3.3 1.2
+} -result {}
+
+test settle-vddl-past {an lv net just over 10% of VDDL below VDDL is unsettled} -body {
+    llength [works::unsettled {an {rise 0 fall 1.0799}} 3.3 1.2]
+} -result 1
+
+test settle-vddl-inside {an lv net just within 10% of VDDL below VDDL is settled} -body {
+    works::unsettled {an {rise 0 fall 1.0801}} 3.3 1.2
+} -result {}
+
+test settle-supplies {supplies out of order are an error} -body {
+    works::unsettled {mi {rise 0 fall 3.3}} 1.2 3.3
+} -returnCodes error -match glob -result {works: supplies *out of order}
+
+# verdict of one run
+
+test verdict-good {a run in which Y switches and every gate net settles works} -body {
+    vmin::verdict [read_case vmin_log.txt] {an mi mo}
+} -result {1 {}}
+
+test verdict-unsettled {Y switches but mi rests at 1.9 V, which does not work} -body {
+    set text [string map {{node_mi_fall = 3.3} {node_mi_fall = 1.9}} [read_case vmin_log.txt]]
+    vmin::verdict $text {an mi mo}
+} -result {0 {{mi rests at 1.9 V after the fall of A}}}
+
+test verdict-current {Y switches and settles but VDDH draws 100.01 nA, which does not work} -body {
+    set text [string map {{ivddh_fall = 1.9132E-12} {ivddh_fall = 100.01E-9}} [read_case vmin_log.txt]]
+    lindex [vmin::verdict $text {an mi mo}] 0
+} -result 0
+
+test verdict-missing-node {a gate net with no figure is an error} -body {
+    vmin::verdict [read_case vmin_log.txt] {an mi mo ip}
+} -returnCodes error -result {works: figure node_ip_rise is missing}
+
+test verdict-garbled {a figure that is not a number is an error} -body {
+    vmin::verdict [string map {{node_mo_rise = 3.3} {node_mo_rise = 3.3x}} [read_case vmin_log.txt]] {an mi mo}
+} -returnCodes error -result {works: node_mo_rise is not a number: 3.3x}
+
+test verdict-ngspice-error {an ngspice error in the log is an error} -body {
+    vmin::verdict "Error: no such vector y\n[read_case vmin_log.txt]" {an mi mo}
+} -returnCodes error -match glob -result {vmin: ngspice reported: Error*}
+
+test verdict-no-crossing {a delay measure that fails because Y never crosses does not work and is no error} -body {
+    set text [string map {{tpd_rise = 4.641E-10} {tpd_rise = -1}} [read_case vmin_log.txt]]
+    vmin::verdict "Error: measure  tpd_rise  trig(TARG) : out of interval\n$text" {an mi mo}
+} -result {0 {{Y does not cross 50% after A rises}}}
+
+test verdict-other-measure {any other failed measure is an error} -body {
+    vmin::verdict "Error: measure  y_rise_end  at : out of interval\n[read_case vmin_log.txt]" {an mi mo}
+} -returnCodes error -match glob -result {vmin: ngspice reported: Error: measure  y_rise_end*}
+
+test verdict-empty {an empty log is an error} -body {
+    vmin::verdict "" {an mi mo}
+} -returnCodes error -match glob -result {works: figure * is missing}
+
+# the whole bench on a cell that works at no supply
+
+test vmin-dead-cell {a cell that fails at the nominal supply is simulated there once and gets no figure} -body {
+    set run [file join $scratch dead]
+    file mkdir $run
+    file copy -force [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $run
+    set models [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
+    set handle [open [file join $run header.spice] w]
+    puts $handle ".lib $models/cornerMOSlv.lib mos_tt\n.lib $models/cornerMOShv.lib mos_tt\n.temp 25"
+    close $handle
+    set env(SPICE_USERINIT_DIR) $run
+    set env(PDK) ihp-sg13g2
+    set vmin::cells {vmin_dead dead_vddl_min_v}
+    set lines [vmin::run [file join $cases vmin_dead.spice] [file join $run header.spice] $run 3.3 1.2]
+    set handle [open [file join $run search.log]]
+    set searched [split [string trim [read $handle]] \n]
+    close $handle
+    list $lines [llength $searched] [string match "vmin_dead VDDL 1.2000 V: Y does not cross*" [lindex $searched 0]]
+} -result {{{vmin_dead does not work at the nominal VDDL of 1.2 V, so it has no lowest working VDDL}} 1 1}
+
+# netlists
+
+test subcircuit-gates {the gate nets of mishift_els_1 are its inner nets on a gate} -body {
+    subcircuit::gates [subcircuit::read [read_case ../../cells/mishift_els_1.spice] mishift_els_1]
+} -result {an ip mi mo my s}
+
+test subcircuit-missing {a netlist without the cell is an error} -body {
+    subcircuit::read [read_case vmin_dead.spice] nokit_cell
+} -returnCodes error -result {subcircuit: no whole subcircuit nokit_cell in the netlist}
+
+test subcircuit-open {a subcircuit without .ends is an error} -body {
+    subcircuit::read [string map {.ends {}} [read_case vmin_dead.spice]] vmin_dead
+} -returnCodes error -result {subcircuit: no whole subcircuit vmin_dead in the netlist}
+
+test subcircuit-foreign {a device that is no MOS of the kit is an error} -body {
+    subcircuit::read [string map {sg13_hv_pmos nokit_pmos} [read_case vmin_dead.spice]] vmin_dead
+} -returnCodes error -match glob -result {subcircuit: vmin_dead holds a device that is not a MOS of the kit: XMPH*}
+
+test subcircuit-port {a port with no node in the bench is an error} -body {
+    vmin::nodes {A B Y}
+} -returnCodes error -result {subcircuit: no node for port B}
+
+# worst of several figures
+
+test worst-rise {the rising delay is taken when it is the larger} -body {
+    worst::pick {tpd_rise 2e-9 tpd_fall 1e-9} {tpd_rise tpd_fall}
+} -result {2e-9 tpd_rise}
+
+test worst-fall {the falling delay is taken when it is the larger} -body {
+    worst::pick {tpd_rise 1e-9 tpd_fall 2e-9} {tpd_rise tpd_fall}
+} -result {2e-9 tpd_fall}
+
+test worst-missing {a missing delay is an error} -body {
+    worst::pick {tpd_rise 1e-9} {tpd_rise tpd_fall}
+} -returnCodes error -result {worst: figure tpd_fall is missing}
+
+test worst-negative {a negative current is an error} -body {
+    worst::pick {idd_a0_en0 1e-9 idd_a1_en0 -1e-12} {idd_a0_en0 idd_a1_en0}
+} -returnCodes error -result {worst: figure idd_a1_en0 is negative: -1e-12}
+
+test worst-report {the delay bench prints its worst delay in ns} -body {
+    worst::report delay "tpd_rise = 6.6E-10\ntpd_fall = 1.0578E-09\n"
+} -result {{worst of els_tpd_50f_ns is tpd_fall} {els_tpd_50f_ns = 1.0578}}
+
+test worst-report-garbled {a garbled delay is an error} -body {
+    worst::report delay "tpd_rise = 6.6E-10\ntpd_fall = 1.0578E-0x9\n"
+} -returnCodes error -result {works: tpd_fall is not a number: 1.0578E-0x9}
+
+test worst-report-unknown {a bench with no figures of its own is an error} -body {
+    worst::report nokit "tpd_rise = 1e-9\n"
+} -returnCodes error -result {worst: no figures for bench nokit}
+
+# safe operation
+
+test soa-pairs {each pair of nets of an lv device is taken once, hv devices not at all} -body {
+    soa::pairs {ports {A VDDL VSS} devices {
+        {XMPI an A VDDL VDDL sg13_lv_pmos}
+        {XMNI an A VSS VSS sg13_lv_nmos}
+        {XMN1 x A VSS VSS sg13_hv_nmos}}}
+} -result {{A VDDL} {A an} {VDDL an} {A VSS} {VSS an}}
+
+test soa-probe {ports are probed on the bench's nodes and VSS is ground} -body {
+    list [soa::probe A {A VSS}] [soa::probe VSS {A VSS}] [soa::probe an {A VSS}]
+} -result {v(a) 0 v(x1.an)}
+
+test soa-worst-first {the larger voltage is taken when it comes first} -body {
+    soa::worst_of {hv_first 1.4 lv_first 1.2} {hv_first lv_first}
+} -result {1.4 hv_first}
+
+test soa-worst-second {the larger voltage is taken when it comes second} -body {
+    soa::worst_of {hv_first 1.2 lv_first 1.4} {hv_first lv_first}
+} -result {1.4 lv_first}
+
+test soa-missing {a pair with no figure is an error} -body {
+    soa::largest "pair0 = 1.2\n" {{A an} {A VDDL}}
+} -returnCodes error -result {soa: figure pair1 is missing}
+
+test soa-largest {the largest pair is named} -body {
+    soa::largest "pair0 = 1.2\npair1 = 1.3\n" {{A an} {A VDDL}}
+} -result {1.3 {A VDDL}}
+
+file delete -force {*}[glob -nocomplain -directory $scratch *]
+cleanupTests
+file delete -force $scratch

@@ -12,6 +12,7 @@ VDDH (`sg13_hv_*` devices) over a common VSS.
 | Cell | Function | Status |
 |---|---|---|
 | mishift_lsup_1 | Y = A, conventional cross-coupled level shifter, A on VDDL, Y on VDDH | drawn |
+| mishift_els_1 | Y = A & !EN, enable level shifter with a modified Wilson mirror, A on VDDL, EN and Y on VDDH | drawn |
 | mishift_tap_1 | substrate and well ties, row end | drawn |
 
 The cells still to come are listed in `signoff/pending`.
@@ -33,7 +34,10 @@ on SIGNOFF OPEN as well as on SIGNOFF PASS, so the last line of its output must 
 `make report-lsup` renews `reports/lsup_size.md`, and `make report-parasitics` prints the
 delays of mishift_lsup_1 and the kit's sg13g2_LevelUp on their schematics and on the netlists
 that `signoff extract` writes (`signoff/kit.toml` names the kit cell), for
-`reports/parasitics.md`.
+`reports/parasitics.md`. `make report-keepers` renews `reports/els_keepers.md`, the keeper
+length of mishift_els_1 against its lowest working VDDL and static current, and
+`make report-vmin` renews `reports/vmin_corners.md`, the lowest working VDDL of both extracted
+shifters at the signoff corners and at sf and fs at -40 C.
 
 ## Tools
 
@@ -43,7 +47,7 @@ that `signoff extract` writes (`signoff/kit.toml` names the kit cell), for
 | Magic 8.3 | drawing and the LEF and GDS writers |
 | KLayout with its Python module (`$PYTHON_EXE`) | the finishing step |
 | Tcl 8.6 with tcllib | the synthesiser's rule reader and the unit tests |
-| ngspice | schematic benches |
+| ngspice | the benches of the specification and the sizing runs |
 | GNU make, timeout (coreutils) and patch | the build, the time-out on Magic, signoff's planted faults |
 | signoff | the project's sign-off |
 
@@ -58,7 +62,7 @@ reads SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has every fail
 |---|---|
 | mishift/ | the synthesiser, its driver `mishift/draw` and the finishing step |
 | cells/ | schematics, which are both the synthesiser's input and the LVS reference |
-| benches/ | ngspice benches |
+| benches/ | ngspice decks and the Tcl commands of signoff's benches (vmin, delay, static, isolation, soa), and the sizing and report scripts |
 | reports/ | short reports of bench runs |
 | scripts/ | the stage timer and the corpus count |
 | lef/ | the committed LEF views |
