@@ -37,9 +37,11 @@ test:
 	@$(STAGE) corpus $(MAKE) --no-print-directory corpus
 	@$(STAGE) signoff signoff run signoff/mishift.toml
 
-# every pair of cells in rows that share a rail, at every site offset
+# every pair of cells in rows that share a rail, at every site offset, or of
+# the cells in STACKED
+STACKED ?= $(CELLS)
 stacking: all
-	$(PYTHON_EXE) tests/stacking.py build/stacking mishift_tap_1 $(CELLS)
+	$(PYTHON_EXE) tests/stacking.py build/stacking mishift_tap_1 $(STACKED)
 
 # netlists that exercise the synthesiser, through the kit's DRC and LVS
 # A netlist that mishift cannot draw leaves no layout, which signoff fails
@@ -62,9 +64,11 @@ report-parasitics: all
 report-keepers:
 	tclsh benches/keepers.tcl
 
-# lowest working VDDL of both extracted shifters at five corners
+# lowest working VDDL of both extracted shifters and sg13g2_LevelUp at five
+# corners
 report-vmin: all
 	signoff extract signoff/mishift.toml mishift_els_1 mishift_lsup_1
+	signoff extract signoff/kit.toml sg13g2_LevelUp
 	tclsh benches/vmin_report.tcl
 
 clean:

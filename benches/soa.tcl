@@ -5,6 +5,7 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here works.tcl]
 source [file join $here subcircuit.tcl]
+source [file join $here worst.tcl]
 
 namespace eval soa {
     variable cells {mishift_els_1 els_lv_vmax_v mishift_lsup_1 lsup_lv_vmax_v}
@@ -104,28 +105,8 @@ proc soa::largest {text pairs} {
     for {set index 0} {$index < [llength $pairs]} {incr index} {
         lappend names pair$index
     }
-    lassign [worst_of $values $names] value which
+    lassign [worst::pick $values $names] value which
     return [list $value [lindex $pairs [string range $which 4 end]]]
-}
-
-# the greatest of the named figures; a missing one is an error
-proc soa::worst_of {values names} {
-    set largest ""
-    set which ""
-    foreach name $names {
-        if {![dict exists $values $name]} {
-            error "soa: figure $name is missing"
-        }
-        set value [dict get $values $name]
-        if {$largest eq "" || $value > $largest} {
-            set largest $value
-            set which $name
-        }
-    }
-    if {$which eq ""} {
-        error "soa: no lv device to judge"
-    }
-    return [list $largest $which]
 }
 
 proc soa::run {folder header netlist cell found order} {
@@ -166,7 +147,7 @@ proc soa::main {} {
             puts "$cell, $order: largest across [join $pair { and }]"
             dict set results $order $value
         }
-        lassign [worst_of $results [dict keys $orders]] value order
+        lassign [worst::pick $results [dict keys $orders]] value order
         puts "$figure = [format %.4f $value]"
     }
 }

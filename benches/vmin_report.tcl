@@ -16,6 +16,18 @@ namespace eval vmin_report {
     }
 }
 
+# the kit cell under the port names of the bench
+proc vmin_report::kit_ports {text} {
+    set renamed {}
+    foreach line [split $text \n] {
+        foreach {from to} {i A o Y iovdd VDDH vdd VDDL vss VSS} {
+            regsub -all [format {(^|\s)%s(?=\s|$)} $from] $line "\\1$to" line
+        }
+        lappend renamed $line
+    }
+    return [join $renamed \n]
+}
+
 proc vmin_report::main {} {
     variable root
     variable corners
@@ -33,12 +45,20 @@ proc vmin_report::main {} {
         puts $handle [read $source]
         close $source
     }
+    set kit [file join $root build extracted sg13g2_LevelUp.spice]
+    if {![file readable $kit]} {
+        error "vmin_report: no $kit; run signoff extract signoff/kit.toml sg13g2_LevelUp"
+    }
+    set source [open $kit]
+    puts $handle [kit_ports [read $source]]
+    close $source
     close $handle
+    set vmin::cells {mishift_els_1 els_vddl_min_v mishift_lsup_1 lsup_vddl_min_v sg13g2_LevelUp levelup_vddl_min_v}
     set lines [list "<!-- written by benches/vmin_report.tcl (make report-vmin); do not edit -->" "" \
         "# Lowest working VDDL by corner" "" \
-        "The netlists are those that signoff extract wrote for mishift_els_1 and mishift_lsup_1. Each figure is the vmin bench's search, 8 steps between 0.3 V and the corner's VDDL, with a 0.2 ns ramp on A and 7.5 fF on Y." "" \
-        "| corner | process | VDDH (V) | VDDL (V) | temp (C) | mishift_els_1 (V) | mishift_lsup_1 (V) |" \
-        "|---|---|---|---|---|---|---|"]
+        "The netlists are those that signoff extract wrote for mishift_els_1 and mishift_lsup_1, and for the kit's sg13g2_LevelUp through signoff/kit.toml, with its ports i, o, iovdd, vdd and vss taken as A, Y, VDDH, VDDL and VSS. Each figure is the vmin bench's search, 8 steps between 0.3 V and the corner's VDDL, with a 0.2 ns ramp on A and 7.5 fF on Y." "" \
+        "| corner | process | VDDH (V) | VDDL (V) | temp (C) | mishift_els_1 (V) | mishift_lsup_1 (V) | sg13g2_LevelUp (V) |" \
+        "|---|---|---|---|---|---|---|---|"]
     dict for {corner values} $corners {
         lassign $values process vddh vddl temperature
         set run [file join $folder $corner]
@@ -51,7 +71,7 @@ proc vmin_report::main {} {
             }
         }
         set row [list $corner $process $vddh $vddl $temperature]
-        foreach cell {els lsup} {
+        foreach cell {els lsup levelup} {
             lappend row [expr {[dict exists $found $cell] ? [dict get $found $cell] : "fails at $vddl V"}]
         }
         lappend lines "| [join $row { | }] |"

@@ -10,7 +10,7 @@ come from a review of the landed core that was tried as a new user would try it 
 clone. Findings 32 to 40 come from a review of the routing change (several Metal2 rows for a net,
 any number of chains in the pocket, the placement search) by one reviewer who had only the
 requirements and the plan as changed, and finding 41 from the delay bench of mishift_lsup_1.
-Findings 42 to 44 were found while mishift_els_1 and its benches were built. A cover that names
+Findings 42 to 45 were found while mishift_els_1 and its benches were built. A cover that names
 a ``signoff/pending`` row is not built yet.
 
 .. list-table::
@@ -384,3 +384,13 @@ a ``signoff/pending`` row is not built yet.
        branch over MN1, and the mirror, the inverter path and the complementary OR were
        resized. The extracted delay is 1.98 ns at ss.
      - signoff's spec check, row els_delay_50f.
+   * - 45
+     - With mishift_els_1, 47 sites wide, the stacking check lays 954 pairs instead of 240 and
+       took 910 s on 2 cores in CI instead of 131 s. signoff's faults check runs the pocket
+       fault's command on a clean copy and on the faulty one, which would have stacked every
+       cell twice more and brought CI near its 60 minutes.
+     - medium
+     - The pocket fault stacks mishift_lsup_1 alone (``make stacking STACKED=mishift_lsup_1``),
+       which is the cell it was written against and still catches it. The stacking stage
+       stacks every cell once.
+     - The time of the stacking and signoff stages in each CI log; signoff's faults check.

@@ -221,7 +221,10 @@ the three signoff corners. The sf and fs lines are from ``reports/vmin_corners.m
      - 1.5
 
 At sf and fs, -40 C, VDDH = 3.6 V and VDDL = 1.2 V, the lowest working VDDL is 0.813 V and
-0.736 V. mishift_lsup_1 gives 0.898 V and 0.799 V in the same runs. The static current is
+0.736 V. In the same runs and on netlists extracted the same way, mishift_lsup_1 gives 0.898 V
+and 0.799 V, and the kit's sg13g2_LevelUp from its IO library 0.989 V and 0.880 V. At tt the
+three cells work down to 0.743 V, 0.838 V and 0.919 V. sg13g2_LevelUp has no enable and covers
+95.2 um2 (4.75 um by 20.04 um in its GDS), little more than half of mishift_els_1. The static current is
 highest with A high, where the lv PMOS of the input inverter and MN2 are off with their full
 supply across them. With A low it is 25 pA at tt.
 

@@ -1,5 +1,5 @@
 source [file join [file dirname [file normalize [info script]]] common.tcl]
-foreach script {vmin worst soa} {
+foreach script {vmin worst soa vmin_report} {
     source [file join $root benches $script.tcl]
 }
 
@@ -152,6 +152,10 @@ test subcircuit-port {a port with no node in the bench is an error} -body {
     vmin::nodes {A B Y}
 } -returnCodes error -result {subcircuit: no node for port B}
 
+test kit-ports {the kit cell's ports take the bench's names, whole words only} -body {
+    vmin_report::kit_ports ".subckt sg13g2_LevelUp i iovdd o vdd vss\nX2 net4 i vss vss sg13_hv_nmos w=1.9u"
+} -result ".subckt sg13g2_LevelUp A VDDH Y VDDL VSS\nX2 net4 A VSS VSS sg13_hv_nmos w=1.9u"
+
 # worst of several figures
 
 test worst-rise {the rising delay is taken when it is the larger} -body {
@@ -195,17 +199,13 @@ test soa-probe {ports are probed on the bench's nodes and VSS is ground} -body {
     list [soa::probe A {A VSS}] [soa::probe VSS {A VSS}] [soa::probe an {A VSS}]
 } -result {v(a) 0 v(x1.an)}
 
-test soa-worst-first {the larger voltage is taken when it comes first} -body {
-    soa::worst_of {hv_first 1.4 lv_first 1.2} {hv_first lv_first}
-} -result {1.4 hv_first}
-
-test soa-worst-second {the larger voltage is taken when it comes second} -body {
-    soa::worst_of {hv_first 1.2 lv_first 1.4} {hv_first lv_first}
-} -result {1.4 lv_first}
+test soa-largest-first {the first pair is named when it is the larger} -body {
+    soa::largest "pair0 = 1.4\npair1 = 1.2\n" {{A an} {A VDDL}}
+} -result {1.4 {A an}}
 
 test soa-missing {a pair with no figure is an error} -body {
     soa::largest "pair0 = 1.2\n" {{A an} {A VDDL}}
-} -returnCodes error -result {soa: figure pair1 is missing}
+} -returnCodes error -result {worst: figure pair1 is missing}
 
 test soa-largest {the largest pair is named} -body {
     soa::largest "pair0 = 1.2\npair1 = 1.3\n" {{A an} {A VDDL}}

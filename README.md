@@ -26,7 +26,7 @@ On a fresh machine with the tools below:
 
 `make test` runs its stages in turn and prints the time of each: build, unit-tests, stacking
 (`make stacking`, the kit's DRC deck on every pair of cells in rows that share a rail, at every
-site offset), corpus (`make corpus`, signoff's drc and lvs on the netlists of
+site offset, or on the cells that `STACKED` names), corpus (`make corpus`, signoff's drc and lvs on the netlists of
 `tests/cases/corpus`, followed by the count that passed both) and signoff. It stops at the first stage that fails. signoff's run exits 0
 on SIGNOFF OPEN as well as on SIGNOFF PASS, so the last line of its output must be read.
 
@@ -37,7 +37,7 @@ that `signoff extract` writes (`signoff/kit.toml` names the kit cell), for
 `reports/parasitics.md`. `make report-keepers` renews `reports/els_keepers.md`, the keeper
 length of mishift_els_1 against its lowest working VDDL and static current, and
 `make report-vmin` renews `reports/vmin_corners.md`, the lowest working VDDL of both extracted
-shifters at the signoff corners and at sf and fs at -40 C.
+shifters and the kit's sg13g2_LevelUp at the signoff corners and at sf and fs at -40 C.
 
 ## Tools
 
