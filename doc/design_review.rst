@@ -58,7 +58,8 @@ a ``signoff/pending`` row is not built yet.
      - hv NMOS pull-downs into a cross-coupled lv PMOS pair on VDDL, and a safe-operating bench
        for every cell.
      - ``plan:cell:mishift_lsdn_1``; the soa bench in signoff's spec check, rows
-       lsup_lv_stress and els_lv_stress, at most 1.331 V at ff in the run of this commit.
+       lsup_lv_stress and els_lv_stress, at most 1.331 V at ff in the run of this commit, and
+       ``tests/benches.test`` (soa-hand: mishift_lsup_1 at tt within 0.1 V of VDDL).
    * - 5
      - An error in the Magic driver exited with status 0, or hung with standard input open, so
        a stale layout was judged as new.

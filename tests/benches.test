@@ -1,5 +1,5 @@
 source [file join [file dirname [file normalize [info script]]] common.tcl]
-foreach script {vmin worst soa vmin_report} {
+foreach script {vmin worst soa vmin_report keepers} {
     source [file join $root benches $script.tcl]
 }
 
@@ -210,6 +210,58 @@ test soa-missing {a pair with no figure is an error} -body {
 test soa-largest {the largest pair is named} -body {
     soa::largest "pair0 = 1.2\npair1 = 1.3\n" {{A an} {A VDDL}}
 } -result {1.3 {A VDDL}}
+
+# runs with the kit's models, in a folder of their own
+proc kit_run {name} {
+    global scratch env
+    set run [file join $scratch $name]
+    file mkdir $run
+    file copy -force [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $run
+    set env(SPICE_USERINIT_DIR) $run
+    set env(PDK) ihp-sg13g2
+    return $run
+}
+
+# the lv devices of mishift_lsup_1 see at most VDDL when both supplies are
+# up, so the bench's figure at tt lies just above 1.2 V
+test soa-hand {the largest lv voltage of mishift_lsup_1 at tt is VDDL within 0.1 V} -body {
+    set run [kit_run soa]
+    set netlist [file join $root cells mishift_lsup_1.spice]
+    set header [vmin::header [file join $run header.spice] tt 3.3 1.2 25]
+    set found [subcircuit::read [read_case ../../cells/mishift_lsup_1.spice] mishift_lsup_1]
+    set largest 0
+    foreach order {hv_first lv_first} {
+        lassign [soa::run [file join $run $order] $header $netlist mishift_lsup_1 $found $order] value
+        set largest [expr {max($largest, $value)}]
+    }
+    expr {abs($largest - 1.2) < 0.1}
+} -result 1
+
+# the keeper's and MN1's currents again, as C dV/dt on 1 pF from 0.2 ns to
+# 1.2 ns, after the start-up glitch and before the voltage across either has
+# moved by more than 5%
+test keeper-ratio-second {the keeper to MN1 ratio agrees with charge on a capacitor within 5%} -body {
+    set run [kit_run ratio]
+    set ratio [keepers::ratio $run "" 1.9 0.95]
+    set header [vmin::header [file join $run header.spice] sf 3.6 1.2 -40]
+    set deck [file join $run charge.sp]
+    set handle [open $deck w]
+    puts $handle [join [list "keeper and MN1 on capacitors" ".include \"$header\"" \
+        "VH vddh 0 {vdd}" "VG g 0 0.95" \
+        "XK k 0 vddh vddh sg13_hv_pmos w=0.3u l=1.9u ng=1" "CK k 0 1p" \
+        "XN n g 0 0 sg13_hv_nmos w=4.0u l=0.45u ng=2" "CN n 0 1p" ".ic v(k)=0 v(n)=3.6" \
+        ".control" "set num_threads=1" "tran 1p 1.2n uic" \
+        "meas tran rise find v(k) at=1.2n" "meas tran fall find v(n) at=1.2n" \
+        "meas tran rise_start find v(k) at=0.2n" "meas tran fall_start find v(n) at=0.2n" \
+        "let keeper = rise - rise_start" "let pull_down = fall_start - fall" \
+        "echo \"keeper = \$&keeper\"" "echo \"pull_down = \$&pull_down\"" ".endc" ".end"] \n]
+    close $handle
+    set values [works::parse [keepers::ngspice $deck]]
+    set keeper [expr {[dict get $values keeper] * 1e-12 / 1e-9}]
+    set pull_down [expr {[dict get $values pull_down] * 1e-12 / 1e-9}]
+    set second [expr {$keeper / $pull_down}]
+    list [expr {abs($ratio - $second) < 0.05 * $second}] [format %.2f $ratio] [format %.2f $second]
+} -result {1 0.23 0.23}
 
 file delete -force {*}[glob -nocomplain -directory $scratch *]
 cleanupTests
