@@ -23,5 +23,17 @@ echo "idd_a0_en0 = $&idd_a0_en0"
 echo "idd_a1_en0 = $&idd_a1_en0"
 echo "idd_a1_en1 = $&idd_a1_en1"
 echo "idd_a0_en1 = $&idd_a0_en1"
+
+* each supply apart
+let vddh_current = abs(i(vh))
+let vddl_current = abs(i(vl))
+meas tran iddh_a0_en0 avg vddh_current from=38n to=40n
+meas tran iddh_a1_en0 avg vddh_current from=78n to=80n
+meas tran iddh_a1_en1 avg vddh_current from=118n to=120n
+meas tran iddh_a0_en1 avg vddh_current from=158n to=160n
+meas tran iddl_a0_en0 avg vddl_current from=38n to=40n
+meas tran iddl_a1_en0 avg vddl_current from=78n to=80n
+meas tran iddl_a1_en1 avg vddl_current from=118n to=120n
+meas tran iddl_a0_en1 avg vddl_current from=158n to=160n
 .endc
 .end

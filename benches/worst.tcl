@@ -8,8 +8,8 @@ namespace eval worst {
     variable figures {
         delay els_tpd_50f_ns 1e9 {tpd_rise tpd_fall}
         static els_idd_max_na 1e9 {idd_a0_en0 idd_a1_en0 idd_a1_en1 idd_a0_en1}
-        isolation els_y_off_v 1 {y_off_never y_off_after_high y_off_after_low}
-        isolation els_iddh_off_na 1e9 {iddh_off_never iddh_off_after_high iddh_off_after_low}
+        isolation els_y_off_v 1 {y_off_after_high y_off_after_low}
+        isolation els_iddh_off_na 1e9 {iddh_off_after_high iddh_off_after_low}
     }
 }
 

@@ -10,7 +10,9 @@ come from a review of the landed core that was tried as a new user would try it 
 clone. Findings 32 to 40 come from a review of the routing change (several Metal2 rows for a net,
 any number of chains in the pocket, the placement search) by one reviewer who had only the
 requirements and the plan as changed, and finding 41 from the delay bench of mishift_lsup_1.
-Findings 42 to 45 were found while mishift_els_1 and its benches were built. A cover that names
+Findings 42 to 45 were found while mishift_els_1 and its benches were built, and findings 46
+to 51 come from a review of that change by one reviewer who had only the requirements, the plan
+and the changed cell, manual sections and order file, with probes on the schematic. A cover that names
 a ``signoff/pending`` row is not built yet.
 
 .. list-table::
@@ -395,3 +397,56 @@ a ``signoff/pending`` row is not built yet.
        which is the cell it was written against and still catches it. The stacking stage
        stacks every cell once.
      - The time of the stacking and signoff stages in each CI log; signoff's faults check.
+   * - 46
+     - With VDDL off and EN high, MN1 and MN2 hold nothing, and over milliseconds leakage lifts
+       ``mo`` or ``mi`` off VSS until the complementary OR or the inverter path conducts. The
+       isolation bench, a transient of 80 ns, never saw it. On the schematic the settled VDDH
+       current was 16 uA at ff, 0 C and 3.0 V, 1.4 uA at tt, -40 C and 3.0 V and 1.3 uA at fs,
+       125 C and 3.0 V.
+     - high
+     - The isolation bench solves the settled state from the two states A leaves. Holders of
+       ``mi`` and ``mo`` switched by EN were tried at 0.9, 1.9 and 3.8 um and left the cell
+       between states after A fell with EN high (92 uA extracted at tt with 0.9 um, 10 and 4 of
+       30 corners on the schematic with 1.9 and 3.8 um), so the cell has none. The row
+       els_off_current_wide repeats the isolation row at -40, 0 and 125 C and 3.0 and 3.6 V. It
+       fails at ff, 0 C and 3.0 V with 501 nA on the extracted cell and stays open.
+     - signoff's spec check, rows els_off_current and els_off_current_wide;
+       ``mishift:spec:els_off_current_wide`` in ``signoff/pending``; the corpus netlist
+       els_holders_left keeps the holder variant drawn.
+   * - 47
+     - A device in the order file that cannot join the chain before it silently starts a new
+       chain, so a mistyped order gives a worse layout without a word.
+     - medium
+     - None in the code. A new chain where the nets do not join is how a file names several
+       chains, so it is no error. The manual states the rule, and the NMOS line of
+       mishift_els_1 gives two chains by that rule.
+     - ``tests/routing.test`` (chains-ordered).
+   * - 48
+     - The order-file rule might join an lv and an hv device, or an NMOS and a PMOS, that share a
+       net, or devices whose widths the band cannot step between.
+     - low
+     - Held. The devices are split into the pocket's rows and the two bands before the order
+       applies, and a band without room for a width step joins equal widths only. The manual
+       now says both.
+     - ``tests/routing.test`` (chains-width-first, chains-ordered).
+   * - 49
+     - ``doc/els.rst`` gave 14 devices in the PMOS band, which holds 12, and called the first
+       device of a chain turned where its source or drain is chosen.
+     - low
+     - Both corrected. Three chains is the least for the PMOS band, because six of its diffusion
+       nets touch an odd number of device ends.
+     - None; text only.
+   * - 50
+     - The settle rule for gate nets stands in the project's manual while the plan still says
+       every internal node.
+     - low
+     - The plan is not the project's to edit. ``doc/els.rst`` and the vmin bench state the rule,
+       finding 42 gives the reason, and the manual now says that an hv net's low level is judged
+       against 10% of VDDL.
+     - ``tests/benches.test`` (verdict-unsettled, verdict-series-node).
+   * - 51
+     - ``doc/els.rst`` put the static current with A high down to the lv PMOS, while VDDH carries
+       3.93 of the 3.97 nA at tt, and the bench summed the supplies without showing each.
+     - low
+     - The static bench prints each supply apart, and the manual gives both.
+     - signoff's spec check, row els_static.

@@ -54,6 +54,14 @@ MKI and MKO are long and narrow, because each is still on while its node's pull-
 switch it, and the pull-down has only VDDL on its gate. MKY is off whenever the mirror works on
 the falling edge and needs no such limit.
 
+The low levels are held by MN1 and MN2 while VDDL is up. With EN high VDDL may be off, and then
+nothing holds them. Over milliseconds, leakage lifts ``mo`` or ``mi`` off VSS, and the
+complementary OR or the inverter path then conducts. Y stays low. The isolation bench therefore
+judges the settled state, and at the signoff corners VDDH then draws under 1 nA. At ff, 0 C
+and VDDH = 3.0 V it draws 501 nA on the extracted cell, which is open in ``signoff/pending``.
+Holders of ``mi`` and ``mo`` switched by EN would stop the drift, but every length tried left
+the cell between states after A fell with EN high, so the cell has none.
+
 .. list-table:: Devices of ``cells/mishift_els_1.spice``
    :header-rows: 1
 
@@ -166,8 +174,9 @@ Settling
 
 The vmin bench counts a supply as working only when Y passes 90% and 10% of VDDH within 20 ns of
 each edge, the VDDH current in the last nanosecond before that falls below 100 nA, and every
-internal net that drives a gate lies within 10% of a rail: VSS and VDDL within 10% of VDDL,
-VDDH within 10% of VDDH. For this cell those nets are ``an``, ``ip``, ``mi``, ``mo``, ``my`` and
+internal net that drives a gate lies within 10% of a rail. Any net, lv or hv, counts as low
+within 10% of VDDL above VSS, the VDDL level takes 10% of VDDL either side and VDDH takes 10% of
+VDDH. For this cell those nets are ``an``, ``ip``, ``mi``, ``mo``, ``my`` and
 ``s``. The series nodes ``mx``, ``sp`` and ``yp`` are left out. Each sits between two devices
 that are both off in some state and drives no gate, so it cannot draw current through a
 following stage. At tt on the schematic, ``mx`` rests at 1.11 V 20 ns after A rises and at
@@ -204,15 +213,15 @@ the three signoff corners. The sf and fs lines are from ``reports/vmin_corners.m
      - 6.09
      - 2.97
      - 100
-   * - Y with VDDL off and EN high (uV)
-     - 1.8
-     - 4.1
-     - 0.9
+   * - Y with VDDL off and EN high, settled (uV)
+     - 0.0004
+     - 0.20
+     - 0.0002
      - 100000
-   * - VDDH current with VDDL off and EN high (nA)
-     - 1.74
-     - 3.02
-     - 1.34
+   * - VDDH current with VDDL off and EN high, settled (nA)
+     - 0.052
+     - 0.221
+     - 0.0005
      - 100
    * - largest voltage across an lv device (V)
      - 1.212
@@ -220,23 +229,26 @@ the three signoff corners. The sf and fs lines are from ``reports/vmin_corners.m
      - 1.329
      - 1.5
 
-At sf and fs, -40 C, VDDH = 3.6 V and VDDL = 1.2 V, the lowest working VDDL is 0.813 V and
-0.736 V. In the same runs and on netlists extracted the same way, mishift_lsup_1 gives 0.898 V
-and 0.799 V, and the kit's sg13g2_LevelUp from its IO library 0.989 V and 0.880 V. At tt the
-three cells work down to 0.743 V, 0.838 V and 0.919 V. sg13g2_LevelUp has no enable and covers
-95.2 um2 (4.75 um by 20.04 um in its GDS), little more than half of mishift_els_1. The static current is
-highest with A high, where the lv PMOS of the input inverter and MN2 are off with their full
-supply across them. With A low it is 25 pA at tt.
+At sf and fs, -40 C, VDDH = 3.6 V and VDDL = 1.2 V, the search finds 0.813 V and 0.736 V. In
+the same runs and on netlists extracted the same way, mishift_lsup_1 gives 0.898 V and 0.799 V,
+and the kit's sg13g2_LevelUp from its IO library 0.989 V and 0.880 V. At tt the three cells
+work down to 0.743 V, 0.838 V and 0.919 V. sg13g2_LevelUp has no enable and covers 95.2 um2
+(4.75 um by 20.04 um in its GDS), little more than half of mishift_els_1.
+
+The static current is the sum of both supplies. It is highest with A high and EN low, where
+VDDH carries 3.93 nA of the 3.97 nA at tt. With A low the sum is 25 pA, 23 pA of it from VDDL.
+The static bench prints each supply apart.
 
 The falling delay at ss is 1.98 ns extracted against 1.43 ns on the schematic (``signoff sim
-signoff/mishift.toml delay --schematic``). The placement
-keeps ``mi``, ``s`` and ``ip`` short: an order file puts the mirror's input devices over MN1, the
-complementary OR next to the output NOR and the output stage at the right end.
+signoff/mishift.toml delay --schematic``). The placement keeps ``mi``, ``s`` and ``ip`` short:
+an order file puts the mirror's input devices over MN1, the complementary OR next to the output
+NOR and the output stage at the right end.
 
 Layout
 ------
 
 The cell is 47 sites wide, 22.56 um by 7.56 um, 170.55 um2, drawn by mishift with the order file
 ``cells/mishift_els_1.order``. The input inverter sits in the lv pocket at the left. The PMOS band
-decides the width: its 14 devices form three chains, the least that their nets allow, and the
-two keepers take 2.4 um each. The NMOS band ends about 6 um short of the cell's right edge.
+decides the width: its 12 devices form three chains, the least that their nets allow, because
+six of their diffusion nets touch an odd number of device ends, and the two keepers take 2.4 um
+each. The NMOS band ends about 6 um short of the cell's right edge.

@@ -226,11 +226,14 @@ contact columns lie on the Metal1 tracks, two tracks apart for gate lengths up t
 the gate midway. A chain shares a contact column between two devices that have a diffusion net
 at their ends; fingers of one device alternate their source and drain. The chain finder takes
 the devices in netlist order and joins the first one left that has the chain's last net at an
-end, of the same finger width where one is left. With an order file it joins only the next
-device named, on whichever side shares the net and whatever its width, and turns the first
-device of each chain to the side that gives the longer chain, so the file names the chains
-exactly. A band whose gate lengths leave no room for a width step joins equal widths only, in
-either case. Where two chained devices
+end, of the same finger width where one is left. With an order file the devices are first
+split into the pocket's rows and the two bands, so a chain never mixes types or oxides. Within
+each, a chain joins only the next device named, at its source or its drain, whichever shares
+the chain's last net, and starts a new chain where that device shares none. A chain's first
+device starts from its source or its drain, whichever gives the longer chain, which for a device
+with an even number of fingers decides which net lies at both of its ends. A band whose gate
+lengths leave no room for a width step joins equal widths only, and takes them as it would without
+an order file. Where two chained devices
 differ in width, the wider one's contact column steps its Activ down Gat.d clear of the narrower
 gate. Gate contacts lie beyond the Activ, above it in the NMOS band and below it in the PMOS
 band, and their Metal1 grows back over the gate to the least Metal1 area. The first and last
@@ -371,9 +374,13 @@ mishift_tap_1 as their tap, and prints how many passed both (``scripts/corpus_co
        down-shifter's structure
    * - hv_inv2, hv_inv4, hv_buf3, hv_nand2, hv_nor2, hv_aoi21
      - hv logic with two, three and four fingers
+   * - els_holders_left
+     - the enable level shifter with EN-switched holders on ``mi`` and ``mo``, with an order file
+       that puts them at the left of the NMOS band
 
-In the run of this commit all 18 corpus netlists passed drc and lvs. A netlist that does not draw
-clean stays in the corpus with a row in ``signoff/pending``.
+In the run of this commit 18 of the 19 corpus netlists passed drc and lvs. els_holders_left fails
+drc, because the router leaves two Via1 of one net closer than V1.b. A netlist that does not
+draw clean stays in the corpus with a row in ``signoff/pending``.
 
 Cells
 -----

@@ -16,21 +16,24 @@ proc corpus_cells {config} {
 }
 
 # cells clean in both checks, from the report's items
+# A cell's items are named CELL, or CELL/RULE where a check lists what
+# failed; a cell is clean when it has items and all of them pass.
 proc corpus_clean {report cells} {
     set clean $cells
     foreach check {drc lvs} {
         if {![dict exists $report checks $check items]} {
             error "corpus: the report has no $check section"
         }
-        set passed {}
         set seen {}
+        set failed {}
         foreach item [dict get $report checks $check items] {
             if {![dict exists $item name] || ![dict exists $item status]} {
                 error "corpus: a $check item without a name or status"
             }
-            lappend seen [dict get $item name]
-            if {[dict get $item status] eq "pass"} {
-                lappend passed [dict get $item name]
+            set cell [lindex [split [dict get $item name] /] 0]
+            lappend seen $cell
+            if {[dict get $item status] ne "pass"} {
+                lappend failed $cell
             }
         }
         foreach cell $cells {
@@ -38,7 +41,7 @@ proc corpus_clean {report cells} {
                 error "corpus: $check has no item for $cell"
             }
         }
-        set clean [lmap cell $clean {expr {$cell in $passed ? $cell : [continue]}}]
+        set clean [lmap cell $clean {expr {$cell ni $failed ? $cell : [continue]}}]
     }
     return $clean
 }

@@ -237,6 +237,10 @@ test soa-hand {the largest lv voltage of mishift_lsup_1 at tt is VDDL within 0.1
     expr {abs($largest - 1.2) < 0.1}
 } -result 1
 
+test verdict-series-node {a series node off every rail does not count when it drives no gate} -body {
+    vmin::verdict "[read_case vmin_log.txt]node_mx_rise = 1.11\n" {an mi mo}
+} -result {1 {}}
+
 # the keeper's and MN1's currents again, as C dV/dt on 1 pF from 0.2 ns to
 # 1.2 ns, after the start-up glitch and before the voltage across either has
 # moved by more than 5%

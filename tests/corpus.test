@@ -20,6 +20,15 @@ test corpus-either-check {a failure in either check, in either order, keeps a ce
         [corpus_clean [report [list [item one pass] [item two pass]] [list [item one pass] [item two fail]]] {one two}]
 } -result {two one}
 
+test corpus-rule-items {a cell whose failing items are named by rule counts as not clean} -body {
+    corpus_main $config [file join $cases corpus_report_rules.json]
+} -output "corpus: 1 of 2 netlists drawn clean in drc and lvs\ncorpus: two is not clean\n"
+
+test corpus-rule-item-alone {a failing rule item alone keeps its cell out, in either check} -body {
+    list [corpus_clean [report [list [item one pass] [item two/M1.b fail]] [list [item one pass] [item two pass]]] {one two}] \
+        [corpus_clean [report [list [item one pass] [item two pass]] [list [item one/port_order fail] [item one pass] [item two pass]]] {one two}]
+} -result {one two}
+
 test corpus-missing-item {a cell with no item is an error, not a pass} -body {
     corpus_clean [report [list [item one pass]] [list [item one pass] [item two pass]]] {one two}
 } -returnCodes error -result {corpus: drc has no item for two}
