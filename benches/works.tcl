@@ -86,14 +86,20 @@ proc works::unsettled {nodes vddh vddl} {
     return $reasons
 }
 
-proc works::main {path} {
-    variable needed
+# the text of a run's log
+proc works::read_log {path} {
     if {![file readable $path]} {
         error "works: cannot read $path"
     }
     set handle [open $path r]
-    set figures [parse [read $handle]]
+    set text [read $handle]
     close $handle
+    return $text
+}
+
+proc works::main {path} {
+    variable needed
+    set figures [parse [read_log $path]]
     set verdict [judge $figures]
     foreach name $needed {
         puts "$name = [dict get $figures $name]"

@@ -62,14 +62,7 @@ proc worst::main {bench} {
     if {![info exists env(SIGNOFF_DIR)]} {
         error "worst: SIGNOFF_DIR is not set"
     }
-    set path [file join $env(SIGNOFF_DIR) run.log]
-    if {![file readable $path]} {
-        error "worst: cannot read $path"
-    }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    foreach line [report $bench $text] {
+    foreach line [report $bench [works::read_log [file join $env(SIGNOFF_DIR) run.log]]] {
         puts $line
     }
 }
