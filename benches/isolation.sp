@@ -1,12 +1,12 @@
 mishift_els_1 with VDDL off and EN high
 
 * two cells at DC, each on its own VDDH, with VDDL and A at 0 and EN at
-* VDDH: X2 from the state that A high leaves and X3 from the state that A
-* low leaves, which are the two states a cell can power up in as well
-* With VDDL off the mirror's nodes drift for milliseconds before they
-* settle, so the settled state is solved for, not a transient. A cell
-* solved from no set state can land on the unstable point between the two
-* states, which no real cell stays at.
+* VDDH, the solver started from the state that A high leaves (X2) and from
+* the state that A low leaves (X3); it may end in another state, most often
+* with mi and mo both at VDDH
+* With VDDL off the mirror's nodes drift for milliseconds or longer, which
+* no transient here can follow. A cell solved from no set state can land on
+* the unstable point between the states, so none is.
 VH2 vddh2 0 {vdd}
 X2 0 vddh2 y2 vddh2 0 0 mishift_els_1
 C2 y2 0 7.5f

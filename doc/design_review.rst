@@ -398,13 +398,16 @@ a ``signoff/pending`` row is not built yet.
        stacks every cell once.
      - The time of the stacking and signoff stages in each CI log; signoff's faults check.
    * - 46
-     - With VDDL off and EN high, MN1 and MN2 hold nothing, and over milliseconds leakage lifts
-       ``mo`` or ``mi`` off VSS until the complementary OR or the inverter path conducts. The
-       isolation bench, a transient of 80 ns, never saw it. On the schematic the settled VDDH
-       current was 16 uA at ff, 0 C and 3.0 V, 1.4 uA at tt, -40 C and 3.0 V and 1.3 uA at fs,
-       125 C and 3.0 V.
+     - With VDDL off and EN high, MN1 and MN2 hold nothing, and leakage can lift ``mo`` or
+       ``mi`` off VSS until the complementary OR or the inverter path conducts. The isolation
+       bench, a transient of 80 ns, could not see it. The reviewer's DC solutions and 1 s
+       transients of the schematic gave 16 uA at ff, 0 C and 3.0 V, 1.4 uA at tt, -40 C and
+       3.0 V and 1.3 uA at fs, 125 C and 3.0 V. Transients of 10 ms from the states that A
+       leaves, run afterwards, ended at those points with ``mi`` and ``mo`` at VDDH and under
+       1 nA, so what the cell settles to over seconds is not decided.
      - high
-     - The isolation bench solves the settled state from the two states A leaves. Holders of
+     - The isolation bench solves the DC state, with the solver started from the two states A
+       leaves. Holders of
        ``mi`` and ``mo`` switched by EN were tried at 0.9, 1.9 and 3.8 um and left the cell
        between states after A fell with EN high (92 uA extracted at tt with 0.9 um, 10 and 4 of
        30 corners on the schematic with 1.9 and 3.8 um), so the cell has none. The row

@@ -55,12 +55,15 @@ switch it, and the pull-down has only VDDL on its gate. MKY is off whenever the 
 the falling edge and needs no such limit.
 
 The low levels are held by MN1 and MN2 while VDDL is up. With EN high VDDL may be off, and then
-nothing holds them. Over milliseconds, leakage lifts ``mo`` or ``mi`` off VSS, and the
-complementary OR or the inverter path then conducts. Y stays low. The isolation bench therefore
-judges the settled state, and at the signoff corners VDDH then draws under 1 nA. At ff, 0 C
-and VDDH = 3.0 V it draws 501 nA on the extracted cell, which is open in ``signoff/pending``.
-Holders of ``mi`` and ``mo`` switched by EN would stop the drift, but every length tried left
-the cell between states after A fell with EN high, so the cell has none.
+nothing holds them, and leakage can lift ``mo`` or ``mi`` off VSS until the complementary OR or
+the inverter path conducts. Y stays low. The isolation bench solves the DC state with VDDL off,
+starting the solver from the states that A leaves, and at the signoff corners VDDH then draws
+under 1 nA. At ff, 0 C and VDDH = 3.0 V the solver finds a state with ``mo`` at 0.51 V that draws
+501 nA on the extracted cell. Transients of 10 ms on the schematic from the states that A
+leaves end instead with ``mi`` and ``mo`` both at VDDH, under 1 nA, at that point and at three
+others, but they do not show what the cell does over seconds, so the row stays open in
+``signoff/pending``. Holders of ``mi`` and ``mo`` switched by EN would stop any drift, but every
+length tried left the cell between states after A fell with EN high, so the cell has none.
 
 .. list-table:: Devices of ``cells/mishift_els_1.spice``
    :header-rows: 1
