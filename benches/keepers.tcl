@@ -17,13 +17,6 @@ namespace eval keepers {
     }
 }
 
-proc keepers::read_file {path} {
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
 proc keepers::write_file {path text} {
     set handle [open $path w]
     puts -nonewline $handle $text
@@ -52,21 +45,12 @@ proc keepers::header {folder corner} {
     return [vmin::header [file join $folder header-$corner.spice] {*}[dict get $corners $corner]]
 }
 
-proc keepers::ngspice {deck} {
-    set log [file rootname $deck].log
-    if {[catch {exec ngspice -b $deck > $log 2>@1}]} {
-        error "keepers: ngspice failed on $deck, see $log"
-    }
-    return [read_file $log]
-}
-
 # the static bench of signoff, run here on the schematic
 proc keepers::static {folder netlist corner} {
     variable root
-    set body [read_file [file join $root benches static.sp]]
-    set deck [file join $folder static-$corner.sp]
-    write_file $deck "static current\n.include \"[header $folder $corner]\"\n.include \"$netlist\"\n[join [lrange [split $body \n] 1 end] \n]"
-    set lines [worst::report static [ngspice $deck]]
+    set body [works::read_log [file join $root benches static.sp]]
+    set text "static current\n.include \"[header $folder $corner]\"\n.include \"$netlist\"\n[join [lrange [split $body \n] 1 end] \n]"
+    set lines [worst::report static [works::simulate [file join $folder static-$corner.sp] $text]]
     regexp {els_idd_max_na = (\S+)} [lindex $lines end] -> current
     return $current
 }
@@ -76,14 +60,13 @@ proc keepers::static {folder netlist corner} {
 proc keepers::ratio {folder netlist length vddl} {
     variable corners
     set header [header $folder sf]
-    set deck [file join $folder ratio-$length.sp]
-    write_file $deck [join [list "keeper against MN1" ".include \"$header\"" \
+    set text [join [list "keeper against MN1" ".include \"$header\"" \
         "VH vddh 0 {vdd}" "VG g 0 $vddl" \
         "XK d 0 vddh vddh sg13_hv_pmos w=0.3u l=${length}u ng=1" "VK d 0 0" \
         "XN n g 0 0 sg13_hv_nmos w=4.0u l=0.45u ng=2" "VN vddh n 0" \
         ".control" "set num_threads=1" "op" \
         "echo \"keeper = \$&i(vk)\"" "echo \"pull_down = \$&i(vn)\"" ".endc" ".end"] \n]\n
-    set values [works::parse [ngspice $deck]]
+    set values [works::parse [works::simulate [file join $folder ratio-$length.sp] $text]]
     return [expr {abs([dict get $values keeper]) / abs([dict get $values pull_down])}]
 }
 
@@ -95,7 +78,7 @@ proc keepers::main {} {
     set folder [file join $root build keepers]
     file delete -force $folder
     file mkdir $folder
-    set schematic [read_file [file join $root cells mishift_els_1.spice]]
+    set schematic [works::read_log [file join $root cells mishift_els_1.spice]]
     set rows {}
     foreach length $lengths {
         set run [file join $folder $length]

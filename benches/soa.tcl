@@ -112,17 +112,7 @@ proc soa::largest {text pairs} {
 proc soa::run {folder header netlist cell found order} {
     set pairs [pairs $found]
     file mkdir $folder
-    set deck [file join $folder run.sp]
-    set handle [open $deck w]
-    puts -nonewline $handle [deck $header $netlist $cell [dict get $found ports] $pairs $order]
-    close $handle
-    set log [file join $folder run.log]
-    if {[catch {exec ngspice -b $deck > $log 2>@1}]} {
-        error "soa: ngspice failed on $deck, see $log"
-    }
-    set handle [open $log r]
-    set text [read $handle]
-    close $handle
+    set text [works::simulate [file join $folder run.sp] [deck $header $netlist $cell [dict get $found ports] $pairs $order]]
     return [largest $text $pairs]
 }
 

@@ -60,17 +60,7 @@ proc vmin::deck {header netlist cell ports gates vddh vddl} {
 # runs one deck in its own folder and judges its log; returns {works reasons}
 proc vmin::probe {folder header netlist cell ports gates vddh vddl} {
     file mkdir $folder
-    set deck [file join $folder run.sp]
-    set handle [open $deck w]
-    puts -nonewline $handle [deck $header $netlist $cell $ports $gates $vddh $vddl]
-    close $handle
-    set log [file join $folder run.log]
-    if {[catch {exec ngspice -b $deck > $log 2>@1} message]} {
-        error "vmin: ngspice failed on $deck, see $log"
-    }
-    set handle [open $log r]
-    set text [read $handle]
-    close $handle
+    set text [works::simulate [file join $folder run.sp] [deck $header $netlist $cell $ports $gates $vddh $vddl]]
     return [verdict $text $gates]
 }
 

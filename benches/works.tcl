@@ -97,6 +97,19 @@ proc works::read_log {path} {
     return $text
 }
 
+# writes a deck, runs ngspice on it and returns the text of its log, which
+# lies beside the deck
+proc works::simulate {deck text} {
+    set handle [open $deck w]
+    puts -nonewline $handle $text
+    close $handle
+    set log [file rootname $deck].log
+    if {[catch {exec ngspice -b $deck > $log 2>@1}]} {
+        error "works: ngspice failed on $deck, see $log"
+    }
+    return [read_log $log]
+}
+
 proc works::main {path} {
     variable needed
     set figures [parse [read_log $path]]

@@ -248,9 +248,7 @@ test keeper-ratio-second {the keeper to MN1 ratio agrees with charge on a capaci
     set run [kit_run ratio]
     set ratio [keepers::ratio $run "" 1.9 0.95]
     set header [vmin::header [file join $run header.spice] sf 3.6 1.2 -40]
-    set deck [file join $run charge.sp]
-    set handle [open $deck w]
-    puts $handle [join [list "keeper and MN1 on capacitors" ".include \"$header\"" \
+    set text [join [list "keeper and MN1 on capacitors" ".include \"$header\"" \
         "VH vddh 0 {vdd}" "VG g 0 0.95" \
         "XK k 0 vddh vddh sg13_hv_pmos w=0.3u l=1.9u ng=1" "CK k 0 1p" \
         "XN n g 0 0 sg13_hv_nmos w=4.0u l=0.45u ng=2" "CN n 0 1p" ".ic v(k)=0 v(n)=3.6" \
@@ -259,8 +257,7 @@ test keeper-ratio-second {the keeper to MN1 ratio agrees with charge on a capaci
         "meas tran rise_start find v(k) at=0.2n" "meas tran fall_start find v(n) at=0.2n" \
         "let keeper = rise - rise_start" "let pull_down = fall_start - fall" \
         "echo \"keeper = \$&keeper\"" "echo \"pull_down = \$&pull_down\"" ".endc" ".end"] \n]
-    close $handle
-    set values [works::parse [keepers::ngspice $deck]]
+    set values [works::parse [works::simulate [file join $run charge.sp] $text]]
     set keeper [expr {[dict get $values keeper] * 1e-12 / 1e-9}]
     set pull_down [expr {[dict get $values pull_down] * 1e-12 / 1e-9}]
     set second [expr {$keeper / $pull_down}]
