@@ -54,11 +54,11 @@ corpus: build/gds/mishift_tap_1.gds
 
 # sizing runs of mishift_lsup_1 into reports/lsup_size.md
 report-lsup:
-	benches/lsup_report.sh
+	tclsh benches/lsup_report.tcl
 
 # delays of mishift_lsup_1 and sg13g2_LevelUp, schematic against extracted
 report-parasitics: all
-	benches/parasitics.sh
+	tclsh benches/parasitics.tcl
 
 # keeper length of mishift_els_1 against its lowest VDDL and static current
 report-keepers:

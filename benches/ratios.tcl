@@ -1,12 +1,13 @@
-# delays of benches/parasitics.sp, extracted against schematic, and the
+# delays of the parasitics bench, extracted against schematic, and the
 # wiring capacitance of an extracted netlist
 # usage: tclsh benches/ratios.tcl NGSPICE_LOG EXTRACTED_NETLIST CELL
+
+source [file join [file dirname [file normalize [info script]]] bench.tcl]
 
 namespace eval ratios {
     variable cells {mishift_lsup_1 lsup sg13g2_LevelUp levelup}
     variable edges {rise fall}
     variable views {schematic extracted}
-    variable scales {meg 1e6 f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 g 1e9 t 1e12}
 }
 
 proc ratios::names {} {
@@ -37,10 +38,10 @@ proc ratios::pick {text names} {
         if {[dict exists $figures $name]} {
             error "ratios: $name is printed twice"
         }
-        if {![string is double -strict $value]} {
+        if {[catch {bench::number $value} parsed]} {
             error "ratios: $name is not a number: $value"
         }
-        dict set figures $name $value
+        dict set figures $name $parsed
     }
     foreach name $names {
         if {![dict exists $figures $name]} {
@@ -64,7 +65,7 @@ proc ratios::table {figures} {
                 set value [dict get $figures tpd_${label}_${view}_$edge]
                 if {$value <= 0} {
                     set direction [expr {$edge eq "rise" ? "rises" : "falls"}]
-                    error "ratios: Y of $cell ($view) does not cross 50% of VDDH after A $direction (tpd = $value)"
+                    error "ratios: Y of $cell ($view) does not cross 50% of VDDH after A $direction (tpd = [format %g $value])"
                 }
                 lappend row $value
             }
@@ -75,48 +76,12 @@ proc ratios::table {figures} {
     return $rows
 }
 
-# a SPICE value with an optional scale factor and unit, such as 57f or 2.1e-15
-proc ratios::number {text} {
-    variable scales
-    if {![regexp -nocase {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)(meg|[fpnumkgt])?[a-z]*$} $text -> mantissa scale]} {
-        error "ratios: not a SPICE number: $text"
-    }
-    if {$scale eq ""} {
-        return [expr {double($mantissa)}]
-    }
-    expr {$mantissa * [dict get $scales [string tolower $scale]]}
-}
-
 # capacitors of one subcircuit as {net net farads}, net names in lower case
 proc ratios::capacitors {text cell} {
-    set inside 0
-    set found 0
-    set capacitors {}
-    foreach line [split $text \n] {
-        set words [regexp -all -inline {\S+} $line]
-        set keyword [string tolower [lindex $words 0]]
-        if {$keyword eq ".subckt"} {
-            set inside [string equal -nocase [lindex $words 1] $cell]
-            incr found $inside
-            continue
-        }
-        if {$keyword eq ".ends"} {
-            set inside 0
-            continue
-        }
-        if {!$inside || ![string match c* $keyword]} {
-            continue
-        }
-        if {[llength $words] < 4} {
-            error "ratios: short capacitor line: $line"
-        }
-        lassign $words - first second value
-        lappend capacitors [list [string tolower $first] [string tolower $second] [number $value]]
+    lmap capacitor [bench::capacitors $text $cell] {
+        lassign $capacitor first second farads
+        list [string tolower $first] [string tolower $second] $farads
     }
-    if {!$found} {
-        error "ratios: no subcircuit $cell"
-    }
-    return $capacitors
 }
 
 proc ratios::coupling {capacitors net other} {
@@ -155,35 +120,29 @@ proc ratios::total {capacitors net} {
     return $sum
 }
 
-proc ratios::read_file {path} {
-    if {![file readable $path]} {
-        error "ratios: cannot read $path"
-    }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
-proc ratios::main {log netlist cell} {
-    set rows [table [pick [read_file $log] [names]]]
-    set capacitors [capacitors [read_file $netlist] $cell]
+# the tables of delays and of the wiring capacitance of the cross-coupled pair
+proc ratios::lines {log netlist cell} {
+    set rows [table [pick $log [names]]]
+    set capacitors [capacitors $netlist $cell]
     set coupling [coupling $capacitors x xb]
     set x_total [total $capacitors x]
     set xb_total [total $capacitors xb]
 
-    puts "| cell | edge | schematic (ps) | extracted (ps) | extracted/schematic |"
-    puts "|---|---|---|---|---|"
+    set lines {}
+    lappend lines "| cell | edge | schematic (ps) | extracted (ps) | extracted/schematic |" "|---|---|---|---|---|"
     foreach row $rows {
         lassign $row name edge schematic extracted ratio
-        puts [format "| %s | %s | %.1f | %.1f | %.3f |" $name $edge [expr {$schematic * 1e12}] [expr {$extracted * 1e12}] $ratio]
+        lappend lines [format "| %s | %s | %.1f | %.1f | %.3f |" $name $edge [expr {$schematic * 1e12}] [expr {$extracted * 1e12}] $ratio]
     }
-    puts ""
-    puts "| wiring capacitance of $cell | fF |"
-    puts "|---|---|"
-    puts [format "| x to xb | %.3f |" [expr {$coupling * 1e15}]]
-    puts [format "| x, total | %.3f |" [expr {$x_total * 1e15}]]
-    puts [format "| xb, total | %.3f |" [expr {$xb_total * 1e15}]]
+    lappend lines "" "| wiring capacitance of $cell | fF |" "|---|---|"
+    lappend lines [format "| x to xb | %.3f |" [expr {$coupling * 1e15}]]
+    lappend lines [format "| x, total | %.3f |" [expr {$x_total * 1e15}]]
+    lappend lines [format "| xb, total | %.3f |" [expr {$xb_total * 1e15}]]
+    return $lines
+}
+
+proc ratios::main {log netlist cell} {
+    puts [join [lines [bench::read_file $log] [bench::read_file $netlist] $cell] \n]
 }
 
 if {[info exists argv0] && [file tail $argv0] eq "ratios.tcl"} {

@@ -3,13 +3,11 @@
 # usage: tclsh benches/soa.tcl, with the SIGNOFF_ variables of a command bench
 
 set here [file dirname [file normalize [info script]]]
-source [file join $here works.tcl]
-source [file join $here subcircuit.tcl]
+source [file join $here bench.tcl]
 source [file join $here worst.tcl]
 
 namespace eval soa {
     variable cells {mishift_els_1 els_lv_vmax_v mishift_lsup_1 lsup_lv_vmax_v}
-    variable wired {A a EN en Y y VDDH vddh VDDL vddl VSS 0}
 
     # supply ramps in ns for each order: first supply up, second up, and
     # then the first one off while the second stays, both off at the end
@@ -24,9 +22,8 @@ namespace eval soa {
 
 # probe of a net as an ngspice expression
 proc soa::probe {net ports} {
-    variable wired
     if {$net in $ports} {
-        set node [subcircuit::nodes [list $net] $wired]
+        set node [bench::nodes [list $net]]
         return [expr {$node eq "0" ? "0" : "v($node)"}]
     }
     return "v(x1.$net)"
@@ -60,14 +57,17 @@ proc soa::supply {name node level times} {
 # A follows VDDL and EN follows VDDH, each driven from its own supply
 proc soa::pattern {column} {
     variable states
-    set points {0 0}
+    set level 0
+    set times {}
     set time 60
     foreach state $states {
-        set level [lindex $state $column]
-        lappend points ${time}n [lindex $points end] [expr {$time + 0.2}]n $level
+        if {[lindex $state $column] != $level} {
+            set level [lindex $state $column]
+            lappend times $time
+        }
         incr time 20
     }
-    return "pwl([join $points { }])"
+    return [bench::pattern 0 $times]
 }
 
 proc soa::deck {header netlist cell ports pairs order} {
@@ -78,9 +78,9 @@ proc soa::deck {header netlist cell ports pairs order} {
         [supply VL vddl {{vddl}} [dict get $ramps vddl]] \
         "VPA pa 0 [pattern 0]" "VPE pe 0 [pattern 1]" \
         "BA a 0 v=v(pa)*v(vddl)" "BE en 0 v=v(pe)*v(vddh)" \
-        "X1 [subcircuit::nodes $ports $soa::wired] $cell" "CL y 0 7.5f" \
+        "X1 [bench::nodes $ports] $cell" "CL y 0 7.5f" \
         ".options method=gear reltol=1e-4 abstol=1e-15" \
-        ".control" "set num_threads=1" "tran 10p 230n 0 50p"]
+        ".control" "tran 10p 230n 0 50p"]
     set echoes {}
     set index 0
     foreach pair $pairs {
@@ -95,12 +95,7 @@ proc soa::deck {header netlist cell ports pairs order} {
 
 # largest of the pair figures of one run, with the pair that gave it
 proc soa::largest {text pairs} {
-    foreach line [split $text \n] {
-        if {[regexp {^\s*(Error|ERROR|Fatal)\y|Timestep too small|simulation\(s\) aborted} $line]} {
-            error "soa: ngspice reported: [string trim $line]"
-        }
-    }
-    set values [works::parse $text]
+    set values [bench::figures $text]
     set names {}
     for {set index 0} {$index < [llength $pairs]} {incr index} {
         lappend names pair$index
@@ -111,8 +106,7 @@ proc soa::largest {text pairs} {
 
 proc soa::run {folder header netlist cell found order} {
     set pairs [pairs $found]
-    file mkdir $folder
-    set text [works::simulate [file join $folder run.sp] [deck $header $netlist $cell [dict get $found ports] $pairs $order]]
+    set text [bench::simulate [file join $folder run.sp] [deck $header $netlist $cell [dict get $found ports] $pairs $order]]
     return [largest $text $pairs]
 }
 
@@ -125,11 +119,9 @@ proc soa::main {} {
             error "soa: $name is not set"
         }
     }
-    set handle [open $env(SIGNOFF_NETLIST) r]
-    set text [read $handle]
-    close $handle
+    set text [bench::read_file $env(SIGNOFF_NETLIST)]
     foreach {cell figure} $cells {
-        set found [subcircuit::read $text $cell]
+        set found [bench::subcircuit $text $cell]
         set results {}
         foreach order [dict keys $orders] {
             set folder [file join $env(SIGNOFF_DIR) $cell-$order]

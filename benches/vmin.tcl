@@ -2,33 +2,29 @@
 # usage: tclsh benches/vmin.tcl, with the SIGNOFF_ variables of a command bench
 
 set here [file dirname [file normalize [info script]]]
+source [file join $here bench.tcl]
 source [file join $here works.tcl]
-source [file join $here subcircuit.tcl]
 
 namespace eval vmin {
     variable floor 0.3
     variable steps 8
-    variable load 7.5e-15
+    variable load 7.5f
+    variable edges {1 23}
     variable cells {mishift_els_1 els_vddl_min_v mishift_lsup_1 lsup_vddl_min_v}
 }
 
-# the node of the bench that each port of the cell takes
-proc vmin::nodes {ports} {
-    return [subcircuit::nodes $ports {A a EN 0 Y y VDDH vddh VDDL vddl VSS 0}]
-}
-
-# one transient of a rising and a falling edge on A with the checks of
-# works.tcl, 20 ns after each edge
+# one transient of a rising and a falling edge on A with EN low, and the
+# checks of works.tcl 20 ns after each edge
 proc vmin::deck {header netlist cell ports gates vddh vddl} {
     variable load
+    variable edges
     set lines [list "$cell at VDDL = $vddl V" \
         ".include \"$header\"" ".include \"$netlist\"" \
-        ".param vddh=$vddh vddl=$vddl" \
-        "VH vddh 0 {vddh}" "VL vddl 0 {vddl}" \
-        "VA a 0 pwl(0 0 1n 0 1.2n {vddl} 23n {vddl} 23.2n 0)" \
-        "X1 [nodes $ports] $cell" "CL y 0 $load" \
+        "VH vddh 0 $vddh" "VL vddl 0 $vddl" "VE en 0 0" \
+        "VPA pa 0 [bench::pattern 0 $edges]" "BA a 0 v=v(pa)*v(vddl)" \
+        "X1 [bench::nodes $ports] $cell" "CL y 0 $load" \
         ".options method=gear reltol=1e-4 abstol=1e-15" \
-        ".control" "set num_threads=1" "tran 10p 44n 0 50p" \
+        ".control" "tran 10p 44n 0 50p" \
         "let vddh_level = v(vddh)\[0\]" "let a_half = v(vddl)\[0\]/2" "let y_half = vddh_level/2" \
         "let vddh_current = abs(i(vh))" \
         "meas tran a_rise when v(a)=\$&a_half rise=1" \
@@ -59,24 +55,19 @@ proc vmin::deck {header netlist cell ports gates vddh vddl} {
 
 # runs one deck in its own folder and judges its log; returns {works reasons}
 proc vmin::probe {folder header netlist cell ports gates vddh vddl} {
-    file mkdir $folder
-    set text [works::simulate [file join $folder run.sp] [deck $header $netlist $cell $ports $gates $vddh $vddl]]
-    return [verdict $text $gates]
+    set deck [deck $header $netlist $cell $ports $gates $vddh $vddl]
+    return [verdict [bench::simulate [file join $folder run.sp] $deck {tpd_rise tpd_fall}] $gates]
 }
 
 # works only when works.tcl passes the run and every gate net settles
 # A delay measure fails when Y never crosses, which the judge reads as -1;
 # any other error voids the run.
 proc vmin::verdict {text gates} {
-    foreach line [split $text \n] {
-        if {[regexp {^\s*Error: measure\s+tpd_(rise|fall)\s} $line]} {
-            continue
-        }
-        if {[regexp {^\s*(Error|ERROR|Fatal)\y|Timestep too small|simulation\(s\) aborted} $line]} {
-            error "vmin: ngspice reported: [string trim $line]"
-        }
+    set found [bench::errors $text {tpd_rise tpd_fall}]
+    if {[llength $found]} {
+        error "vmin: ngspice reported: [lindex $found 0]"
     }
-    set figures [works::parse $text]
+    set figures [bench::figures $text]
     set verdict [works::judge $figures]
     set reasons [dict get $verdict reasons]
     if {![dict exists $figures vddl]} {
@@ -129,33 +120,21 @@ proc vmin::works_at {place cell vddh vddl} {
     return $works
 }
 
-# a model header for runs outside signoff, as signoff writes one
-proc vmin::header {path process vddh vddl temperature} {
-    set models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
-    set handle [open $path w]
-    puts $handle [join [list ".lib $models/cornerMOSlv.lib mos_$process" \
-        ".lib $models/cornerMOShv.lib mos_$process" ".temp $temperature" \
-        ".param vdd=$vddh" ".param vddl=$vddl"] \n]
-    close $handle
-    return $path
-}
-
 # the lines that the bench prints, one figure for each cell that works at
 # its nominal supply
 proc vmin::run {netlist header folder vddh nominal} {
     variable cells
     foreach value [list $vddh $nominal] {
-        if {![string is double -strict $value] || $value <= 0} {
+        if {![bench::decimal $value] || $value <= 0} {
             error "vmin: supply $value is not a positive number"
         }
     }
-    set handle [open $netlist r]
-    set text [read $handle]
-    close $handle
+    file mkdir $folder
+    set text [bench::read_file $netlist]
     set lines {}
     foreach {cell figure} $cells {
-        set found [subcircuit::read $text $cell]
-        set place [list $folder $header $netlist [dict get $found ports] [subcircuit::gates $found]]
+        set found [bench::subcircuit $text $cell]
+        set place [list $folder $header $netlist [dict get $found ports] [bench::gates $found]]
         set lowest [search [list vmin::works_at $place $cell $vddh] $nominal]
         if {$lowest eq ""} {
             lappend lines "$cell does not work at the nominal VDDL of $nominal V, so it has no lowest working VDDL"

@@ -1,26 +1,13 @@
 # judges one run of a shifter bench from the figures it printed
 # usage: tclsh benches/works.tcl NGSPICE_LOG
 
+source [file join [file dirname [file normalize [info script]]] bench.tcl]
+
 namespace eval works {
     variable needed {vddh tpd_rise tpd_fall y_rise_end y_fall_end ivddh_rise ivddh_fall}
     variable high_share 0.9
     variable low_share 0.1
     variable current_limit 100e-9
-}
-
-# name = number lines of an ngspice log; other lines are passed over
-proc works::parse {text} {
-    set figures {}
-    foreach line [split $text \n] {
-        if {![regexp {^\s*([A-Za-z_][\w#]*)\s*=\s*(\S+)\s*$} $line -> name value]} {
-            continue
-        }
-        if {![string is double -strict $value]} {
-            error "works: $name is not a number: $value"
-        }
-        dict set figures $name $value
-    }
-    return $figures
 }
 
 # a dict of works (0 or 1), the worst VDDH current and the reasons it fails
@@ -86,42 +73,30 @@ proc works::unsettled {nodes vddh vddl} {
     return $reasons
 }
 
-# the text of a run's log
-proc works::read_log {path} {
-    if {![file readable $path]} {
-        error "works: cannot read $path"
+# the lines that a run prints: its figures, the worst VDDH current, each
+# reason it fails and the verdict
+proc works::lines {figures} {
+    variable needed
+    set verdict [judge $figures]
+    set lines {}
+    foreach name $needed {
+        lappend lines "$name = [dict get $figures $name]"
     }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
-# writes a deck, runs ngspice on it and returns the text of its log, which
-# lies beside the deck
-proc works::simulate {deck text} {
-    set handle [open $deck w]
-    puts -nonewline $handle $text
-    close $handle
-    set log [file rootname $deck].log
-    if {[catch {exec ngspice -b $deck > $log 2>@1}]} {
-        error "works: ngspice failed on $deck, see $log"
+    lappend lines "ivddh_worst = [dict get $verdict ivddh_worst]"
+    foreach reason [dict get $verdict reasons] {
+        lappend lines "fails: $reason"
     }
-    return [read_log $log]
+    lappend lines "works = [dict get $verdict works]"
+    return $lines
 }
 
 proc works::main {path} {
-    variable needed
-    set figures [parse [read_log $path]]
-    set verdict [judge $figures]
-    foreach name $needed {
-        puts "$name = [dict get $figures $name]"
+    set text [bench::read_file $path]
+    set found [bench::errors $text {tpd_rise tpd_fall}]
+    if {[llength $found]} {
+        error "works: ngspice reported: [lindex $found 0]"
     }
-    puts "ivddh_worst = [dict get $verdict ivddh_worst]"
-    foreach reason [dict get $verdict reasons] {
-        puts "fails: $reason"
-    }
-    puts "works = [dict get $verdict works]"
+    puts [join [lines [bench::figures $text]] \n]
 }
 
 if {[info exists argv0] && [file tail $argv0] eq "works.tcl"} {

@@ -1,15 +1,11 @@
-# worst figure of a bench run, for the post step of signoff's benches
-# usage: tclsh benches/worst.tcl BENCH, in a run folder that holds run.log
+# worst of a set of figures, and the figure lines a bench prints from it
 
-source [file join [file dirname [file normalize [info script]]] works.tcl]
+source [file join [file dirname [file normalize [info script]]] bench.tcl]
 
 namespace eval worst {
     # bench, figure printed, scale to its unit, figures of the run it takes
     variable figures {
         delay els_tpd_50f_ns 1e9 {tpd_rise tpd_fall}
-        static els_idd_max_na 1e9 {idd_a0_en0 idd_a1_en0 idd_a1_en1 idd_a0_en1}
-        isolation els_y_off_v 1 {y_off_after_high y_off_after_low}
-        isolation els_iddh_off_na 1e9 {iddh_off_after_high iddh_off_after_low}
     }
 }
 
@@ -38,10 +34,10 @@ proc worst::pick {values names} {
     return [list $largest $which]
 }
 
-# the lines that the post step prints for one bench
+# the lines that a bench prints for its worst figures
 proc worst::report {bench text} {
     variable figures
-    set values [works::parse $text]
+    set values [bench::figures $text]
     set lines {}
     foreach {owner figure scale names} $figures {
         if {$owner ne $bench} {
@@ -55,25 +51,4 @@ proc worst::report {bench text} {
         error "worst: no figures for bench $bench"
     }
     return $lines
-}
-
-proc worst::main {bench} {
-    global env
-    if {![info exists env(SIGNOFF_DIR)]} {
-        error "worst: SIGNOFF_DIR is not set"
-    }
-    foreach line [report $bench [works::read_log [file join $env(SIGNOFF_DIR) run.log]]] {
-        puts $line
-    }
-}
-
-if {[info exists argv0] && [file tail $argv0] eq "worst.tcl"} {
-    if {[llength $argv] != 1} {
-        puts stderr "usage: tclsh benches/worst.tcl BENCH"
-        exit 64
-    }
-    if {[catch {worst::main [lindex $argv 0]} message]} {
-        puts stderr $message
-        exit 1
-    }
 }

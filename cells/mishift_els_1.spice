@@ -5,9 +5,16 @@
 * input inverter on VDDL
 XMPI an A VDDL VDDL sg13_lv_pmos w=1.0u l=0.13u ng=1
 XMNI an A VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-* pull-down pair
-XMN1 mi A VSS VSS sg13_hv_nmos w=4.0u l=0.45u ng=2
+* enable inverter on VDDH
+XMPB enb EN VDDH VDDH sg13_hv_pmos w=1.0u l=0.4u ng=1
+XMNB enb EN VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
+* pull-down pair, MN1 cut off by MNE while EN is high
+XMN1 mi A ne VSS sg13_hv_nmos w=4.0u l=0.45u ng=2
+XMNE ne enb VSS VSS sg13_hv_nmos w=4.0u l=0.45u ng=2
 XMN2 mo an VSS VSS sg13_hv_nmos w=6.0u l=0.45u ng=2
+* holders of the A-low state while EN is high
+XMPH mi enb VDDH VDDH sg13_hv_pmos w=0.3u l=0.4u ng=1
+XMNH mo EN VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
 * modified Wilson mirror, MP2 and MP3 diode-connected
 XMP1 mx my VDDH VDDH sg13_hv_pmos w=3.0u l=0.4u ng=2
 XMP2 my my VDDH VDDH sg13_hv_pmos w=0.3u l=0.4u ng=1

@@ -12,7 +12,10 @@ any number of chains in the pocket, the placement search) by one reviewer who ha
 requirements and the plan as changed, and finding 41 from the delay bench of mishift_lsup_1.
 Findings 42 to 45 were found while mishift_els_1 and its benches were built, and findings 46
 to 51 come from a review of that change by one reviewer who had only the requirements, the plan
-and the changed cell, manual sections and order file, with probes on the schematic. A cover that names
+and the changed cell, manual sections and order file, with probes on the schematic. Findings 52
+to 56 and 60 were found while the off state and the current benches of mishift_els_1 were repaired, and
+findings 57 to 59 come from a review of that circuit change by one reviewer who had only the
+requirements, the plan and the changed cell, with probes on the schematic. A cover that names
 a ``signoff/pending`` row is not built yet.
 
 .. list-table::
@@ -297,7 +300,8 @@ a ``signoff/pending`` row is not built yet.
      - The placement search, the partner charge and units of pins that may go to different rows
        brought the rise and fall ratios from 1.244 and 1.499 to 1.061 and 1.140. The Metal1 of
        x and xb in neighbouring columns follows from the cross-coupled chain and is not avoided.
-       ``benches/parasitics.sh`` measures the ratios and ``reports/parasitics.md`` gives them.
+       ``benches/parasitics.tcl`` measures the ratios and ``reports/parasitics.md`` gives them
+       (1.048 and 1.139 with the 0.2 ns transition from 20% to 80%, finding 55).
        The ratio is a report, not a limit of the specification, so no check gates it.
      - ``tests/parasitics.test``, ``tests/routing.test`` (routing-coupling, routing-partners,
        routing-units); ``make report-parasitics``.
@@ -413,9 +417,8 @@ a ``signoff/pending`` row is not built yet.
        30 corners on the schematic with 1.9 and 3.8 um), so the cell has none. The row
        els_off_current_wide repeats the isolation row at -40, 0 and 125 C and 3.0 and 3.6 V. It
        fails at ff, 0 C and 3.0 V with 501 nA on the extracted cell and stays open.
-     - signoff's spec check, rows els_off_current and els_off_current_wide;
-       ``mishift:spec:els_off_current_wide`` in ``signoff/pending``; the corpus netlist
-       els_holders_left keeps the holder variant drawn.
+     - signoff's spec check, rows els_off_current and els_off_current_wide; the corpus netlist
+       els_holders_left keeps the holder variant drawn. Finding 52 replaces the fix.
    * - 47
      - A device in the order file that cannot join the chain before it silently starts a new
        chain, so a mistyped order gives a worse layout without a word.
@@ -453,3 +456,97 @@ a ``signoff/pending`` row is not built yet.
      - low
      - The static bench prints each supply apart, and the manual gives both.
      - signoff's spec check, row els_static.
+   * - 52
+     - With A low, EN raised and VDDL then switched off, the first drawn mishift_els_1 let
+       ``mo`` drift off VSS for about 100 ms. At ff, 0 C and VDDH = 3.0 V the schematic settled
+       with ``mo`` at 0.78 V and 16.1 uA from VDDH, and at ff, -40 C and 3.6 V it drew 33.8 uA
+       at 10 ms before it settled at 1.3 pA. The isolation bench solved one DC state and read
+       0.05 nA at tt, a figure that no history reaches.
+     - high
+     - EN forces the state that A low gives: an hv inverter makes ``enb``, XMNE cuts MN1 from
+       VSS, XMPH pulls ``mi`` to VDDH and XMNH pulls ``mo`` to VSS, so no device fights another
+       while EN is high. The isolation bench runs five histories into VDDL off with EN high to
+       100 s and reads the settled current, and prints the largest VDDH current from 1 us to 1 s
+       after VDDL switches off. The resume bench runs ten histories out of EN high.
+     - signoff's spec check, rows els_off_y, els_off_current, els_off_current_wide,
+       els_off_switch and els_resume at tt, ss and ff; ``tests/histories.test``.
+   * - 53
+     - The static bench read the current about 40 ns after an edge, where the mirror's current
+       still falls roughly as 1/t: 3.83 nA for A high and EN low, against 0.07 nA at 2 us and
+       0.0017 nA at the operating point on the extracted cell at tt. It never reached A high
+       with EN high by a rising A.
+     - medium
+     - The static bench runs 28 histories into the four states (power-up in both orders, every
+       sequence of A and EN edges, VDDL off and on again with EN high) to 100 s, and takes the
+       worst settled current of each state. A current that moved more than 1% in its last
+       decade fails. An operating point from the end state of each worst history must agree
+       within 20%.
+     - signoff's spec check, rows els_static and els_static_second; ``tests/histories.test``
+       (the settle cases, a history left out, the worst pick in both orders, a stand-in cell
+       whose current is known by hand).
+   * - 54
+     - ``make report-vmin`` and ``make report-keepers`` failed on a clean machine with
+       "Unknown model type psp103va", because their ngspice ran without the kit's start-up
+       file. Inside signoff the same bench worked, because signoff names its own.
+     - medium
+     - Every bench and report script runs ngspice through one runner in ``benches/bench.tcl``,
+       which writes the start-up file that loads the kit's compiled models into a folder that
+       SPICE_USERINIT_DIR names, as signoff does, unless signoff has named one already.
+     - ``tests/benchlib.test``; the report runs with an empty HOME named in each report.
+   * - 55
+     - The 0.2 ns input transition was written two ways. ``benches/parasitics.sh`` drove a 0.2 ns
+       full ramp (0.12 ns from 20% to 80%) and ``benches/delay.sp`` 0.2 ns from 20% to 80%,
+       which gave 247 ps and 295 ps for one rising edge of mishift_lsup_1 at 7.5 fF. The vmin
+       and soa benches also used the full ramp.
+     - medium
+     - One definition in ``benches/bench.tcl`` (a straight ramp of 0.2/0.6 ns) that every bench
+       and report uses. The reports were run again.
+     - ``tests/benchlib.test`` (the 20% and 80% points of an edge are 0.2 ns apart).
+   * - 56
+     - The planted layout fault els_mirror_cut_layout erased the one contact column of ``mo`` in
+       the NMOS band. XMNH adds a second, so the fault's build stopped.
+     - low
+     - ``tests/faults/drain_box.tcl`` takes the device as well and erases each column of ``mo``
+       next to MN2's own gates, one box for each.
+     - signoff's faults check, els_mirror_cut_layout.
+   * - 57
+     - The holders act only while EN is high. When EN falls before VDDL returns and the gap
+       lasts milliseconds, or VDDL falls while EN is low, ``mi`` or ``mo`` drifts as in the
+       first cell: on the schematic ``mo`` reached 0.86 V and VDDH drew 32 uA at 10 ms at ff,
+       -40 C and 3.6 V, and Y rose to VDDH at about 17 ms with A low. A gap of 20 us was
+       harmless, and Y took the state of A once VDDL returned in every case.
+     - medium
+     - None in the circuit. The isolation protocol keeps EN high from before VDDL falls until
+       VDDL is valid, and ``doc/els.rst`` states it. Cross-coupled NMOS keepers on ``mi`` and
+       ``mo`` would hold the mirror without VDDL but fight every edge of A and raise the lowest
+       working VDDL, and were not tried. The project's row els_gap_current bounds the VDDH
+       current of such a gap at 1 uA and is missed (13.6 uA at tt, 137 uA at ff, extracted).
+     - The resume bench's gap histories, row els_gap_current, open in ``signoff/pending``.
+   * - 58
+     - A falling EN with A high now switches the mirror before Y rises, so the EN to Y rising
+       delay at 50 fF grew from 0.31 to 0.82 ns at tt, 0.46 to 1.38 ns at ss and 0.22 to
+       0.55 ns at ff, and depends on VDDL (1.65 ns at ss with VDDL at 0.95 V). No row bounds it.
+     - low
+     - None. ``doc/els.rst`` gives the figures. The EN arcs of the Liberty views come from the
+       characteriser, which is not built yet.
+     - ``plan:view:liberty`` in ``signoff/pending``; the resume bench's histories in which EN
+       falls with A high.
+   * - 59
+     - The change costs a little delay and lowest working VDDL: on the schematic the A to Y
+       rising delay at 50 fF went from 0.749 to 0.792 ns at tt and 1.216 to 1.304 ns at ss, and
+       the lowest working VDDL moved by at most 10 mV at tt, ss, ff, sf and fs.
+     - low
+     - None needed. The worst delay is the falling one, which did not move, and both stay well
+       inside their limits. The extracted figures before and after are in ``doc/els.rst``.
+     - signoff's spec check, rows els_vddl_min and els_delay_50f.
+   * - 60
+     - At -40 C the VDDH current with VDDL off is 25 to 45 fA, and it moved 3.9% from 100 ms to
+       1 s and 1.4% from 10 s to 100 s, changes of about 1 fA. ngspice solves each current only
+       to within its abstol of 1e-15 A, and a run at 1e-16 A did not end in 10 minutes, so a 1%
+       rule cannot be decided there and the isolation row failed as unsettled.
+     - medium
+     - The reads go on to 100 s, and a change of no more than abstol (1 fA) counts as settled
+       besides a change of at most 1%. The bench sets abstol from the same value that the rule
+       reads. 1 fA is a ten-millionth of the 100 nA limit.
+     - ``tests/histories.test`` (settle-abstol-inside, settle-abstol-past); the isolation rows
+       at -40 C.

@@ -55,15 +55,42 @@ switch it, and the pull-down has only VDDL on its gate. MKY is off whenever the 
 the falling edge and needs no such limit.
 
 The low levels are held by MN1 and MN2 while VDDL is up. With EN high VDDL may be off, and then
-nothing holds them, and leakage can lift ``mo`` or ``mi`` off VSS until the complementary OR or
-the inverter path conducts. Y stays low. The isolation bench solves the DC state with VDDL off,
-starting the solver from the states that A leaves, and at the signoff corners VDDH then draws
-under 1 nA. At ff, 0 C and VDDH = 3.0 V the solver finds a state with ``mo`` at 0.51 V that draws
-501 nA on the extracted cell. Transients of 10 ms on the schematic from the states that A
-leaves end instead with ``mi`` and ``mo`` both at VDDH, under 1 nA, at that point and at three
-others, but they do not show what the cell does over seconds, so the row stays open in
-``signoff/pending``. Holders of ``mi`` and ``mo`` switched by EN would stop any drift, but every
-length tried left the cell between states after A fell with EN high, so the cell has none.
+MN1 and MN2 have no gate drive. EN itself therefore forces the cell into the state that A low
+gives, whatever A and VDDL do:
+
+* an hv inverter on VDDH, XMPB and XMNB, makes ``enb`` from EN,
+* XMNE, in series with MN1 at its source, is off while EN is high, so MN1 cannot pull ``mi``,
+* XMPH pulls ``mi`` to VDDH, and XMNH pulls ``mo`` to VSS.
+
+With ``mi`` at VDDH, MP3 and MP4 are off, so the mirror carries no current, ``ip`` is low, ``s``
+is high and every gate net sits at a rail. No device fights another in this state, so the holders
+can be small. When EN falls, XMPH and XMNH let go and XMNE joins MN1 to VSS. With A low the cell
+is already in its state. With A high, MN1 pulls ``mi`` down against MKI exactly as on a rising
+edge of A, and Y rises once the mirror has switched. The order of EN falling and VDDL returning
+does not matter: with VDDL still off when EN falls, ``an`` is low, MN2 is off and ``mo`` is left
+low, and the state of A is taken as soon as VDDL returns.
+
+The holders need EN high for the whole time that VDDL is off. With EN low and VDDL off nothing
+holds ``mi`` or ``mo``, as in the first drawn cell, and leakage lifts the low one off VSS over
+about a millisecond. The resume bench prints the largest VDDH current over the second after EN
+falls with VDDL off, or after VDDL falls with EN low, from either state of A. It is 13.6 uA at
+tt and 137 uA at ff on the extracted cell (``signoff sim signoff/mishift.toml resume``), against
+the project's bound of 1 uA (row els_gap_current, open in ``signoff/pending``). A gap of 20 us
+drew no such current in the reviewer's probes. The cell resolves to the state of A once VDDL
+returns in every case.
+
+Since the cell leaves EN high in the state of A low, a falling EN with A high must switch the
+mirror before Y rises. The EN to Y rising delay at 50 fF therefore grew from 0.31 ns to 0.82 ns
+at tt, from 0.46 ns to 1.38 ns at ss and from 0.22 ns to 0.55 ns at ff (schematic, from the
+review of the change), and it now depends on VDDL as the A to Y delay does. No row of the
+specification bounds it. The falling edge of Y on a rising EN is unchanged.
+
+The first drawn cell had no such holders. With VDDL off and EN high, leakage lifted ``mo`` off
+VSS over milliseconds, and at ff, 0 C and VDDH = 3.0 V the schematic settled after about 100 ms
+with ``mo`` at 0.78 V and 16.1 uA from VDDH. Holders of ``mi`` and ``mo`` that kept the cell's
+present state while EN was high were tried before, and they left it between states when A fell
+with EN high. The holders here do not keep a state. They force one, and the pull-down that
+would fight them is cut.
 
 .. list-table:: Devices of ``cells/mishift_els_1.spice``
    :header-rows: 1
@@ -83,11 +110,31 @@ length tried left the cell between states after A fell with EN high, so the cell
      - 4.0 / 0.45
      - 2
      - pulls ``mi`` low when A is high
+   * - XMNE
+     - sg13_hv_nmos
+     - 4.0 / 0.45
+     - 2
+     - cuts MN1 from VSS while EN is high
    * - XMN2
      - sg13_hv_nmos
      - 6.0 / 0.45
      - 2
      - pulls ``mo`` low when A is low
+   * - XMPB, XMNB
+     - sg13_hv_pmos, sg13_hv_nmos
+     - 1.0 / 0.40, 0.5 / 0.45
+     - 1, 1
+     - ``enb`` = !EN
+   * - XMPH
+     - sg13_hv_pmos
+     - 0.3 / 0.40
+     - 1
+     - holds ``mi`` at VDDH while EN is high
+   * - XMNH
+     - sg13_hv_nmos
+     - 0.5 / 0.45
+     - 1
+     - holds ``mo`` at VSS while EN is high
    * - XMP1, XMP3
      - sg13_hv_pmos
      - 3.0 / 0.40
@@ -186,14 +233,110 @@ following stage. At tt on the schematic, ``mx`` rests at 1.11 V 20 ns after A ri
 0.95 V after 10 us, so no settling time would bring it within 10% of a rail. The bench takes the
 gate nets from the netlist it simulates, schematic or extracted.
 
+Static and off-state currents
+-----------------------------
+
+The mirror's current falls roughly as 1/t for microseconds after an edge, and with VDDL off the
+mirror nodes of the first drawn cell moved for up to a second, so a current read shortly after
+an edge, or a DC solution from one chosen start, says little about where the cell rests. The
+static and isolation benches (``benches/static.tcl``, ``benches/isolation.tcl``) therefore run
+every listed history into each state as a transient, each history on its own copy of the cell
+with its own supplies, all in one ngspice run. The supply currents are read every decade from
+1 us to 100 s after the history's last event. A current is settled when its last decade moved it
+by at most 1% of the smaller of the two reads, or by no more than 1 fA, the absolute tolerance
+(abstol) to which ngspice solves every current in these runs. The 100 s read is then its figure.
+A current that is not settled fails the bench. The reads go on to 100 s because at -40 C the off
+state carries 25 to 45 fA, which still moved 3.9% from 100 ms to 1 s. Supplies ramp in 10 ns, and A and EN
+switch with the 0.2 ns transition (20% to 80%). A follows VDDL and EN follows VDDH.
+
+.. list-table:: Histories
+   :header-rows: 1
+
+   * - Name
+     - Into
+     - Events
+   * - hv_first, lv_first
+     - each of the four states with VDDL up
+     - VDDH, then VDDL 90 ns later, or the other way round, with A and EN at the state's levels
+   * - a_edge, en_edge
+     - each of the four states
+     - power-up into the state that differs in A or in EN, then that edge at 300 ns
+   * - a_then_en, en_then_a
+     - each of the four states
+     - power-up into the state that differs in both, then both edges, 100 ns apart, in either
+       order
+   * - vddl_off_from_a0, vddl_off_from_a1
+     - the two states with EN high
+     - power-up with EN high and A low or high, VDDL off at 200 ns and on again at 300 ns, A at
+       the state's level from 250 ns
+   * - off_from_a0, off_from_a1
+     - VDDL off with EN high
+     - power-up with EN high and A low or high, VDDL off at 300 ns
+   * - vddh_alone
+     - VDDL off with EN high
+     - VDDH up with EN high, VDDL never up
+   * - en_after_off_a0, en_after_off_a1
+     - VDDL off with EN high
+     - power-up with EN low and A low or high, VDDL off at 200 ns, EN up at 300 ns
+
+The static figure is the total of both supplies, worst over the histories into each state, and
+the bench prints the history that gave it. For each state an operating point is then solved
+from a nodeset at the end voltages of that worst history, and its current must lie within 20%
+of the settled one (row els_static_second). The isolation bench gives Y and the VDDH current at
+the end of each history into VDDL off with EN high, and the largest VDDH current from 1 us to
+1 s after VDDL switches off in off_from_a0 and off_from_a1.
+
+The resume bench (``benches/resume.tcl``) runs the histories out of EN high. A falls or rises
+while EN is high and EN then falls, or VDDL goes off with EN high and A at either level, and
+comes back with A at either level before or after EN falls. Each of the ten histories must end,
+30 ns after its last event, with Y at the level of A within 10% of VDDH and every gate net
+within 10% of a rail (row els_resume).
+
 Figures
 -------
 
-The signoff figures below are from the extracted layout, in the signoff run of this commit at
-the three signoff corners. The sf and fs lines are from ``reports/vmin_corners.md``
-(``make report-vmin``), which runs the same search on the same extracted netlists.
+The figures below are from the extracted layout at the three signoff corners. The columns
+"before" are the cell of commit 7cea737 without the EN holders, 47 sites wide, run through the
+benches of this commit in one signoff run. The columns "after" are the signoff run of this
+commit. Both runs drive A with the 0.2 ns transition from 20% to 80%.
 
-.. list-table:: Extracted figures
+.. list-table:: Extracted figures, before and after the EN holders
+   :header-rows: 1
+
+   * - Figure
+     - tt before
+     - tt after
+     - ss before
+     - ss after
+     - ff before
+     - ff after
+     - Limit
+   * - lowest working VDDL (V)
+     - 0.743
+     - 0.7465
+     - 0.7388
+     - 0.7388
+     - 0.7104
+     - 0.7184
+     - 0.95
+   * - worst delay at 50 fF, 0.2 ns input transition (ns)
+     - 1.208
+     - 1.206
+     - 1.978
+     - 1.990
+     - 0.771
+     - 0.772
+     - 2.5
+   * - area, cell outline (um2)
+     - 170.55
+     - 192.33
+     -
+     -
+     -
+     -
+     - 80, stretch
+
+.. list-table:: Extracted figures after the EN holders
    :header-rows: 1
 
    * - Figure
@@ -201,48 +344,61 @@ the three signoff corners. The sf and fs lines are from ``reports/vmin_corners.m
      - ss
      - ff
      - Limit
-   * - lowest working VDDL (V)
-     - 0.743
-     - 0.739
-     - 0.710
-     - 0.95
-   * - worst delay at 50 fF, 0.2 ns input transition (ns)
-     - 1.207
-     - 1.978
-     - 0.771
-     - 2.5
-   * - static current, worst of the four states (nA)
-     - 3.97
-     - 6.09
-     - 2.97
+   * - static current, settled, worst of the four states and their histories (nA)
+     - 0.043
+     - 0.608
+     - 0.046
      - 100
-   * - Y with VDDL off and EN high, settled (uV)
+   * - operating point against the settled static current, largest difference (%)
+     - 0.0008
      - 0.0004
-     - 0.20
-     - 0.0002
-     - 100000
+     - 0.0013
+     - 20
+   * - Y with VDDL off and EN high, settled (V)
+     - 1.3e-10
+     - 2.8e-8
+     - 5.8e-10
+     - 0.1
    * - VDDH current with VDDL off and EN high, settled (nA)
-     - 0.052
-     - 0.221
-     - 0.0005
+     - 0.0010
+     - 0.120
+     - 0.0031
      - 100
+   * - largest VDDH current from 1 us to 1 s after VDDL switches off (nA)
+     - 0.0080
+     - 0.122
+     - 0.0079
+     - 1000
+   * - largest VDDH current from 1 us to 1 s of EN low with VDDL off (nA)
+     - 13635
+     - 32682
+     - 137236
+     - 1000, project's own
+   * - histories out of EN high that end wrong
+     - 0
+     - 0
+     - 0
+     - 0
    * - largest voltage across an lv device (V)
-     - 1.212
-     - 1.096
-     - 1.329
+     - 1.234
+     - 1.113
+     - 1.355
      - 1.5
 
-At sf and fs, -40 C, VDDH = 3.6 V and VDDL = 1.2 V, the search finds 0.813 V and 0.736 V. In
-the same runs and on netlists extracted the same way, mishift_lsup_1 gives 0.898 V and 0.799 V,
-and the kit's sg13g2_LevelUp from its IO library 0.989 V and 0.880 V. At tt the three cells
-work down to 0.743 V, 0.838 V and 0.919 V. sg13g2_LevelUp has no enable and covers 95.2 um2
-(4.75 um by 20.04 um in its GDS), little more than half of mishift_els_1.
+The row els_off_current_wide repeats the settled VDDH current with VDDL off at -40, 0 and
+125 C with VDDH at 3.0 and 3.6 V at each corner. Its largest value is 1.63 nA, at ff, 125 C and
+3.6 V. With the cell of commit 7cea737 the same benches give 5.22 uA there at tt, 0 C and 3.6 V,
+and 83 uA at ff in the switch-off row. The static current of that cell, settled over the same
+histories, was already 0.043 nA at tt. Its old figure of 3.97 nA was read 40 ns after an edge.
 
-The static current is the sum of both supplies. It is highest with A high and EN low, where
-VDDH carries 3.93 nA of the 3.97 nA at tt. With A low the sum is 25 pA, 23 pA of it from VDDL.
-The static bench prints each supply apart.
+The lowest working VDDL at sf and fs, -40 C, VDDH = 3.6 V and VDDL = 1.2 V is 0.824 V and
+0.743 V (``reports/vmin_corners.md``, ``make report-vmin``, the same search on the same extracted
+netlists). In the same runs mishift_lsup_1 gives 0.898 V and 0.799 V, and the kit's
+sg13g2_LevelUp 0.989 V and 0.880 V. At tt the three cells work down to 0.747 V, 0.838 V and
+0.919 V. sg13g2_LevelUp has no enable and covers 95.2 um2 (4.75 um by 20.04 um in its GDS),
+about half of mishift_els_1.
 
-The falling delay at ss is 1.98 ns extracted against 1.43 ns on the schematic (``signoff sim
+The falling delay at ss is 1.99 ns extracted against 1.44 ns on the schematic (``signoff sim
 signoff/mishift.toml delay --schematic``). The placement keeps ``mi``, ``s`` and ``ip`` short:
 an order file puts the mirror's input devices over MN1, the complementary OR next to the output
 NOR and the output stage at the right end.
@@ -250,8 +406,8 @@ NOR and the output stage at the right end.
 Layout
 ------
 
-The cell is 47 sites wide, 22.56 um by 7.56 um, 170.55 um2, drawn by mishift with the order file
+The cell is 53 sites wide, 25.44 um by 7.56 um, 192.33 um2, drawn by mishift with the order file
 ``cells/mishift_els_1.order``. The input inverter sits in the lv pocket at the left. The PMOS band
-decides the width: its 12 devices form three chains, the least that their nets allow, because
-six of their diffusion nets touch an odd number of device ends, and the two keepers take 2.4 um
-each. The NMOS band ends about 6 um short of the cell's right edge.
+decides the width: its 14 devices form four chains, and the two keepers take 2.4 um each. The
+EN holders added 6 sites, 2.88 um, to the 47 sites of the first cell. XMNE shares its diffusion
+with MN1, and XMNH with MN2. The NMOS band ends about 3.5 um short of the cell's right edge.

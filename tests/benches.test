@@ -1,13 +1,10 @@
 source [file join [file dirname [file normalize [info script]]] common.tcl]
-foreach script {vmin worst soa vmin_report keepers} {
+foreach script {bench vmin worst soa vmin_report keepers delay} {
     source [file join $root benches $script.tcl]
 }
 
 proc read_case {name} {
-    set handle [open [file join $::cases $name]]
-    set text [read $handle]
-    close $handle
-    return $text
+    bench::read_file [file join $::cases $name]
 }
 
 # a search probe that works from a threshold up and records each supply
@@ -91,7 +88,7 @@ test verdict-missing-node {a gate net with no figure is an error} -body {
 
 test verdict-garbled {a figure that is not a number is an error} -body {
     vmin::verdict [string map {{node_mo_rise = 3.3} {node_mo_rise = 3.3x}} [read_case vmin_log.txt]] {an mi mo}
-} -returnCodes error -result {works: node_mo_rise is not a number: 3.3x}
+} -returnCodes error -result {bench: node_mo_rise is not a number: 3.3x}
 
 test verdict-ngspice-error {an ngspice error in the log is an error} -body {
     vmin::verdict "Error: no such vector y\n[read_case vmin_log.txt]" {an mi mo}
@@ -114,47 +111,44 @@ test verdict-empty {an empty log is an error} -body {
 
 test vmin-dead-cell {a cell that fails at the nominal supply is simulated there once and gets no figure} -body {
     set run [file join $scratch dead]
-    file mkdir $run
-    file copy -force [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $run
-    set models [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
-    set handle [open [file join $run header.spice] w]
-    puts $handle ".lib $models/cornerMOSlv.lib mos_tt\n.lib $models/cornerMOShv.lib mos_tt\n.temp 25"
-    close $handle
-    set env(SPICE_USERINIT_DIR) $run
-    set env(PDK) ihp-sg13g2
+    set header [bench::header [file join $run header.spice] tt 3.3 1.2 25]
     set vmin::cells {vmin_dead dead_vddl_min_v}
-    set lines [vmin::run [file join $cases vmin_dead.spice] [file join $run header.spice] $run 3.3 1.2]
-    set handle [open [file join $run search.log]]
-    set searched [split [string trim [read $handle]] \n]
-    close $handle
+    set lines [vmin::run [file join $cases vmin_dead.spice] $header $run 3.3 1.2]
+    set searched [split [string trim [bench::read_file [file join $run search.log]]] \n]
     list $lines [llength $searched] [string match "vmin_dead VDDL 1.2000 V: Y does not cross*" [lindex $searched 0]]
 } -result {{{vmin_dead does not work at the nominal VDDL of 1.2 V, so it has no lowest working VDDL}} 1 1}
 
 # netlists
 
 test subcircuit-gates {the gate nets of mishift_els_1 are its inner nets on a gate} -body {
-    subcircuit::gates [subcircuit::read [read_case ../../cells/mishift_els_1.spice] mishift_els_1]
-} -result {an ip mi mo my s}
+    bench::gates [bench::subcircuit [read_case ../../cells/mishift_els_1.spice] mishift_els_1]
+} -result {an enb ip mi mo my s}
 
 test subcircuit-missing {a netlist without the cell is an error} -body {
-    subcircuit::read [read_case vmin_dead.spice] nokit_cell
-} -returnCodes error -result {subcircuit: no whole subcircuit nokit_cell in the netlist}
+    bench::subcircuit [read_case vmin_dead.spice] nokit_cell
+} -returnCodes error -result {bench: no whole subcircuit nokit_cell in the netlist}
 
 test subcircuit-open {a subcircuit without .ends is an error} -body {
-    subcircuit::read [string map {.ends {}} [read_case vmin_dead.spice]] vmin_dead
-} -returnCodes error -result {subcircuit: no whole subcircuit vmin_dead in the netlist}
+    bench::subcircuit [string map {.ends {}} [read_case vmin_dead.spice]] vmin_dead
+} -returnCodes error -result {bench: no whole subcircuit vmin_dead in the netlist}
 
 test subcircuit-foreign {a device that is no MOS of the kit is an error} -body {
-    subcircuit::read [string map {sg13_hv_pmos nokit_pmos} [read_case vmin_dead.spice]] vmin_dead
-} -returnCodes error -match glob -result {subcircuit: vmin_dead holds a device that is not a MOS of the kit: XMPH*}
+    bench::subcircuit [string map {sg13_hv_pmos nokit_pmos} [read_case vmin_dead.spice]] vmin_dead
+} -returnCodes error -match glob -result {bench: vmin_dead holds a device that is not a MOS of the kit: XMPH*}
 
 test subcircuit-port {a port with no node in the bench is an error} -body {
-    vmin::nodes {A B Y}
-} -returnCodes error -result {subcircuit: no node for port B}
+    bench::nodes {A B Y}
+} -returnCodes error -result {bench: no node for port B}
 
 test kit-ports {the kit cell's ports take the bench's names, whole words only} -body {
-    vmin_report::kit_ports ".subckt sg13g2_LevelUp i iovdd o vdd vss\nX2 net4 i vss vss sg13_hv_nmos w=1.9u"
+    bench::kit_names ".subckt sg13g2_LevelUp i iovdd o vdd vss\nX2 net4 i vss vss sg13_hv_nmos w=1.9u"
 } -result ".subckt sg13g2_LevelUp A VDDH Y VDDL VSS\nX2 net4 A VSS VSS sg13_hv_nmos w=1.9u"
+
+test vmin-deck-edges {the vmin bench drives A with the 0.2 ns transition and holds EN low} -body {
+    set deck [vmin::deck header.spice cells.spice mishift_els_1 {A EN Y VDDH VDDL VSS} {} 3.3 1.2]
+    list [regexp -line {^VPA pa 0 (.*)$} $deck -> source] [string equal $source [bench::pattern 0 {1 23}]] \
+        [regexp -line {^VE en 0 0$} $deck] [regexp -line {^X1 a en y vddh vddl 0 mishift_els_1$} $deck]
+} -result {1 1 1 1}
 
 # worst of several figures
 
@@ -180,7 +174,7 @@ test worst-report {the delay bench prints its worst delay in ns} -body {
 
 test worst-report-garbled {a garbled delay is an error} -body {
     worst::report delay "tpd_rise = 6.6E-10\ntpd_fall = 1.0578E-0x9\n"
-} -returnCodes error -result {works: tpd_fall is not a number: 1.0578E-0x9}
+} -returnCodes error -result {bench: tpd_fall is not a number: 1.0578E-0x9}
 
 test worst-report-unknown {a bench with no figures of its own is an error} -body {
     worst::report nokit "tpd_rise = 1e-9\n"
@@ -211,30 +205,28 @@ test soa-largest {the largest pair is named} -body {
     soa::largest "pair0 = 1.2\npair1 = 1.3\n" {{A an} {A VDDL}}
 } -result {1.3 {A VDDL}}
 
-# runs with the kit's models, in a folder of their own
-proc kit_run {name} {
-    global scratch env
-    set run [file join $scratch $name]
-    file mkdir $run
-    file copy -force [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $run
-    set env(SPICE_USERINIT_DIR) $run
-    set env(PDK) ihp-sg13g2
-    return $run
-}
+test soa-garbled {a pair figure that is no number is an error} -body {
+    soa::largest "pair0 = 1.2\npair1 = 1.3V\n" {{A an} {A VDDL}}
+} -returnCodes error -result {bench: pair1 is not a number: 1.3V}
+
+test soa-pattern {A and EN toggle with the 0.2 ns transition where their state changes} -body {
+    list [string equal [soa::pattern 0] [bench::pattern 0 {80 120 160}]] [string equal [soa::pattern 1] [bench::pattern 0 {100 140}]]
+} -result {1 1}
 
 # the lv devices of mishift_lsup_1 see at most VDDL when both supplies are
 # up, so the bench's figure at tt lies just above 1.2 V
 test soa-hand {the largest lv voltage of mishift_lsup_1 at tt is VDDL within 0.1 V} -body {
-    set run [kit_run soa]
+    set run [file join $scratch soa]
     set netlist [file join $root cells mishift_lsup_1.spice]
-    set header [vmin::header [file join $run header.spice] tt 3.3 1.2 25]
-    set found [subcircuit::read [read_case ../../cells/mishift_lsup_1.spice] mishift_lsup_1]
+    set tt [bench::corner tt]
+    set header [bench::header [file join $run header.spice] tt [dict get $tt vdd] [dict get $tt vddl] [dict get $tt temp]]
+    set found [bench::subcircuit [read_case ../../cells/mishift_lsup_1.spice] mishift_lsup_1]
     set largest 0
     foreach order {hv_first lv_first} {
         lassign [soa::run [file join $run $order] $header $netlist mishift_lsup_1 $found $order] value
         set largest [expr {max($largest, $value)}]
     }
-    expr {abs($largest - 1.2) < 0.1}
+    expr {abs($largest - [dict get $tt vddl]) < 0.1}
 } -result 1
 
 test verdict-series-node {a series node off every rail does not count when it drives no gate} -body {
@@ -245,24 +237,85 @@ test verdict-series-node {a series node off every rail does not count when it dr
 # 1.2 ns, after the start-up glitch and before the voltage across either has
 # moved by more than 5%
 test keeper-ratio-second {the keeper to MN1 ratio agrees with charge on a capacitor within 5%} -body {
-    set run [kit_run ratio]
-    set ratio [keepers::ratio $run "" 1.9 0.95]
-    set header [vmin::header [file join $run header.spice] sf 3.6 1.2 -40]
+    set run [file join $scratch ratio]
+    set ratio [keepers::ratio $run 1.9 0.95]
+    set header [bench::header [file join $run header.spice] sf 3.6 1.2 -40]
     set text [join [list "keeper and MN1 on capacitors" ".include \"$header\"" \
         "VH vddh 0 {vdd}" "VG g 0 0.95" \
         "XK k 0 vddh vddh sg13_hv_pmos w=0.3u l=1.9u ng=1" "CK k 0 1p" \
         "XN n g 0 0 sg13_hv_nmos w=4.0u l=0.45u ng=2" "CN n 0 1p" ".ic v(k)=0 v(n)=3.6" \
-        ".control" "set num_threads=1" "tran 1p 1.2n uic" \
+        ".control" "tran 1p 1.2n uic" \
         "meas tran rise find v(k) at=1.2n" "meas tran fall find v(n) at=1.2n" \
         "meas tran rise_start find v(k) at=0.2n" "meas tran fall_start find v(n) at=0.2n" \
         "let keeper = rise - rise_start" "let pull_down = fall_start - fall" \
         "echo \"keeper = \$&keeper\"" "echo \"pull_down = \$&pull_down\"" ".endc" ".end"] \n]
-    set values [works::parse [works::simulate [file join $run charge.sp] $text]]
+    set values [bench::figures [bench::simulate [file join $run charge.sp] $text]]
     set keeper [expr {[dict get $values keeper] * 1e-12 / 1e-9}]
     set pull_down [expr {[dict get $values pull_down] * 1e-12 / 1e-9}]
     set second [expr {$keeper / $pull_down}]
     list [expr {abs($ratio - $second) < 0.05 * $second}] [format %.2f $ratio] [format %.2f $second]
 } -result {1 0.23 0.23}
+
+# keepers
+
+test keepers-variant {both keepers take the length, or are left out} -body {
+    set text [read_case ../../cells/mishift_els_1.spice]
+    list [regexp -all -line {^XMK[IO] .* l=0\.9u } [keepers::variant $text 0.9]] \
+        [regexp -all -line {^XMK[IO] } [keepers::variant $text none]]
+} -result {2 0}
+
+test keepers-variant-missing {a schematic without both keepers is an error} -body {
+    keepers::variant [read_case vmin_dead.spice] 0.9
+} -returnCodes error -result {keepers: the schematic holds 0 keepers XMKI and XMKO, not 2}
+
+test keepers-corners {tt and ss come from the limits file and sf from the study} -body {
+    list [dict get [keepers::corner ss] vddl] [dict get [keepers::corner sf] temp]
+} -result {1.08 -40}
+
+# delay
+
+test delay-deck {the delay bench drives A with the 0.2 ns transition, holds EN low and loads Y with 50 fF} -body {
+    set deck [delay::deck header.spice cells.spice {A EN Y VDDH VDDL VSS} 3.3 1.2]
+    list [regexp -line {^VPA pa 0 (.*)$} $deck -> source] [string equal $source [bench::pattern 0 {1 11}]] \
+        [regexp -line {^VE en 0 0$} $deck] [regexp -line {^CL y 0 50f$} $deck]
+} -result {1 1 1 1}
+
+test delay-unset {the delay bench outside signoff is an error} -body {
+    set saved [array get env SIGNOFF_*]
+    foreach name [array names env SIGNOFF_*] {
+        unset env($name)
+    }
+    set failed [catch delay::main message]
+    array set env $saved
+    list $failed $message
+} -result {1 {delay: SIGNOFF_NETLIST is not set}}
+
+test delay-no-cell {a netlist without mishift_els_1 is an error} -body {
+    delay::run [file join $cases vmin_dead.spice] header.spice [file join $scratch delay_dead] 3.3 1.2
+} -returnCodes error -result {bench: no whole subcircuit mishift_els_1 in the netlist}
+
+test delay-exit {the command exits non-zero when its simulation fails} -body {
+    set run [file join $scratch delay_exit]
+    file mkdir $run
+    set status [catch {
+        exec env SIGNOFF_NETLIST=[file join $root cells mishift_els_1.spice] SIGNOFF_HEADER=[file join $run nokit.spice] \
+            SIGNOFF_DIR=$run SIGNOFF_VDD=3.3 SIGNOFF_VDDL=1.2 [info nameofexecutable] [file join $root benches delay.tcl] 2>@1
+    } output]
+    list $status [string match "bench: ngspice reported on *" $output]
+} -result {1 1}
+
+test delay-run {the worst delay at tt is printed in ns with the edge that gave it} -body {
+    set run [file join $scratch delay]
+    set tt [bench::corner tt]
+    set header [bench::header [file join $run header.spice] tt [dict get $tt vdd] [dict get $tt vddl] [dict get $tt temp]]
+    lassign [delay::run [file join $root cells mishift_els_1.spice] $header $run [dict get $tt vdd] [dict get $tt vddl]] which figure
+    set figures [bench::figures [bench::read_file [file join $run delay.log]]]
+    set rise [dict get $figures tpd_rise]
+    set fall [dict get $figures tpd_fall]
+    set edge [expr {$rise > $fall ? "tpd_rise" : "tpd_fall"}]
+    list [string equal $which "worst of els_tpd_50f_ns is $edge"] \
+        [string equal $figure "els_tpd_50f_ns = [format %.6g [expr {max($rise, $fall) * 1e9}]]"]
+} -result {1 1}
 
 file delete -force {*}[glob -nocomplain -directory $scratch *]
 cleanupTests

@@ -1,5 +1,6 @@
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 source [file join $root benches ratios.tcl]
+source [file join $root benches parasitics.tcl]
 
 set good {
     tpd_lsup_schematic_rise 2e-10 tpd_lsup_schematic_fall 3e-10
@@ -27,7 +28,7 @@ proc tabled {args} {
 }
 
 proc read_case {name} {
-    ratios::read_file [file join $::cases $name]
+    bench::read_file [file join $::cases $name]
 }
 
 # time at which a sampled waveform first crosses level after start, in the
@@ -57,7 +58,7 @@ test ratios-good {every cell and edge gets extracted over schematic, in order} -
 test ratios-log {figures are read out of an ngspice log, past its other lines} -body {
     set figures [ratios::pick [read_case parasitics_log.txt] [ratios::names]]
     list [dict get $figures tpd_lsup_schematic_rise] [dict size $figures]
-} -result {2.32626E-10 8}
+} -result {2.32626e-10 8}
 
 test ratios-delay-past {a delay of zero is no crossing} -body {
     tabled tpd_levelup_extracted_fall 0
@@ -85,11 +86,11 @@ test ratios-twice {a figure printed twice is an error} -body {
 
 test ratios-no-log {a missing log is an error} -body {
     ratios::main [file join $cases no_such.log] [file join $cases parasitics_caps.spice] shifter
-} -returnCodes error -match glob -result {ratios: cannot read *}
+} -returnCodes error -match glob -result {bench: cannot read *}
 
 test ratios-numbers {SPICE values with scale factors and units} -body {
     lmap text {57f 2.07225e-15 1.5fF 0.102p 2MEG 3m .5u} {
-        format %.6g [ratios::number $text]
+        format %.6g [bench::farads $text]
     }
 } -result {5.7e-14 2.07225e-15 1.5e-15 1.02e-13 2e+06 0.003 5e-07}
 
@@ -103,7 +104,7 @@ test ratios-capacitance {coupling in both orders and totals, in the named subcir
 
 test ratios-capacitance-garbled {a garbled capacitor value is an error} -body {
     ratios::capacitors [read_case parasitics_caps_garbled.spice] shifter
-} -returnCodes error -result {ratios: not a SPICE number: 2.0e-15f5}
+} -returnCodes error -result {bench: capacitor Cw1 of shifter has no value in farads: 2.0e-15f5}
 
 test ratios-capacitance-none {nets with no capacitor between them are an error, not zero} -body {
     ratios::coupling [ratios::capacitors [read_case parasitics_caps.spice] shifter] A xb
@@ -111,13 +112,41 @@ test ratios-capacitance-none {nets with no capacitor between them are an error, 
 
 test ratios-capacitance-cell {a subcircuit that is not there is an error} -body {
     ratios::capacitors [read_case parasitics_caps.spice] mishift_lsup_1
-} -returnCodes error -result {ratios: no subcircuit mishift_lsup_1}
+} -returnCodes error -result {bench: no whole subcircuit mishift_lsup_1 in the netlist}
+
+# the subcircuits of the bench
+
+test parasitics-take-cdl {the kit's CDL takes the bench's ports, kit MOS instances and VSS for its substrate, without the tie} -body {
+    parasitics::take [read_case parasitics_cdl.cdl] sg13g2_LevelUp levelup_schematic
+} -result {.subckt levelup_schematic A VDDH Y VDDL VSS
+XMN0 net2 A VSS VSS sg13_lv_nmos m=1 w=2.75u l=130.00n ng=1
+XMP0 net2 A VDDL VDDL sg13_lv_pmos m=1 w=4.75u l=130.00n ng=1
+XMN3 Y net2 VSS VSS sg13_hv_nmos m=1 w=1.9u l=450.00n ng=1
+XMP3 Y net2 VDDH VDDH sg13_hv_pmos m=1 w=3.9u l=450.00n ng=1
+.ends levelup_schematic
+}
+
+test parasitics-take-ports {a cell without the five ports of a shifter is an error} -body {
+    parasitics::take [read_case parasitics_cdl.cdl] sg13g2_LevelUpInv inverter
+} -returnCodes error -result {parasitics: ports of sg13g2_LevelUpInv are A VDDH Y, not A VDDH VDDL VSS Y in some order}
+
+test parasitics-take-no-device {a cell with no MOS device is an error} -body {
+    parasitics::take ".subckt wires A Y VDDH VDDL VSS\nC1 A Y 1f\n.ends" wires copy
+} -returnCodes error -result {parasitics: wires has no MOS device}
+
+test parasitics-deck {each view of each cell drives its own Y from the 0.2 ns transition on A} -body {
+    set deck [parasitics::deck header.spice {one.spice} {lsup_x lsup extracted {A Y VDDH VDDL VSS} levelup_x levelup schematic {A VDDH Y VDDL VSS}}]
+    list [regexp -line {^VPA pa 0 (.*)$} $deck -> source] [string equal $source [bench::pattern 0 {1 11}]] \
+        [regexp -line {^Xlsup_extracted a y_lsup_extracted vddh vddl 0 lsup_x$} $deck] \
+        [regexp -line {^Xlevelup_schematic a vddh y_levelup_schematic vddl 0 levelup_x$} $deck] \
+        [regexp -all -line {^meas tran tpd_} $deck]
+} -result {1 1 1 1 4}
 
 # the bench's schematic delays against a second ngspice run that writes the
 # waveforms, measured here instead of by .meas; the kit's cell comes from its
 # SPICE view, whose ports are in another order than in the CDL
 test parasitics-second-measurement {the schematic delays of both cells agree with a second run} -body {
-    set bench [exec sh [file join $root benches parasitics.sh]]
+    set bench [exec [info nameofexecutable] [file join $root benches parasitics.tcl]]
     regexp -line {^run: (.*)$} $bench -> bench_run
     file delete -force $bench_run
     set reported {}
@@ -125,19 +154,16 @@ test parasitics-second-measurement {the schematic delays of both cells agree wit
         dict set reported $cell $edge [expr {$delay * 1e-12}]
     }
     set run [file join $scratch wave]
-    file mkdir $run
-    file copy -force [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $run
-    set deck [string map [list CELL [file join $root cells mishift_lsup_1.spice]] [read_case parasitics_wave.sp]]
-    set handle [open [file join $run wave.sp] w]
-    puts $handle $deck
-    close $handle
-    set env(PDK) ihp-sg13g2
-    exec sh -c "cd '$run' && ngspice -b wave.sp 2>&1"
+    set header [bench::header [file join $run header.spice] tt 3.3 1.2 25]
+    set kit [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_io spice sg13g2_io.spi]
+    set deck [string map [list HEADER $header CELL [file join $root cells mishift_lsup_1.spice] KIT $kit \
+        PATTERN [bench::pattern 0 {1 11}]] [read_case parasitics_wave.sp]]
+    bench::simulate [file join $run wave.sp] $deck
     set times {}
     set a {}
     set lsup {}
     set levelup {}
-    foreach line [split [ratios::read_file [file join $run waves.txt]] \n] {
+    foreach line [split [bench::read_file [file join $run waves.txt]] \n] {
         if {[llength $line] == 4 && [string is double -strict [lindex $line 0]]} {
             lassign $line time a_value lsup_value levelup_value
             lappend times $time

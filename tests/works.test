@@ -59,19 +59,25 @@ test works-missing {a missing figure is an error} -body {
 } -returnCodes error -result {works: figure ivddh_fall is missing}
 
 test works-garbled {a garbled value is an error} -body {
-    works::parse "vddh = 3.3\ntpd_rise = 2.3e-10ps\n"
-} -returnCodes error -result {works: tpd_rise is not a number: 2.3e-10ps}
+    bench::figures "vddh = 3.3\ntpd_rise = 2.3e-10ps\n"
+} -returnCodes error -result {bench: tpd_rise is not a number: 2.3e-10ps}
 
 test works-log {figures are read out of an ngspice log} -body {
-    set handle [open [file join $cases works_log.txt]]
-    set figures [works::parse [read $handle]]
-    close $handle
+    set figures [bench::figures [bench::read_file [file join $cases works_log.txt]]]
     list [dict get $figures tpd_rise] [dict get [works::judge $figures] works]
-} -result {2.3286E-10 1}
+} -result {2.3286e-10 1}
 
 test works-no-log {a missing log is an error} -body {
     works::main [file join $cases no_such.log]
-} -returnCodes error -match glob -result {works: cannot read *}
+} -returnCodes error -match glob -result {bench: cannot read *}
+
+test works-log-error {a log with an ngspice error is an error} -body {
+    works::main [file join $cases bench_error_log.txt]
+} -returnCodes error -result {works: ngspice reported: Error: no such vector y}
+
+test works-lines {the lines of a run end in its verdict, after each reason it fails} -body {
+    works::lines [dict replace $good y_rise_end 2.9 ivddh_rise 150e-9]
+} -result {{vddh = 3.3} {tpd_rise = 2e-10} {tpd_fall = 3e-10} {y_rise_end = 2.9} {y_fall_end = 0.0} {ivddh_rise = 150e-9} {ivddh_fall = 1e-12} {ivddh_worst = 1.5e-7} {fails: Y is 2.9 V after the rising edge} {fails: VDDH draws 1.5e-07 A} {works = 0}}
 
 file delete -force {*}[glob -nocomplain -directory $scratch *]
 cleanupTests

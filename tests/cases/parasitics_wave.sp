@@ -1,14 +1,13 @@
 mishift_lsup_1 and sg13g2_LevelUp schematic waveforms at tt for the second measurement of the parasitics bench
 
-.lib cornerMOSlv.lib mos_tt
-.lib cornerMOShv.lib mos_tt
-.temp 25
-.include CELL
-.include sg13g2_io.spi
+.include "HEADER"
+.include "CELL"
+.include "KIT"
 
 VH vddh 0 3.3
 VL vddl 0 1.2
-VA a 0 pwl(0 0 1n 0 1.2n 1.2 11n 1.2 11.2n 0)
+VPA pa 0 PATTERN
+BA a 0 v=v(pa)*v(vddl)
 X1 a y_lsup vddh vddl 0 mishift_lsup_1
 C1 y_lsup 0 7.5f
 
@@ -16,10 +15,9 @@ C1 y_lsup 0 7.5f
 X2 vddl vddh 0 a y_levelup sg13g2_LevelUp
 C2 y_levelup 0 7.5f
 
-.options method=gear reltol=1e-4 abstol=1e-15 seed=1
+.options method=gear reltol=1e-4 abstol=1e-15
 
 .control
-set num_threads=1
 set wr_singlescale
 tran 10p 22n 0 10p
 wrdata waves.txt v(a) v(y_lsup) v(y_levelup)

@@ -4,5 +4,7 @@
 set -eu
 rm -f build/gds/mishift_els_1.gds
 make build/gds/mishift_els_1.gds
-box=$(tclsh tests/faults/drain_box.tcl mishift_els_1 mo)
-"${PYTHON_EXE:-python3}" tests/faults/erase_metal1.py build/gds/mishift_els_1.gds $box
+boxes=$(tclsh tests/faults/drain_box.tcl mishift_els_1 mo XMN2)
+echo "$boxes" | while read -r box; do
+    "${PYTHON_EXE:-python3}" tests/faults/erase_metal1.py build/gds/mishift_els_1.gds $box
+done

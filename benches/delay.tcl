@@ -1,0 +1,64 @@
+# delay of mishift_els_1 from A to Y with 50 fF on Y and EN low, for
+# signoff's delay bench
+# usage: tclsh benches/delay.tcl, with the SIGNOFF_ variables of a command bench
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here bench.tcl]
+source [file join $here worst.tcl]
+
+namespace eval delay {
+    variable cell mishift_els_1
+    variable load 50f
+    variable edges {1 11}
+}
+
+proc delay::deck {header netlist ports vddh vddl} {
+    variable cell
+    variable load
+    variable edges
+    set lines [list "$cell delay from A to Y, $load, 0.2 ns input transition" \
+        ".include \"$header\"" ".include \"$netlist\"" \
+        "VH vddh 0 $vddh" "VL vddl 0 $vddl" "VE en 0 0" \
+        "VPA pa 0 [bench::pattern 0 $edges]" "BA a 0 v=v(pa)*v(vddl)" \
+        "X1 [bench::nodes $ports] $cell" "CL y 0 $load" \
+        ".options method=gear reltol=1e-4 abstol=1e-15" \
+        ".control" "tran 2p 22n 0 10p" \
+        "let a_half = v(vddl)\[0\]/2" "let y_half = v(vddh)\[0\]/2" \
+        "meas tran tpd_rise trig v(a) val=\$&a_half rise=1 targ v(y) val=\$&y_half rise=1" \
+        "meas tran tpd_fall trig v(a) val=\$&a_half fall=1 targ v(y) val=\$&y_half fall=1" \
+        "echo \"tpd_rise = \$&tpd_rise\"" "echo \"tpd_fall = \$&tpd_fall\"" \
+        ".endc" ".end"]
+    return [join $lines \n]\n
+}
+
+# the figure lines, worst edge first
+proc delay::run {netlist header folder vddh vddl} {
+    variable cell
+    foreach value [list $vddh $vddl] {
+        if {![bench::decimal $value] || $value <= 0} {
+            error "delay: supply $value is not a positive number"
+        }
+    }
+    set ports [dict get [bench::read_subcircuit $netlist $cell] ports]
+    set text [bench::simulate [file join $folder delay.sp] [deck $header $netlist $ports $vddh $vddl]]
+    return [worst::report delay $text]
+}
+
+proc delay::main {} {
+    global env
+    foreach name {SIGNOFF_NETLIST SIGNOFF_HEADER SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_VDDL} {
+        if {![info exists env($name)]} {
+            error "delay: $name is not set"
+        }
+    }
+    foreach line [run $env(SIGNOFF_NETLIST) $env(SIGNOFF_HEADER) $env(SIGNOFF_DIR) $env(SIGNOFF_VDD) $env(SIGNOFF_VDDL)] {
+        puts $line
+    }
+}
+
+if {[info exists argv0] && [file tail $argv0] eq "delay.tcl"} {
+    if {[catch delay::main message]} {
+        puts stderr $message
+        exit 1
+    }
+}

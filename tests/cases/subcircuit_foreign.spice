@@ -1,0 +1,5 @@
+* an inverter with a device of a kit that is not loaded
+.subckt foreign_inverter A Y VDDH VSS
+XMP Y A VDDH VDDH nokit_pmos w=1.0u l=0.4u ng=1
+XMN Y A VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
+.ends

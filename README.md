@@ -30,14 +30,21 @@ site offset, or on the cells that `STACKED` names), corpus (`make corpus`, signo
 `tests/cases/corpus`, followed by the count that passed both) and signoff. It stops at the first stage that fails. signoff's run exits 0
 on SIGNOFF OPEN as well as on SIGNOFF PASS, so the last line of its output must be read.
 
-`make lef` copies the rebuilt LEF views into `lef/`, where they are committed,
-`make report-lsup` renews `reports/lsup_size.md`, and `make report-parasitics` prints the
-delays of mishift_lsup_1 and the kit's sg13g2_LevelUp on their schematics and on the netlists
-that `signoff extract` writes (`signoff/kit.toml` names the kit cell), for
-`reports/parasitics.md`. `make report-keepers` renews `reports/els_keepers.md`, the keeper
-length of mishift_els_1 against its lowest working VDDL and static current, and
-`make report-vmin` renews `reports/vmin_corners.md`, the lowest working VDDL of both extracted
-shifters and the kit's sg13g2_LevelUp at the signoff corners and at sf and fs at -40 C.
+`make lef` copies the rebuilt LEF views into `lef/`, where they are committed. The report
+targets run the benches outside signoff:
+
+| Target | Result | Contents |
+|---|---|---|
+| `make report-lsup` | `reports/lsup_size.md` | sizing runs of the schematic of mishift_lsup_1 |
+| `make report-parasitics` | printed, for `reports/parasitics.md` | delays of mishift_lsup_1 and the kit's sg13g2_LevelUp on their schematics and on the netlists that `signoff extract` writes (`signoff/kit.toml` names the kit cell), and the wiring capacitance of the cross-coupled pair |
+| `make report-keepers` | `reports/els_keepers.md` | keeper length of mishift_els_1 against its lowest working VDDL and static current |
+| `make report-vmin` | `reports/vmin_corners.md` | lowest working VDDL of both extracted shifters and the kit's sg13g2_LevelUp at the signoff corners and at sf and fs at -40 C |
+
+The report scripts take the signoff corners from `signoff/mishift.limits.toml`, drive A with the
+0.2 ns input transition (20% to 80%) and run every ngspice process with one thread in a run
+folder of its own under `build/`. Outside signoff they write their own ngspice start-up file,
+which loads the kit's compiled models, so they need `PDK_ROOT` and nothing in the home folder.
+Every report names the commit it was made on.
 
 ## Tools
 
@@ -62,7 +69,7 @@ reads SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has every fail
 |---|---|
 | mishift/ | the synthesiser, its driver `mishift/draw` and the finishing step |
 | cells/ | schematics, which are both the synthesiser's input and the LVS reference |
-| benches/ | ngspice decks and the Tcl commands of signoff's benches (vmin, delay, static, isolation, soa), and the sizing and report scripts |
+| benches/ | the shared bench library `bench.tcl` (corners, models, the ngspice runner, numbers, subcircuits, ports and the input edge), the Tcl commands of signoff's benches (vmin, delay, static, isolation, resume, soa) and the sizing and report scripts |
 | reports/ | short reports of bench runs |
 | scripts/ | the stage timer and the corpus count |
 | lef/ | the committed LEF views |

@@ -2,7 +2,7 @@
 
 mishift_lsup_1 and the kit's level shifter sg13g2_LevelUp are each simulated twice in one ngspice deck, once from the schematic and once from the netlist that `signoff extract` writes (Magic, devices as drawn and wiring capacitance only). The schematic of mishift_lsup_1 is cells/mishift_lsup_1.spice and that of sg13g2_LevelUp is the kit's CDL of the sg13g2_io library. The kit cell's extraction is configured in signoff/kit.toml.
 
-Both cells are run at tt (VDDH 3.3 V, VDDL 1.2 V, 25 C). A is driven from 0 to VDDL with 0.2 ns ramps, and Y is loaded with 7.5 fF. A delay is taken from 50% of VDDL on A to 50% of VDDH on Y. The kit cell is biased to match mishift_lsup_1:
+Both cells are run at tt (VDDH 3.3 V, VDDL 1.2 V, 25 C). A is driven from 0 to VDDL with the 0.2 ns input transition, measured from 20% to 80% of VDDL (a straight ramp of 0.33 ns from rail to rail), and Y is loaded with 7.5 fF. A delay is taken from 50% of VDDL on A to 50% of VDDH on Y. The kit cell is biased to match mishift_lsup_1:
 
 | sg13g2_LevelUp port | connected to |
 |---|---|
@@ -16,10 +16,10 @@ Both cells are run at tt (VDDH 3.3 V, VDDL 1.2 V, 25 C). A is driven from 0 to V
 
 | cell | edge | schematic (ps) | extracted (ps) | extracted/schematic |
 |---|---|---|---|---|
-| mishift_lsup_1 | rise | 232.6 | 246.7 | 1.061 |
-| mishift_lsup_1 | fall | 323.4 | 368.6 | 1.140 |
-| sg13g2_LevelUp | rise | 573.3 | 559.4 | 0.976 |
-| sg13g2_LevelUp | fall | 640.2 | 624.8 | 0.976 |
+| mishift_lsup_1 | rise | 281.5 | 295.0 | 1.048 |
+| mishift_lsup_1 | fall | 342.9 | 390.4 | 1.139 |
+| sg13g2_LevelUp | rise | 616.7 | 602.1 | 0.976 |
+| sg13g2_LevelUp | fall | 653.0 | 638.6 | 0.978 |
 
 Both edges are within 15% of the schematic. The fall is the slower to recover, because it passes through the input inverter in the pocket, whose output an carries 2.7 fF of wiring to the two fingers of MN2, and then through xb and the rise of x through MP1.
 
@@ -37,7 +37,7 @@ The sums below are over the capacitors of the extracted mishift_lsup_1.
 
 ## Layouts tried
 
-Each layout was drawn by mishift from the same schematic, 11.52 um wide (87.1 um2), and measured with this bench.
+Each layout was drawn by mishift from the same schematic, 11.52 um wide (87.1 um2), and measured with the earlier form of this bench, whose ramp on A was 0.2 ns from rail to rail (0.12 ns from 20% to 80%). These rows were not run again with the 0.2 ns transition from 20% to 80%. With the earlier ramp the layout now built gives 1.061 and 1.140, against 1.048 and 1.139 in the table of delays above.
 
 | layout | rise ratio | fall ratio | x to xb (fF) |
 |---|---|---|---|
@@ -52,4 +52,4 @@ Three more tries were dropped: joints on free tracks taken before the net's own 
 
 ## Run
 
-The delay and capacitance tables are from `benches/parasitics.sh` (`make report-parasitics`), run on the commit that adds this report, on 2026-12-20. The rows of the layouts tried before it are from the same bench, run on the working tree while the change was made. The bench extracts both cells again from build/gds/mishift_lsup_1.gds and the kit's GDS before it simulates, and takes about 5 s.
+The delay and capacitance tables are from `make report-parasitics` (`tclsh benches/parasitics.tcl`), run on commit 7cea73797cd1d3e52f917ec6f8f330b8fe6f78ab with uncommitted changes. The rows of the layouts tried are from the earlier shell form of the bench, run on the working tree while the layout was changed. The bench extracts both cells again from build/gds/mishift_lsup_1.gds and the kit's GDS before it simulates, and takes about 5 s.
