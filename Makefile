@@ -30,12 +30,13 @@ lef: $(GDS)
 
 STAGE := scripts/stage
 
+# budgets in seconds on 2 cores
 test:
-	@$(STAGE) build $(MAKE) --no-print-directory all
-	@$(STAGE) unit-tests tclsh tests/all.tcl
-	@$(STAGE) stacking $(MAKE) --no-print-directory stacking
-	@$(STAGE) corpus $(MAKE) --no-print-directory corpus
-	@$(STAGE) signoff signoff run signoff/mishift.toml
+	@$(STAGE) build 60 $(MAKE) --no-print-directory all
+	@$(STAGE) unit-tests 120 tclsh tests/all.tcl
+	@$(STAGE) stacking 120 $(MAKE) --no-print-directory stacking
+	@$(STAGE) corpus 120 $(MAKE) --no-print-directory corpus
+	@$(STAGE) signoff 1500 signoff run signoff/mishift.toml
 
 # every pair of cells in rows that share a rail, at every site offset, or of
 # the cells in STACKED

@@ -385,6 +385,50 @@ commit. Both runs drive A with the 0.2 ns transition from 20% to 80%.
      - 1.355
      - 1.5
 
+.. list-table:: Settled static current by state, worst history, signoff run of this commit (pA)
+   :header-rows: 1
+
+   * - State
+     - tt total, VDDH
+     - tt history
+     - ss total, VDDH
+     - ss history
+     - ff total, VDDH
+     - ff history
+   * - A low, EN low
+     - 24.6, 1.5
+     - en_then_a
+     - 225.5, 152.7
+     - hv_first
+     - 45.2, 2.6
+     - hv_first
+   * - A high, EN low
+     - 43.1, 1.9
+     - en_then_a
+     - 607.7, 217.9
+     - a_then_en
+     - 22.0, 1.4
+     - en_edge
+   * - A high, EN high
+     - 42.2, 1.1
+     - a_edge
+     - 516.2, 126.4
+     - hv_first
+     - 23.7, 3.1
+     - a_then_en
+   * - A low, EN high
+     - 24.1, 1.0
+     - hv_first
+     - 192.4, 119.7
+     - hv_first
+     - 45.8, 3.1
+     - lv_first
+
+The histories into one state differ by less than 0.01% at every corner, so the worst is named only
+to show which run gave the figure. Most of the current at tt and ff flows from VDDL, through the
+lv input inverter. The operating points solved from the end states agree with the settled
+currents to within 0.002%.
+
 The row els_off_current_wide repeats the settled VDDH current with VDDL off at -40, 0 and
 125 C with VDDH at 3.0 and 3.6 V at each corner. Its largest value is 1.63 nA, at ff, 125 C and
 3.6 V. With the cell of commit 7cea737 the same benches give 5.22 uA there at tt, 0 C and 3.6 V,

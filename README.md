@@ -24,7 +24,7 @@ On a fresh machine with the tools below:
     make          # draws every cell into build/gds, build/lef and build/mag
     make test     # draws, runs the unit tests, the stacking check, the corpus and signoff
 
-`make test` runs its stages in turn and prints the time of each: build, unit-tests, stacking
+`make test` runs its stages in turn and prints the time of each beside its budget on 2 cores: build, unit-tests, stacking
 (`make stacking`, the kit's DRC deck on every pair of cells in rows that share a rail, at every
 site offset, or on the cells that `STACKED` names), corpus (`make corpus`, signoff's drc and lvs on the netlists of
 `tests/cases/corpus`, followed by the count that passed both) and signoff. It stops at the first stage that fails. signoff's run exits 0
