@@ -182,10 +182,11 @@ Keepers and the lowest working VDDL
 A rising A must pull ``mi`` through MKI, and a falling A must pull ``mo`` through MKO, each with
 only VDDL on the pull-down's gate. The keepers therefore set the lowest working VDDL, and their
 length is the trade. ``reports/els_keepers.md`` (``make report-keepers``) holds the runs of the
-schematic that the figures below come from. Without keepers the cell draws 56 uA at tt, because
-``mi`` rests between the rails, and it fails the vmin bench already at the nominal VDDL. With
-keepers of any length from 0.4 to 3.9 um the static current is 1.4 nA at tt and 2.6 nA at ss,
-so the static current does not trade against the keeper length once the keepers are there.
+schematic that the figures below come from. Without keepers the cell fails the vmin bench
+already at the nominal VDDL, and its settled static current is 6.1 uA at tt, because ``mi``
+rests between the rails. With keepers of any length from 0.4 to 3.9 um the settled static
+current is 0.043 nA at tt and 0.61 nA at ss, so the static current does not trade against the
+keeper length once the keepers are there.
 What the length buys is the lowest working VDDL, at the cost of width in the PMOS band:
 
 .. list-table:: Keeper length, schematic
@@ -196,21 +197,21 @@ What the length buys is the lowest working VDDL, at the cost of width in the PMO
      - Lowest VDDL, sf, -40 C, VDDH 3.6 V (V)
      - Keeper / MN1 at that VDDL
    * - 0.4
-     - 0.926
-     - 0.993
-     - 0.80
+     - 0.957
+     - 1.028
+     - 0.68
    * - 0.9
-     - 0.817
-     - 0.894
-     - 0.70
+     - 0.831
+     - 0.912
+     - 0.63
    * - 1.9 (drawn)
-     - 0.740
-     - 0.813
-     - 0.58
+     - 0.747
+     - 0.820
+     - 0.55
    * - 3.9
-     - 0.687
-     - 0.761
-     - 0.47
+     - 0.694
+     - 0.764
+     - 0.45
 
 The ratio is the drain current of one keeper, 0.3 um wide, with its gate at VSS, over that of
 MN1 with its gate at the lowest working VDDL of that row, both with 3.6 V across them, at sf and

@@ -2,14 +2,14 @@
 
 # Keepers of mishift_els_1
 
-Both keepers, MKI on mi and MKO on mo, are 0.3 um wide and take the length in the first column. The drawn cell uses 1.9 um. Each row is a run of the schematic with the vmin bench's search, with EN low, and with the static bench of signoff (benches/static.tcl), whose figure is the settled supply current of the four states of A and EN, worst over the histories into each, or not settled where that bench found the current still moving after 1 s. In both the input transition is 0.2 ns from 20% to 80%. VDDH, VDDL and temperature are 3.3 V, 1.2 V and 25 C at tt, 3.0 V, 1.08 V and 125 C at ss and 3.6 V, 1.2 V and -40 C at sf. tt and ss are the corners of signoff/mishift.limits.toml, and sf is the skewed corner of the lowest-supply study. The ratio is the drain current of one keeper with its gate at VSS over that of MN1 (4.0/0.45 um) with its gate at the given VDDL, both with VDDH across them, at sf and -40 C.
+Both keepers, MKI on mi and MKO on mo, are 0.3 um wide and take the length in the first column. The drawn cell uses 1.9 um. Each row is a run of the schematic with the vmin bench's search, with EN low, and with the static bench of signoff (benches/static.tcl), whose figure is the settled supply current of the four states of A and EN, worst over the histories into each, or not settled where that bench found the current still moving after 100 s. In both the input transition is 0.2 ns from 20% to 80%. VDDH, VDDL and temperature are 3.3 V, 1.2 V and 25 C at tt, 3.0 V, 1.08 V and 125 C at ss and 3.6 V, 1.2 V and -40 C at sf. tt and ss are the corners of signoff/mishift.limits.toml, and sf is the skewed corner of the lowest-supply study. The ratio is the drain current of one keeper with its gate at VSS over that of MN1 (4.0/0.45 um) with its gate at the given VDDL, both with VDDH across them, at sf and -40 C.
 
 | keeper length (um) | lowest VDDL, tt (V) | lowest VDDL, sf -40 C (V) | static current, tt (nA) | static current, ss (nA) | keeper / MN1 at the sf lowest VDDL | keeper / MN1 at 0.95 V |
 |---|---|---|---|---|---|---|
-| none | fails at 1.2 V | fails at 1.2 V | not settled | 0.933 |  |  |
+| none | fails at 1.2 V | fails at 1.2 V | 6.14e+03 | 0.933 |  |  |
 | 0.4 | 0.9574 | 1.0277 | 0.0435 | 0.616 | 0.684 | 0.978 |
 | 0.9 | 0.8309 | 0.9117 | 0.0434 | 0.609 | 0.629 | 0.509 |
 | 1.9 | 0.7465 | 0.8203 | 0.0434 | 0.607 | 0.546 | 0.230 |
 | 3.9 | 0.6937 | 0.7641 | 0.0434 | 0.607 | 0.451 | 0.109 |
 
-Made by `make report-keepers` on commit 7cea73797cd1d3e52f917ec6f8f330b8fe6f78ab with uncommitted changes.
+Made by `make report-keepers` on commit 5060f00d1a47edc57745fd17f4d6b0aa69189cab.
