@@ -432,8 +432,9 @@ currents to within 0.002%.
 
 The row els_off_current_wide repeats the settled VDDH current with VDDL off at -40, 0 and
 125 C with VDDH at 3.0 and 3.6 V at each corner. Its largest value is 1.63 nA, at ff, 125 C and
-3.6 V. With the cell of commit 7cea737 the same benches give 5.22 uA there at tt, 0 C and 3.6 V,
-and 83 uA at ff in the switch-off row. The static current of that cell, settled over the same
+3.6 V. The cell of commit 7cea737, run through the same benches, gives 5.22 uA in that row at
+tt, 0 C and 3.6 V, and 81 uA at ff in the switch-off row (``signoff sim signoff/mishift.toml
+isolation --corner ff`` in a copy of this commit with that cell). The static current of that cell, settled over the same
 histories, was already 0.043 nA at tt. Its old figure of 3.97 nA was read 40 ns after an edge.
 
 The lowest working VDDL at sf and fs, -40 C, VDDH = 3.6 V and VDDL = 1.2 V is 0.824 V and

@@ -399,8 +399,8 @@ whole cell (design review findings 43 and 44).
      - 24
      - 87.1
    * - mishift_els_1
-     - 47
-     - 170.55
+     - 53
+     - 192.33
    * - mishift_tap_1
      - 1
      - 3.6
