@@ -66,9 +66,9 @@ With ``mi`` at VDDH, MP3 and MP4 are off, so the mirror carries no current, ``ip
 is high and every gate net sits at a rail. No device fights another in this state, so the holders
 can be small. When EN falls, XMPH and XMNH let go and XMNE joins MN1 to VSS. With A low the cell
 is already in its state. With A high, MN1 pulls ``mi`` down against MKI exactly as on a rising
-edge of A, and Y rises once the mirror has switched. The order of EN falling and VDDL returning
-does not matter: with VDDL still off when EN falls, ``an`` is low, MN2 is off and ``mo`` is left
-low, and the state of A is taken as soon as VDDL returns.
+edge of A, and Y rises once the mirror has switched. EN may fall before or after VDDL returns.
+With VDDL still off when EN falls, ``an`` is low and MN2 is off, so ``mo`` is left low but not
+held, and the state of A is taken as soon as VDDL returns.
 
 The holders need EN high for the whole time that VDDL is off. With EN low and VDDL off nothing
 holds ``mi`` or ``mo``, as in the first drawn cell, and leakage lifts the low one off VSS over
