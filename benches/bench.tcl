@@ -482,3 +482,23 @@ proc bench::revision {} {
     }
     return [expr {$changes eq "" ? $commit : "$commit with uncommitted changes"}]
 }
+
+# command benches
+
+# the run folder, header, netlist, VDDH and VDDL that signoff gives a
+# command bench
+proc bench::place {} {
+    global env
+    foreach name {SIGNOFF_NETLIST SIGNOFF_HEADER SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_VDDL} {
+        if {![info exists env($name)]} {
+            error "bench: $name is not set"
+        }
+    }
+    foreach name {SIGNOFF_NETLIST SIGNOFF_HEADER} {
+        if {![file readable $env($name)]} {
+            error "bench: cannot read $env($name)"
+        }
+    }
+    return [list $env(SIGNOFF_DIR) $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) \
+        [number $env(SIGNOFF_VDD)] [number $env(SIGNOFF_VDDL)]]
+}

@@ -340,20 +340,3 @@ proc history::worst {results state key} {
     }
     return [worst::pick $values $names]
 }
-
-# the run folder, header and netlist of a command bench
-proc history::place {} {
-    global env
-    foreach name {SIGNOFF_NETLIST SIGNOFF_HEADER SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_VDDL} {
-        if {![info exists env($name)]} {
-            error "history: $name is not set"
-        }
-    }
-    foreach name {SIGNOFF_NETLIST SIGNOFF_HEADER} {
-        if {![file readable $env($name)]} {
-            error "history: cannot read $env($name)"
-        }
-    }
-    return [list $env(SIGNOFF_DIR) $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) \
-        [bench::number $env(SIGNOFF_VDD)] [bench::number $env(SIGNOFF_VDDL)]]
-}

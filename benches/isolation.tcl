@@ -61,7 +61,7 @@ proc isolation::run {folder header netlist vdd vddl} {
 }
 
 proc isolation::main {} {
-    foreach line [run {*}[history::place]] {
+    foreach line [run {*}[bench::place]] {
         puts $line
     }
 }

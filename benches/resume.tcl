@@ -120,7 +120,7 @@ proc resume::gap {folder header netlist found} {
 
 proc resume::main {} {
     variable cell
-    lassign [history::place] folder header netlist vdd vddl
+    lassign [bench::place] folder header netlist vdd vddl
     set found [bench::read_subcircuit $netlist $cell]
     set list [histories]
     set text [bench::simulate [file join $folder resume.sp] [deck $header $netlist $found $list]]

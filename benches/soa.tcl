@@ -113,19 +113,14 @@ proc soa::run {folder header netlist cell found order} {
 proc soa::main {} {
     variable cells
     variable orders
-    global env
-    foreach name {SIGNOFF_NETLIST SIGNOFF_HEADER SIGNOFF_DIR} {
-        if {![info exists env($name)]} {
-            error "soa: $name is not set"
-        }
-    }
-    set text [bench::read_file $env(SIGNOFF_NETLIST)]
+    lassign [bench::place] run header netlist
+    set text [bench::read_file $netlist]
     foreach {cell figure} $cells {
         set found [bench::subcircuit $text $cell]
         set results {}
         foreach order [dict keys $orders] {
-            set folder [file join $env(SIGNOFF_DIR) $cell-$order]
-            lassign [run $folder $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $cell $found $order] value pair
+            set folder [file join $run $cell-$order]
+            lassign [run $folder $header $netlist $cell $found $order] value pair
             puts "$cell, $order: largest across [join $pair { and }]"
             dict set results $order $value
         }

@@ -90,7 +90,7 @@ proc static::run {folder header netlist vdd vddl} {
 }
 
 proc static::main {} {
-    foreach line [run {*}[history::place]] {
+    foreach line [run {*}[bench::place]] {
         puts $line
     }
 }

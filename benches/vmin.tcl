@@ -146,13 +146,8 @@ proc vmin::run {netlist header folder vddh nominal} {
 }
 
 proc vmin::main {} {
-    global env
-    foreach name {SIGNOFF_NETLIST SIGNOFF_HEADER SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_VDDL} {
-        if {![info exists env($name)]} {
-            error "vmin: $name is not set"
-        }
-    }
-    foreach line [run $env(SIGNOFF_NETLIST) $env(SIGNOFF_HEADER) $env(SIGNOFF_DIR) $env(SIGNOFF_VDD) $env(SIGNOFF_VDDL)] {
+    lassign [bench::place] folder header netlist vdd vddl
+    foreach line [run $netlist $header $folder $vdd $vddl] {
         puts $line
     }
 }

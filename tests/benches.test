@@ -288,7 +288,7 @@ test delay-unset {the delay bench outside signoff is an error} -body {
     set failed [catch delay::main message]
     array set env $saved
     list $failed $message
-} -result {1 {delay: SIGNOFF_NETLIST is not set}}
+} -result {1 {bench: SIGNOFF_NETLIST is not set}}
 
 test delay-no-cell {a netlist without mishift_els_1 is an error} -body {
     delay::run [file join $cases vmin_dead.spice] header.spice [file join $scratch delay_dead] 3.3 1.2
@@ -296,7 +296,7 @@ test delay-no-cell {a netlist without mishift_els_1 is an error} -body {
 
 test delay-exit {the command exits non-zero when its simulation fails} -body {
     set run [file join $scratch delay_exit]
-    file mkdir $run
+    bench::write_file [file join $run nokit.spice] ".lib \"nokit.lib\" mos_tt\n"
     set status [catch {
         exec env SIGNOFF_NETLIST=[file join $root cells mishift_els_1.spice] SIGNOFF_HEADER=[file join $run nokit.spice] \
             SIGNOFF_DIR=$run SIGNOFF_VDD=3.3 SIGNOFF_VDDL=1.2 [info nameofexecutable] [file join $root benches delay.tcl] 2>@1

@@ -154,7 +154,7 @@ test place-missing-netlist {a missing extracted netlist is an error} -setup {
     array set env [list SIGNOFF_NETLIST [file join $scratch none.spice] SIGNOFF_HEADER [file join $cases settle_cell.spice] \
         SIGNOFF_DIR $scratch SIGNOFF_VDD 3.3 SIGNOFF_VDDL 1.2]
 } -body {
-    history::place
+    bench::place
 } -cleanup {
     foreach name [array names env SIGNOFF_*] { unset env($name) }
     array set env [array get saved]
@@ -170,7 +170,7 @@ test place-unset {a command bench run outside signoff is an error} -setup {
     array set saved [array get env SIGNOFF_*]
     foreach name [array names env SIGNOFF_*] { unset env($name) }
 } -body {
-    history::place
+    bench::place
 } -cleanup {
     array set env [array get saved]
 } -returnCodes error -match glob -result {*is not set}
