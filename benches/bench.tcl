@@ -452,19 +452,25 @@ proc bench::ramp_ns {} {
 # at each time in ns, with the ramp of the 0.2 ns transition
 proc bench::pattern {level times} {
     variable ramp_ns
+    return [toggles $level $times $ramp_ns 1]
+}
+
+# a pwl text that starts at LEVEL (0 or 1) and toggles at each time in ns,
+# ramping in RAMP ns, with HIGH as the value of 1
+proc bench::toggles {level times ramp high} {
     if {$level ni {0 1}} {
         error "bench: a pattern starts at 0 or 1, not $level"
     }
-    set points [list 0 $level]
+    set points [list 0 [expr {$level ? $high : 0}]]
     set last 0
     foreach time $times {
         if {![decimal $time] || $time <= $last} {
             error "bench: edge times must rise: $times"
         }
-        set last [expr {$time + $ramp_ns}]
-        lappend points ${time}n $level
+        set last [expr {$time + $ramp}]
+        lappend points ${time}n [expr {$level ? $high : 0}]
         set level [expr {1 - $level}]
-        lappend points [format %.12gn $last] $level
+        lappend points [format %.12gn $last] [expr {$level ? $high : 0}]
     }
     return "pwl([join $points { }])"
 }

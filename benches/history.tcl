@@ -29,23 +29,6 @@ namespace eval history {
     variable load 7.5f
 }
 
-# a pwl text that starts at LEVEL (0 or 1) and toggles at each time in ns,
-# ramping in RAMP ns, with HIGH as the value of 1
-proc history::pwl {level times ramp high} {
-    set points [list 0 [expr {$level ? $high : 0}]]
-    set last 0
-    foreach time $times {
-        if {![string is double -strict $time] || $time <= $last} {
-            error "history: times must rise: $times"
-        }
-        lappend points ${time}n [expr {$level ? $high : 0}]
-        set level [expr {1 - $level}]
-        set last [expr {$time + $ramp}]
-        lappend points [format %.6gn $last] [expr {$level ? $high : 0}]
-    }
-    return "pwl([join $points { }])"
-}
-
 # level after every toggle, and the time in ns when the last one ends
 proc history::final {signal ramp} {
     lassign $signal level times
@@ -169,9 +152,9 @@ proc history::instance {index history cell ports} {
     variable load
     set wired [dict create A a$index EN e$index Y y$index VDDH h$index VDDL l$index VSS 0]
     lassign [dict get $history vddh] level times
-    set lines [list "VH$index h$index 0 [pwl $level $times $supply_ramp_ns {{vdd}}]"]
+    set lines [list "VH$index h$index 0 [bench::toggles $level $times $supply_ramp_ns {{vdd}}]"]
     lassign [dict get $history vddl] level times
-    lappend lines "VL$index l$index 0 [pwl $level $times $supply_ramp_ns {{vddl}}]"
+    lappend lines "VL$index l$index 0 [bench::toggles $level $times $supply_ramp_ns {{vddl}}]"
     lassign [dict get $history a] level times
     lappend lines "VPA$index pa$index 0 [bench::pattern $level $times]" "BA$index a$index 0 v=v(pa$index)*v(l$index)"
     lassign [dict get $history en] level times

@@ -85,7 +85,7 @@ test history-vddh-off {a history that ends with VDDH off is an error} -body {
 } -returnCodes error -match glob -result {*VDDH off*}
 
 test history-times {toggle times that do not rise are an error} -body {
-    history::pwl 0 {200 100} 10 {{vdd}}
+    bench::toggles 0 {200 100} 10 {{vdd}}
 } -returnCodes error -match glob -result {*must rise*}
 
 test resume-list {each history out of EN high ends with EN low, VDDL up and A at the level Y must take} -body {
