@@ -227,9 +227,9 @@ The vmin bench counts a supply as working only when Y passes 90% and 10% of VDDH
 each edge, the VDDH current in the last nanosecond before that falls below 100 nA, and every
 internal net that drives a gate lies within 10% of a rail. Any net, lv or hv, counts as low
 within 10% of VDDL above VSS, the VDDL level takes 10% of VDDL either side and VDDH takes 10% of
-VDDH. For this cell those nets are ``an``, ``ip``, ``mi``, ``mo``, ``my`` and
-``s``. The series nodes ``mx``, ``sp`` and ``yp`` are left out. Each sits between two devices
-that are both off in some state and drives no gate, so it cannot draw current through a
+VDDH. For this cell those nets are ``an``, ``enb``, ``ip``, ``mi``, ``mo``, ``my`` and
+``s``. The series nodes ``mx``, ``ne``, ``sp`` and ``yp`` are left out. Each sits between two
+devices that are both off in some state and drives no gate, so it cannot draw current through a
 following stage. At tt on the schematic, ``mx`` rests at 1.11 V 20 ns after A rises and at
 0.95 V after 10 us, so no settling time would bring it within 10% of a rail. The bench takes the
 gate nets from the netlist it simulates, schematic or extracted.
