@@ -492,7 +492,8 @@ a ``signoff/pending`` row is not built yet.
      - Every bench and report script runs ngspice through one runner in ``benches/bench.tcl``,
        which writes the start-up file that loads the kit's compiled models into a folder that
        SPICE_USERINIT_DIR names, as signoff does, unless signoff has named one already.
-     - ``tests/benchlib.test``; the report runs with an empty HOME named in each report.
+     - ``tests/benchlib.test``; each of the four report targets, run once with an empty HOME
+       when the runner was written.
    * - 55
      - The 0.2 ns input transition was written two ways. ``benches/parasitics.sh`` drove a 0.2 ns
        full ramp (0.12 ns from 20% to 80%) and ``benches/delay.sp`` 0.2 ns from 20% to 80%,
