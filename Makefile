@@ -1,16 +1,25 @@
-CELLS := mishift_lsup_1 mishift_els_1 mishift_tap_1
+CELLS := mishift_lsup_1 mishift_els_1 mishift_isolo_1 mishift_tap_1
 CORPUS := $(sort $(basename $(notdir $(wildcard tests/cases/corpus/*.spice))))
 PYTHON_EXE ?= python3
 MAGIC_SECONDS ?= 120
 export PYTHON_EXE MAGIC_SECONDS
 SOURCES := $(wildcard mishift/*.tcl) mishift/finish.py mishift/draw
 
+CORNERS := tt ss ff
+JOBS ?= $(shell nproc)
+
 GDS := $(CELLS:%=build/gds/%.gds)
 BUILT_LEF := $(CELLS:%=build/lef/%.lef) build/lef/mishift_site.lef
+BUILT_LIB := $(CORNERS:%=build/lib/mishift_%.lib)
+CHAR := char/char.tcl char/cells.tcl char/job.tcl char/characterise.tcl char/liberty.tcl benches/bench.tcl \
+	signoff/mishift.limits.toml
 
-.PHONY: all lef test stacking corpus report-lsup report-parasitics report-keepers report-vmin clean
+.PHONY: library all lef char views test stacking corpus report-lsup report-parasitics report-keepers report-vmin clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
+
+# layouts, then the Liberty and Verilog models characterised from them
+library: all char
 
 all: $(GDS)
 
@@ -28,11 +37,34 @@ build/lef/%.lef: build/gds/%.gds ;
 lef: $(GDS)
 	cp $(BUILT_LEF) lef/
 
+# netlists that signoff extracts from the layouts, which are what the
+# characteriser simulates
+build/extracted/stamp: $(GDS) signoff/mishift.toml
+	signoff extract signoff/mishift.toml $(CELLS)
+	touch $@
+
+# one ngspice job per arc, cell and corner, as many at once as JOBS
+$(BUILT_LIB) &: build/extracted/stamp $(CHAR)
+	tclsh char/characterise.tcl -jobs $(JOBS) "$(CORNERS)" "$(CELLS)"
+
+build/verilog/stamp: build/lib/mishift_tt.lib char/verilog.tcl char/liberty_read.tcl
+	rm -rf build/verilog
+	tclsh char/verilog.tcl build/lib/mishift_tt.lib build/verilog
+	touch $@
+
+char: $(BUILT_LIB) build/verilog/stamp
+
+# copies every rebuilt view into the committed ones
+views: lef char
+	cp $(BUILT_LIB) lib/
+	cp build/verilog/*.v verilog/
+
 STAGE := scripts/stage
 
 # budgets in seconds on 2 cores
 test:
 	@$(STAGE) build 60 $(MAKE) --no-print-directory all
+	@$(STAGE) characterisation 900 $(MAKE) --no-print-directory char
 	@$(STAGE) unit-tests 120 tclsh tests/all.tcl
 	@$(STAGE) stacking 120 $(MAKE) --no-print-directory stacking
 	@$(STAGE) corpus 120 $(MAKE) --no-print-directory corpus

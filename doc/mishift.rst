@@ -385,7 +385,7 @@ draw clean stays in the corpus with a row in ``signoff/pending``.
 Cells
 -----
 
-Two of the three cells are drawn without an order file. mishift_els_1 has one, because the
+Three of the four cells are drawn without an order file. mishift_els_1 has one, because the
 chain finder alone gave its PMOS band five or six chains and routed ``s`` and ``mi`` across the
 whole cell (design review findings 43 and 44).
 
@@ -401,8 +401,115 @@ whole cell (design review findings 43 and 44).
    * - mishift_els_1
      - 53
      - 192.33
+   * - mishift_isolo_1
+     - 13
+     - 47.17
    * - mishift_tap_1
      - 1
      - 3.6
 
 The areas are the cell outlines that signoff's lvs check reported in the run of this commit.
+
+Clamp-low isolation
+~~~~~~~~~~~~~~~~~~~
+
+mishift_isolo_1 is the clamp-low isolation cell of the always-on domain, Y = A & !EN. It is a
+3.3 V cell on VDDH and VSS built from thick-oxide devices only. An hv inverter makes ``an`` from
+A, and an hv NOR2 of ``an`` and EN drives Y, so Y follows A while EN is low and is held low while
+EN is high. The cell carries the template's VDDL rail but has no device on it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - EN
+     - A
+     - Y
+   * - 0
+     - 0
+     - 0
+   * - 0
+     - 1
+     - 1
+   * - 1
+     - 0 or 1
+     - 0
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Domain
+   * - A
+     - input
+     - VDDH
+   * - EN
+     - input
+     - VDDH
+   * - Y
+     - output
+     - VDDH
+   * - VDDH
+     - supply
+     - 3.3 V, always on
+   * - VDDL
+     - supply
+     - 1.2 V, rail only
+   * - VSS
+     - supply
+     - common ground
+
+Both inputs swing to VDDH, so the cell's own ``levels`` in ``signoff/mishift.toml`` drive A and
+EN between 0 and ``vdd`` in place of the library's VDDL level for A.
+
+.. list-table:: Devices of ``cells/mishift_isolo_1.spice``
+   :header-rows: 1
+
+   * - Device
+     - Type
+     - W / L (um)
+     - Fingers
+     - Role
+   * - XMPI
+     - sg13_hv_pmos
+     - 1.5 / 0.40
+     - 1
+     - input inverter
+   * - XMNI
+     - sg13_hv_nmos
+     - 0.6 / 0.45
+     - 1
+     - input inverter
+   * - XMPY1A, XMPY1B
+     - sg13_hv_pmos
+     - 1.5 / 0.40 each
+     - 1 each
+     - NOR pull-up from VDDH to ``yp``, gate EN
+   * - XMPY2
+     - sg13_hv_pmos
+     - 3.0 / 0.40
+     - 2
+     - NOR pull-up from ``yp`` to Y, gate ``an``
+   * - XMNY1
+     - sg13_hv_nmos
+     - 1.0 / 0.45
+     - 1
+     - NOR pull-down, gate ``an``
+   * - XMNY2
+     - sg13_hv_nmos
+     - 1.0 / 0.45
+     - 1
+     - NOR pull-down, gate EN
+
+The NOR has the sizes of the corpus netlist hv_nor2, with one finger in each NMOS. The two
+series PMOS of 3.0 um against one NMOS of 1.0 um balance the edges that EN causes, and the
+inverter's 1.5 um PMOS against its 0.6 um NMOS balances those that A causes. The extracted cell
+at tt, with a 0.2 ns input transition and 7.5 fF on Y, rises 192 ps and falls 186 ps after A, and
+rises 105 ps and falls 109 ps after EN (``lib/mishift_tt.lib`` of this commit).
+
+XMPY1 is written as two parallel single-finger devices, which lvs merges into one. The chain
+finder then places them on either side of XMPY2, and the PMOS band is one chain of six contact
+columns on ``an``, VDDH, ``yp``, Y, ``yp`` and VDDH. As one two-finger device XMPY1 left ``yp`` at
+both of its own ends and needed a second chain, which made the cell 15 sites wide. The cell is
+drawn without an order file, 13 sites wide (6.24 um), and its outline is 47.17 um2, the figure
+mishift_isolo_1.area_um2 of signoff's lvs check in the run of this commit.

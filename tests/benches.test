@@ -1,5 +1,5 @@
 source [file join [file dirname [file normalize [info script]]] common.tcl]
-foreach script {bench vmin worst soa vmin_report keepers delay} {
+foreach script {bench vmin worst soa vmin_report keepers delay tap} {
     source [file join $root benches $script.tcl]
 }
 
@@ -316,6 +316,28 @@ test delay-run {the worst delay at tt is printed in ns with the edge that gave i
     list [string equal $which "worst of els_tpd_50f_ns is $edge"] \
         [string equal $figure "els_tpd_50f_ns = [format %.6g [expr {max($rise, $fall) * 1e9}]]"]
 } -result {1 1}
+
+# tap
+
+test tap-current-hand {a tap with 1 Gohm on VDDH and 1.2 Gohm on VDDL draws 3.3 nA plus 1 nA} -body {
+    set folder [file join $scratch tap]
+    file mkdir $folder
+    set header [bench::header [file join $folder header.spice] tt 3.3 1.2 25]
+    set line [lindex [tap::run [file join $cases tap_resistors.spice] $header $folder 3.3 1.2] 0]
+    regexp {^tap_idd_na = (\S+)$} $line -> value
+    expr {abs($value - 4.3) < 0.001}
+} -result 1
+
+test tap-ports {a tap netlist without the VDDL port is refused} -body {
+    set folder [file join $scratch tap_ports]
+    file mkdir $folder
+    set header [bench::header [file join $folder header.spice] tt 3.3 1.2 25]
+    tap::run [file join $cases tap_two_ports.spice] $header $folder 3.3 1.2
+} -returnCodes error -match glob -result {*not VDDH, VDDL and VSS*}
+
+test tap-no-netlist {a missing netlist is refused} -body {
+    tap::run [file join $cases no_such_tap.spice] header $scratch 3.3 1.2
+} -returnCodes error -match glob -result {*cannot read*}
 
 file delete -force {*}[glob -nocomplain -directory $scratch *]
 cleanupTests

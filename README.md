@@ -11,8 +11,9 @@ VDDH (`sg13_hv_*` devices) over a common VSS.
 
 | Cell | Function | Status |
 |---|---|---|
-| mishift_lsup_1 | Y = A, conventional cross-coupled level shifter, A on VDDL, Y on VDDH | drawn |
-| mishift_els_1 | Y = A & !EN, enable level shifter with a modified Wilson mirror, A on VDDL, EN and Y on VDDH | drawn |
+| mishift_lsup_1 | Y = A, conventional cross-coupled level shifter, A on VDDL, Y on VDDH | drawn, characterised |
+| mishift_els_1 | Y = A & !EN, enable level shifter with a modified Wilson mirror, A on VDDL, EN and Y on VDDH | drawn, characterised |
+| mishift_isolo_1 | Y = A & !EN, clamp-low isolation, A, EN and Y on VDDH | drawn, characterised |
 | mishift_tap_1 | substrate and well ties, row end | drawn |
 
 The cells still to come are listed in `signoff/pending`.
@@ -21,16 +22,19 @@ The cells still to come are listed in `signoff/pending`.
 
 On a fresh machine with the tools below:
 
-    make          # draws every cell into build/gds, build/lef and build/mag
-    make test     # draws, runs the unit tests, the stacking check, the corpus and signoff
+    make          # draws every cell, then characterises it into build/lib and build/verilog
+    make test     # draws, characterises, runs the unit tests, the stacking check, the corpus and signoff
 
-`make test` runs its stages in turn and prints the time of each beside its budget on 2 cores: build, unit-tests, stacking
+`make test` runs its stages in turn and prints the time of each beside its budget on 2 cores: build
+(`make all`, the layouts and LEF), characterisation (`make char`, the Liberty and Verilog models), unit-tests, stacking
 (`make stacking`, the kit's DRC deck on every pair of cells in rows that share a rail, at every
 site offset, or on the cells that `STACKED` names), corpus (`make corpus`, signoff's drc and lvs on the netlists of
 `tests/cases/corpus`, followed by the count that passed both) and signoff. It stops at the first stage that fails. signoff's run exits 0
 on SIGNOFF OPEN as well as on SIGNOFF PASS, so the last line of its output must be read.
 
-`make lef` copies the rebuilt LEF views into `lef/`, where they are committed. The report
+`make lef` copies the rebuilt LEF views into `lef/`, and `make views` copies them with the
+Liberty and Verilog models into `lef/`, `lib/` and `verilog/`, where they are committed.
+`make char` runs one ngspice job per core (`JOBS` sets another number). The report
 targets run the benches outside signoff:
 
 | Target | Result | Contents |
@@ -54,12 +58,13 @@ Every report names the commit it was made on.
 | Magic 8.3 | drawing and the LEF and GDS writers |
 | KLayout with its Python module (`$PYTHON_EXE`) | the finishing step |
 | Tcl 8.6 with tcllib | the synthesiser's rule reader and the unit tests |
-| ngspice | the benches of the specification and the sizing runs |
+| ngspice | the characteriser, the benches of the specification and the sizing runs |
 | GNU make, timeout (coreutils) and patch | the build, the time-out on Magic, signoff's planted faults |
 | signoff | the project's sign-off |
 
 `signoff run signoff/mishift.toml` is the sign-off of the library: DRC, LVS, extraction, LEF,
-abutment and originality of every cell, and the specification's rows. Only a run whose last line
+abutment and originality of every cell, the Liberty and Verilog models against fresh ngspice runs,
+and the specification's rows. Only a run whose last line
 reads SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has every failure listed in
 `signoff/pending`, which also lists every part of the plan that is not built yet.
 
@@ -69,10 +74,11 @@ reads SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has every fail
 |---|---|
 | mishift/ | the synthesiser, its driver `mishift/draw` and the finishing step |
 | cells/ | schematics, which are both the synthesiser's input and the LVS reference |
-| benches/ | the shared bench library `bench.tcl` (corners, models, the ngspice runner, numbers, subcircuits, ports and the input edge), the Tcl commands of signoff's benches (vmin, delay, static, isolation, resume, soa) and the sizing and report scripts |
+| benches/ | the shared bench library `bench.tcl` (corners, models, the ngspice runner, numbers, subcircuits, ports and the input edge), the Tcl commands of signoff's benches (vmin, delay, static, isolation, resume, soa, tap) and the sizing and report scripts |
 | reports/ | short reports of bench runs |
 | scripts/ | the stage timer and the corpus count |
-| lef/ | the committed LEF views |
+| char/ | the characteriser, and the Liberty and Verilog writers |
+| lef/, lib/, verilog/ | the committed LEF, Liberty and Verilog views, each written by its generator |
 | signoff/ | the signoff configurations of the library, the corpus and the kit cell, the locked limits and the pending list |
 | doc/ | the reference manual and the design review |
 | tests/ | unit tests, their cases and fixtures |
