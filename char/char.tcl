@@ -384,6 +384,22 @@ proc char::arc_tables {cell pin sense sides points corner} {
     set second [expr {$sense eq "positive_unate" ? "fall" : "rise"}]
     set edges [list 1 $first 2 $second]
 
+    variable start_ns
+    for {set side 0} {$side < [llength $sides]} {incr side} {
+        for {set row 0} {$row < [llength $transitions]} {incr row} {
+            set ramp [ramp [lindex $transitions $row]]
+            for {set column 0} {$column < [llength $loads]} {incr column} {
+                set figures [dict get $points [list $side $row $column]]
+                set t2 [dict get $figures t2]
+                foreach {edge start end} [list 1 [expr {$start_ns * 1e-9}] $t2 2 $t2 [dict get $figures t3]] {
+                    if {![fits $start $ramp [dict get $figures d$edge] [dict get $figures s$edge] $end]} {
+                        error "char: at point $side $row $column the output of edge $edge settles after its window"
+                    }
+                }
+            }
+        }
+    }
+
     set tables {}
     foreach {edge direction} $edges {
         foreach kind {delay slew energy_vddh energy_vddl} {
@@ -417,6 +433,12 @@ proc char::arc_tables {cell pin sense sides points corner} {
         dict set tables capacitance $direction [lindex [worst $series] 0]
     }
     return $tables
+}
+
+# whether an output edge has ended within its window: its 50% point lies
+# DELAY after the input's, and its last threshold less than SLEW after that
+proc char::fits {start ramp delay slew end} {
+    return [expr {$start + $ramp / 2.0 + $delay + $slew < $end}]
 }
 
 # one figure of one point in Liberty's units

@@ -26,6 +26,7 @@ proc collect {pipe} {
     set failed [catch {close $pipe} message]
     dict unset running $pipe
     set seconds [expr {([clock milliseconds] - $began) / 1000.0}]
+    dict incr ::corner_seconds [lindex $job 2] [expr {round($seconds)}]
     if {$failed} {
         lappend failures "$job: [string trim $output]"
         puts "char: $job failed after [format %.0f $seconds] s"
@@ -52,6 +53,7 @@ proc main {arguments} {
     }
 
     set running {}
+    set ::corner_seconds {}
     set finished 0
     set failures {}
     set waiting [char::jobs $cells $corners]
@@ -71,6 +73,9 @@ proc main {arguments} {
         set path [file join $char::root build lib mishift_$corner.lib]
         bench::write_file $path [liberty::library $corner $cells]
         puts "char: wrote $path"
+    }
+    dict for {corner seconds} $::corner_seconds {
+        puts "char: corner $corner took $seconds s of job time"
     }
     puts "char: [format %.0f [expr {([clock milliseconds] - $began) / 1000.0}]] s with $jobs jobs"
 }

@@ -15,7 +15,9 @@ to 51 come from a review of that change by one reviewer who had only the require
 and the changed cell, manual sections and order file, with probes on the schematic. Findings 52
 to 56 and 60 were found while the off state and the current benches of mishift_els_1 were repaired, and
 findings 57 to 59 come from a review of that circuit change by one reviewer who had only the
-requirements, the plan and the changed cell, with probes on the schematic. A cover that names
+requirements, the plan and the changed cell, with probes on the schematic. Findings 61 to 66
+were found while mishift_isolo_1, the characteriser and the Liberty and Verilog writers were
+built and run against signoff's logic, liberty and arcs checks. A cover that names
 a ``signoff/pending`` row is not built yet.
 
 .. list-table::
@@ -528,9 +530,10 @@ a ``signoff/pending`` row is not built yet.
        delay at 50 fF grew from 0.31 to 0.82 ns at tt, 0.46 to 1.38 ns at ss and 0.22 to
        0.55 ns at ff, and depends on VDDL (1.65 ns at ss with VDDL at 0.95 V). No row bounds it.
      - low
-     - None. ``doc/els.rst`` gives the figures. The EN arcs of the Liberty views come from the
-       characteriser, which is not built yet.
-     - ``plan:view:liberty`` in ``signoff/pending``; the resume bench's histories in which EN
+     - None. ``doc/els.rst`` gives the figures, and the Liberty views time the EN arc as
+       characterised (extracted, 0.2 ns and 50 fF: 1.02 ns at tt, 1.76 ns at ss and 0.67 ns at
+       ff in the files of the commit that added them).
+     - signoff's arcs check on the EN to Y tables; the resume bench's histories in which EN
        falls with A high.
    * - 59
      - The change costs a little delay and lowest working VDDL: on the schematic the A to Y
@@ -551,3 +554,52 @@ a ``signoff/pending`` row is not built yet.
        reads. 1 fA is a ten-millionth of the 100 nA limit.
      - ``tests/histories.test`` (settle-abstol-inside, settle-abstol-past); the isolation rows
        at -40 C.
+   * - 61
+     - The first Liberty leakage counted the VDDH and VDDL sources only. signoff's arcs check
+       counts every source, and the gate current of a high A is drawn from the driving cell: at
+       ff the A-high state of mishift_lsup_1 read 55 pW in Liberty against 236 pW in ngspice,
+       and the check still passed it.
+     - medium
+     - A high input's gate current counts with the input's own supply in each leakage state,
+       and the totals now equal signoff's figures (136.8 pW at tt for that state).
+     - ``tests/char.test`` (char-states-input-current); signoff's arcs check, leakage items.
+   * - 62
+     - The VDDH current of mishift_els_1 decays roughly as 1/t after an edge, and was still
+       4.6 uA at the end of a 3 ns window after A fell (tt). An energy figure therefore depends
+       on where its window ends, and the settled current at that time is no leakage.
+     - low
+     - Each window ends 1.25 times the arc's largest delay plus transition, plus 0.2 ns, after
+       its edge, and the leakage subtracted is the operating point of the state after the edge.
+       The tail past the window is not in the files. signoff's energy figure agreed within 1%
+       (1223 against 1219 fJ at tt).
+     - signoff's arcs check, energy items.
+   * - 63
+     - A window sized from the slowest grid point is too short for any point that is slower,
+       and the measures can still succeed on a delayed copy of the input, so the delay is read
+       but the energy windows overlap.
+     - medium
+     - Each edge of each point must end within its window, by the input's 50% point plus the
+       delay plus the transition, or the job fails.
+     - ``tests/char.test`` (char-window-inside, char-window-past).
+   * - 64
+     - Input pins carry no internal power, so the energy of an input edge that leaves the
+       output where it is (EN while A is low, which switches ``enb`` and the holders of
+       mishift_els_1) is missing from power analysis.
+     - low
+     - None yet. ``doc/mishift.rst`` (Characterisation) states it.
+     - None.
+   * - 65
+     - A netlist fault that moves MN2's drain onto a net of its own cannot be built, because
+       mishift refuses a net that leads nowhere.
+     - low
+     - The patch ties MN2's drain to VSS, its own source, which leaves ``mo`` with no pull-down
+       while EN is low, as design review finding 3 asks.
+     - signoff's faults check, els_mirror_cut_netlist (caught by logic).
+   * - 66
+     - The pin capacitance is read at one point (0.2 ns, 7.5 fF). On A of mishift_els_1 the
+       charge over swing ranged from 7.7 to 13.4 fF over the edges and points that signoff
+       simulated at tt, and the file gives 13.2 fF.
+     - low
+     - None needed. rise_capacitance and fall_capacitance are given apart, and signoff's check
+       passes each within its factor.
+     - signoff's arcs check, capacitance items.

@@ -78,8 +78,19 @@ Views
      - ``build/lef/mishift_site.lef``
      - ``views.tcl``, because Magic's LEF writer writes no SITE
 
-``make lef`` copies the LEF views into ``lef/``, where they are committed. signoff's rebuilt
-check compares the two.
+   * - extracted netlist
+     - ``build/extracted/CELL.spice``
+     - ``signoff extract``
+   * - Liberty
+     - ``build/lib/mishift_CORNER.lib``
+     - ``char/liberty.tcl``
+   * - Verilog
+     - ``build/verilog/CELL.v``
+     - ``char/verilog.tcl``, from the tt Liberty
+
+``make lef`` copies the LEF views into ``lef/``, and ``make views`` copies the LEF, Liberty and
+Verilog views into ``lef/``, ``lib/`` and ``verilog/``, where they are committed. signoff's rebuilt
+check compares each committed view with the one just built, the Liberty figures within 1%.
 
 Steps
 -----
@@ -381,6 +392,84 @@ mishift_tap_1 as their tap, and prints how many passed both (``scripts/corpus_co
 In the run of this commit 18 of the 19 corpus netlists passed drc and lvs. els_holders_left fails
 drc, because the router leaves two Via1 of one net closer than V1.b. A netlist that does not
 draw clean stays in the corpus with a row in ``signoff/pending``.
+
+Characterisation
+----------------
+
+``make char`` extracts every cell with ``signoff extract`` and characterises the netlists that it
+writes, which are the ones signoff's arcs check simulates again. ``char/characterise.tcl`` runs
+one ngspice job per arc, cell and corner and one per cell and corner for the leakage states, as
+many at once as ``JOBS`` (the number of cores unless set), each with one thread in its own folder
+under ``build/char/CORNER/CELL``. It then writes ``build/lib/mishift_CORNER.lib`` for tt, ss and ff,
+and ``char/verilog.tcl`` writes the Verilog models from the tt Liberty. The cells, the supply of
+each pin, the function and the level-shifter and isolation attributes are listed in
+``char/cells.tcl``. The arcs are found from the function: for each input, the levels of the other
+inputs at which it moves the output, and the sense with which it does. A pin that moves the
+output both ways is refused.
+
+.. list-table:: Characterisation grid and thresholds
+   :header-rows: 1
+
+   * - Quantity
+     - Value
+   * - input transition, 20% to 80%
+     - 0.05, 0.2, 0.5, 1.0 and 2.0 ns, a straight ramp of 1/0.6 of that from rail to rail
+   * - output load
+     - 0.365, 2, 7.5, 20 and 50 fF
+   * - delay
+     - from 50% of the input pin's own supply to 50% of VDDH
+   * - transition
+     - 20% to 80% of VDDH
+   * - time step
+     - at most 10 ps
+
+An arc's deck loads the models once. It first runs the slowest point (2.0 ns and 50 fF) with 40 ns
+after each edge, and sizes the window after each edge of every grid point from what it measured,
+1.25 times the larger delay plus the larger transition, plus 0.2 ns. Each point is then set with
+``alterparam`` and ``reset`` and holds a rising and a falling input edge. A measure that fails, a
+point missing from the log or a figure that is no number fails the job, and a failed job fails
+``make char``. Where more than one state of the other inputs lets a pin move the output, each is
+simulated and each table takes the slowest at every point. Every arc of the present cells has one
+such state.
+
+.. list-table:: Figures of the Liberty files
+   :header-rows: 1
+
+   * - Figure
+     - How it is taken
+   * - cell_rise, cell_fall, rise_transition, fall_transition
+     - the grid above, by the output's edge
+   * - rise_power, fall_power
+     - the charge each supply delivered from the input edge to the end of its window, times
+       the supply's voltage, less the leakage of the state after the edge over the window, and,
+       for a rising output, less the load's C times VDDH squared; one group for each supply that
+       a pin of the cell is on
+   * - pin capacitance
+     - the charge into the pin over each input edge divided by the pin's own swing, at 0.2 ns and
+       7.5 fF; ``capacitance`` is the mean of the rising and falling figures
+   * - leakage_power
+     - an operating point in every state of the inputs, for each supply; a high input's gate
+       current counts with the input's own supply, which feeds the driving cell
+   * - cell_leakage_power
+     - the mean over the states of the sum over the supplies
+
+Each Liberty file has pg_pin groups for VDDH, VDDL and VSS with a voltage_map, and
+related_power_pin and related_ground_pin on every signal pin. The shifters carry
+is_level_shifter, level_shifter_type LH, input_voltage_range (1.08 V to 1.32 V) and
+output_voltage_range (3.0 V to 3.6 V), with level_shifter_data_pin on A. mishift_isolo_1 and
+mishift_els_1 carry is_isolation_cell, with isolation_cell_enable_pin on EN and
+isolation_cell_data_pin on A, and mishift_els_1 also level_shifter_enable_pin on EN.
+mishift_tap_1 has area and supply pins only, and is dont_use. Input pins carry no internal
+power of their own, so the energy of an input edge that leaves the output where it is (EN while
+A is low) is not in the files.
+
+Each Verilog model has its supply ports inside ```ifdef USE_POWER_PINS``, the function as an
+``assign``, and a specify delay for each arc, the tt Liberty's cell_rise and cell_fall at 0.2 ns
+and 7.5 fF.
+
+signoff's logic and arcs checks simulate the extracted cells again at tt, ss and ff. On
+mishift_tap_1, which has no logic, the bench ``tap`` (``benches/tap.tcl``) stands in for them
+with the row tap_current, at most 1 nA from VDDH and VDDL together at an operating point.
 
 Cells
 -----

@@ -31,6 +31,14 @@ test char-worst-garbled {a value that is no number is refused} -body {
     char::worst {{1.0 nan2}}
 } -returnCodes error -match glob -result {*not a number*}
 
+test char-window-inside {an output edge that ends 1 ps before its window does fits} -body {
+    char::fits 0.1e-9 0.5e-9 1e-9 0.3e-9 1.651e-9
+} -result 1
+
+test char-window-past {an output edge that ends 1 ps after its window does not} -body {
+    char::fits 0.1e-9 0.5e-9 1e-9 0.3e-9 1.649e-9
+} -result 0
+
 # a log with every point and both leakage lines of one side state
 proc full_log {} {
     set lines {"leak 0 0 -1e-12 -2e-12" "leak 0 1 -1e-12 -2e-12"}
@@ -70,6 +78,13 @@ test char-points-twice {a point given twice fails} -body {
 test char-result-missing {a job that left no result fails} -body {
     char::result nokit char_delay_line A
 } -returnCodes error -match glob -result {*no result*}
+
+# VDDH 1 nA and VDDL 2 nA in both states, and 3 nA of gate current into A
+# when it is high, which the driving cell's VDDL supplies
+test char-states-input-current {a high input's gate current counts with its own supply} -body {
+    set states [char::read_states "state 0 -1e-9 -2e-9 0\nstate 1 -1e-9 -2e-9 -3e-9" char_delay_line [char::corner tt]]
+    lmap state $states {lmap value [lrange $state 1 2] {format %.3g [expr {$value * 1e9}]}}
+} -result {{3.3 2.4} {3.3 6}}
 
 test char-states-garbled {a leakage state with a current that is no number fails} -body {
     char::read_states "state 0 -1e-12 -2e-12 x\nstate 1 -1e-12 -2e-12 -3e-12" char_delay_line [char::corner tt]
