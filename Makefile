@@ -14,7 +14,7 @@ BUILT_LIB := $(CORNERS:%=build/lib/mishift_%.lib)
 CHAR := char/char.tcl char/cells.tcl char/job.tcl char/characterise.tcl char/liberty.tcl benches/bench.tcl \
 	signoff/mishift.limits.toml
 
-.PHONY: library all lef char views test stacking corpus report-lsup report-parasitics report-keepers report-vmin clean
+.PHONY: library all lef char views test stacking corpus report-lsup report-parasitics report-keepers report-vmin report-char clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -103,6 +103,11 @@ report-vmin: all
 	signoff extract signoff/mishift.toml mishift_els_1 mishift_lsup_1
 	signoff extract signoff/kit.toml sg13g2_LevelUp
 	tclsh benches/vmin_report.tcl
+
+# the shifters' characterised figures beside the kit's sg13g2_LevelUp
+report-char: char
+	signoff extract signoff/kit.toml sg13g2_LevelUp
+	tclsh char/compare.tcl
 
 clean:
 	rm -rf build

@@ -171,6 +171,15 @@ proc char::ports {netlist cell} {
     error "char: $netlist has no subcircuit $cell"
 }
 
+# the bench node of each port; a cell may name its own ports
+proc char::wired {cell} {
+    set description [char::cell $cell]
+    if {[dict exists $description nodes]} {
+        return [dict merge $bench::wired [dict get $description nodes]]
+    }
+    return $bench::wired
+}
+
 proc char::level_param {pin} {
     return "level_[string tolower $pin]"
 }
@@ -200,9 +209,10 @@ proc char::arc_deck {cell pin sense sides corner header netlist} {
 
     set output [dict get [cell $cell] output]
     set ports [ports $netlist $cell]
-    set nodes [bench::nodes $ports]
-    set node [dict get $bench::wired $pin]
-    set out [dict get $bench::wired $output]
+    set wired [wired $cell]
+    set nodes [bench::nodes $ports $wired]
+    set node [dict get $wired $pin]
+    set out [dict get $wired $output]
     set vdd [dict get $corner vdd]
     set in_half [expr {[swing_volts $cell $pin $corner] / 2.0}]
     set out_half [expr {$vdd / 2.0}]
@@ -223,7 +233,7 @@ proc char::arc_deck {cell pin sense sides corner header netlist} {
     foreach {other level} [lindex $sides 0] {
         set param [level_param $other]
         lappend lines ".param $param=0" \
-            "v[string tolower $other] [dict get $bench::wired $other] 0 \{$param * [swing $cell $other]\}"
+            "v[string tolower $other] [dict get $wired $other] 0 \{$param * [swing $cell $other]\}"
     }
     lappend lines ".control"
 
@@ -477,15 +487,16 @@ proc char::point_value {kind edge direction figures leak load vdd vddl} {
 
 proc char::states_deck {cell corner header netlist} {
     set ports [ports $netlist $cell]
+    set wired [wired $cell]
     set lines [list "* $cell leakage at [dict get $corner name]" \
         ".include \"$header\"" ".include \"$netlist\"" \
         "vvddh vddh 0 \{vdd\}" "vvddl vddl 0 \{vddl\}" \
-        "x1 [bench::nodes $ports] $cell"]
+        "x1 [bench::nodes $ports $wired] $cell"]
     set inputs [inputs $cell]
     foreach pin $inputs {
         set param [level_param $pin]
         lappend lines ".param $param=0" \
-            "v[string tolower $pin] [dict get $bench::wired $pin] 0 \{$param * [swing $cell $pin]\}"
+            "v[string tolower $pin] [dict get $wired $pin] 0 \{$param * [swing $cell $pin]\}"
     }
     lappend lines ".control"
     set index 0
@@ -583,14 +594,19 @@ proc char::run_arc {cell corner_name pin} {
     bench::write_file [file join $folder tables.txt] $result\n
 }
 
-proc char::run_states {cell corner_name} {
-    set corner [corner $corner_name]
-    set folder [folder $corner_name $cell states]
+# the leakage states of a cell, simulated in FOLDER
+proc char::states {cell corner netlist folder} {
     file delete -force $folder
     set header [bench::header [file join $folder header.spice] [dict get $corner process] \
         [dict get $corner vdd] [dict get $corner vddl] [dict get $corner temp]]
-    set log [bench::simulate [file join $folder states.sp] [states_deck $cell $corner $header [netlist $cell]]]
-    bench::write_file [file join $folder states.txt] [list states [read_states $log $cell $corner]]\n
+    set log [bench::simulate [file join $folder states.sp] [states_deck $cell $corner $header $netlist]]
+    return [list states [read_states $log $cell $corner]]
+}
+
+proc char::run_states {cell corner_name} {
+    set folder [folder $corner_name $cell states]
+    set result [states $cell [corner $corner_name] [netlist $cell] $folder]
+    bench::write_file [file join $folder states.txt] $result\n
 }
 
 # what a finished job left, or an error
