@@ -42,6 +42,7 @@ targets run the benches outside signoff:
 | `make report-lsup` | `reports/lsup_size.md` | sizing runs of the schematic of mishift_lsup_1 |
 | `make report-parasitics` | printed, for `reports/parasitics.md` | delays of mishift_lsup_1 and the kit's sg13g2_LevelUp on their schematics and on the netlists that `signoff extract` writes (`signoff/kit.toml` names the kit cell), and the wiring capacitance of the cross-coupled pair |
 | `make report-keepers` | `reports/els_keepers.md` | keeper length of mishift_els_1 against its lowest working VDDL and static current |
+| `make report-char` | `reports/char_compare.md` | characterised A to Y delays, energy, pin capacitance and leakage of both extracted shifters beside the kit's sg13g2_LevelUp, run through the same characteriser at tt, ss and ff |
 | `make report-vmin` | `reports/vmin_corners.md` | lowest working VDDL of both extracted shifters and the kit's sg13g2_LevelUp at the signoff corners and at sf and fs at -40 C |
 
 The report scripts take the signoff corners from `signoff/mishift.limits.toml`, drive A with the
