@@ -56,9 +56,8 @@ a ``signoff/pending`` row is not built yet.
      - The netlist cut disconnects MN2's drain from mo, and every fault's build reruns mishift.
      - The layout faults ``els_pins_exchanged_layout`` and ``els_mirror_cut_layout`` in
        ``signoff/mishift.toml``, each rebuilding the cell and failing lvs in signoff's faults
-       check. The netlist faults are ``plan:fault:els-pins-exchanged-netlist`` and
-       ``plan:fault:els-mirror-cut-netlist``, which wait for the Verilog models that logic
-       needs.
+       check. The netlist faults ``els_pins_exchanged_netlist`` and ``els_mirror_cut_netlist``
+       patch the schematic, rebuild the cell and fail logic.
    * - 4
      - The down-shifter put VDDH on thin-oxide gates.
      - high
