@@ -1,10 +1,7 @@
-# the cells that the characteriser writes into Liberty, with the supply of
-# each signal pin and the power-intent attributes of the cell
-#
-# function: of the output, in Liberty's operators, which Tcl's expr also reads
-# pins: each signal pin and the supply its level follows
-# shifter: input and output voltage ranges of a level shifter, in V
-# enable: the pin that clamps the output of an isolation cell
+# the cells that the characteriser writes into Liberty, the supply that each
+# signal pin follows and the level-shifter and isolation attributes
+# The function uses Liberty's operators, which Tcl's expr also reads. shifter
+# gives the type and the input and output voltage ranges in V.
 
 namespace eval char {
     variable cells {
