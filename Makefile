@@ -14,7 +14,7 @@ BUILT_LIB := $(CORNERS:%=build/lib/mishift_%.lib)
 CHAR := char/char.tcl char/cells.tcl char/job.tcl char/characterise.tcl char/liberty.tcl benches/bench.tcl \
 	signoff/mishift.limits.toml
 
-.PHONY: library all lef char views test stacking corpus report-lsup report-parasitics report-keepers report-vmin report-char clean
+.PHONY: library all lef char views test stacking stacking-full stacking-compare corpus report-lsup report-parasitics report-keepers report-vmin report-char clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -70,17 +70,30 @@ test:
 	@$(STAGE) corpus 120 $(MAKE) --no-print-directory corpus
 	@$(STAGE) signoff 1500 signoff run signoff/mishift.toml
 
-# every pair of cells in rows that share a rail, at every site offset, or of
-# the cells in STACKED
+# rows that share a VSS rail, laid where the bands of the cells in STACKED
+# can meet
 STACKED ?= $(CELLS)
 stacking: all
-	$(PYTHON_EXE) tests/stacking.py build/stacking mishift_tap_1 $(STACKED)
+	$(PYTHON_EXE) tests/bands.py build/stacking mishift_tap_1 $(STACKED)
 
-# netlists that exercise the synthesiser, through the kit's DRC and LVS
+# every ordered pair of the cells at every site offset, which costs the
+# square of the library and stays out of CI
+stacking-full: all
+	$(PYTHON_EXE) tests/stacking.py build/stacking-full mishift_tap_1 $(STACKED)
+
+# both checks side by side on the library, each corpus cell with a band and
+# the planted cases, into reports/stacking_compare.md
+PLANTED := tests/faults/pocket_opening_through_edge.patch
+stacking-compare: all
+	-@$(MAKE) --no-print-directory -k -j $(JOBS) $(CORPUS:%=build/corpus/gds/%.gds)
+	$(PYTHON_EXE) tests/stacking_report.py build/stacking-compare mishift_tap_1 "$(CELLS)" $(PLANTED)
+
+# netlists that exercise the synthesiser, through the kit's DRC and LVS,
+# drawn with one Magic process a core
 # A netlist that mishift cannot draw leaves no layout, which signoff fails
 # unless signoff/pending lists it.
 corpus: build/gds/mishift_tap_1.gds
-	-@$(MAKE) --no-print-directory -k $(CORPUS:%=build/corpus/gds/%.gds)
+	-@$(MAKE) --no-print-directory -k -j $(JOBS) $(CORPUS:%=build/corpus/gds/%.gds)
 	@status=0; signoff run signoff/corpus.toml --only drc,lvs || status=$$?; \
 	tclsh scripts/corpus_count.tcl signoff/corpus.toml build/signoff/corpus/report.json || status=1; \
 	exit $$status

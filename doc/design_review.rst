@@ -17,7 +17,8 @@ to 56 and 60 were found while the off state and the current benches of mishift_e
 findings 57 to 59 come from a review of that circuit change by one reviewer who had only the
 requirements, the plan and the changed cell, with probes on the schematic. Findings 61 to 66
 were found while mishift_isolo_1, the characteriser and the Liberty and Verilog writers were
-built and run against signoff's logic, liberty and arcs checks. A cover that names
+built and run against signoff's logic, liberty and arcs checks. Findings 67 to 73 were found
+while the band check replaced the full stacking check in CI. A cover that names
 a ``signoff/pending`` row is not built yet.
 
 .. list-table::
@@ -602,3 +603,62 @@ a ``signoff/pending`` row is not built yet.
      - None needed. rise_capacitance and fall_capacitance are given apart, and signoff's check
        passes each within its factor.
      - signoff's arcs check, capacitance items.
+   * - 67
+     - Laying every ordered pair of cells at every site offset costs the square of the library:
+       1616 stacked pairs and 1446 s on 2 cores for the four cells after mishift_isolo_1 (CI of
+       186697f), against a 120 s budget, and hours for the thirteen cells of the plan.
+     - high
+     - ``make stacking`` runs the band check (``tests/bands.py``), which lays only the pieces
+       where two cells' pocket and implant bands can meet. The full check stays as
+       ``make stacking-full``, outside CI.
+     - The stacking stage's time in the CI log; ``reports/stacking_compare.md``.
+   * - 68
+     - The band check is sound only if cells differ near a shared rail in nothing but their
+       pocket and implant layers. Bands that held device layers would never group.
+     - high
+     - The template's numbers prove the device layers across a shared rail, because
+       ``template::check`` covers every cell flipped across either rail. Bands are taken on
+       NWell, pSD, nSD and ThickGateOx within d of the rail, as differences from a row of the
+       filler, and d is the largest distance among those layers' rules in the kit's rule file.
+       The groups are found from the built GDS on every run.
+     - ``tests/bands.test`` (a well one grid step inside and one outside d, bands that differ by
+       one shape in both orders, a band moved by whole sites, a missing or unreadable GDS or
+       LEF, a missing rule file); the side-by-side runs in ``reports/stacking_compare.md``.
+   * - 69
+     - A group never laid against itself misses the pocket opening through the lower edge,
+       whose markers all come from mishift_lsup_1 over a flipped mishift_lsup_1.
+     - high
+     - Every group is laid against itself and every other group, plain included, in both
+       mirrors, at every offset where the bands come within d.
+     - ``tests/bands.test`` (bands-self, bands-plain-rows); the fault
+       pocket_opening_through_edge, whose command now stacks every cell.
+   * - 70
+     - Cutting a piece makes errors of its own. Clipped at the cut, the library's pieces gave
+       7424 markers outside the counting windows, and reading them into one report took about a
+       minute of the run.
+     - medium
+     - Each piece takes every shape that touches its cut whole, which left 60 markers outside
+       the windows, and only markers within d of the rail and within d of a band count.
+     - ``tests/bands.test`` (bands-window, one grid step inside and outside); the side-by-side
+       runs.
+   * - 71
+     - The kit's DRC runner drops its extra rules, which hold TGO.a and TGO.e, whenever tables
+       are named. A band check run on five named tables found the planted pocket fault at 3 of
+       the 10 places where the full check found it.
+     - high
+     - The band check runs every front-end table and the extra rules, as the full check does.
+     - The planted case pocket_opening_through_edge in ``reports/stacking_compare.md``.
+   * - 72
+     - A contact cut away from its Metal1 fails the enclosure rules, and the deck's start-up on
+       every table costs about 50 s on 2 cores whatever the layout.
+     - medium
+     - Pieces hold only Activ, GatPoly, nSD, pSD, NWell, ThickGateOx and PWell. Contacts and
+       metal across a shared rail are the template's, and the metal rules are left to signoff.
+       On 2 cores the library's band check with the planted pocket fault took 86 s.
+     - The stacking stage's time in the CI log; the side-by-side runs.
+   * - 73
+     - Rows that share the VDDH rail are laid by neither stacking check.
+     - low
+     - None yet. No pocket lies near that rail, and its implants end at the heights that the
+       template sets, which ``template::check`` proves for a cell against itself flipped.
+     - ``plan:stacking:vddh-rail`` in ``signoff/pending``.

@@ -6,8 +6,9 @@ pair of the given cells, the upper one flipped across the shared VSS rail and
 either way round, at each site offset, and runs the kit's DRC deck on it.
 
 usage: $PYTHON_EXE tests/stacking.py RUN_DIR FILLER CELL [CELL ...]
-with build/gds/CELL.gds and lef/CELL.lef, run from the project's root; rows
-are filled up to equal length with FILLER, a one-site cell
+run from the project's root, with CELL.gds in build/gds or build/corpus/gds
+and CELL.lef in lef or build/corpus/lef; rows are filled up to equal length
+with FILLER, a one-site cell
 """
 
 import glob
@@ -36,20 +37,37 @@ def outline(path):
     return size, site
 
 
+# the library's views first, then the corpus's
+GDS_FOLDERS = (os.path.join("build", "gds"), os.path.join("build", "corpus", "gds"))
+LEF_FOLDERS = ("lef", os.path.join("build", "corpus", "lef"))
+
+
+def find(folders, name):
+    for folder in folders:
+        path = os.path.join(folder, name)
+        if os.path.isfile(path):
+            return path
+    raise SystemExit(f"stacking: no {name} in {', '.join(folders)}")
+
+
 def read_cells(target, names):
     cells = []
     for name in names:
-        path = os.path.join("build", "gds", f"{name}.gds")
-        if not os.path.isfile(path):
-            raise SystemExit(f"stacking: no layout {path}")
+        path = find(GDS_FOLDERS, f"{name}.gds")
+        lef = find(LEF_FOLDERS, f"{name}.lef")
         source = db.Layout()
-        source.read(path)
+        try:
+            source.read(path)
+        except RuntimeError as error:
+            raise SystemExit(f"stacking: cannot read {path}: {error}")
         tops = source.top_cells()
         if len(tops) != 1:
             raise SystemExit(f"stacking: {path} has {len(tops)} top cells, not one")
+        if tops[0].name != name:
+            raise SystemExit(f"stacking: the top cell of {path} is {tops[0].name}, not {name}")
         cell = target.create_cell(tops[0].name)
         cell.copy_tree(tops[0])
-        (width, _), site = outline(os.path.join("lef", f"{name}.lef"))
+        (width, _), site = outline(lef)
         cells.append((cell, width, site))
     return cells
 
@@ -89,7 +107,7 @@ def lay(names, filler, gds):
                 move = db.Trans(db.Trans.M90, right, y) if mirrored else db.Trans(left, y)
             top.insert(db.CellInstArray(cells[name].cell_index(), move))
 
-    count = 0
+    placements = []
     for line, (lower, upper) in enumerate((a, b) for a in names for b in names):
         column = 0
         for mirrored in (False, True):
@@ -100,10 +118,24 @@ def lay(names, filler, gds):
                 length = max(base + widths[lower] // site, base + offset + widths[upper] // site) + 2
                 row([(base, lower, False)], begin, length, x, y, False)
                 row([(base + offset, upper, mirrored)], begin, length, x, y, True)
+                placements.append({"lower": lower, "upper": upper, "mirrored": mirrored, "offset": offset,
+                                   "origin": x + base * site, "rail": y, "column": column, "line": line,
+                                   "spacing": spacing})
                 column += 1
-                count += 1
     layout.write(gds)
-    return count
+    return placements
+
+
+def run_drc(gds, run_dir, top, tables=()):
+    """The kit's deck on the front-end layers, every table unless some are named."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SystemExit("stacking: PDK_ROOT is not set")
+    deck = os.path.join(root, "ihp-sg13g2", "libs.tech", "klayout", "tech", "drc", "run_drc.py")
+    command = [sys.executable, deck, f"--path={gds}", f"--run_dir={run_dir}", f"--topcell={top}", "--no_density",
+               "--no_beol", f"--mp={os.cpu_count() or 1}"] + [f"--table={table}" for table in tables]
+    with open(os.path.join(run_dir, "drc.log"), "w") as log:
+        return subprocess.run(command, stdout=log, stderr=subprocess.STDOUT).returncode
 
 
 def violations(run_dir):
@@ -128,17 +160,13 @@ def main(arguments):
     for stale in glob.glob(os.path.join(run_dir, "*.lyrdb")):
         os.remove(stale)
     gds = os.path.join(run_dir, "stacking.gds")
-    count = lay(list(dict.fromkeys(names + [filler])), filler, gds)
-    deck = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "tech", "drc", "run_drc.py")
-    command = [sys.executable, deck, f"--path={gds}", f"--run_dir={run_dir}", "--topcell=stacking", "--no_density",
-               "--no_beol", f"--mp={os.cpu_count() or 1}"]
-    with open(os.path.join(run_dir, "drc.log"), "w") as log:
-        result = subprocess.run(command, stdout=log, stderr=subprocess.STDOUT)
+    count = len(lay(list(dict.fromkeys(names + [filler])), filler, gds))
+    status = run_drc(gds, run_dir, "stacking")
     found = violations(run_dir)
     for name, number in sorted(found.items()):
         print(f"stacking: {number} of {name}")
     print(f"stacking: {count} stacked pairs, {sum(found.values())} violations")
-    if result.returncode and not found:
+    if status and not found:
         raise SystemExit(f"stacking: the DRC run failed, see {run_dir}/drc.log")
     return 1 if found else 0
 

@@ -15,7 +15,7 @@ tcltest::testConstraint built [file exists [file join $root build gds mishift_ta
 
 test stacking-no-layout {a cell with no layout fails before any DRC run} -body {
     stacking mishift_tap_1 case_nokit_cell
-} -match glob -result {1 {*stacking: no layout build/gds/case_nokit_cell.gds*}}
+} -match glob -result {1 {*stacking: no case_nokit_cell.gds in build/gds, build/corpus/gds*}}
 
 test stacking-filler-width {a filler wider than one site is refused} -constraints built -body {
     stacking mishift_lsup_1 mishift_tap_1
@@ -32,7 +32,7 @@ test stacking-no-lef {a layout with no LEF fails} -constraints built -body {
     set result [stacking mishift_tap_1 case_stacking_nolef]
     file delete $fake
     set result
-} -match glob -result {1 {*stacking: no LEF lef/case_stacking_nolef.lef*}}
+} -match glob -result {1 {*stacking: no case_stacking_nolef.lef in lef, build/corpus/lef*}}
 
 file delete -force {*}[glob -nocomplain -directory $scratch *]
 cleanupTests

@@ -27,8 +27,9 @@ On a fresh machine with the tools below:
 
 `make test` runs its stages in turn and prints the time of each beside its budget on 2 cores: build
 (`make all`, the layouts and LEF), characterisation (`make char`, the Liberty and Verilog models), unit-tests, stacking
-(`make stacking`, the kit's DRC deck on every pair of cells in rows that share a rail, at every
-site offset, or on the cells that `STACKED` names), corpus (`make corpus`, signoff's drc and lvs on the netlists of
+(`make stacking`, the kit's DRC deck on the pieces of rows that share a VSS rail where the
+pocket and implant bands of two cells can meet, at every site offset, for the cells that
+`STACKED` names), corpus (`make corpus`, signoff's drc and lvs on the netlists of
 `tests/cases/corpus`, followed by the count that passed both) and signoff. It stops at the first stage that fails. signoff's run exits 0
 on SIGNOFF OPEN as well as on SIGNOFF PASS, so the last line of its output must be read.
 
@@ -42,6 +43,8 @@ targets run the benches outside signoff:
 | `make report-lsup` | `reports/lsup_size.md` | sizing runs of the schematic of mishift_lsup_1 |
 | `make report-parasitics` | printed, for `reports/parasitics.md` | delays of mishift_lsup_1 and the kit's sg13g2_LevelUp on their schematics and on the netlists that `signoff extract` writes (`signoff/kit.toml` names the kit cell), and the wiring capacitance of the cross-coupled pair |
 | `make report-keepers` | `reports/els_keepers.md` | keeper length of mishift_els_1 against its lowest working VDDL and static current |
+| `make stacking-full` | printed | the kit's DRC deck on every ordered pair of cells at every site offset, the check that the band check replaced in CI |
+| `make stacking-compare` | `reports/stacking_compare.md` | the band check and the full check side by side on the library, each corpus cell with a band and the planted cases |
 | `make report-char` | `reports/char_compare.md` | characterised A to Y delays, energy, pin capacitance and leakage of both extracted shifters beside the kit's sg13g2_LevelUp, run through the same characteriser at tt, ss and ff |
 | `make report-vmin` | `reports/vmin_corners.md` | lowest working VDDL of both extracted shifters and the kit's sg13g2_LevelUp at the signoff corners and at sf and fs at -40 C |
 
