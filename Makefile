@@ -83,7 +83,8 @@ stacking-full: all
 
 # both checks side by side on the library, each corpus cell with a band and
 # the planted cases, into reports/stacking_compare.md
-PLANTED := tests/faults/pocket_opening_through_edge.patch
+PLANTED := tests/faults/pocket_opening_through_edge.patch tests/faults/pocket_opening_through_corner.sh \
+	tests/faults/oxide_past_lower_edge.sh
 stacking-compare: all
 	-@$(MAKE) --no-print-directory -k -j $(JOBS) $(CORPUS:%=build/corpus/gds/%.gds)
 	$(PYTHON_EXE) tests/stacking_report.py build/stacking-compare mishift_tap_1 "$(CELLS)" $(PLANTED)

@@ -28,11 +28,17 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import stacking  # noqa: E402
 
 KEY_LAYERS = {"NWell": (31, 0), "pSD": (14, 0), "nSD": (7, 0), "ThickGateOx": (44, 0)}
+
+# device layers, which the group key also holds within d of a band, so that
+# one cell stands for every cell of its group
+DEVICE_LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0)}
 KEY_RULES = ("NW", "pSD", "nSD", "TGO")
 PLAIN = "plain"
 
 # every table of the deck's front end; naming tables would also drop the
 # deck's extra rules, among them TGO.a and TGO.e
+# The pieces are flat, and the deck's flat mode took half the time of its
+# deep one on them.
 TABLES = ()
 
 # Pieces hold the diffusion, gate, implant and well layers only. Contacts and
@@ -83,6 +89,19 @@ class Library:
         if self.widths[filler] != self.site:
             raise SystemExit(f"bands: the filler {filler} must be one site wide")
         self.key = {name: self.layout.layer(*number) for name, number in KEY_LAYERS.items()}
+        self.devices = {name: self.layout.layer(*number) for name, number in DEVICE_LAYERS.items()}
+        self.check_filler()
+
+    def check_filler(self):
+        """A plain row stands for either mirror only if the filler equals its
+        own mirror image."""
+        cell = self.cells[self.filler]
+        width = self.widths[self.filler]
+        for name, layer in self.key.items():
+            drawn = db.Region(cell.begin_shapes_rec(layer)).merged()
+            mirrored = drawn.transformed(db.Trans(db.Trans.M90, width, 0)).merged()
+            if not (drawn ^ mirrored).is_empty():
+                raise SystemExit(f"bands: the filler {self.filler} is not its own mirror image on {name}")
 
     def row(self, target, entries, begin, end, x, y, flipped):
         """Cells at their site in one row, the rest filled with the filler;
@@ -125,6 +144,8 @@ def band(library, name, reach):
         filled = (db.Region(plain.begin_shapes_rec(layer)) & db.Region(window)).merged()
         differ += drawn ^ filled
         shapes[layer_name] = drawn
+    for layer_name, layer in library.devices.items():
+        shapes[layer_name] = (db.Region(work.begin_shapes_rec(layer)) & db.Region(window)).merged()
     layout.delete_cell(work.cell_index())
     layout.delete_cell(plain.cell_index())
     if differ.is_empty():
@@ -176,24 +197,37 @@ def upper_span(library, name, extent, offset, mirrored, base):
 
 
 def pieces(library, listed, reach):
-    """Every laid pair as (lower group, upper group, mirrored, offset); a plain
-    group is a row of the filler, so it is laid at one offset."""
+    """Every laid pair as (lower cell, upper cell, mirrored, offset, group,
+    own_lower): the cell that stands for each group with a band, in the lower
+    row, under every cell of the library flipped, in both mirrors, at every
+    site offset where the band comes within d of the other cell. Turned by
+    half a turn and mirrored, a pair with the band's cell above is one of
+    these, because the filler is its own mirror image. Two plain cells are the
+    template's."""
     site = library.site
+    reach_sites = math.ceil(reach / site) + 1
     laid = []
-    for lower in listed:
-        for upper in listed:
-            for mirrored in (False, True):
-                if lower["band"] is None or upper["band"] is None:
-                    laid.append((lower, upper, mirrored, 0))
-                    continue
-                lower_width = library.widths[lower["cell"]] // site
-                upper_width = library.widths[upper["cell"]] // site
-                reach_sites = math.ceil(reach / site) + 1
-                for offset in range(-upper_width - reach_sites, lower_width + reach_sites + 1):
-                    high = upper_span(library, upper["cell"], upper["band"], offset, mirrored, 0)
-                    gap = max(lower["band"][0], high[0]) - min(lower["band"][1], high[1])
-                    if gap <= reach:
-                        laid.append((lower, upper, mirrored, offset))
+    for entry in listed:
+        if entry["band"] is None:
+            continue
+        own = entry["cell"]
+        for other in library.names:
+            for own_lower in (True,):
+                lower, upper = (own, other) if own_lower else (other, own)
+                lower_width = library.widths[lower] // site
+                upper_width = library.widths[upper] // site
+                for mirrored in (False, True):
+                    for offset in range(-upper_width - reach_sites, lower_width + reach_sites + 1):
+                        if own_lower:
+                            band = entry["band"]
+                            left = offset * site
+                            span = (left, left + library.widths[upper])
+                        else:
+                            band = upper_span(library, upper, entry["band"], offset, mirrored, 0)
+                            span = (0, library.widths[lower])
+                        gap = max(band[0], span[0]) - min(band[1], span[1])
+                        if gap <= reach:
+                            laid.append((lower, upper, mirrored, offset, entry, own_lower))
     return laid
 
 
@@ -205,37 +239,37 @@ def lay(library, listed, reach, gds):
     top = layout.create_cell("bands")
     laid = pieces(library, listed, reach)
     spacing = 0
-    for lower, upper, _, _ in laid:
-        spacing = max(spacing, library.widths[lower["cell"]] + library.widths[upper["cell"]])
+    for lower, upper, _, _, _, _ in laid:
+        spacing = max(spacing, library.widths[lower] + library.widths[upper])
     spacing += 4 * math.ceil(2 * reach / site) * site + 20 * site
+    extents = {}
+    for entry in listed:
+        for cell in entry["cells"]:
+            extents[cell] = (entry["name"], entry["extents"][cell])
     records = []
     layers = [layer for layer in layout.layer_indexes()
               if (layout.get_info(layer).layer, layout.get_info(layer).datatype) in PIECE_LAYERS]
-    for index, (lower, upper, mirrored, offset) in enumerate(laid):
-        lower_width = library.widths[lower["cell"]] // site
-        upper_width = library.widths[upper["cell"]] // site
-        pad = math.ceil(2 * reach / site) + 2
+    pad = math.ceil(2 * reach / site) + 2
+    for index, (lower, upper, mirrored, offset, entry, own_lower) in enumerate(laid):
+        lower_width = library.widths[lower] // site
+        upper_width = library.widths[upper] // site
         base = upper_width + pad
         begin = min(base, base + offset) - pad
         end = max(base + lower_width, base + offset + upper_width) + pad
         work = layout.create_cell(f"piece_{index}")
-        lower_entries = [] if lower["band"] is None else [(base, lower["cell"], False)]
-        upper_entries = [] if upper["band"] is None else [(base + offset, upper["cell"], mirrored)]
-        library.row(work, lower_entries, begin, end, 0, 0, False)
-        library.row(work, upper_entries, begin, end, 0, 0, True)
+        library.row(work, [(base, lower, False)], begin, end, 0, 0, False)
+        library.row(work, [(base + offset, upper, mirrored)], begin, end, 0, 0, True)
 
-        # the bands in row coordinates; a plain row's band is every x
-        spans = []
-        if lower["band"] is not None:
-            spans.append((base * site + lower["band"][0], base * site + lower["band"][1]))
-        if upper["band"] is not None:
-            spans.append(upper_span(library, upper["cell"], upper["band"], offset, mirrored, base))
-        if not spans:
-            spans.append((base * site, (base + 1) * site))
-        start = min(span[0] for span in spans)
-        stop = max(span[1] for span in spans)
-        cut = db.Box(start - 2 * reach, -2 * reach, stop + 2 * reach, 2 * reach)
-        count = db.Box(start - reach, -reach, stop + reach, reach)
+        # the bands of both cells in row coordinates, where they have one
+        lower_group, lower_extent = extents[lower]
+        upper_group, upper_extent = extents[upper]
+        lower_band = None if lower_extent is None else \
+            (base * site + lower_extent[0], base * site + lower_extent[1])
+        upper_band = None if upper_extent is None else \
+            upper_span(library, upper, upper_extent, offset, mirrored, base)
+        own = lower_band if own_lower else upper_band
+        cut = db.Box(own[0] - 2 * reach, -2 * reach, own[1] + 2 * reach, 2 * reach)
+        count = db.Box(own[0] - reach, -reach, own[1] + reach, reach)
 
         x = index * spacing
         move = db.Trans(x - cut.left, 0)
@@ -245,12 +279,13 @@ def lay(library, listed, reach, gds):
                 top.shapes(layer).insert(region.transformed(move))
         layout.delete_cell(work.cell_index())
         shift = move.disp.x
-        records.append({"lower": lower["name"], "upper": upper["name"], "mirrored": mirrored,
-                        "offset": offset if lower["band"] is not None and upper["band"] is not None else None,
+        records.append({"lower": lower, "upper": upper, "mirrored": mirrored, "offset": offset,
+                        "group": entry["name"], "own_lower": own_lower,
+                        "lower_group": lower_group, "upper_group": upper_group,
                         "count": count.transformed(move), "origin": shift + base * site,
-                        "lower_band": None if lower["band"] is None else shift + base * site + lower["band"][0],
-                        "upper_band": None if upper["band"] is None else
-                        shift + upper_span(library, upper["cell"], upper["band"], offset, mirrored, base)[0]})
+                        "upper_left": shift + (base + offset) * site,
+                        "lower_band": None if lower_band is None else (shift + lower_band[0], shift + lower_band[1]),
+                        "upper_band": None if upper_band is None else (shift + upper_band[0], shift + upper_band[1])})
     for name in library.names:
         layout.prune_cell(library.cells[name].cell_index(), -1)
     layout.write(gds)
@@ -317,23 +352,22 @@ def main(arguments):
             f"band {entry['band'][0] / 1000:.3f} to {entry['band'][1] / 1000:.3f} um"
         print(f"bands: group {entry['name']}: {' '.join(entry['cells'])} ({extent})")
     if plan:
-        for lower, upper, mirrored, offset in pieces(library, listed, reach):
-            where = "plain row" if lower["band"] is None or upper["band"] is None else f"offset {offset}"
-            print(f"bands: piece {lower['name']} under {upper['name']}{' mirrored' if mirrored else ''}, {where}")
+        for lower, upper, mirrored, offset, entry, own_lower in pieces(library, listed, reach):
+            print(f"bands: piece {lower} under {upper}{' mirrored' if mirrored else ''}, offset {offset}, "
+                  f"band of {entry['name']} in the {'lower' if own_lower else 'upper'} row")
         return 0
     gds = os.path.join(run_dir, "bands.gds")
     records = lay(library, listed, reach, gds)
     print(f"bands: {len(records)} pieces laid")
-    status = stacking.run_drc(gds, run_dir, "bands", TABLES)
+    status = stacking.run_drc(gds, run_dir, "bands", TABLES, "flat")
     found = markers(run_dir)
     kept = counted(records, found)
     totals = {}
     for name, record, box in kept:
         totals[name] = totals.get(name, 0) + 1
-        where = "plain row" if record["offset"] is None else f"offset {record['offset']}"
         print(f"bands: {name} with {record['lower']} under {record['upper']}"
-              f"{' mirrored' if record['mirrored'] else ''}, {where}, at x {(box.center().x - record['origin']) / 1000:.3f}"
-              f" y {box.center().y / 1000:.3f} um")
+              f"{' mirrored' if record['mirrored'] else ''}, offset {record['offset']}, at x "
+              f"{(box.center().x - record['origin']) / 1000:.3f} y {box.center().y / 1000:.3f} um")
     for name, number in sorted(totals.items()):
         print(f"bands: {number} of {name}")
     print(f"bands: {len(found) - len(kept)} markers outside the counting windows, {len(kept)} violations")

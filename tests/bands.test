@@ -64,18 +64,20 @@ test bands-differ-both-orders {bands that differ by one shape are two groups, in
         [expr {[llength [pieces $forward .*]] == [llength [pieces $backward .*]]}]
 } -result {case_band_one case_band_two case_band_one case_band_two 1}
 
-test bands-moved {a band moved by whole sites in a wider cell joins the group and adds no piece} -constraints built -body {
+test bands-moved {a band moved by whole sites in a wider cell joins the group and is laid only as a partner} -constraints built -body {
     set both [plan case_band_one case_band_moved]
-    list [group_of $both case_band_moved] [llength [pieces $both .*]] [llength [pieces [plan case_band_one] .*]]
-} -match regexp -result {^case_band_one (\d+) \1$}
+    list [group_of $both case_band_moved] [llength [pieces $both {.*band of case_band_moved}]] \
+        [expr {[llength [pieces $both {case_band_moved under .*}]] > 0}]
+} -result {case_band_one 0 1}
 
-# the band is one site wide at 2.40 um, so a copy flipped across the rail
-# comes within 1.8 um of it at offsets -4 to 4, and mirrored at -3 to 5
+# the band is one site wide at 2.40 um in a cell of 4.80 um, so below a copy
+# flipped across the rail it comes within 1.8 um of the copy at offsets -8
+# to 9, in either mirror
 test bands-self {a group is laid against itself at every offset where its band comes within the depth} -constraints built -body {
     set output [plan case_band_one]
     set plain {}
     set mirrored {}
-    foreach line [pieces $output {case_band_one under case_band_one}] {
+    foreach line [pieces $output {case_band_one under case_band_one.*in the lower row}] {
         regexp {offset (-?\d+)} $line -> offset
         if {[string match *mirrored* $line]} {
             lappend mirrored $offset
@@ -84,11 +86,15 @@ test bands-self {a group is laid against itself at every offset where its band c
         }
     }
     list [lsort -integer $plain] [lsort -integer $mirrored]
-} -result {{-4 -3 -2 -1 0 1 2 3 4} {-3 -2 -1 0 1 2 3 4 5}}
+} -result {{-8 -7 -6 -5 -4 -3 -2 -1 0 1 2 3 4 5 6 7 8 9} {-8 -7 -6 -5 -4 -3 -2 -1 0 1 2 3 4 5 6 7 8 9}}
 
-test bands-plain-rows {a plain group is laid under and over every group, once in each mirror} -constraints built -body {
-    llength [pieces [plan case_band_plain case_band_one] {(plain under case_band_one|case_band_one under plain)}]
-} -result 4
+test bands-plain-cells {a band is laid under and over every cell, a plain one too, and two plain cells never} -constraints built -body {
+    set output [plan case_band_plain case_band_one]
+    list [expr {[llength [pieces $output {case_band_plain under case_band_one}]] > 0}] \
+        [expr {[llength [pieces $output {case_band_one under case_band_plain}]] > 0}] \
+        [llength [pieces $output {case_band_plain under case_band_plain}]] \
+        [llength [pieces $output {mishift_tap_1 under case_band_plain}]]
+} -result {1 1 0 0}
 
 test bands-no-layout {a cell with no layout fails} -constraints built -body {
     bands $cells_root --plan run mishift_tap_1 case_nokit_cell
@@ -115,6 +121,24 @@ test bands-no-rules {a kit without the rule file fails} -constraints built -body
     set env(PDK_ROOT) $saved
     set result
 } -match glob -result {1 {*bands: cannot read the rule values*}}
+
+test bands-filler-mirror {a filler that is not its own mirror image is refused} -constraints built -body {
+    set folder [file join $scratch lopsided]
+    file mkdir [file join $folder build gds] [file join $folder lef]
+    file copy -force [file join $cells_root lef mishift_site.lef] [file join $folder lef]
+    file copy -force [file join $cells_root lef mishift_tap_1.lef] [file join $folder lef]
+    set script {
+import sys
+import klayout.db as db
+layout = db.Layout()
+layout.read(sys.argv[1])
+layout.top_cell().shapes(layout.layer(14, 0)).insert(db.Box(0, 300, 100, 500))
+layout.write(sys.argv[2])
+}
+    exec $python -c $script [file join $cells_root build gds mishift_tap_1.gds] \
+        [file join $folder build gds mishift_tap_1.gds]
+    bands $folder --plan run mishift_tap_1 mishift_tap_1
+} -match glob -result {1 {*not its own mirror image on pSD*}}
 
 test bands-usage {too few arguments are refused} -body {
     bands $root --plan run mishift_tap_1

@@ -126,14 +126,14 @@ def lay(names, filler, gds):
     return placements
 
 
-def run_drc(gds, run_dir, top, tables=()):
+def run_drc(gds, run_dir, top, tables=(), mode="deep"):
     """The kit's deck on the front-end layers, every table unless some are named."""
     root = os.environ.get("PDK_ROOT")
     if not root:
         raise SystemExit("stacking: PDK_ROOT is not set")
     deck = os.path.join(root, "ihp-sg13g2", "libs.tech", "klayout", "tech", "drc", "run_drc.py")
     command = [sys.executable, deck, f"--path={gds}", f"--run_dir={run_dir}", f"--topcell={top}", "--no_density",
-               "--no_beol", f"--mp={os.cpu_count() or 1}"] + [f"--table={table}" for table in tables]
+               "--no_beol", f"--mp={os.cpu_count() or 1}", f"--run_mode={mode}"] + [f"--table={table}" for table in tables]
     with open(os.path.join(run_dir, "drc.log"), "w") as log:
         return subprocess.run(command, stdout=log, stderr=subprocess.STDOUT).returncode
 

@@ -1,9 +1,8 @@
 """The band check and the full stacking check side by side on the same cells.
 
-Each marker is placed by its rule, the groups of the two cells, the mirror,
-the distance between the two bands and its own position against the band of
-the lower cell, or of the upper one over a plain row. Both checks must give
-the same set.
+Each marker is placed by its rule, the group whose band it lies near, the
+other cell, the mirror, where the other cell stands against that band and its
+own position against the band. Both checks must give the same set.
 
 usage: $PYTHON_EXE tests/stacking_compare.py RUN_DIR FILLER CELL [CELL ...]
 run from the project's root; prints one line per check and the markers that
@@ -21,19 +20,31 @@ import stacking  # noqa: E402
 GRID = 10
 
 
-def place(rule, lower, upper, mirrored, lower_band, upper_band, center, rail):
-    """A marker's place in terms that both checks share, in units of GRID dbu."""
+def place(rule, center, rail, lower, upper, mirrored, lower_left, upper_left, lower_band, upper_band, groups,
+          widths, reach):
+    """A marker's place in terms that both checks share: the group whose band
+    it lies within d of (the lower cell's first), the other cell, the mirror,
+    where the other cell's left edge stands against the band's start, and the
+    marker against the band, in units of GRID dbu, with the band's cell in the
+    lower row."""
     def snap(value):
         return round(value / GRID)
 
-    y = snap(center.y - rail)
-    if lower_band is not None and upper_band is not None:
-        return rule, lower, upper, mirrored, snap(upper_band - lower_band), snap(center.x - lower_band), y
-    if lower_band is not None:
-        return rule, lower, upper, mirrored, None, snap(center.x - lower_band), y
-    if upper_band is not None:
-        return rule, lower, upper, mirrored, None, snap(center.x - upper_band), y
-    return rule, lower, upper, mirrored, None, None, y
+    y = center.y - rail
+    if lower_band is not None and lower_band[0] - reach <= center.x <= lower_band[1] + reach:
+        return (rule, groups[lower], upper, mirrored, snap(upper_left - lower_band[0]),
+                snap(center.x - lower_band[0]), snap(y))
+
+    # A band's cell in the upper row is mirrored across the rail, and across
+    # x where it was, to stand in the lower row as the band check lays it.
+    if upper_band is not None and upper_band[0] - reach <= center.x <= upper_band[1] + reach:
+        if not mirrored:
+            return (rule, groups[upper], lower, False, snap(lower_left - upper_band[0]),
+                    snap(center.x - upper_band[0]), snap(-y))
+        width = widths[lower]
+        return (rule, groups[upper], lower, True, snap(upper_band[1] - lower_left - width),
+                snap(upper_band[1] - center.x), snap(-y))
+    return rule, None, f"{lower} under {upper}", mirrored, None, snap(center.x - lower_left), snap(y)
 
 
 def group_map(listed):
@@ -45,7 +56,7 @@ def group_map(listed):
     return found
 
 
-def full_places(library, cells, run_dir, names, filler):
+def full_places(library, cells, run_dir, names, filler, reach):
     os.makedirs(run_dir, exist_ok=True)
     for stale in glob.glob(os.path.join(run_dir, "*.lyrdb")):
         os.remove(stale)
@@ -56,6 +67,7 @@ def full_places(library, cells, run_dir, names, filler):
     if status and not found:
         raise SystemExit(f"compare: the full DRC run failed, see {run_dir}/drc.log")
     site = library.site
+    groups = {cell: group for cell, (group, _) in cells.items()}
     by_grid = {(placement["line"], placement["column"]): placement for placement in placements}
     places = set()
     for rule, box in found:
@@ -65,16 +77,19 @@ def full_places(library, cells, run_dir, names, filler):
         if key not in by_grid:
             raise SystemExit(f"compare: a marker of {rule} at {center} lies in no stacked pair")
         placement = by_grid[key]
-        lower_group, lower_extent = cells[placement["lower"]]
-        upper_group, upper_extent = cells[placement["upper"]]
-        lower_band = None if lower_extent is None else placement["origin"] + lower_extent[0]
+        lower, upper, mirrored = placement["lower"], placement["upper"], placement["mirrored"]
+        lower_left = placement["origin"]
+        upper_left = lower_left + placement["offset"] * site
+        lower_extent = cells[lower][1]
+        upper_extent = cells[upper][1]
+        lower_band = None if lower_extent is None else (lower_left + lower_extent[0], lower_left + lower_extent[1])
         upper_band = None
         if upper_extent is not None:
-            left = placement["origin"] + placement["offset"] * site
-            right = left + library.widths[placement["upper"]]
-            upper_band = right - upper_extent[1] if placement["mirrored"] else left + upper_extent[0]
-        places.add(place(rule, lower_group, upper_group, placement["mirrored"], lower_band, upper_band,
-                         center, placement["rail"]))
+            right = upper_left + library.widths[upper]
+            upper_band = (right - upper_extent[1], right - upper_extent[0]) if mirrored else \
+                (upper_left + upper_extent[0], upper_left + upper_extent[1])
+        places.add(place(rule, center, placement["rail"], lower, upper, mirrored, lower_left, upper_left,
+                         lower_band, upper_band, groups, library.widths, reach))
     return places, len(found)
 
 
@@ -83,24 +98,29 @@ def band_places(library, listed, reach, run_dir):
     for stale in glob.glob(os.path.join(run_dir, "*.lyrdb")):
         os.remove(stale)
     gds = os.path.join(run_dir, "bands.gds")
+    groups = {cell: entry["name"] for entry in listed for cell in entry["cells"]}
+    widths = dict(library.widths)
     records = bands.lay(library, listed, reach, gds)
-    status = stacking.run_drc(gds, run_dir, "bands", bands.TABLES)
+    status = stacking.run_drc(gds, run_dir, "bands", bands.TABLES, "flat")
     found = bands.markers(run_dir)
     if status and not found:
         raise SystemExit(f"compare: the band DRC run failed, see {run_dir}/drc.log")
     places = set()
     kept = bands.counted(records, found)
     for rule, record, box in kept:
-        places.add(place(rule, record["lower"], record["upper"], record["mirrored"], record["lower_band"],
-                         record["upper_band"], box.center(), 0))
+        places.add(place(rule, box.center(), 0, record["lower"], record["upper"], record["mirrored"],
+                         record["origin"], record["upper_left"], record["lower_band"], record["upper_band"],
+                         groups, widths, reach))
     return places, len(kept), len(records)
 
 
 def describe(entry):
-    rule, lower, upper, mirrored, distance, x, y = entry
-    where = "" if distance is None else f", bands {distance * GRID / 1000:.2f} um apart"
-    at = "" if x is None else f" x {x * GRID / 1000:.2f}"
-    return f"{rule}: {lower} under {upper}{' mirrored' if mirrored else ''}{where}, at{at} y {y * GRID / 1000:.2f} um"
+    rule, group, other, mirrored, distance, x, y = entry
+    mirror = " mirrored" if mirrored else ""
+    if group is None:
+        return f"{rule}: {other}{mirror}, near no band, at x {x * GRID / 1000:.2f} y {y * GRID / 1000:.2f} um"
+    return (f"{rule}: band of {group}, with {other}{mirror} above at {distance * GRID / 1000:.2f} um "
+            f"from the band's start, at x {x * GRID / 1000:.2f} y {y * GRID / 1000:.2f} um")
 
 
 def main(arguments):
@@ -117,7 +137,7 @@ def main(arguments):
 
     band_set, band_count, pieces = band_places(library, listed, reach, os.path.join(run_dir, "bands"))
     full_set, full_count = full_places(bands.Library(names, filler), cells, os.path.join(run_dir, "full"),
-                                       library.names, filler)
+                                       library.names, filler, reach)
     rules = sorted({entry[0] for entry in full_set | band_set})
     print(f"compare: full check {full_count} markers at {len(full_set)} places; "
           f"band check {band_count} markers at {len(band_set)} places in {pieces} pieces")
