@@ -18,7 +18,10 @@ findings 57 to 59 come from a review of that circuit change by one reviewer who 
 requirements, the plan and the changed cell, with probes on the schematic. Findings 61 to 66
 were found while mishift_isolo_1, the characteriser and the Liberty and Verilog writers were
 built and run against signoff's logic, liberty and arcs checks. Findings 67 to 73 were found
-while the band check replaced the full stacking check in CI. A cover that names
+while the band check replaced the full stacking check in CI, findings 74 to 79 come from a review
+of the band check's argument by one reviewer who had only the requirements, the changed plan
+section and the manual's section with the check's code, with probes on the kit's deck, and
+finding 80 from the runs that planted the new stacking cases. A cover that names
 a ``signoff/pending`` row is not built yet.
 
 .. list-table::
@@ -649,16 +652,79 @@ a ``signoff/pending`` row is not built yet.
      - The band check runs every front-end table and the extra rules, as the full check does.
      - The planted case pocket_opening_through_edge in ``reports/stacking_compare.md``.
    * - 72
-     - A contact cut away from its Metal1 fails the enclosure rules, and the deck's start-up on
-       every table costs about 50 s on 2 cores whatever the layout.
+     - The deck's start-up on every table costs about 50 s on 2 cores whatever the layout, and
+       its deep mode took twice the time of its flat one on the flat pieces.
      - medium
-     - Pieces hold only Activ, GatPoly, nSD, pSD, NWell, ThickGateOx and PWell. Contacts and
-       metal across a shared rail are the template's, and the metal rules are left to signoff.
-       On 2 cores the library's band check with the planted pocket fault took 86 s.
+     - Pieces hold only Activ, GatPoly, nSD, pSD, NWell, ThickGateOx and PWell, and the deck runs
+       in its flat mode. The metal rules are left to signoff, because only Metal1 of the shared
+       rail's own net meets across the rail.
      - The stacking stage's time in the CI log; the side-by-side runs.
    * - 73
-     - Rows that share the VDDH rail are laid by neither stacking check.
-     - low
+     - Rows that share the VDDH rail are laid by neither stacking check. PMOS pSD ends at
+       7.38 um, exactly pSD.d1 from the well tie and 0.36 um from its mirror across the rail
+       against pSD.b's 0.31 um, so a cell whose implants near VDDH differ could meet another
+       cell's devices at some offset.
+     - medium
      - None yet. No pocket lies near that rail, and its implants end at the heights that the
-       template sets, which ``template::check`` proves for a cell against itself flipped.
+       template sets, which ``template::check`` proves only for a cell against itself flipped.
      - ``plan:stacking:vddh-rail`` in ``signoff/pending``.
+   * - 74
+     - A band was laid only against other bands and a row of the filler, and a group only
+       through its first cell. pSD that reached 0.12 um further past the lower edge than the
+       tie's implant met another cell's hv NMOS gate at pSD.j1 in the full check at offsets -1
+       to 1, and the band check laid no such piece, because the plain cell was replaced by the
+       filler. The result also depended on which member of a group was named first.
+     - high
+     - The cell that stands for each group is laid under every cell of the library, plain ones
+       included, at every offset where its band comes within d of that cell, and the group key
+       holds Activ and GatPoly within d of the band, so a group's cells agree there.
+     - The planted case oxide_past_lower_edge, whose oxide below the lower edge meets the lv
+       devices of a flipped pocket cell, as a [[fault]] on ``make stacking`` and in
+       ``reports/stacking_compare.md``; ``tests/bands.test`` (bands-plain-cells, bands-moved).
+   * - 75
+     - The manual gave a wrong reason for leaving contacts out, since every piece keeps whole
+       shapes. Without contacts the deck cannot join NWells through the ties, so two NWells of
+       one net closer than 1.8 um would be reported as NW.b1 where the full check reports NW.b.
+     - low
+     - The manual states the real reasons (the metal rules are signoff's, and the deck runs
+       faster) and that such an NW.b1 would be a false alarm, never a miss.
+     - The side-by-side runs, where no rule is found by the band check alone.
+   * - 76
+     - d comes from rule names only. NBL.c and NBL.d (3.2 and 2.2 um) act on the nBuLay that the
+       deck grows from NWell, LU.b is a distance of 20 um, and the extra rules carry fixed
+       numbers in the deck, so d does not follow them.
+     - low
+     - None needed today. The pocket is at most 1.92 um tall, which grows no nBuLay near the
+       rail, and ThickGateOx's largest rule plus its overhang (0.86 plus 0.42 um) stays under
+       1.8 um. A taller pocket would need d to be revisited.
+     - None.
+   * - 77
+     - A plain row laid once, the band's cell laid only in the lower row and a mirrored cell's
+       band taken from the unmirrored one all assume that the filler equals its own mirror
+       image.
+     - low
+     - The check compares the filler with its mirror image on the four band layers and stops
+       when they differ.
+     - ``tests/bands.test`` (bands-filler-mirror).
+   * - 78
+     - Both stacking checks fill rows with the filler, so effects that need three cells (a notch
+       in merged pSD or ThickGateOx, two pockets at their 0.54 um side clearance leaving 0.54 um
+       of ThickGateOx against TGO.f) are never laid, and signoff's abutment lays rows aligned
+       only.
+     - low
+     - None. The manual says that the checks judge pairs in rows filled with the filler.
+     - signoff's abutment check, for aligned rows only.
+   * - 79
+     - Metal off the rail's net near the lower edge (a pocket net's Metal2 row, say) could meet
+       another cell's metal at a site offset, and signoff lays rows aligned only.
+     - low
+     - None yet. No check lays metal at site offsets.
+     - None.
+   * - 80
+     - The kit's deck joins every contact to all of Activ, so in any stacked pair every NWell
+       joins the shared VSS net and NW.b1 (1.8 um between NWells of different nets) never fires
+       across the rail. A tab of the pocket NWell down to 0.80 um passed the full check.
+     - low
+     - None in the stacking checks. The template derives the pocket NWell's lower edge from
+       NW.b1, half of it from the rail, so its mirror across the rail lies exactly NW.b1 away.
+     - None by the deck; ``tests/template.test`` states why the derived edge has no case.

@@ -355,32 +355,38 @@ Stacking
 
 signoff's abutment check stacks rows with their cells aligned, so a cell over a flipped cell
 shifted by some sites is never judged there. ``make stacking`` runs ``tests/bands.py``, which
-judges rows that share a VSS rail at every site offset, but only where two cells can differ.
+judges pairs of cells in two rows that share a VSS rail, filled with mishift_tap_1, at every site
+offset where one of them can differ from what the template proves.
 
 The template's numbers prove the device layers across a shared rail, because
 ``template::check`` covers every cell flipped across either rail. What can differ between two
 cells near the rail is the lv pocket (its NWell, guard ring and ThickGateOx opening) and the
 edges of the implants. The check therefore reads the depth d from the kit's rule values, as the
 largest distance among the rules of NWell, pSD, nSD and ThickGateOx (1.8 um, NW.a1 and NW.b1
-today), and takes each cell's band: the x range where those four layers, within d of the rail,
-differ from a row of the filler mishift_tap_1 when the cell stands in such a row. A cell whose
-band is empty is plain. Cells whose bands hold the same shapes from d before the band to d after
-it, counted from the band's first site, form a group, so a cell whose band is another's moved
-by whole sites joins that group. The groups come from the built GDS on every run.
+today), and takes each cell's band: the x range where those four layers, within d of the rail
+and past it, differ from a row of the filler when the cell stands in such a row. A cell whose
+band is empty is plain. Cells whose bands hold the same shapes on those four layers and on Activ
+and GatPoly, from d before the band to d after it and counted from the band's first site, form a
+group, and the first of them stands for it. A cell whose band is another's moved by whole sites
+therefore joins that group. The groups come from the built GDS on every run.
 
-Every group is laid over every group, plain included, with the upper row flipped, at every site
-offset at which the two bands come within d, in both x-mirrors. A plain group is a row of the
-filler, so it is laid at one offset. Each piece is the two rows as the full check lays them, cut
-2d around the bands, with the diffusion, gate, implant and well layers of every shape that
-touches the cut. A cut makes errors of its own, so only markers within d of the rail and within d
-of a band count. The kit's deck runs on the front-end layers with every table and its extra
-rules, because naming tables would drop the extra rules, which hold TGO.a and TGO.e. The check
-prints the groups, the number of pieces, each counted marker with its pair, mirror, offset and
-place, and the totals by rule.
+The cell that stands for each group is laid in the lower row, under every cell of the library
+in the upper row, flipped, in both x-mirrors, at every site offset where its band comes within
+d of the other cell. Laying the band's cell in the upper row as well would add nothing: turned
+by half a turn and mirrored, such a pair is one of those laid, because the filler equals its own
+mirror image, which the check verifies. Two plain cells are the template's and are not laid.
+Each piece is the two rows cut 2d around the band, with every shape that touches the cut whole,
+and only markers within d of the rail and within d of the band count. The kit's deck runs in
+its flat mode on the front-end layers with every table and its extra rules, because naming
+tables would drop the extra rules, which hold TGO.a and TGO.e. The check prints the groups, the
+number of pieces, each counted marker with its pair, mirror, offset and place, and the totals by
+rule.
 
-Contacts and metal are left out of the pieces. Across a shared rail they are the template's, and
-a contact cut away from its metal would fail the enclosure rules at every cut. Only Metal1 of the
-shared rail's own net meets across the rail, so the metal rules are left to signoff.
+The pieces hold Activ, GatPoly, nSD, pSD, NWell, ThickGateOx and PWell only. The metal rules
+are left to signoff, because only Metal1 of the shared rail's own net meets across the rail, and
+the deck runs faster without contacts and metal. Without
+contacts the deck cannot join two NWells through the substrate ties, so the band check can
+report NW.b1 where the full check reports NW.b. That is a false alarm and never a miss.
 
 Rows that share the VDDH rail are not laid by either check, because no pocket lies near it and
 the implants there end at the heights that the template sets. ``signoff/pending`` lists it.
@@ -391,8 +397,9 @@ the whole front-end deck. It costs the square of the library (1616 stacked pairs
 2 cores for four cells, in the CI run of the commit that added mishift_isolo_1), so it stays out
 of CI. ``make stacking-compare`` runs both checks side by side with ``tests/stacking_compare.py``
 on the library, on each corpus cell with a band and on the planted cases, and writes
-``reports/stacking_compare.md``. Each marker is compared by rule, the groups of the two cells,
-the mirror, the distance between the two bands and its place against the band.
+``reports/stacking_compare.md``. A marker of either check is placed by its rule, the group whose
+band it lies near, the other cell, the mirror, where the other cell stands against the band and
+where the marker lies against the band, with the band's cell turned into the lower row.
 
 Corpus
 ------

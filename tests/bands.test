@@ -64,10 +64,10 @@ test bands-differ-both-orders {bands that differ by one shape are two groups, in
         [expr {[llength [pieces $forward .*]] == [llength [pieces $backward .*]]}]
 } -result {case_band_one case_band_two case_band_one case_band_two 1}
 
-test bands-moved {a band moved by whole sites in a wider cell joins the group and is laid only as a partner} -constraints built -body {
+test bands-moved {a band moved by whole sites in a wider cell joins the group and is laid only as the other cell} -constraints built -body {
     set both [plan case_band_one case_band_moved]
     list [group_of $both case_band_moved] [llength [pieces $both {.*band of case_band_moved}]] \
-        [expr {[llength [pieces $both {case_band_moved under .*}]] > 0}]
+        [expr {[llength [pieces $both {case_band_one under case_band_moved}]] > 0}]
 } -result {case_band_one 0 1}
 
 # the band is one site wide at 2.40 um in a cell of 4.80 um, so below a copy
@@ -88,12 +88,12 @@ test bands-self {a group is laid against itself at every offset where its band c
     list [lsort -integer $plain] [lsort -integer $mirrored]
 } -result {{-8 -7 -6 -5 -4 -3 -2 -1 0 1 2 3 4 5 6 7 8 9} {-8 -7 -6 -5 -4 -3 -2 -1 0 1 2 3 4 5 6 7 8 9}}
 
-test bands-plain-cells {a band is laid under and over every cell, a plain one too, and two plain cells never} -constraints built -body {
+test bands-plain-cells {a band is laid under every cell, the filler and a plain one too, and a plain cell under none} -constraints built -body {
     set output [plan case_band_plain case_band_one]
-    list [expr {[llength [pieces $output {case_band_plain under case_band_one}]] > 0}] \
-        [expr {[llength [pieces $output {case_band_one under case_band_plain}]] > 0}] \
-        [llength [pieces $output {case_band_plain under case_band_plain}]] \
-        [llength [pieces $output {mishift_tap_1 under case_band_plain}]]
+    list [expr {[llength [pieces $output {case_band_one under case_band_plain}]] > 0}] \
+        [expr {[llength [pieces $output {case_band_one under mishift_tap_1}]] > 0}] \
+        [llength [pieces $output {case_band_plain under}]] \
+        [llength [pieces $output {mishift_tap_1 under}]]
 } -result {1 1 0 0}
 
 test bands-no-layout {a cell with no layout fails} -constraints built -body {
@@ -139,6 +139,39 @@ layout.write(sys.argv[2])
         [file join $folder build gds mishift_tap_1.gds]
     bands $folder --plan run mishift_tap_1 mishift_tap_1
 } -match glob -result {1 {*not its own mirror image on pSD*}}
+
+# the same marker seen with the band's cell in the lower row, and turned by
+# half a turn (upper row, and mirrored across x where the other is mirrored)
+test compare-place-turned {a marker gets one place with the band's cell in either row and either mirror} -body {
+    set script {
+import sys
+sys.path.insert(0, sys.argv[1])
+import stacking_compare
+import klayout.db as db
+groups = {"g": "G", "c": "plain"}
+widths = {"g": 4000, "c": 3000}
+place = stacking_compare.place
+lower = place("R", db.Point(1500, -100), 0, "g", "c", False, 0, 3000, (1000, 2000), None, groups, widths, 1800)
+upper = place("R", db.Point(1500, 100), 0, "c", "g", False, 3000, 0, None, (1000, 2000), groups, widths, 1800)
+lower_mirrored = place("R", db.Point(1500, -100), 0, "g", "c", True, 0, 3000, (1000, 2000), None, groups, widths, 1800)
+upper_mirrored = place("R", db.Point(-1500, 100), 0, "c", "g", True, -6000, -4000, None, (-2000, -1000), groups,
+                       widths, 1800)
+far = place("R", db.Point(9000, 0), 0, "g", "c", False, 0, 3000, (1000, 2000), None, groups, widths, 1800)
+print(lower == upper, lower_mirrored == upper_mirrored, lower != lower_mirrored, far[1])
+}
+    exec $python -c $script [file join $root tests]
+} -result {True True True None}
+
+test compare-no-report {a DRC run that left no report fails} -body {
+    set script {
+import sys
+sys.path.insert(0, sys.argv[1])
+import bands
+bands.markers(sys.argv[2])
+}
+    file mkdir [file join $scratch empty_run]
+    list [catch {exec $python -c $script [file join $root tests] [file join $scratch empty_run] 2>@1} output] $output
+} -match glob -result {1 {*left no report*}}
 
 test bands-usage {too few arguments are refused} -body {
     bands $root --plan run mishift_tap_1
