@@ -27,8 +27,8 @@ On a fresh machine with the tools below:
 
 `make test` runs its stages in turn and prints the time of each beside its budget on 2 cores: build
 (`make all`, the layouts and LEF), characterisation (`make char`, the Liberty and Verilog models), unit-tests, stacking
-(`make stacking`, the kit's DRC deck on the pieces of rows that share a VSS rail where the
-pocket and implant bands of two cells can meet, at every site offset, for the cells that
+(`make stacking`, the kit's DRC deck on pieces of rows that share a VSS rail, wherever a cell's
+pocket and implant band comes near another cell at some site offset, for the cells that
 `STACKED` names), corpus (`make corpus`, signoff's drc and lvs on the netlists of
 `tests/cases/corpus`, followed by the count that passed both) and signoff. It stops at the first stage that fails. signoff's run exits 0
 on SIGNOFF OPEN as well as on SIGNOFF PASS, so the last line of its output must be read.
