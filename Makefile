@@ -28,8 +28,15 @@ all: $(GDS)
 build/gds/%.gds: $$(wildcard cells/$$*.spice cells/$$*.order) cells $(SOURCES)
 	@mishift/draw $* cells/$*.spice build
 
+# Each corpus cell is drawn in a run folder of its own, so that parallel
+# Magic processes share no folder, and its GDS and LEF are copied out only
+# when the drawing succeeded.
 build/corpus/gds/%.gds: $$(wildcard tests/cases/corpus/$$*.spice tests/cases/corpus/$$*.order) tests/cases/corpus $(SOURCES)
-	@mishift/draw $* tests/cases/corpus/$*.spice build/corpus
+	@rm -f build/corpus/gds/$*.gds build/corpus/lef/$*.lef
+	@mishift/draw $* tests/cases/corpus/$*.spice build/corpus/run/$*
+	@mkdir -p build/corpus/gds build/corpus/lef
+	@cp build/corpus/run/$*/lef/$*.lef build/corpus/lef/
+	@cp build/corpus/run/$*/gds/$*.gds build/corpus/gds/
 
 build/lef/%.lef: build/gds/%.gds ;
 

@@ -405,8 +405,10 @@ Corpus
 ------
 
 ``tests/cases/corpus`` holds netlists that exercise the synthesiser. ``make corpus`` draws them
-into ``build/corpus``, runs signoff's drc and lvs on them through ``signoff/corpus.toml``, with
-mishift_tap_1 as their tap, and prints how many passed both (``scripts/corpus_count.tcl``).
+with one Magic process a core, each in a run folder of its own under ``build/corpus/run``, and
+copies the GDS and LEF of each drawing that succeeded into ``build/corpus/gds`` and
+``build/corpus/lef``. It then runs signoff's drc and lvs on them through ``signoff/corpus.toml``,
+with mishift_tap_1 as their tap, and prints how many passed both (``scripts/corpus_count.tcl``).
 
 .. list-table::
    :header-rows: 1
