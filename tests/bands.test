@@ -178,7 +178,7 @@ test bands-usage {too few arguments are refused} -body {
 } -match glob -result {1 {*usage: bands.py*}}
 
 # a marker counts only inside its piece's window, d around the bands
-test bands-window {a marker one grid step inside the window counts, one outside does not} -body {
+test bands-window {a marker one grid step inside the window counts, one outside does not, nor a latch-up marker} -body {
     set script {
 import sys
 sys.path.insert(0, sys.argv[1])
@@ -187,10 +187,11 @@ import klayout.db as db
 records = [{"count": db.Box(0, -1800, 5000, 1800)}]
 inside = bands.counted(records, [("r", db.Box(4995, 1790, 5005, 1799))])
 outside = bands.counted(records, [("r", db.Box(5001, 0, 5010, 10))])
-print(len(inside), len(outside))
+latch_up = bands.counted(records, [("LU.a", db.Box(100, 0, 110, 10))])
+print(len(inside), len(outside), len(latch_up))
 }
     exec $python -c $script [file join $root tests]
-} -result {1 0}
+} -result {1 0 0}
 
 file delete -force {*}[glob -nocomplain -directory $scratch *]
 cleanupTests

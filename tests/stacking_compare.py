@@ -72,6 +72,10 @@ def full_places(library, cells, run_dir, names, filler, reach):
     places = set()
     for rule, box in found:
         center = box.center()
+        if rule.startswith(bands.LATCH_UP):
+            places.add((rule, None, "a latch-up marker, which the band check does not count", False, None,
+                        None, None))
+            continue
         spacing = placements[0]["spacing"]
         key = (round(center.y / spacing), (center.x + 5 * site) // spacing)
         if key not in by_grid:
@@ -117,6 +121,8 @@ def band_places(library, listed, reach, run_dir):
 def describe(entry):
     rule, group, other, mirrored, distance, x, y = entry
     mirror = " mirrored" if mirrored else ""
+    if group is None and x is None:
+        return f"{rule}: {other}"
     if group is None:
         return f"{rule}: {other}{mirror}, near no band, at x {x * GRID / 1000:.2f} y {y * GRID / 1000:.2f} um"
     return (f"{rule}: band of {group}, with {other}{mirror} above at {distance * GRID / 1000:.2f} um "

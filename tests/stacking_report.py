@@ -6,6 +6,7 @@ is the library, and each CASE is a patch (.patch) or build script (.sh)
 under tests/faults that plants a fault in mishift_lsup_1
 """
 
+import concurrent.futures
 import glob
 import os
 import shutil
@@ -102,15 +103,25 @@ def main(arguments):
         details.extend(f"    {line}" for line in lines if line.startswith("compare: only in"))
         print(f"report: {name}: {'same' if status == 0 else 'differ'}", flush=True)
 
-    lines, status, seconds = compare(os.path.join(run_dir, "library"), filler, cells)
-    record("library", cells, lines, status, seconds)
-    for cell in corpus_pocket_cells(filler):
-        lines, status, seconds = compare(os.path.join(run_dir, "corpus", cell), filler, [cell])
-        record(f"corpus {cell}", [cell], lines, status, seconds)
-    for case in cases:
+    def planted(case):
         tree = planted_tree(run_dir, case)
-        lines, status, seconds = compare(os.path.join(tree, "build", "compare"), filler, [PLANTED_CELL], cwd=tree)
-        record(f"planted {os.path.splitext(os.path.basename(case))[0]}", [PLANTED_CELL], lines, status, seconds)
+        return compare(os.path.join(tree, "build", "compare"), filler, [PLANTED_CELL], cwd=tree)
+
+    # each full check spends most of its time in one process of the deck, so
+    # the comparisons run side by side
+    jobs = [("library", cells, lambda: compare(os.path.join(run_dir, "library"), filler, cells))]
+    for cell in corpus_pocket_cells(filler):
+        jobs.append((f"corpus {cell}", [cell],
+                     lambda cell=cell: compare(os.path.join(run_dir, "corpus", cell), filler, [cell])))
+    for case in cases:
+        jobs.append((f"planted {os.path.splitext(os.path.basename(case))[0]}", [PLANTED_CELL],
+                     lambda case=case: planted(case)))
+    workers = max(1, (os.cpu_count() or 2) // 2)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = [pool.submit(job) for _, _, job in jobs]
+        for (name, names, _), future in zip(jobs, futures):
+            lines, status, seconds = future.result()
+            record(name, names, lines, status, seconds)
 
     commit = subprocess.run(["git", "rev-parse", "HEAD"], capture_output=True, text=True).stdout.strip()
     changes = subprocess.run(["git", "status", "--porcelain"], capture_output=True, text=True).stdout.strip()
