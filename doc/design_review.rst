@@ -20,8 +20,9 @@ were found while mishift_isolo_1, the characteriser and the Liberty and Verilog 
 built and run against signoff's logic, liberty and arcs checks. Findings 67 to 73 were found
 while the band check replaced the full stacking check in CI, findings 74 to 79 come from a review
 of the band check's argument by one reviewer who had only the requirements, the changed plan
-section and the manual's section with the check's code, with probes on the kit's deck, and
-finding 80 from the runs that planted the new stacking cases. A cover that names
+section and the manual's section with the check's code, with probes on the kit's deck,
+finding 80 from the runs that planted the new stacking cases, and finding 81 from the
+side-by-side run. A cover that names
 a ``signoff/pending`` row is not built yet.
 
 .. list-table::
@@ -728,3 +729,13 @@ a ``signoff/pending`` row is not built yet.
      - None in the stacking checks. The template derives the pocket NWell's lower edge from
        NW.b1, half of it from the rail, so its mirror across the rail lies exactly NW.b1 away.
      - None by the deck; ``tests/template.test`` states why the derived edge has no case.
+   * - 81
+     - Pieces without contacts leave the deck's latch-up rules no tie, and LU.a fired at 4
+       places in the band pieces of the corpus cell case_pocket_vddl_gate, where the full check
+       found nothing.
+     - medium
+     - The band check does not count latch-up markers and prints how many there were. A
+       neighbour across the rail only adds ties, so stacking cannot break a latch-up rule, and
+       signoff's drc judges them in each cell between taps. A latch-up marker of the full
+       check shows in the side-by-side report as found by the full check alone.
+     - ``tests/bands.test`` (bands-window); ``reports/stacking_compare.md``.

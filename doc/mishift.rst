@@ -386,7 +386,9 @@ The pieces hold Activ, GatPoly, nSD, pSD, NWell, ThickGateOx and PWell only. The
 are left to signoff, because only Metal1 of the shared rail's own net meets across the rail, and
 the deck runs faster without contacts and metal. Without
 contacts the deck cannot join two NWells through the substrate ties, so the band check can
-report NW.b1 where the full check reports NW.b. That is a false alarm and never a miss.
+report NW.b1 where the full check reports NW.b. That is a false alarm and never a miss. The
+latch-up rules find no tie without contacts either, so their markers are not counted. A
+neighbour across the rail only adds ties, and signoff's drc judges latch-up in each cell.
 
 Rows that share the VDDH rail are not laid by either check, because no pocket lies near it and
 the implants there end at the heights that the template sets. ``signoff/pending`` lists it.
