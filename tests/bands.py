@@ -22,7 +22,6 @@ import os
 import sys
 
 import klayout.db as db
-import klayout.rdb as rdb
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import stacking  # noqa: E402
@@ -108,23 +107,8 @@ class Library:
                 raise SystemExit(f"bands: the filler {self.filler} is not its own mirror image on {name}")
 
     def row(self, target, entries, begin, end, x, y, flipped):
-        """Cells at their site in one row, the rest filled with the filler;
-        entries are (site, name, mirrored), the row runs from site begin to end."""
-        filled = []
-        place = begin
-        for start, name, mirrored in sorted(entries):
-            filled += [(at, self.filler, False) for at in range(place, start)]
-            filled.append((start, name, mirrored))
-            place = start + self.widths[name] // self.site
-        filled += [(at, self.filler, False) for at in range(place, end)]
-        for start, name, mirrored in filled:
-            left = x + start * self.site
-            right = left + self.widths[name]
-            if flipped:
-                move = db.Trans(db.Trans.R180, right, y) if mirrored else db.Trans(db.Trans.M0, left, y)
-            else:
-                move = db.Trans(db.Trans.M90, right, y) if mirrored else db.Trans(left, y)
-            target.insert(db.CellInstArray(self.cells[name].cell_index(), move))
+        stacking.place_row(target, self.cells, self.widths, self.site, self.filler, entries, begin, end, x, y,
+                           flipped)
 
 
 def band(library, name, reach):
@@ -296,35 +280,6 @@ def lay(library, listed, reach, gds):
     return records
 
 
-def markers(run_dir):
-    """Every marker of the DRC run as (rule, box in dbu)."""
-    reports = glob.glob(os.path.join(run_dir, "*.lyrdb"))
-    if not reports:
-        raise SystemExit(f"bands: the DRC run left no report in {run_dir}")
-    found = []
-    for path in reports:
-        database = rdb.ReportDatabase("")
-        database.load(path)
-        for item in database.each_item():
-            name = database.category_by_id(item.category_id()).name()
-            box = db.DBox()
-            for value in item.each_value():
-                if value.is_box():
-                    box += value.box()
-                elif value.is_polygon():
-                    box += value.polygon().bbox()
-                elif value.is_edge():
-                    box += value.edge().bbox()
-                elif value.is_edge_pair():
-                    box += value.edge_pair().bbox()
-                elif value.is_path():
-                    box += value.path().bbox()
-            if box.empty():
-                raise SystemExit(f"bands: a marker of {name} in {path} has no shape")
-            found.append((name, box.to_itype(0.001)))
-    return found
-
-
 def counted(records, found):
     """The markers inside a piece's counting window, as (rule, record, box),
     latch-up markers aside."""
@@ -367,7 +322,7 @@ def main(arguments):
     records = lay(library, listed, reach, gds)
     print(f"bands: {len(records)} pieces laid")
     status = stacking.run_drc(gds, run_dir, "bands", TABLES, "flat")
-    found = markers(run_dir)
+    found = stacking.markers(run_dir)
     kept = counted(records, found)
     totals = {}
     for name, record, box in kept:

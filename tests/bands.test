@@ -166,8 +166,8 @@ test compare-no-report {a DRC run that left no report fails} -body {
     set script {
 import sys
 sys.path.insert(0, sys.argv[1])
-import bands
-bands.markers(sys.argv[2])
+import stacking
+stacking.markers(sys.argv[2])
 }
     file mkdir [file join $scratch empty_run]
     list [catch {exec $python -c $script [file join $root tests] [file join $scratch empty_run] 2>@1} output] $output

@@ -72,6 +72,27 @@ def read_cells(target, names):
     return cells
 
 
+def place_row(target, cells, widths, site, filler, entries, begin, end, x, y, flipped):
+    """Cells at their site in one row, filled up with the filler from site
+    begin to end; entries are (site, name, mirrored), a flipped row lies below
+    y and is turned over across it."""
+    filled = []
+    place = begin
+    for start, name, mirrored in sorted(entries):
+        filled += [(at, filler, False) for at in range(place, start)]
+        filled.append((start, name, mirrored))
+        place = start + widths[name] // site
+    filled += [(at, filler, False) for at in range(place, end)]
+    for start, name, mirrored in filled:
+        left = x + start * site
+        right = left + widths[name]
+        if flipped:
+            move = db.Trans(db.Trans.R180, right, y) if mirrored else db.Trans(db.Trans.M0, left, y)
+        else:
+            move = db.Trans(db.Trans.M90, right, y) if mirrored else db.Trans(left, y)
+        target.insert(db.CellInstArray(cells[name].cell_index(), move))
+
+
 def lay(names, filler, gds):
     layout = db.Layout()
     layout.dbu = 0.001
@@ -89,23 +110,8 @@ def lay(names, filler, gds):
     spacing = (3 * widest + 20) * site
     top = layout.create_cell("stacking")
 
-    # one row of the given cells, filled up with the filler from begin to end
     def row(entries, begin, length, x, y, flipped):
-        filled = []
-        place = begin
-        for start, name, mirrored in sorted(entries):
-            filled += [(at, filler, False) for at in range(place, start)]
-            filled.append((start, name, mirrored))
-            place = start + widths[name] // site
-        filled += [(at, filler, False) for at in range(place, length)]
-        for start, name, mirrored in filled:
-            left = x + start * site
-            right = left + widths[name]
-            if flipped:
-                move = db.Trans(db.Trans.R180, right, y) if mirrored else db.Trans(db.Trans.M0, left, y)
-            else:
-                move = db.Trans(db.Trans.M90, right, y) if mirrored else db.Trans(left, y)
-            top.insert(db.CellInstArray(cells[name].cell_index(), move))
+        place_row(top, cells, widths, site, filler, entries, begin, length, x, y, flipped)
 
     placements = []
     for line, (lower, upper) in enumerate((a, b) for a in names for b in names):
@@ -138,17 +144,40 @@ def run_drc(gds, run_dir, top, tables=(), mode="deep"):
         return subprocess.run(command, stdout=log, stderr=subprocess.STDOUT).returncode
 
 
-def violations(run_dir):
+def markers(run_dir):
+    """Every marker of a DRC run as (rule, box in dbu); a marker with no shape
+    is an error."""
     reports = glob.glob(os.path.join(run_dir, "*.lyrdb"))
     if not reports:
         raise SystemExit(f"stacking: the DRC run left no report in {run_dir}")
-    found = {}
+    found = []
     for path in reports:
         database = rdb.ReportDatabase("")
         database.load(path)
         for item in database.each_item():
             name = database.category_by_id(item.category_id()).name()
-            found[name] = found.get(name, 0) + 1
+            box = db.DBox()
+            for value in item.each_value():
+                if value.is_box():
+                    box += value.box()
+                elif value.is_polygon():
+                    box += value.polygon().bbox()
+                elif value.is_edge():
+                    box += value.edge().bbox()
+                elif value.is_edge_pair():
+                    box += value.edge_pair().bbox()
+                elif value.is_path():
+                    box += value.path().bbox()
+            if box.empty():
+                raise SystemExit(f"stacking: a marker of {name} in {path} has no shape")
+            found.append((name, box.to_itype(0.001)))
+    return found
+
+
+def violations(run_dir):
+    found = {}
+    for name, _ in markers(run_dir):
+        found[name] = found.get(name, 0) + 1
     return found
 
 

@@ -63,7 +63,7 @@ def full_places(library, cells, run_dir, names, filler, reach):
     gds = os.path.join(run_dir, "stacking.gds")
     placements = stacking.lay(names, filler, gds)
     status = stacking.run_drc(gds, run_dir, "stacking")
-    found = bands.markers(run_dir)
+    found = stacking.markers(run_dir)
     if status and not found:
         raise SystemExit(f"compare: the full DRC run failed, see {run_dir}/drc.log")
     site = library.site
@@ -106,7 +106,7 @@ def band_places(library, listed, reach, run_dir):
     widths = dict(library.widths)
     records = bands.lay(library, listed, reach, gds)
     status = stacking.run_drc(gds, run_dir, "bands", bands.TABLES, "flat")
-    found = bands.markers(run_dir)
+    found = stacking.markers(run_dir)
     if status and not found:
         raise SystemExit(f"compare: the band DRC run failed, see {run_dir}/drc.log")
     places = set()

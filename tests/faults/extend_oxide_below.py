@@ -1,24 +1,16 @@
 # deliberate test bug: draws ThickGateOx further below the lower edge at the
 # lower-right corner of a cell, for the fault oxide_past_lower_edge
-import json
 import os
 import sys
 
 import klayout.db as db
 
-path = sys.argv[1]
-deck = os.path.join(os.environ.get("PDK_ROOT", ""), "ihp-sg13g2", "libs.tech", "klayout", "tech", "drc",
-                    "rule_decks", "sg13g2_tech_default.json")
-with open(os.environ.get("MISHIFT_RULES") or deck) as handle:
-    rules = json.load(handle)["drc_rules"]
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import oxide as kit  # noqa: E402
 
-layout = db.Layout()
-layout.read(path)
-top = layout.top_cell()
-layer = layout.find_layer(44, 0)
-if layer is None:
-    sys.exit(f"{path}: no ThickGateOx")
-oxide = db.Region(top.shapes(layer))
+path = sys.argv[1]
+rules = kit.rules()
+layout, top, layer, oxide = kit.read(path)
 outline = oxide.bbox()
 
 # TGO.f wide, so that the cell alone stays clean, and TGO.a deep, which
