@@ -1,4 +1,4 @@
-CELLS := mishift_lsup_1 mishift_els_1 mishift_isolo_1 mishift_tap_1
+CELLS := mishift_lsup_1 mishift_els_1 mishift_isolo_1 mishift_tap_1 mishift_fill_1 mishift_fill_2 mishift_fill_4
 CORPUS := $(sort $(basename $(notdir $(wildcard tests/cases/corpus/*.spice))))
 PYTHON_EXE ?= python3
 MAGIC_SECONDS ?= 120
@@ -14,7 +14,7 @@ BUILT_LIB := $(CORNERS:%=build/lib/mishift_%.lib)
 CHAR := char/char.tcl char/cells.tcl char/job.tcl char/characterise.tcl char/liberty.tcl benches/bench.tcl \
 	signoff/mishift.limits.toml
 
-.PHONY: library all lef char views test stacking stacking-full stacking-compare corpus report-lsup report-parasitics report-keepers report-vmin report-char clean
+.PHONY: library all lef char views block test stacking stacking-full stacking-compare corpus report-lsup report-parasitics report-keepers report-vmin report-char clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -25,7 +25,7 @@ all: $(GDS)
 
 # The folder is a prerequisite too, so that adding or removing an order file
 # redraws. mishift/draw names a missing schematic.
-build/gds/%.gds: $$(wildcard cells/$$*.spice cells/$$*.order) cells $(SOURCES)
+build/gds/%.gds: $$(wildcard cells/$$*.spice cells/$$*.order cells/$$*.frame) cells $(SOURCES)
 	@mishift/draw $* cells/$*.spice build
 
 # Each corpus cell is drawn in a run folder of its own, so that parallel
@@ -66,6 +66,29 @@ views: lef char
 	cp $(BUILT_LIB) lib/
 	cp build/verilog/*.v verilog/
 
+# the routed block: OpenROAD places and routes it from the committed LEF
+# and Liberty, KLayout writes its GDS from the DEF and the cells' GDS
+KIT := $(PDK_ROOT)/ihp-sg13g2
+BLOCK := build/block/mishift_block
+BLOCK_VIEWS := $(KIT)/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef lef/mishift_site.lef \
+	$(CELLS:%=lef/%.lef) $(GDS)
+
+block: $(BLOCK).gds build/block/route.txt
+
+$(BLOCK).def $(BLOCK).odb &: block/route.tcl block/mishift_block.v $(CELLS:%=lef/%.lef) lef/mishift_site.lef \
+		lib/mishift_tt.lib
+	@mkdir -p build/block
+	timeout -k 5 600 openroad -no_init -exit block/route.tcl > build/block/route.log 2>&1 \
+		|| { tail -n 20 build/block/route.log; exit 1; }
+
+$(BLOCK).gds: $(BLOCK).def block/gds.py $(BLOCK_VIEWS)
+	$(PYTHON_EXE) block/gds.py $(BLOCK).def $@ $(KIT)/libs.tech/klayout/tech/sg13g2.map $(BLOCK_VIEWS)
+
+# die, utilisation, wire length by layer and the router's figures
+build/block/route.txt: $(BLOCK).def block/figures.py
+	$(PYTHON_EXE) block/figures.py $(BLOCK).def build/block/route.log build/block/route_drc.rpt $@ \
+		lef/mishift_site.lef $(CELLS:%=lef/%.lef)
+
 STAGE := scripts/stage
 
 # budgets in seconds on 2 cores
@@ -75,6 +98,7 @@ test:
 	@$(STAGE) unit-tests 120 tclsh tests/all.tcl
 	@$(STAGE) stacking 120 $(MAKE) --no-print-directory stacking
 	@$(STAGE) corpus 120 $(MAKE) --no-print-directory corpus
+	@$(STAGE) place-and-route 300 $(MAKE) --no-print-directory block
 	@$(STAGE) signoff 1500 signoff run signoff/mishift.toml
 
 # rows that share a VSS rail, laid where the bands of the cells in STACKED

@@ -1,7 +1,8 @@
 # the cells that the characteriser writes into Liberty, the supply that each
 # signal pin follows and the level-shifter and isolation attributes
 # The function uses Liberty's operators, which Tcl's expr also reads. shifter
-# gives the type and the input and output voltage ranges in V.
+# gives the type and the input and output voltage ranges in V; filler marks
+# a fill cell.
 
 namespace eval char {
     variable cells {
@@ -26,6 +27,18 @@ namespace eval char {
         }
         mishift_tap_1 {
             pins {}
+        }
+        mishift_fill_1 {
+            pins {}
+            filler yes
+        }
+        mishift_fill_2 {
+            pins {}
+            filler yes
+        }
+        mishift_fill_4 {
+            pins {}
+            filler yes
         }
     }
 }

@@ -88,6 +88,9 @@ proc liberty::cell_text {cell corner} {
     if {[llength $inputs] == 0} {
         lappend lines "${pad}dont_touch : true;" "${pad}dont_use : true;"
     }
+    if {[dict exists $description filler] && [dict get $description filler]} {
+        lappend lines "${pad}is_filler_cell : true;"
+    }
     if {[dict exists $description shifter]} {
         lassign [dict get $description shifter] type input output
         lappend lines "${pad}is_level_shifter : true;" "${pad}level_shifter_type : $type;" \

@@ -24,8 +24,9 @@ When any step fails, ``mishift/draw`` prints the ``mishift:`` line that gives th
 that the time-out was reached, and deletes every view of the cell, so that nothing stale is
 judged. A cell with no schematic is named as such.
 
-A view depends on its schematic, its order file, the ``cells`` folder and the synthesiser's
-sources. The folder is there so that adding or removing an order file redraws the cells.
+A view depends on its schematic, its order file, its frame file, the ``cells`` folder and the
+synthesiser's sources. The folder is there so that adding or removing an order or frame file
+redraws the cells.
 
 .. list-table:: Settings of ``build.tcl``
    :header-rows: 1
@@ -42,6 +43,10 @@ sources. The folder is there so that adding or removing an order file redraws th
    * - MISHIFT_ORDER
      - ``cells/CELL.order``
      - an optional device order, one name per word; ``mishift/draw`` takes it from the
+       schematic's folder
+   * - MISHIFT_FRAME
+     - ``cells/CELL.frame``
+     - an optional frame for a cell without devices; ``mishift/draw`` takes it from the
        schematic's folder
    * - MISHIFT_RULES
      - the kit's ``sg13g2_tech_default.json``
@@ -73,7 +78,8 @@ Views
      - ``finish.py``
    * - LEF
      - ``build/lef/CELL.lef``
-     - Magic's LEF writer
+     - Magic's LEF writer, then ``views.tcl``, which adds the Via1 and Via2 cuts and drops
+       the obsolete NOWIREEXTENSIONATPIN line
    * - site
      - ``build/lef/mishift_site.lef``
      - ``views.tcl``, because Magic's LEF writer writes no SITE
@@ -87,6 +93,13 @@ Views
    * - Verilog
      - ``build/verilog/CELL.v``
      - ``char/verilog.tcl``, from the tt Liberty
+
+Magic's LEF writer leaves the cut layers out, and a router then lays its own Via1 beside a
+cell's hidden one, where the two merge (design review finding 82). ``views::add_cuts`` writes
+every Via1 and Via2 cut of the layout into the LEF from the cut rectangles that the layout
+step drew: a cut on a port's net into that pin's ``PORT``, where Magic has already written the
+net's metal, and any other cut into ``OBS``. ``tests/views.test`` compares the cuts of each
+built LEF with the Via1 and Via2 shapes of its GDS.
 
 ``make lef`` copies the LEF views into ``lef/``, and ``make views`` copies the LEF, Liberty and
 Verilog views into ``lef/``, ``lib/`` and ``verilog/``, where they are committed. signoff's rebuilt
@@ -163,6 +176,22 @@ in the widest cell. A finger must be wide enough for a contact, Cnt.a with Cnt.c
 and no wider than its hv band, than the NMOS band above the lv gates for an lv NMOS, or than the
 VDDL NWell less NW.c at both edges for an lv PMOS. The pocket's guard ring must keep NW.f from the
 VDDH NWell, and the cell must be no wider than the widest cell.
+
+Frames
+~~~~~~
+
+A cell without devices, a tap or a fill cell, has nothing that sets its width, so its frame file
+``cells/CELL.frame`` gives it: a line ``sites N`` and a line ``ties yes`` or ``ties no``, with
+``#`` comments. Without a frame file such a cell is one site wide with ties. A frame file for a
+cell with devices, a line that is not read and a width of no sites are errors. A cell with ties
+gets the substrate tie under the VSS rail and the VDDH well tie, contacted on every track, as
+every drawn cell does; a cell without ties gets the rails, the VDDL rail, the VDDH NWell and
+ThickGateOx only.
+
+Before a cell with ties is drawn, mishift checks that the pSD of its substrate tie alone, the
+tie's height plus pSD.c1 above and below it by the cell's width plus pSD.c1 on both sides, meets
+pSD.k (0.25 um2). Beside a fill cell or at a row end that pSD stands alone. One site gives
+0.54 um by 0.36 um, 0.1944 um2, so mishift_tap_1 is two sites wide (design review finding 84).
 
 Template
 --------
@@ -346,8 +375,8 @@ Finishing
 Magic grows ThickGateOx and the implants from each cell's own diffusion, which leaves gaps
 between abutted cells. ``finish.py`` clears Magic's ThickGateOx and writes the rectangles of
 ``CELL.finish``: ThickGateOx over the whole cell from y -0.42 to 7.98 um and 0.27 um past both
-side edges, less the pocket with a TGO.b margin above the strip, and the substrate tie's pSD
-past both side edges. The opening runs through the left edge where the oxide left of it would
+side edges, less the pocket with a TGO.b margin above the strip, and, in a cell with ties, the
+substrate tie's pSD past both side edges. The opening runs through the left edge where the oxide left of it would
 be narrower than TGO.f.
 
 Stacking
@@ -357,6 +386,14 @@ signoff's abutment check stacks rows with their cells aligned, so a cell over a 
 shifted by some sites is never judged there. ``make stacking`` runs ``tests/bands.py``, which
 judges pairs of cells in two rows that share a VSS rail, filled with mishift_tap_1, at every site
 offset where one of them can differ from what the template proves.
+
+Both stacking checks fill a row one site at a time. mishift_tap_1 is two sites wide, and its
+shapes repeat every site, so ``stacking.one_site`` derives the filler from it: its first site,
+with what reaches past its left edge, and what reaches past its right edge moved one site to the
+left. The derived cell, laid at each site of the tap, must give the tap back on every layer, or
+the check refuses the filler. A row of the derived cell is therefore a row of taps, in even and
+odd lengths alike. The fill cells have no ties, so each has a band, its whole width at the VSS
+rail.
 
 The template's numbers prove the device layers across a shared rail, because
 ``template::check`` covers every cell flipped across either rail. What can differ between two
@@ -394,7 +431,8 @@ Rows that share the VDDH rail are not laid by either check, because no pocket li
 the implants there end at the heights that the template sets. ``signoff/pending`` lists it.
 
 ``make stacking-full`` runs ``tests/stacking.py``, the check that lays every ordered pair of
-cells at every site offset and either way round, fills both rows with mishift_tap_1 and runs
+cells at every site offset and either way round, fills both rows with the filler derived from
+mishift_tap_1 and runs
 the whole front-end deck. It costs the square of the library (1616 stacked pairs and 1446 s on
 2 cores for four cells, in the CI run of the commit that added mishift_isolo_1), so it stays out
 of CI. ``make stacking-compare`` runs both checks side by side with ``tests/stacking_compare.py``
@@ -520,7 +558,7 @@ with the row tap_current, at most 1 nA from VDDH and VDDL together at an operati
 Cells
 -----
 
-Three of the four cells are drawn without an order file. mishift_els_1 has one, because the
+Every cell but mishift_els_1 is drawn without an order file. mishift_els_1 has one, because the
 chain finder alone gave its PMOS band five or six chains and routed ``s`` and ``mi`` across the
 whole cell (design review findings 43 and 44).
 
@@ -540,8 +578,17 @@ whole cell (design review findings 43 and 44).
      - 13
      - 47.17
    * - mishift_tap_1
+     - 2
+     - 7.26
+   * - mishift_fill_1
      - 1
-     - 3.6
+     - 3.63
+   * - mishift_fill_2
+     - 2
+     - 7.26
+   * - mishift_fill_4
+     - 4
+     - 14.52
 
 The areas are the cell outlines that signoff's lvs check reported in the run of this commit.
 

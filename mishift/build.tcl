@@ -36,7 +36,12 @@ proc build {here} {
         set order [regexp -all -inline {\S+} [read $handle]]
         close $handle
     }
-    set width [layout::build $netlist $order]
+    set frame {}
+    set frame_file [setting MISHIFT_FRAME cells/$cell.frame]
+    if {[file exists $frame_file]} {
+        set frame [layout::read_frame $frame_file]
+    }
+    set width [layout::build $netlist $order $frame]
 
     random seed 20261219
     load $cell -force
@@ -50,6 +55,13 @@ proc build {here} {
         puts "mishift: Magic DRC: [drc listall why]"
     }
     views::write $cell $width $out
+    set ports {}
+    set spelling [dict get $netlist spelling]
+    foreach port [dict get $netlist ports] {
+        dict set ports $port [expr {[dict exists $spelling $port] ? [dict get $spelling $port] : $port}]
+    }
+    views::add_cuts $out/lef/$cell.lef $layout::metal $ports
+    views::drop_obsolete $out/lef/$cell.lef
     views::write_site $out
     views::write_finish $cell $width $layout::opening $out
     puts "mishift: $cell [template::um $width] um wide, Magic DRC count $count"

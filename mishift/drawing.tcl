@@ -173,7 +173,27 @@ proc layout::via_stack {x y net} {
 
 proc layout::draw_frame {} {
     variable width
+    variable frame
     set height [template::get row_height]
+    if {[dict get $frame ties]} {
+        draw_ties
+    }
+    lassign [template::get well_tie] well_low well_high
+    set enclosure [rule NW_e1]
+    add nwell [expr {-$enclosure}] [template::get nwell_bottom] \
+        [expr {$width + $enclosure}] [expr {$well_high + $enclosure}]
+    lassign [template::get vss_rail] low high
+    add m1 0 $low $width $high VSS
+    lassign [template::get vddh_rail] low high
+    add m1 0 $low $width $high VDDH
+    lassign [template::get vddl_rail] low high
+    add m3 0 $low $width $high VDDL
+}
+
+# the substrate tie under the VSS rail and the well tie under the VDDH
+# rail, contacted on every track
+proc layout::draw_ties {} {
+    variable width
     set contact_half [expr {[rule Cnt_a] / 2}]
     lassign [template::get substrate_tie] tie_low tie_high
     lassign [template::get well_tie] well_low well_high
@@ -189,13 +209,4 @@ proc layout::draw_frame {} {
             [expr {$x + $contact_half}] [expr {$well_y + $contact_half}]
         incr track
     }
-    set enclosure [rule NW_e1]
-    add nwell [expr {-$enclosure}] [template::get nwell_bottom] \
-        [expr {$width + $enclosure}] [expr {$well_high + $enclosure}]
-    lassign [template::get vss_rail] low high
-    add m1 0 $low $width $high VSS
-    lassign [template::get vddh_rail] low high
-    add m1 0 $low $width $high VDDH
-    lassign [template::get vddl_rail] low high
-    add m3 0 $low $width $high VDDL
 }

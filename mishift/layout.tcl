@@ -6,6 +6,7 @@ namespace eval layout {
     variable placements_tried 48
     variable placement_weights {1 1 2 2 1 2 2}
     variable ordered 0
+    variable frame {sites 1 ties yes}
 }
 
 foreach part {placement drawing pocket routing} {
@@ -174,7 +175,34 @@ proc layout::check_devices {devices} {
 
 # the whole cell
 
-proc layout::build {cell order} {
+# a frame file gives a cell without devices its width in sites and says
+# whether it has ties; lines of "sites N" and "ties yes|no", # comments
+proc layout::read_frame {path} {
+    set frame {sites 1 ties yes}
+    if {[catch {open $path r} handle]} {
+        error "layout: cannot read the frame file $path"
+    }
+    set text [read $handle]
+    close $handle
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set line [string trim [regsub {#.*} $line {}]]
+        if {$line eq ""} {
+            continue
+        }
+        if {[regexp {^sites\s+([1-9][0-9]*)$} $line -> sites]} {
+            dict set frame sites $sites
+        } elseif {[regexp {^ties\s+(yes|no)$} $line -> ties]} {
+            dict set frame ties $ties
+        } else {
+            error "layout: $path line $number: cannot read '$line'"
+        }
+    }
+    return $frame
+}
+
+proc layout::build {cell order {frame {}}} {
     variable width
     variable labels
     variable opening
@@ -185,6 +213,10 @@ proc layout::build {cell order} {
     variable placement_weights
     set devices [dict get $cell devices]
     variable ordered [expr {[llength $order] > 0}]
+    if {[llength $frame] && [llength $devices]} {
+        error "layout: a frame file is for a cell without devices, and [dict get $cell name] has [llength $devices]"
+    }
+    set layout::frame [dict merge {sites 1 ties yes} $frame]
     if {[llength $order]} {
         set named [lmap device $devices {dict get $device name}]
         foreach name $order {
@@ -342,11 +374,14 @@ proc layout::place {cell devices lv hn hp placement {spare 0}} {
     } elseif {$shift} {
         return 0
     }
-    set sites [expr {[llength $devices] ? $last + 2 + $spare : 1}]
+    set sites [expr {[llength $devices] ? $last + 2 + $spare : [dict get $layout::frame sites]}]
     if {$pocket_right} {
         set sites [expr {max($sites, int(ceil(double($pocket_right + [template::get pocket_margin]) / $site)))}]
     }
     set width [expr {$sites * $site}]
+    if {[dict get $layout::frame ties]} {
+        check_tie_area $width
+    }
     if {$width > [template::get widest_cell]} {
         error "layout: the cell would be [template::um $width] um wide,\
             more than the widest cell of [template::um [template::get widest_cell]] um"
@@ -355,6 +390,19 @@ proc layout::place {cell devices lv hn hp placement {spare 0}} {
     route
     label_ports [dict get $cell ports] [dict get $cell spelling]
     return 1
+}
+
+# A cell alone at a row end, beside a fill cell, has only its own tie's pSD
+# there, which must meet pSD.k; the template's tie height sets the fewest
+# sites a cell with ties can have.
+proc layout::check_tie_area {width} {
+    lassign [template::get substrate_tie] low high
+    set enclosure [rule pSD_c1]
+    set area [expr {($width + 2 * $enclosure) * ($high - $low + 2 * $enclosure) / 1e6}]
+    if {$area < [rules::raw pSD_k]} {
+        error "layout: a cell [template::um $width] um wide has [format %.4f $area] um2 of pSD\
+            at its substrate tie, less than pSD.k ([rules::raw pSD_k] um2)"
+    }
 }
 
 # signal wiring of a routed cell: the length of every Metal1 and Metal2

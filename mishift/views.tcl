@@ -81,6 +81,14 @@ proc views::write_site {out} {
     close $handle
 }
 
+# the pSD of the substrate tie, past both side edges by pSD.c1
+proc views::tie_implant {width} {
+    lassign [template::get substrate_tie] tie_low tie_high
+    set enclosure [rule pSD_c1]
+    return [list [expr {-$enclosure}] [expr {$tie_low - $enclosure}] \
+        [expr {$width + $enclosure}] [expr {$tie_high + $enclosure}]]
+}
+
 # ThickGateOx and the edge implants, which the finishing step writes in
 # place of Magic's own; lines of "rect LAYER x0 y0 x1 y1" in nm
 proc views::write_finish {cell width opening out} {
@@ -108,14 +116,105 @@ proc views::write_finish {cell width opening out} {
             lappend rects [list ThickGateOx [expr {-$side}] $y0 $x0 $y1]
         }
     }
-    lassign [template::get substrate_tie] tie_low tie_high
-    set enclosure [rule pSD_c1]
-    lappend rects [list pSD [expr {-$enclosure}] [expr {$tie_low - $enclosure}] \
-        [expr {$width + $enclosure}] [expr {$tie_high + $enclosure}]]
+    if {[dict get $layout::frame ties]} {
+        lappend rects [list pSD {*}[tie_implant $width]]
+    }
     set handle [open $out/magic/$cell.finish w]
     puts $handle "replace ThickGateOx"
     foreach rect $rects {
         puts $handle "rect $rect"
     }
+    close $handle
+}
+
+# Magic's LEF writer leaves the Via1 and Via2 cuts out, and a router then
+# lays its own cut beside a hidden one. The cuts of a port's net go into
+# that pin's port, where its metal already stands, and all others into
+# OBS. metal is layout::metal, ports maps each port's net to its pin name.
+proc views::add_cuts {path metal ports} {
+    set by_pin {}
+    set obstructions {}
+    foreach {layer name} {v1 Via1 v2 Via2} {
+        if {![dict exists $metal $layer]} {
+            continue
+        }
+        foreach cut [lsort -index 1 -integer [lsort -index 0 -integer [dict get $metal $layer]]] {
+            lassign $cut x0 y0 x1 y1 net
+            set line "        RECT [template::um $x0] [template::um $y0] [template::um $x1] [template::um $y1] ;"
+            if {[dict exists $ports $net]} {
+                dict lappend by_pin [dict get $ports $net] $name $line
+            } else {
+                lappend obstructions $name $line
+            }
+        }
+    }
+    set handle [open $path r]
+    set lines [split [read $handle] \n]
+    close $handle
+    set out {}
+    set pin ""
+    set in_port 0
+    set in_obs 0
+    set written {}
+    foreach line $lines {
+        if {[regexp {^  PIN (\S+)$} $line -> pin]} {
+        } elseif {$pin ne "" && $line eq "    PORT"} {
+            set in_port 1
+        } elseif {$in_port && $line eq "    END"} {
+            if {[dict exists $by_pin $pin]} {
+                lappend out {*}[layer_blocks [dict get $by_pin $pin]]
+                lappend written $pin
+            }
+            set in_port 0
+        } elseif {[regexp {^  END (\S+)$} $line -> name] && $name eq $pin} {
+            set pin ""
+        } elseif {$line eq "  OBS"} {
+            set in_obs 1
+        } elseif {$in_obs && $line eq "  END"} {
+            lappend out {*}[layer_blocks $obstructions]
+            set obstructions {}
+            set in_obs 0
+        } elseif {[regexp {^END (\S+)$} $line -> name] && $name ne "LIBRARY" && [llength $obstructions]} {
+            lappend out "  OBS" {*}[layer_blocks $obstructions] "  END"
+            set obstructions {}
+        }
+        lappend out $line
+    }
+    foreach pin [dict keys $by_pin] {
+        if {$pin ni $written} {
+            error "views: $path has no port of pin $pin for its cuts"
+        }
+    }
+    if {[llength $obstructions]} {
+        error "views: $path has no macro end for the cuts in OBS"
+    }
+    set handle [open $path w]
+    puts -nonewline $handle [join $out \n]
+    close $handle
+}
+
+# pairs of layer name and RECT line as LEF layer blocks, in the pairs' order
+proc views::layer_blocks {pairs} {
+    set blocks {}
+    set current ""
+    foreach {name line} $pairs {
+        if {$name ne $current} {
+            lappend blocks "      LAYER $name ;"
+            set current $name
+        }
+        lappend blocks $line
+    }
+    return $blocks
+}
+
+# Magic's LEF writer starts with NOWIREEXTENSIONATPIN, which LEF 5.6 made
+# obsolete and every reader warns about; the line is dropped
+proc views::drop_obsolete {path} {
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    set kept [lsearch -all -inline -not -regexp [split $text \n] {^\s*NOWIREEXTENSIONATPIN\s}]
+    set handle [open $path w]
+    puts -nonewline $handle [join $kept \n]
     close $handle
 }

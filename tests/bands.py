@@ -89,8 +89,8 @@ class Library:
         self.widths = {cell.name: round(width / self.layout.dbu) for cell, width, _ in cells}
         self.cells = {cell.name: cell for cell, _, _ in cells}
         self.filler = filler
-        if self.widths[filler] != self.site:
-            raise SystemExit(f"bands: the filler {filler} must be one site wide")
+        self.cells[filler] = stacking.one_site(self.layout, self.cells[filler], self.widths[filler], self.site)
+        self.widths[filler] = self.site
         self.key = {name: self.layout.layer(*number) for name, number in KEY_LAYERS.items()}
         self.devices = {name: self.layout.layer(*number) for name, number in DEVICE_LAYERS.items()}
         self.check_filler()

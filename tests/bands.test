@@ -1,12 +1,12 @@
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 set python [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "python3"}]
-tcltest::testConstraint built [file exists [file join $root build gds mishift_tap_1.gds]]
+tcltest::testConstraint built [file exists [file join $root build gds mishift_fill_1.gds]]
 
 # the test cells, made from the built filler in a root of their own
 set cells_root [file join $scratch cells]
 if {[tcltest::testConstraint built]} {
-    exec $python [file join $root tests cases band_cells.py] [file join $root build gds mishift_tap_1.gds] \
+    exec $python [file join $root tests cases band_cells.py] [file join $root build gds mishift_fill_1.gds] \
         [file join $root lef mishift_site.lef] 1.8 $cells_root
 }
 
@@ -22,7 +22,7 @@ proc bands {folder args} {
 
 proc plan {args} {
     global cells_root
-    lassign [bands $cells_root --plan run mishift_tap_1 {*}$args] status output
+    lassign [bands $cells_root --plan run mishift_fill_1 {*}$args] status output
     if {$status} {
         error $output
     }
@@ -91,13 +91,13 @@ test bands-self {a group is laid against itself at every offset where its band c
 test bands-plain-cells {a band is laid under every cell, the filler and a plain one too, and a plain cell under none} -constraints built -body {
     set output [plan case_band_plain case_band_one]
     list [expr {[llength [pieces $output {case_band_one under case_band_plain}]] > 0}] \
-        [expr {[llength [pieces $output {case_band_one under mishift_tap_1}]] > 0}] \
+        [expr {[llength [pieces $output {case_band_one under mishift_fill_1}]] > 0}] \
         [llength [pieces $output {case_band_plain under}]] \
-        [llength [pieces $output {mishift_tap_1 under}]]
+        [llength [pieces $output {mishift_fill_1 under}]]
 } -result {1 1 0 0}
 
 test bands-no-layout {a cell with no layout fails} -constraints built -body {
-    bands $cells_root --plan run mishift_tap_1 case_nokit_cell
+    bands $cells_root --plan run mishift_fill_1 case_nokit_cell
 } -match glob -result {1 {*stacking: no case_nokit_cell.gds in build/gds*}}
 
 test bands-unreadable-layout {a layout that is no GDS fails} -constraints built -body {
@@ -106,18 +106,18 @@ test bands-unreadable-layout {a layout that is no GDS fails} -constraints built 
     puts $handle "not a layout"
     close $handle
     file copy -force [file join $cells_root lef case_band_one.lef] [file join $cells_root lef case_band_garbled.lef]
-    bands $cells_root --plan run mishift_tap_1 case_band_garbled
+    bands $cells_root --plan run mishift_fill_1 case_band_garbled
 } -match glob -result {1 {*stacking: cannot read build/gds/case_band_garbled.gds*}}
 
 test bands-no-lef {a layout with no LEF fails} -constraints built -body {
     file copy -force [file join $cells_root build gds case_band_one.gds] [file join $cells_root build gds case_band_nolef.gds]
-    bands $cells_root --plan run mishift_tap_1 case_band_nolef
+    bands $cells_root --plan run mishift_fill_1 case_band_nolef
 } -match glob -result {1 {*stacking: no case_band_nolef.lef in lef*}}
 
 test bands-no-rules {a kit without the rule file fails} -constraints built -body {
     set saved $env(PDK_ROOT)
     set env(PDK_ROOT) [file join $scratch nokit]
-    set result [bands $cells_root --plan run mishift_tap_1 case_band_one]
+    set result [bands $cells_root --plan run mishift_fill_1 case_band_one]
     set env(PDK_ROOT) $saved
     set result
 } -match glob -result {1 {*bands: cannot read the rule values*}}
@@ -126,7 +126,7 @@ test bands-filler-mirror {a filler that is not its own mirror image is refused} 
     set folder [file join $scratch lopsided]
     file mkdir [file join $folder build gds] [file join $folder lef]
     file copy -force [file join $cells_root lef mishift_site.lef] [file join $folder lef]
-    file copy -force [file join $cells_root lef mishift_tap_1.lef] [file join $folder lef]
+    file copy -force [file join $cells_root lef mishift_fill_1.lef] [file join $folder lef]
     set script {
 import sys
 import klayout.db as db
@@ -135,9 +135,9 @@ layout.read(sys.argv[1])
 layout.top_cell().shapes(layout.layer(14, 0)).insert(db.Box(0, 300, 100, 500))
 layout.write(sys.argv[2])
 }
-    exec $python -c $script [file join $cells_root build gds mishift_tap_1.gds] \
-        [file join $folder build gds mishift_tap_1.gds]
-    bands $folder --plan run mishift_tap_1 mishift_tap_1
+    exec $python -c $script [file join $cells_root build gds mishift_fill_1.gds] \
+        [file join $folder build gds mishift_fill_1.gds]
+    bands $folder --plan run mishift_fill_1 mishift_fill_1
 } -match glob -result {1 {*not its own mirror image on pSD*}}
 
 # the same marker seen with the band's cell in the lower row, and turned by
@@ -174,7 +174,7 @@ stacking.markers(sys.argv[2])
 } -match glob -result {1 {*left no report*}}
 
 test bands-usage {too few arguments are refused} -body {
-    bands $root --plan run mishift_tap_1
+    bands $root --plan run mishift_fill_1
 } -match glob -result {1 {*usage: bands.py*}}
 
 # a marker counts only inside its piece's window, d around the bands

@@ -122,5 +122,51 @@ test layout-cell-widest {a cell under the widest is drawn} -body {
 } -result 47040
 
 file delete -force {*}[glob -nocomplain -directory $scratch *]
+# frames of cells without devices
+set frames [file join $cases frame]
+set empty [netlist::load [file join $frames empty.spice] case_empty]
+
+proc layers_drawn {} {
+    lsort -unique [lmap shape $layout::shapes {lindex $shape 0}]
+}
+
+test frame-read {a frame file gives the sites and the ties} -body {
+    layout::read_frame [file join $frames three.frame]
+} -result {sites 3 ties no}
+
+test frame-default-ties {a frame file that names only the sites keeps the ties} -body {
+    layout::read_frame [file join $frames two_tied.frame]
+} -result {sites 2 ties yes}
+
+test frame-garbled {a frame file line that is not read is an error} -body {
+    layout::read_frame [file join $frames garbled.frame]
+} -returnCodes error -match glob -result {layout: *garbled.frame line 2: cannot read 'width 2'}
+
+test frame-zero {a frame of no sites is refused} -body {
+    layout::read_frame [file join $frames zero.frame]
+} -returnCodes error -match glob -result {layout: *zero.frame line 1: cannot read 'sites 0'}
+
+test frame-missing {a missing frame file is an error} -body {
+    layout::read_frame [file join $frames none.frame]
+} -returnCodes error -match glob -result {layout: cannot read the frame file *none.frame}
+
+test frame-fill {a frame of three sites without ties draws rails, wells and the VDDL rail only} -body {
+    set width [layout::build $empty {} [layout::read_frame [file join $frames three.frame]]]
+    list $width [layers_drawn]
+} -result {1440 {m1 m3 nwell}}
+
+test frame-devices {a frame file for a cell with devices is refused} -body {
+    layout::build $nand {} {sites 3 ties no}
+} -returnCodes error -result {layout: a frame file is for a cell without devices, and case_nand has 4}
+
+test frame-tie-area-short {ties on one site leave pSD under pSD.k, which is refused} -body {
+    layout::build $empty {} [layout::read_frame [file join $frames one_tied.frame]]
+} -returnCodes error -result {layout: a cell 0.480 um wide has 0.1944 um2 of pSD at its substrate tie, less than pSD.k (0.25 um2)}
+
+test frame-tie-area-enough {ties on two sites meet pSD.k} -body {
+    set width [layout::build $empty {} [layout::read_frame [file join $frames two_tied.frame]]]
+    list $width [expr {"hvpsd" in [layers_drawn]}]
+} -result {960 1}
+
 cleanupTests
 file delete -force $scratch

@@ -72,6 +72,36 @@ def read_cells(target, names):
     return cells
 
 
+def one_site(layout, cell, width, site):
+    """The filler as a cell one site wide. A wider filler serves when its
+    shapes repeat every site: its first site with what reaches past its left
+    edge, and what reaches past its right edge moved one site to the left.
+    Laid at each of the filler's own sites, the derived cell must give the
+    filler back on every layer, or the filler is refused."""
+    if width == site:
+        return cell
+    if width % site:
+        raise SystemExit(f"stacking: the filler {cell.name} is not a whole number of sites wide")
+    box = cell.bbox()
+    derived = layout.create_cell(f"{cell.name}_one_site")
+    for layer in layout.layer_indexes():
+        drawn = db.Region(cell.begin_shapes_rec(layer)).merged()
+        if drawn.is_empty():
+            continue
+        left = drawn & db.Region(db.Box(box.left, box.bottom, site, box.top))
+        right = (drawn & db.Region(db.Box(width, box.bottom, box.right, box.top))).moved(site - width, 0)
+        piece = (left + right).merged()
+        laid = db.Region()
+        for at in range(0, width, site):
+            laid += piece.moved(at, 0)
+        if not (laid.merged() ^ drawn).is_empty():
+            info = layout.get_info(layer)
+            raise SystemExit(f"stacking: the filler {cell.name} is wider than one site and not the same at "
+                             f"every site on {info.layer}/{info.datatype}")
+        derived.shapes(layer).insert(piece)
+    return derived
+
+
 def place_row(target, cells, widths, site, filler, entries, begin, end, x, y, flipped):
     """Cells at their site in one row, filled up with the filler from site
     begin to end; entries are (site, name, mirrored), a flipped row lies below
@@ -104,8 +134,10 @@ def lay(names, filler, gds):
     site = round(site_um / layout.dbu)
     widths = {cell.name: round(width / layout.dbu) for cell, width, _ in cells}
     cells = {cell.name: cell for cell, _, _ in cells}
-    if filler not in cells or widths[filler] != site:
-        raise SystemExit(f"stacking: the filler {filler} must be one of the cells and one site wide")
+    if filler not in cells:
+        raise SystemExit(f"stacking: the filler {filler} must be one of the cells")
+    cells[filler] = one_site(layout, cells[filler], widths[filler], site)
+    widths[filler] = site
     widest = max(widths.values()) // site
     spacing = (3 * widest + 20) * site
     top = layout.create_cell("stacking")
@@ -139,7 +171,7 @@ def run_drc(gds, run_dir, top, tables=(), mode="deep"):
         raise SystemExit("stacking: PDK_ROOT is not set")
     deck = os.path.join(root, "ihp-sg13g2", "libs.tech", "klayout", "tech", "drc", "run_drc.py")
     command = [sys.executable, deck, f"--path={gds}", f"--run_dir={run_dir}", f"--topcell={top}", "--no_density",
-               "--no_beol", f"--mp={os.cpu_count() or 1}", f"--run_mode={mode}"] + [f"--table={table}" for table in tables]
+               "--no_beol", f"--mp={len(os.sched_getaffinity(0))}", f"--run_mode={mode}"] + [f"--table={table}" for table in tables]
     with open(os.path.join(run_dir, "drc.log"), "w") as log:
         return subprocess.run(command, stdout=log, stderr=subprocess.STDOUT).returncode
 

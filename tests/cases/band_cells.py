@@ -23,11 +23,11 @@ def write(out, name, sites, shapes, filler_gds):
     filler = source.top_cell()
     layout = db.Layout()
     layout.dbu = 0.001
-    tap = layout.create_cell(filler.name)
-    tap.copy_tree(filler)
+    base = layout.create_cell(filler.name)
+    base.copy_tree(filler)
     cell = layout.create_cell(name)
     for site in range(sites):
-        cell.insert(db.CellInstArray(tap.cell_index(), db.Trans(site * SITE, 0)))
+        cell.insert(db.CellInstArray(base.cell_index(), db.Trans(site * SITE, 0)))
     for layer, box in shapes:
         cell.shapes(layout.layer(*layer)).insert(box)
     cell.flatten(True)

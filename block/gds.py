@@ -1,0 +1,130 @@
+"""Writes the routed block as GDS: the DEF's wires, vias and pins on the kit's
+layers, and each placed cell as the cell's own GDS.
+
+Run as: $PYTHON_EXE block/gds.py BLOCK.def OUT.gds MAP TECH.lef CELL.lef... CELL.gds...
+MAP is the kit's layer map (sg13g2.map), which names the GDS layer of each
+LEF layer and purpose. Every cell that the DEF places must come from one of
+the CELL.gds files, each of which holds one top cell, and must have a LEF
+view: the reader takes a flipped cell's offset from the LEF's size.
+"""
+
+import os
+import re
+import sys
+
+import klayout.db as db
+
+# purposes of the kit's map that the block does not take: the instances'
+# names as text and their outlines, which no check reads
+DROPPED = {"COMP"}
+
+
+def read_map(path):
+    """The map file's lines, less those of DROPPED, as text for KLayout."""
+    kept = []
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise SystemExit(f"gds: cannot read the layer map {path}: {error.strerror}")
+    for number, line in enumerate(lines, 1):
+        words = line.split()
+        if not words or words[0].startswith("#"):
+            continue
+        if len(words) != 4 or not words[2].isdigit() or not words[3].isdigit():
+            raise SystemExit(f"gds: {path} line {number}: cannot read '{line.strip()}'")
+        if words[0] in DROPPED or words[1] in DROPPED:
+            continue
+        kept.append(line)
+    if not kept:
+        raise SystemExit(f"gds: {path} maps no layer")
+    return kept
+
+
+def placed_masters(text, path):
+    """The cell names that the DEF's COMPONENTS section places."""
+    section = re.search(r"^\s*COMPONENTS \d+ ;(.*?)^\s*END COMPONENTS", text, re.M | re.S)
+    if not section or "END DESIGN" not in text:
+        raise SystemExit(f"gds: {path} is cut off or has no COMPONENTS section")
+    masters = {entry.split()[2] for entry in section[1].split(";") if entry.strip().startswith("-")}
+    if not masters:
+        raise SystemExit(f"gds: {path} places no cell")
+    return masters
+
+
+def lef_macros(paths):
+    """The names of the macros that the LEF files define."""
+    names = set()
+    for path in paths:
+        try:
+            with open(path) as handle:
+                names |= set(re.findall(r"^\s*MACRO (\S+)", handle.read(), re.M))
+        except OSError as error:
+            raise SystemExit(f"gds: cannot read {path}: {error.strerror}")
+    return names
+
+
+def cell_layouts(paths):
+    """{cell name: layout} from GDS files of one top cell each."""
+    found = {}
+    for path in paths:
+        layout = db.Layout()
+        try:
+            layout.read(path)
+        except RuntimeError as error:
+            raise SystemExit(f"gds: cannot read {path}: {error}")
+        tops = layout.top_cells()
+        if len(tops) != 1:
+            raise SystemExit(f"gds: {path} has {len(tops)} top cells, not one")
+        name = tops[0].name
+        if name in found:
+            raise SystemExit(f"gds: two files hold the cell {name}")
+        found[name] = layout
+    return found
+
+
+def main(arguments):
+    if len(arguments) < 5:
+        raise SystemExit("usage: gds.py BLOCK.def OUT.gds MAP TECH.lef CELL.lef... CELL.gds...")
+    def_path, target, map_path, *views = arguments
+    lefs = [path for path in views if path.endswith(".lef")]
+    cells = [path for path in views if path.endswith(".gds")]
+    if strange := [path for path in views if path not in lefs + cells]:
+        raise SystemExit(f"gds: {strange[0]} is neither LEF nor GDS")
+    try:
+        with open(def_path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise SystemExit(f"gds: cannot read {def_path}: {error.strerror}")
+    masters = placed_masters(text, def_path)
+    layouts = cell_layouts(cells)
+    if missing := sorted(masters - set(layouts)):
+        raise SystemExit(f"gds: no GDS of {', '.join(missing)}, which {def_path} places")
+    if missing := sorted(masters - lef_macros(lefs)):
+        raise SystemExit(f"gds: no LEF view of {', '.join(missing)}, which {def_path} places")
+
+    # the kit's map less the dropped lines, beside the output while it is read
+    lines = read_map(map_path)
+    kept = os.path.abspath(target + ".map")
+    with open(kept, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+    config = db.LEFDEFReaderConfiguration()
+    config.lef_files = [os.path.abspath(path) for path in lefs]
+    config.read_lef_with_def = False
+    config.map_file = kept
+    config.macro_resolution_mode = 2
+    config.macro_layouts = [layouts[name] for name in sorted(masters)]
+    options = db.LoadLayoutOptions()
+    options.lefdef_config = config
+    layout = db.Layout()
+    try:
+        layout.read(def_path, options)
+    except RuntimeError as error:
+        raise SystemExit(f"gds: cannot read {def_path}: {error}")
+    finally:
+        os.remove(kept)
+    layout.write(target)
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])

@@ -1,0 +1,228 @@
+# the block's figures and its GDS writer
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+set python [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "python3"}]
+set blocks [file join $cases block]
+
+proc read_text {path} {
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+# a copy of one of the case's files with some text exchanged
+proc variant {name map} {
+    global blocks
+    set path [file join [tcltest::temporaryDirectory] [clock clicks]-$name]
+    set handle [open $path w]
+    puts -nonewline $handle [string map $map [read_text [file join $blocks $name]]]
+    close $handle
+    return $path
+}
+
+# a file of the given text
+proc written {name text} {
+    set path [file join [tcltest::temporaryDirectory] [clock clicks]-$name]
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+    return $path
+}
+
+# figures.py on the case, any of its files replaced; {status output}
+proc figures {args} {
+    global python root blocks
+    set files [dict merge [list def [file join $blocks block.def] log [file join $blocks route.log] \
+        rpt [file join $blocks route_drc.rpt]] $args]
+    set status [catch {
+        exec $python [file join $root block figures.py] [dict get $files def] [dict get $files log] \
+            [dict get $files rpt] [file join [tcltest::temporaryDirectory] figures.txt] \
+            [file join $blocks cells.lef] 2>@1
+    } output]
+    list $status [string trim [regsub {child process exited abnormally$} $output ""]]
+}
+
+# Every figure by hand: the inverter and five taps of 0.96 um on two rows of
+# 9.6 um fill 6.72 of 19.2 um of row length; the taps' centres stand at
+# 0.48, 6.24 and 9.12 um in one row and 0.48 and 9.12 um in the other.
+test figures-case {the figures of a block whose figures are known by hand} -body {
+    lassign [figures] status output
+    list $status [join [lrange [split $output \n] 1 end] \n]
+} -result {0 {die_um = 9.600 x 15.120
+core_um = 9.600 x 15.120
+rows = 2
+cells = 1
+taps = 5
+fills = 1
+utilisation_pct = 35.0
+filled_pct = 37.5
+tap_gap_um = 8.64
+rows_with_taps = 2
+wire_um Metal1 = 0.00
+wire_um Metal2 = 6.00
+wire_um Metal3 = 4.80
+metal2_vertical_um = 6.00
+metal2_vertical_over_cells_um = 4.00
+pins_without_access = 0 of 2
+route_iterations = 2
+route_violations = 0}}
+
+# OpenROAD rounds its totals to whole um; 4.8 um of Metal3 stands against 5
+test figures-wire-inside {a layer 0.8 um off the router's total passes} -body {
+    lindex [figures log [variant route.log {"Metal3 = 5 um" "Metal3 = 4 um"}]] 0
+} -result 0
+
+test figures-wire-past {a layer 1.2 um off the router's total fails} -body {
+    figures log [variant route.log {"Metal3 = 5 um" "Metal3 = 6 um"}]
+} -match glob -result {1 {figures: Metal3: 4.80 um summed from * against the detailed router's 6 um}}
+
+test figures-wire-unlisted {a layer that the router's totals lack fails} -body {
+    figures log [variant route.log {"Total wire length on LAYER Metal3 = 5 um.\n" ""}]
+} -match glob -result {1 {figures: Metal3: 4.80 um summed from * against the detailed router's None um}}
+
+test figures-violations-disagree {a report that lists a violation the log does not count fails} -body {
+    figures rpt [written route_drc.rpt "violation type: Short\n  srcs: net n1\n"]
+} -match glob -result {1 {figures: * lists 1 violations and * ends with 0}}
+
+test figures-no-log {a missing log fails} -body {
+    figures log [file join $blocks none.log]
+} -match glob -result {1 {figures: cannot read *none.log: No such file or directory}}
+
+test figures-no-report {a missing violation report fails} -body {
+    figures rpt [file join $blocks none.rpt]
+} -match glob -result {1 {figures: cannot read *none.rpt: No such file or directory}}
+
+test figures-unfinished {a log without a finished detailed route fails} -body {
+    figures log [variant route.log {"[INFO DRT-0198] Complete detail routing." ""}]
+} -match glob -result {1 {figures: * holds no finished detailed route}}
+
+test figures-no-access {a log without pin access figures fails} -body {
+    figures log [variant route.log {"#stdCellPinCnt" "#pins"}]
+} -match glob -result {1 {figures: * has no pin access figures}}
+
+test figures-cut-off {a DEF without its end fails} -body {
+    figures def [variant block.def {"END DESIGN" ""}]
+} -match glob -result {1 {figures: * is cut off or is not DEF}}
+
+test figures-count {a section that holds fewer entries than it says fails} -body {
+    figures def [variant block.def {"COMPONENTS 7 ;" "COMPONENTS 8 ;"}]
+} -match glob -result {1 {figures: *: COMPONENTS says 8 entries and holds 7}}
+
+test figures-no-view {a placed cell without a LEF view fails} -body {
+    figures def [variant block.def {"inv case_inv_1" "inv case_nand_1"}]
+} -match glob -result {1 {figures: *: no LEF view of case_nand_1}}
+
+test figures-after-via {a point after a via in one statement fails} -body {
+    figures def [variant block.def {"( 1200 5000 ) Via2_YX" "( 1200 5000 ) Via2_YX ( 1200 6000 )"}]
+} -match glob -result {1 {figures: *: a point after a via in 'Metal2 ( 1200 5000 ) Via2_YX ( 1200 6000 )'}}
+
+test figures-diagonal {a diagonal segment fails} -body {
+    figures def [variant block.def {"( 1200 1000 ) ( * 5000 )" "( 1200 1000 ) ( 1300 5000 )"}]
+} -match glob -result {1 {figures: *: a diagonal segment in *}}
+
+# the largest gap between taps, picked from unequal gaps in both orders,
+# within a row and between rows
+proc gap {rows} {
+    global python root
+    set cells {}
+    set y 0
+    foreach row $rows {
+        foreach x $row {
+            lappend cells "('t', 'case_tap_1', $x, $y, [expr {$x + 0.96}], [expr {$y + 7.56}])"
+        }
+        incr y 8
+    }
+    exec $python -c "import sys; sys.path.insert(0, sys.argv\[1\]); import figures; gap, rows = figures.tap_gaps(\[[join $cells ,]\]); print(f'{gap:.2f} {rows}')" \
+        [file join $root block]
+}
+
+test tap-gap-orders {the widest gap between neighbouring taps, in either order within and across rows} -body {
+    list [gap {{0 5.76 8.64}}] [gap {{0 2.88 8.64}}] [gap {{0 2.88 8.64} {0 8.64}}] [gap {{0 8.64} {0 2.88 8.64}}]
+} -result {{5.76 1} {5.76 1} {8.64 2} {8.64 2}}
+
+# block/gds.py on the case, with a GDS of each case cell written at test
+# time: one Metal1 box over the cell's outline, or two top cells for the
+# named cell
+set kit [file join $env(PDK_ROOT) ihp-sg13g2]
+set layer_map [file join $kit libs.tech klayout tech sg13g2.map]
+set tech_lef [file join $kit libs.ref sg13g2_stdcell lef sg13g2_tech.lef]
+
+proc case_gds {folder {twice ""}} {
+    global python
+    file mkdir $folder
+    set script {
+import sys
+import klayout.db as db
+folder, twice = sys.argv[1], sys.argv[2]
+for name, width in (("case_tap_1", 960), ("case_inv_1", 1920), ("case_fill_1", 480)):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell(name)
+    cell.shapes(layout.layer(8, 0)).insert(db.Box(0, 0, width, 7560))
+    if name == twice:
+        layout.create_cell("case_other")
+    layout.write(f"{folder}/{name}.gds")
+}
+    exec $python -c $script $folder $twice
+    lsort [glob -directory $folder *.gds]
+}
+
+proc gds {def views} {
+    global python root layer_map
+    set out [file join [tcltest::temporaryDirectory] [clock clicks]-block.gds]
+    set status [catch {
+        exec -ignorestderr $python [file join $root block gds.py] $def $out $layer_map {*}$views 2>@1
+    } output]
+    list $status [string trim [regsub {child process exited abnormally$} $output ""]] $out
+}
+
+set case_views [case_gds [file join [tcltest::temporaryDirectory] gds-cells]]
+
+# tap_d stands at (0, 7.56) flipped about x, so its box spans 7.56 to 15.12;
+# the Metal3 wire from (1.2, 5.0) to (6.0, 5.0) is drawn on 30/0
+test gds-placed {each cell lands as the DEF places it, flipped rows included, and the wires on the map's layers} -body {
+    lassign [gds [file join $blocks block.def] [list $tech_lef [file join $blocks cells.lef] {*}$case_views]] status output out
+    set script {
+import sys
+import klayout.db as db
+layout = db.Layout()
+layout.read(sys.argv[1])
+top = layout.top_cell()
+tap = [i for i in top.each_inst() if i.cell.name == "case_tap_1" and i.trans.is_mirror()]
+print(top.name, len(tap), " ".join(str(i.bbox()) for i in tap))
+metal3 = db.Region(top.begin_shapes_rec(layout.layer(30, 0)))
+print(metal3.bbox().left <= 1200 and metal3.bbox().right >= 6000, metal3.bbox().center().y)
+}
+    list $status [exec $python -c $script $out]
+} -result {0 {case_block 2 (0,7560;960,15120) (8640,7560;9600,15120)
+True 5000}}
+
+test gds-no-cell {a placed cell without GDS fails} -body {
+    lrange [gds [file join $blocks block.def] [list $tech_lef [file join $blocks cells.lef] {*}[lrange $case_views 0 1]]] 0 1
+} -match glob -result {1 {gds: no GDS of case_tap_1, which */tests/cases/block/block.def places}}
+
+test gds-no-lef {a placed cell without a LEF view fails} -body {
+    set lef [variant cells.lef {"case_inv_1" "case_nor_1"}]
+    lindex [gds [file join $blocks block.def] [list $tech_lef $lef {*}$case_views]] 1
+} -match glob -result {gds: no LEF view of case_inv_1, which * places}
+
+test gds-two-tops {a cell's GDS with two top cells fails} -body {
+    set views [case_gds [file join [tcltest::temporaryDirectory] gds-twice] case_inv_1]
+    lindex [gds [file join $blocks block.def] [list $tech_lef [file join $blocks cells.lef] {*}$views]] 1
+} -match glob -result {gds: *case_inv_1.gds has 2 top cells, not one}
+
+test gds-garbled-map {a map line that is not read fails} -body {
+    global layer_map
+    set saved $layer_map
+    set layer_map [written bad.map "Metal1 NET 8\n"]
+    set result [lindex [gds [file join $blocks block.def] [list $tech_lef [file join $blocks cells.lef] {*}$case_views]] 1]
+    set layer_map $saved
+    set result
+} -match glob -result {gds: *bad.map line 1: cannot read 'Metal1 NET 8'}
+
+test gds-cut-off {a DEF without its end fails} -body {
+    lindex [gds [variant block.def {"END DESIGN" ""}] [list $tech_lef [file join $blocks cells.lef] {*}$case_views]] 1
+} -match glob -result {gds: * is cut off or has no COMPONENTS section}
+
+cleanupTests

@@ -1,0 +1,3 @@
+* a cell with no devices
+.subckt case_empty VDDH VDDL VSS
+.ends
