@@ -33,7 +33,7 @@ proc written {name text} {
 # figures.py on the case, any of its files replaced; {status output}
 proc figures {args} {
     global python root blocks
-    set files [dict merge [list def [file join $blocks block.def] log [file join $blocks route.log] \
+    set files [dict merge [list def [file join $blocks block_def.txt] log [file join $blocks route_log.txt] \
         rpt [file join $blocks route_drc.rpt]] $args]
     set status [catch {
         exec $python [file join $root block figures.py] [dict get $files def] [dict get $files log] \
@@ -70,15 +70,15 @@ route_violations = 0}}
 
 # OpenROAD rounds its totals to whole um; 4.8 um of Metal3 stands against 5
 test figures-wire-inside {a layer 0.8 um off the router's total passes} -body {
-    lindex [figures log [variant route.log {"Metal3 = 5 um" "Metal3 = 4 um"}]] 0
+    lindex [figures log [variant route_log.txt {"Metal3 = 5 um" "Metal3 = 4 um"}]] 0
 } -result 0
 
 test figures-wire-past {a layer 1.2 um off the router's total fails} -body {
-    figures log [variant route.log {"Metal3 = 5 um" "Metal3 = 6 um"}]
+    figures log [variant route_log.txt {"Metal3 = 5 um" "Metal3 = 6 um"}]
 } -match glob -result {1 {figures: Metal3: 4.80 um summed from * against the detailed router's 6 um}}
 
 test figures-wire-unlisted {a layer that the router's totals lack fails} -body {
-    figures log [variant route.log {"Total wire length on LAYER Metal3 = 5 um.\n" ""}]
+    figures log [variant route_log.txt {"Total wire length on LAYER Metal3 = 5 um.\n" ""}]
 } -match glob -result {1 {figures: Metal3: 4.80 um summed from * against the detailed router's None um}}
 
 test figures-violations-disagree {a report that lists a violation the log does not count fails} -body {
@@ -94,31 +94,31 @@ test figures-no-report {a missing violation report fails} -body {
 } -match glob -result {1 {figures: cannot read *none.rpt: No such file or directory}}
 
 test figures-unfinished {a log without a finished detailed route fails} -body {
-    figures log [variant route.log {"[INFO DRT-0198] Complete detail routing." ""}]
+    figures log [variant route_log.txt {"[INFO DRT-0198] Complete detail routing." ""}]
 } -match glob -result {1 {figures: * holds no finished detailed route}}
 
 test figures-no-access {a log without pin access figures fails} -body {
-    figures log [variant route.log {"#stdCellPinCnt" "#pins"}]
+    figures log [variant route_log.txt {"#stdCellPinCnt" "#pins"}]
 } -match glob -result {1 {figures: * has no pin access figures}}
 
 test figures-cut-off {a DEF without its end fails} -body {
-    figures def [variant block.def {"END DESIGN" ""}]
+    figures def [variant block_def.txt {"END DESIGN" ""}]
 } -match glob -result {1 {figures: * is cut off or is not DEF}}
 
 test figures-count {a section that holds fewer entries than it says fails} -body {
-    figures def [variant block.def {"COMPONENTS 7 ;" "COMPONENTS 8 ;"}]
+    figures def [variant block_def.txt {"COMPONENTS 7 ;" "COMPONENTS 8 ;"}]
 } -match glob -result {1 {figures: *: COMPONENTS says 8 entries and holds 7}}
 
 test figures-no-view {a placed cell without a LEF view fails} -body {
-    figures def [variant block.def {"inv case_inv_1" "inv case_nand_1"}]
+    figures def [variant block_def.txt {"inv case_inv_1" "inv case_nand_1"}]
 } -match glob -result {1 {figures: *: no LEF view of case_nand_1}}
 
 test figures-after-via {a point after a via in one statement fails} -body {
-    figures def [variant block.def {"( 1200 5000 ) Via2_YX" "( 1200 5000 ) Via2_YX ( 1200 6000 )"}]
+    figures def [variant block_def.txt {"( 1200 5000 ) Via2_YX" "( 1200 5000 ) Via2_YX ( 1200 6000 )"}]
 } -match glob -result {1 {figures: *: a point after a via in 'Metal2 ( 1200 5000 ) Via2_YX ( 1200 6000 )'}}
 
 test figures-diagonal {a diagonal segment fails} -body {
-    figures def [variant block.def {"( 1200 1000 ) ( * 5000 )" "( 1200 1000 ) ( 1300 5000 )"}]
+    figures def [variant block_def.txt {"( 1200 1000 ) ( * 5000 )" "( 1200 1000 ) ( 1300 5000 )"}]
 } -match glob -result {1 {figures: *: a diagonal segment in *}}
 
 # the largest gap between taps, picked from unequal gaps in both orders,
@@ -168,6 +168,14 @@ for name, width in (("case_tap_1", 960), ("case_inv_1", 1920), ("case_fill_1", 4
     lsort [glob -directory $folder *.gds]
 }
 
+# a copy of a case's DEF under a name that ends in .def, which the reader
+# needs; the case itself is kept as text, because .gitignore hides .def files
+proc as_def {path} {
+    set copy [file join [tcltest::temporaryDirectory] [clock clicks]-block.def]
+    file copy $path $copy
+    return $copy
+}
+
 proc gds {def views} {
     global python root layer_map
     set out [file join [tcltest::temporaryDirectory] [clock clicks]-block.gds]
@@ -182,7 +190,7 @@ set case_views [case_gds [file join [tcltest::temporaryDirectory] gds-cells]]
 # tap_d stands at (0, 7.56) flipped about x, so its box spans 7.56 to 15.12;
 # the Metal3 wire from (1.2, 5.0) to (6.0, 5.0) is drawn on 30/0
 test gds-placed {each cell lands as the DEF places it, flipped rows included, and the wires on the map's layers} -body {
-    lassign [gds [file join $blocks block.def] [list $tech_lef [file join $blocks cells.lef] {*}$case_views]] status output out
+    lassign [gds [as_def [file join $blocks block_def.txt]] [list $tech_lef [file join $blocks cells.lef] {*}$case_views]] status output out
     set script {
 import sys
 import klayout.db as db
@@ -199,30 +207,30 @@ print(metal3.bbox().left <= 1200 and metal3.bbox().right >= 6000, metal3.bbox().
 True 5000}}
 
 test gds-no-cell {a placed cell without GDS fails} -body {
-    lrange [gds [file join $blocks block.def] [list $tech_lef [file join $blocks cells.lef] {*}[lrange $case_views 0 1]]] 0 1
-} -match glob -result {1 {gds: no GDS of case_tap_1, which */tests/cases/block/block.def places}}
+    lrange [gds [as_def [file join $blocks block_def.txt]] [list $tech_lef [file join $blocks cells.lef] {*}[lrange $case_views 0 1]]] 0 1
+} -match glob -result {1 {gds: no GDS of case_tap_1, which *.def places}}
 
 test gds-no-lef {a placed cell without a LEF view fails} -body {
     set lef [variant cells.lef {"case_inv_1" "case_nor_1"}]
-    lindex [gds [file join $blocks block.def] [list $tech_lef $lef {*}$case_views]] 1
+    lindex [gds [as_def [file join $blocks block_def.txt]] [list $tech_lef $lef {*}$case_views]] 1
 } -match glob -result {gds: no LEF view of case_inv_1, which * places}
 
 test gds-two-tops {a cell's GDS with two top cells fails} -body {
     set views [case_gds [file join [tcltest::temporaryDirectory] gds-twice] case_inv_1]
-    lindex [gds [file join $blocks block.def] [list $tech_lef [file join $blocks cells.lef] {*}$views]] 1
+    lindex [gds [as_def [file join $blocks block_def.txt]] [list $tech_lef [file join $blocks cells.lef] {*}$views]] 1
 } -match glob -result {gds: *case_inv_1.gds has 2 top cells, not one}
 
 test gds-garbled-map {a map line that is not read fails} -body {
     global layer_map
     set saved $layer_map
     set layer_map [written bad.map "Metal1 NET 8\n"]
-    set result [lindex [gds [file join $blocks block.def] [list $tech_lef [file join $blocks cells.lef] {*}$case_views]] 1]
+    set result [lindex [gds [as_def [file join $blocks block_def.txt]] [list $tech_lef [file join $blocks cells.lef] {*}$case_views]] 1]
     set layer_map $saved
     set result
 } -match glob -result {gds: *bad.map line 1: cannot read 'Metal1 NET 8'}
 
 test gds-cut-off {a DEF without its end fails} -body {
-    lindex [gds [variant block.def {"END DESIGN" ""}] [list $tech_lef [file join $blocks cells.lef] {*}$case_views]] 1
+    lindex [gds [as_def [variant block_def.txt {"END DESIGN" ""}]] [list $tech_lef [file join $blocks cells.lef] {*}$case_views]] 1
 } -match glob -result {gds: * is cut off or has no COMPONENTS section}
 
 cleanupTests
