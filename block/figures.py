@@ -1,12 +1,4 @@
-"""Figures of the routed block, from its DEF, the cells' LEF, OpenROAD's log and
-the detailed router's violation report.
-
-Run as: $PYTHON_EXE block/figures.py BLOCK.def ROUTE.log DRC.rpt OUT.txt CELL.lef...
-
-Prints the figures and writes them to OUT.txt. The wire length of each layer
-is summed from the DEF's routes and must agree with the totals that the
-detailed router printed last, within 1 um a layer, which it rounds to.
-"""
+"""Figures of the routed block, from its DEF, the cells' LEF and OpenROAD's log."""
 
 import re
 import sys
@@ -98,6 +90,8 @@ def routes(entry, path):
     return segments
 
 
+# The detailed router rounds its totals to whole um, so each layer's sum from
+# the DEF must agree with the last of them within 1 um.
 def router_totals(log, path):
     """{layer: um} from the last block of the detailed router's wire-length lines."""
     blocks = re.findall(r"((?:^Total wire length on LAYER \S+ = \d+ um\.\n)+)", log, re.M)

@@ -1,12 +1,4 @@
-"""Writes the routed block as GDS: the DEF's wires, vias and pins on the kit's
-layers, and each placed cell as the cell's own GDS.
-
-Run as: $PYTHON_EXE block/gds.py BLOCK.def OUT.gds MAP TECH.lef CELL.lef... CELL.gds...
-MAP is the kit's layer map (sg13g2.map), which names the GDS layer of each
-LEF layer and purpose. Every cell that the DEF places must come from one of
-the CELL.gds files, each of which holds one top cell, and must have a LEF
-view: the reader takes a flipped cell's offset from the LEF's size.
-"""
+"""The routed block as GDS, each placed cell from its own GDS."""
 
 import os
 import re

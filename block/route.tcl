@@ -1,41 +1,31 @@
-# Places and routes mishift_block with OpenROAD.
-# run as: openroad -no_init -exit block/route.tcl, from the project's root,
-# with PDK_ROOT set; MISHIFT_BLOCK_OUT names the output folder (build/block)
-# Writes mishift_block.def and mishift_block.odb, and the detailed router's
-# violations in route_drc.rpt.
-
 set kit $::env(PDK_ROOT)/ihp-sg13g2
 set out [expr {[info exists ::env(MISHIFT_BLOCK_OUT)] ? $::env(MISHIFT_BLOCK_OUT) : "build/block"}]
 file mkdir $out
 
-# the floorplan in sites and rows; the side margin is a whole number of
-# Metal2 pitches (0.48 um), and the lower and upper margins of rows, which
-# are whole Metal3 pitches (0.42 um), so both track grids meet the rows' pin
-# grid
-set site_width 0.48
-set row_height 7.56
+# floorplan
+# The side margins are whole Metal2 pitches and the lower and upper margins
+# whole rows, so the track grids meet the cells' pin grid in every row.
 set sites_per_row 200
 set rows 5
 set side 10.08
-set ends [expr {2 * $row_height}]
-# the detailed router's iteration limit
 set route_iterations 20
 
-set cells {mishift_lsup_1 mishift_els_1 mishift_isolo_1 mishift_tap_1 mishift_fill_1 mishift_fill_2 mishift_fill_4}
-set fills {mishift_fill_4 mishift_fill_2 mishift_fill_1}
-
+# every committed cell view
 read_lef $kit/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
 read_lef lef/mishift_site.lef
-foreach cell $cells {
-    read_lef lef/$cell.lef
+foreach path [lsort [glob lef/mishift_*.lef]] {
+    if {$path ne "lef/mishift_site.lef"} {
+        read_lef $path
+    }
 }
+set fills [lmap path [lsort -decreasing -dictionary [glob lef/mishift_fill_*.lef]] {file rootname [file tail $path]}]
 read_liberty lib/mishift_tt.lib
 read_verilog block/mishift_block.v
 link_design mishift_block
 
-# The tap distance comes from the deck's latch-up rule LU.b, the longest
-# distance from n+ diffusion in the p-well to a substrate tie. A tap every
-# twice that distance leaves no point of a row farther than LU.b from one.
+# LU.b, the longest distance from n+ diffusion in the p-well to a substrate
+# tie, from the deck's rule values. Every cell ties its own substrate, so the
+# taps at twice that distance are row ends and extra ties.
 proc lu_b {kit} {
     set path $kit/libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json
     set handle [open $path r]
@@ -46,6 +36,23 @@ proc lu_b {kit} {
     }
     return $value
 }
+
+# the site's size and the VDDL rail, from the committed LEF views
+proc lef_text {path} {
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+if {![regexp {SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)} [lef_text lef/mishift_site.lef] -> site_width row_height]} {
+    error "route: lef/mishift_site.lef gives no size"
+}
+if {![regexp {PIN VDDL.*?LAYER Metal3 ;\s+RECT\s+\S+\s+(\S+)\s+\S+\s+(\S+) ;} [lef_text lef/mishift_tap_1.lef] \
+        -> vddl_low vddl_high]} {
+    error "route: lef/mishift_tap_1.lef has no VDDL rail on Metal3"
+}
+set ends [expr {2 * $row_height}]
 
 set core_width [expr {$sites_per_row * $site_width}]
 set core_height [expr {$rows * $row_height}]
@@ -73,11 +80,12 @@ global_connect
 set_voltage_domain -name CORE -power VDDH -ground VSS -secondary_power VDDL
 define_pdn_grid -name grid -voltage_domains CORE -pins {Metal5}
 add_pdn_stripe -grid grid -layer Metal1 -width 0.44 -followpins -nets {VDDH VSS}
-# VDDL over the cells' Metal3 rails: 1.95 to 2.25 um above a normal row's
-# lower edge, 5.31 to 5.61 um above a flipped row's
-add_pdn_stripe -grid grid -layer Metal3 -width 0.30 -pitch [expr {2 * $row_height}] -offset 1.95 -nets VDDL
-add_pdn_stripe -grid grid -layer Metal3 -width 0.30 -pitch [expr {2 * $row_height}] \
-    -offset [expr {$row_height + 5.31}] -nets VDDL
+# VDDL over the cells' Metal3 rails, in normal and in flipped rows
+set vddl_width [expr {$vddl_high - $vddl_low}]
+add_pdn_stripe -grid grid -layer Metal3 -width $vddl_width -pitch [expr {2 * $row_height}] -offset $vddl_low \
+    -nets VDDL
+add_pdn_stripe -grid grid -layer Metal3 -width $vddl_width -pitch [expr {2 * $row_height}] \
+    -offset [expr {2 * $row_height - $vddl_high}] -nets VDDL
 add_pdn_stripe -grid grid -layer Metal4 -width 1.2 -pitch 30.72 -offset 4.8 -spacing 1.2 -nets {VDDH VDDL VSS}
 add_pdn_stripe -grid grid -layer Metal5 -width 1.2 -pitch 15.12 -offset 3.0 -spacing 1.2 -nets {VDDH VDDL VSS} \
     -extend_to_boundary

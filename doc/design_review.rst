@@ -22,7 +22,10 @@ while the band check replaced the full stacking check in CI, findings 74 to 79 c
 of the band check's argument by one reviewer who had only the requirements, the changed plan
 section and the manual's section with the check's code, with probes on the kit's deck,
 finding 80 from the runs that planted the new stacking cases, and finding 81 from the
-side-by-side run. A cover that names
+side-by-side run. Findings 82 to 84 are the plan review's findings from the trial place and
+route (LEF without cuts, two-site gaps, the lone row-end tap) as they were built, and findings
+85 to 90 were found while the fill cells, the LEF cuts and the routed block were built and run
+through signoff's routed check. A cover that names
 a ``signoff/pending`` row is not built yet.
 
 .. list-table::
@@ -739,3 +742,80 @@ a ``signoff/pending`` row is not built yet.
        signoff's drc judges them in each cell between taps. A latch-up marker of the full
        check shows in the side-by-side report as found by the full check alone.
      - ``tests/bands.test`` (bands-window); ``reports/stacking_compare.md``.
+   * - 82
+     - Magic's LEF writer leaves the Via1 and Via2 cuts out, so a router lays its own Via1 beside
+       a cell's hidden one and the two merge: a trial block failed V1.a 11 times and M2.c1 5
+       times.
+     - high
+     - ``views::add_cuts`` writes every cut of the layout into the LEF, in the pin's port on a
+       port's net and in OBS elsewhere.
+     - ``tests/views.test`` (cuts-built compares each built LEF's cuts with its GDS); signoff's
+       routed check, which found no violation on the block.
+   * - 83
+     - ThickGateOx reaches 0.27 um past both side edges, so two cells two sites apart leave
+       0.42 um against TGO.e's 0.86 um.
+     - high
+     - mishift_fill_1, mishift_fill_2 and mishift_fill_4, drawn from netlists without devices
+       and frame files; the block fills every gap and the README says that a row must be
+       filled.
+     - signoff's drc, abutment and routed checks; ``build/block/route.txt`` (filled_pct).
+   * - 84
+     - mishift_tap_1 alone at a row end, beside a fill cell, has 0.54 by 0.36 um of pSD at its
+       substrate tie, 0.19 um2 against pSD.k's 0.25 um2. A taller pSD in the one-site tap broke
+       pSD.j1 at 61 places in signoff's abutment check: the template keeps the hv NMOS gates
+       exactly pSD.j1 from the tie's pSD of the cell across the rail.
+     - medium
+     - mishift_tap_1 is two sites wide, and mishift checks before drawing that the tie's pSD of
+       every cell with ties meets pSD.k alone.
+     - ``tests/layout.test`` (frame-tie-area-short, frame-tie-area-enough); signoff's drc and
+       routed checks, where each row's end tap has nothing on its outer side; one run of the
+       kit's deck on the tap and on each fill cell alone, outside CI, found nothing.
+   * - 85
+     - KLayout's DEF reader, without the cells' LEF, made each cell a macro of no size and
+       placed every cell of a flipped row one row too low. The first routed check found NW.c,
+       NW.c1, NW.e1 and NW.f 104 times, and its LVS found the supply and output ports shorted
+       through the substrate.
+     - high
+     - ``block/gds.py`` reads every cell's LEF view with the DEF and stops when a placed cell
+       has no LEF view or no GDS.
+     - ``tests/block.test`` (gds-placed checks a flipped cell's box, gds-no-lef, gds-no-cell);
+       signoff's routed check.
+   * - 86
+     - The stacking checks fill rows one site at a time and refused the two-site tap. With
+       mishift_fill_1 as the filler, every cell with ties had a band over its whole width: 2472
+       pieces, 138 s on 8 cores.
+     - medium
+     - ``stacking.one_site`` derives a one-site filler from the tap and refuses a filler whose
+       shapes do not repeat every site; the derived cell laid at both of the tap's sites must
+       give the tap back. 1890 pieces, 123 s with the deck on 2 cores.
+     - ``tests/stacking.test`` (stacking-one-site, stacking-one-site-differs,
+       stacking-tap-derived).
+   * - 87
+     - ``tapcell`` with a distance of 20 um, LU.b itself, left row segments shorter than
+       mishift_els_1, which could not be placed.
+     - low
+     - The tap distance is twice LU.b, read from the deck. Taps alone then leave some diffusion
+       farther than LU.b from a tap in the rows between the lowest and highest, but every cell
+       ties its own substrate over its whole width.
+     - signoff's routed check, which runs LU.b on the block.
+   * - 88
+     - Magic writes NOWIREEXTENSIONATPIN into every LEF, which LEF 5.6 made obsolete, and
+       OpenROAD warned once per cell.
+     - low
+     - ``views::drop_obsolete`` drops the line.
+     - ``tests/views.test`` (lef-obsolete).
+   * - 89
+     - The cells' Metal2 routing rows are horizontal, against the kit's vertical Metal2, and a
+       trial left 2% of mishift_els_1's width free for a vertical Metal2 wire.
+     - low
+     - None needed: in the block every pin had access points and the router ran 117 um of
+       vertical Metal2 over the cells, the rest of the vertical wiring on Metal4.
+     - ``build/block/route.txt`` (pins_without_access, metal2_vertical_over_cells_um);
+       ``doc/block.rst``.
+   * - 90
+     - A wire-length figure summed from the DEF could misread a route statement and still
+       look plausible.
+     - low
+     - ``block/figures.py`` holds each layer's sum to the detailed router's own total within
+       1 um and refuses points after a via, diagonal segments and statements it does not read.
+     - ``tests/block.test`` (figures-case by hand, figures-wire-inside, figures-wire-past).

@@ -14,7 +14,13 @@ VDDH (`sg13_hv_*` devices) over a common VSS.
 | mishift_lsup_1 | Y = A, conventional cross-coupled level shifter, A on VDDL, Y on VDDH | drawn, characterised |
 | mishift_els_1 | Y = A & !EN, enable level shifter with a modified Wilson mirror, A on VDDL, EN and Y on VDDH | drawn, characterised |
 | mishift_isolo_1 | Y = A & !EN, clamp-low isolation, A, EN and Y on VDDH | drawn, characterised |
-| mishift_tap_1 | substrate and well ties, row end | drawn |
+| mishift_tap_1 | substrate and well ties, row end, two sites | drawn |
+| mishift_fill_1, mishift_fill_2, mishift_fill_4 | fill of one, two and four sites: rails, wells and ThickGateOx, no devices | drawn |
+
+Every gap in a row must be filled with the fill cells. ThickGateOx reaches 0.27 um past both side
+edges of every cell, so two cells two sites apart leave 0.42 um of gap against TGO.e's 0.86 um,
+and a row end needs mishift_tap_1. The block `mishift_block` (`block/`, `doc/block.rst`) shows
+a placed and routed row set of the library, filled and tapped.
 
 The cells still to come are listed in `signoff/pending`.
 
@@ -23,14 +29,18 @@ The cells still to come are listed in `signoff/pending`.
 On a fresh machine with the tools below:
 
     make          # draws every cell, then characterises it into build/lib and build/verilog
-    make test     # draws, characterises, runs the unit tests, the stacking check, the corpus and signoff
+    make test     # draws, characterises, runs the unit tests, the stacking check, the corpus,
+                  # places and routes the block, and runs signoff
 
 `make test` runs its stages in turn and prints the time of each beside its budget on 2 cores: build
 (`make all`, the layouts and LEF), characterisation (`make char`, the Liberty and Verilog models), unit-tests, stacking
 (`make stacking`, the kit's DRC deck on pieces of rows that share a VSS rail, wherever a cell's
 pocket and implant band comes near another cell at some site offset, for the cells that
 `STACKED` names), corpus (`make corpus`, signoff's drc and lvs on the netlists of
-`tests/cases/corpus`, followed by the count that passed both) and signoff. It stops at the first stage that fails. signoff's run exits 0
+`tests/cases/corpus`, followed by the count that passed both), place-and-route (`make block`,
+OpenROAD's placement and routing of `block/mishift_block.v` from the committed LEF and Liberty,
+KLayout's GDS of it and its figures in `build/block/route.txt`) and signoff, whose routed check
+takes the block's database and GDS. It stops at the first stage that fails. signoff's run exits 0
 on SIGNOFF OPEN as well as on SIGNOFF PASS, so the last line of its output must be read.
 
 `make lef` copies the rebuilt LEF views into `lef/`, and `make views` copies them with the
@@ -60,15 +70,16 @@ Every report names the commit it was made on.
 |---|---|
 | the IHP SG13G2 kit under `$PDK_ROOT` | Magic technology, DRC rule values, device models |
 | Magic 8.3 | drawing and the LEF and GDS writers |
-| KLayout with its Python module (`$PYTHON_EXE`) | the finishing step |
+| KLayout with its Python module (`$PYTHON_EXE`) | the finishing step, the block's GDS and the stacking checks |
+| OpenROAD | placement and routing of the block |
 | Tcl 8.6 with tcllib | the synthesiser's rule reader and the unit tests |
 | ngspice | the characteriser, the benches of the specification and the sizing runs |
 | GNU make, timeout (coreutils) and patch | the build, the time-out on Magic, signoff's planted faults |
 | signoff | the project's sign-off |
 
 `signoff run signoff/mishift.toml` is the sign-off of the library: DRC, LVS, extraction, LEF,
-abutment and originality of every cell, the Liberty and Verilog models against fresh ngspice runs,
-and the specification's rows. Only a run whose last line
+abutment and originality of every cell, DRC and LVS of the routed block, the Liberty and Verilog
+models against fresh ngspice runs, and the specification's rows. Only a run whose last line
 reads SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has every failure listed in
 `signoff/pending`, which also lists every part of the plan that is not built yet.
 
@@ -77,12 +88,13 @@ reads SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has every fail
 | Path | Holds |
 |---|---|
 | mishift/ | the synthesiser, its driver `mishift/draw` and the finishing step |
-| cells/ | schematics, which are both the synthesiser's input and the LVS reference |
+| cells/ | schematics, which are both the synthesiser's input and the LVS reference, order files and the frames of cells without devices |
+| block/ | the block's Verilog, its OpenROAD script, its GDS writer and its figures |
 | benches/ | the shared bench library `bench.tcl` (corners, models, the ngspice runner, numbers, subcircuits, ports and the input edge), the Tcl commands of signoff's benches (vmin, delay, static, isolation, resume, soa, tap) and the sizing and report scripts |
 | reports/ | short reports of bench runs |
 | scripts/ | the stage timer and the corpus count |
 | char/ | the characteriser, and the Liberty and Verilog writers |
 | lef/, lib/, verilog/ | the committed LEF, Liberty and Verilog views, each written by its generator |
 | signoff/ | the signoff configurations of the library, the corpus and the kit cell, the locked limits and the pending list |
-| doc/ | the reference manual and the design review |
+| doc/ | the reference manual, the block and the design review |
 | tests/ | unit tests, their cases and fixtures |
