@@ -75,7 +75,7 @@ BLOCK_VIEWS := $(KIT)/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef lef/mishift_si
 
 block: $(BLOCK).gds build/block/route.txt
 
-$(BLOCK).def $(BLOCK).odb &: block/route.tcl block/mishift_block.v $(CELLS:%=lef/%.lef) lef/mishift_site.lef \
+$(BLOCK).def $(BLOCK).odb &: block/route.tcl block/views.tcl block/mishift_block.v $(CELLS:%=lef/%.lef) lef/mishift_site.lef \
 		lib/mishift_tt.lib
 	@mkdir -p build/block
 	timeout -k 5 600 openroad -no_init -exit block/route.tcl > build/block/route.log 2>&1 \

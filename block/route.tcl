@@ -7,7 +7,6 @@ file mkdir $out
 # whole rows, so the track grids meet the cells' pin grid in every row.
 set sites_per_row 200
 set rows 5
-set side 10.08
 set route_iterations 20
 
 # every committed cell view
@@ -23,35 +22,10 @@ read_liberty lib/mishift_tt.lib
 read_verilog block/mishift_block.v
 link_design mishift_block
 
-# LU.b, the longest distance from n+ diffusion in the p-well to a substrate
-# tie, from the deck's rule values. Every cell ties its own substrate, so the
-# taps at twice that distance are row ends and extra ties.
-proc lu_b {kit} {
-    set path $kit/libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    if {![regexp {"LU_b"\s*:\s*([0-9.]+)} $text -> value]} {
-        error "route: no rule LU_b in $path"
-    }
-    return $value
-}
-
-# the site's size and the VDDL rail, from the committed LEF views
-proc lef_text {path} {
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
-if {![regexp {SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)} [lef_text lef/mishift_site.lef] -> site_width row_height]} {
-    error "route: lef/mishift_site.lef gives no size"
-}
-if {![regexp {PIN VDDL.*?LAYER Metal3 ;\s+RECT\s+\S+\s+(\S+)\s+\S+\s+(\S+) ;} [lef_text lef/mishift_tap_1.lef] \
-        -> vddl_low vddl_high]} {
-    error "route: lef/mishift_tap_1.lef has no VDDL rail on Metal3"
-}
+source [file join [file dirname [info script]] views.tcl]
+lassign [block::site_size lef/mishift_site.lef] site_width row_height
+lassign [block::vddl_rail lef/mishift_tap_1.lef] vddl_low vddl_high
+set side [expr {21 * $site_width}]
 set ends [expr {2 * $row_height}]
 
 set core_width [expr {$sites_per_row * $site_width}]
@@ -68,7 +42,9 @@ make_tracks Metal3 -x_offset 0.24 -x_pitch 0.48 -y_offset 0 -y_pitch 0.42
 make_tracks Metal4 -x_offset 0.24 -x_pitch 0.48 -y_offset 0 -y_pitch 0.42
 make_tracks Metal5 -x_offset 0.24 -x_pitch 0.48 -y_offset 0 -y_pitch 0.42
 
-set distance [expr {2 * [lu_b $kit]}]
+# Every cell ties its own substrate, so the taps at twice LU.b are row ends
+# and extra ties.
+set distance [expr {2 * [block::lu_b $kit/libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json]}]
 tapcell -distance $distance -tapcell_master mishift_tap_1 -endcap_master mishift_tap_1
 
 # supplies: the rails join in each row, the global connections tie every

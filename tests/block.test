@@ -233,4 +233,40 @@ test gds-cut-off {a DEF without its end fails} -body {
     lindex [gds [as_def [variant block_def.txt {"END DESIGN" ""}]] [list $tech_lef [file join $blocks cells.lef] {*}$case_views]] 1
 } -match glob -result {gds: * is cut off or has no COMPONENTS section}
 
+# the numbers that route.tcl reads
+source [file join $root block views.tcl]
+
+test block-lu-b {LU.b from the kit's rule values} -body {
+    block::lu_b $kit_rules
+} -result 20.0
+
+test block-lu-b-missing {rule values without LU.b are an error} -body {
+    block::lu_b [written rules.json "{\"drc_rules\": {\"LU_a\": 20.0}}"]
+} -returnCodes error -match glob -result {block: no rule LU_b in *rules.json}
+
+test block-lu-b-garbled {an LU.b that is no number is an error} -body {
+    block::lu_b [written rules.json "{\"drc_rules\": {\"LU_b\": \"far\"}}"]
+} -returnCodes error -match glob -result {block: no rule LU_b in *rules.json}
+
+test block-site {the site's size from its LEF} -body {
+    block::site_size [file join $blocks cells.lef]
+} -result {0.480 7.560}
+
+test block-site-missing {a LEF without a site size is an error} -body {
+    block::site_size [written site.lef "VERSION 5.7 ;\nSITE case_site\n  CLASS CORE ;\nEND case_site\n"]
+} -returnCodes error -match glob -result {block: *site.lef gives no site size}
+
+test block-vddl {the VDDL rail of a cell's LEF, in the pin's Metal3 port} -body {
+    block::vddl_rail [file join $cases frame cuts.lef]
+} -result {1.950 2.250}
+
+test block-vddl-missing {a LEF whose VDDL pin has no Metal3 is an error} -body {
+    block::vddl_rail [written cuts.lef [string map {"LAYER Metal3" "LAYER Metal2"} \
+        [read_text [file join $cases frame cuts.lef]]]]
+} -returnCodes error -match glob -result {block: * has no VDDL rail on Metal3}
+
+test block-no-file {a missing file is an error} -body {
+    block::vddl_rail [file join $blocks none.lef]
+} -returnCodes error -match glob -result {block: cannot read *none.lef}
+
 cleanupTests
