@@ -749,8 +749,9 @@ a ``signoff/pending`` row is not built yet.
      - high
      - ``views::add_cuts`` writes every cut of the layout into the LEF, in the pin's port on a
        port's net and in OBS elsewhere.
-     - ``tests/views.test`` (cuts-built compares each built LEF's cuts with its GDS); signoff's
-       routed check, which found no violation on the block.
+     - ``tests/views.test`` (cuts-built compares each built LEF's cuts with its GDS). The block
+       does not show the hazard: with ``views::add_cuts`` taken out, one run outside CI routed
+       it the same way and signoff's routed check passed it, so that check is no cover here.
    * - 83
      - ThickGateOx reaches 0.27 um past both side edges, so two cells two sites apart leave
        0.42 um against TGO.e's 0.86 um.
