@@ -44,16 +44,30 @@ def placed_masters(text, path):
     return masters
 
 
-def lef_macros(paths):
-    """The names of the macros that the LEF files define."""
-    names = set()
+def lef_sizes(paths):
+    """{macro: (width, height)} in dbu of 1 nm, from the LEF files."""
+    sizes = {}
     for path in paths:
         try:
             with open(path) as handle:
-                names |= set(re.findall(r"^\s*MACRO (\S+)", handle.read(), re.M))
+                text = handle.read()
         except OSError as error:
             raise SystemExit(f"gds: cannot read {path}: {error.strerror}")
-    return names
+        for name, body in re.findall(r"^\s*MACRO (\S+)\s*$(.*?)^\s*END \1\s*$", text, re.M | re.S):
+            size = re.search(r"^\s*SIZE ([\d.]+) BY ([\d.]+) ;", body, re.M)
+            if not size:
+                raise SystemExit(f"gds: {path}: macro {name} has no SIZE")
+            sizes[name] = (round(float(size[1]) * 1000), round(float(size[2]) * 1000))
+    return sizes
+
+
+def outline_layer(lines, path):
+    """The GDS layer of the die area in the map, which is also the cells' outline."""
+    for line in lines:
+        words = line.split()
+        if words[0] == "DIEAREA":
+            return int(words[2]), int(words[3])
+    raise SystemExit(f"gds: {path} maps no DIEAREA")
 
 
 def cell_layouts(paths):
@@ -92,11 +106,23 @@ def main(arguments):
     layouts = cell_layouts(cells)
     if missing := sorted(masters - set(layouts)):
         raise SystemExit(f"gds: no GDS of {', '.join(missing)}, which {def_path} places")
-    if missing := sorted(masters - lef_macros(lefs)):
+    sizes = lef_sizes(lefs)
+    if missing := sorted(masters - set(sizes)):
         raise SystemExit(f"gds: no LEF view of {', '.join(missing)}, which {def_path} places")
+    lines = read_map(map_path)
+
+    # The reader places a flipped cell by its LEF size, so a LEF view that
+    # is not the size of the cell's GDS would move it.
+    outline = outline_layer(lines, map_path)
+    for name in sorted(masters):
+        layout = layouts[name]
+        drawn = db.Region(layout.top_cell().begin_shapes_rec(layout.layer(*outline))).bbox()
+        box = db.Box(0, 0, round(sizes[name][0] * 0.001 / layout.dbu), round(sizes[name][1] * 0.001 / layout.dbu))
+        if drawn != box:
+            raise SystemExit(f"gds: the outline of {name} on {outline[0]}/{outline[1]} is {drawn}, "
+                             f"and its LEF view is {sizes[name][0] / 1000:.3f} by {sizes[name][1] / 1000:.3f} um")
 
     # the kit's map less the dropped lines, beside the output while it is read
-    lines = read_map(map_path)
     kept = os.path.abspath(target + ".map")
     with open(kept, "w") as handle:
         handle.write("\n".join(lines) + "\n")

@@ -12,10 +12,9 @@ set route_iterations 20
 # every committed cell view
 read_lef $kit/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
 read_lef lef/mishift_site.lef
-foreach path [lsort [glob lef/mishift_*.lef]] {
-    if {$path ne "lef/mishift_site.lef"} {
-        read_lef $path
-    }
+set views [lsearch -all -inline -not [lsort [glob lef/mishift_*.lef]] lef/mishift_site.lef]
+foreach path $views {
+    read_lef $path
 }
 set fills [lmap path [lsort -decreasing -dictionary [glob lef/mishift_fill_*.lef]] {file rootname [file tail $path]}]
 read_liberty lib/mishift_tt.lib
@@ -42,9 +41,15 @@ make_tracks Metal3 -x_offset 0.24 -x_pitch 0.48 -y_offset 0 -y_pitch 0.42
 make_tracks Metal4 -x_offset 0.24 -x_pitch 0.48 -y_offset 0 -y_pitch 0.42
 make_tracks Metal5 -x_offset 0.24 -x_pitch 0.48 -y_offset 0 -y_pitch 0.42
 
-# Every cell ties its own substrate, so the taps at twice LU.b are row ends
-# and extra ties.
+# Every cell ties its own substrate and well, so the taps at twice LU.b are
+# row ends and extra ties. The lowest and highest rows get a tap at every
+# distance, and the widest cell must fit between two.
 set distance [expr {2 * [block::lu_b $kit/libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json]}]
+set tap_width [block::widest lef/mishift_tap_1.lef]
+set widest [block::widest $views]
+if {$distance - $tap_width < $widest} {
+    error "route: taps every $distance um leave [expr {$distance - $tap_width}] um, less than the widest cell's $widest um"
+}
 tapcell -distance $distance -tapcell_master mishift_tap_1 -endcap_master mishift_tap_1
 
 # supplies: the rails join in each row, the global connections tie every

@@ -45,3 +45,23 @@ proc block::vddl_rail {path} {
     }
     return [list $low $high]
 }
+
+# width of the widest macro in um among LEF files
+proc block::widest {paths} {
+    set widest 0
+    foreach path $paths {
+        set found 0
+        foreach line [split [text $path] \n] {
+            if {[regexp {^\s*MACRO\s} $line]} {
+                set found 1
+            } elseif {$found && [regexp {^\s*SIZE\s+([0-9.]+)\s+BY\s+[0-9.]+\s*;} $line -> width]} {
+                set widest [expr {max($widest, $width)}]
+                set found 0
+            }
+        }
+    }
+    if {$widest == 0} {
+        error "block: no macro size in [join $paths {, }]"
+    }
+    return $widest
+}

@@ -16,8 +16,9 @@ domain crosses into the VDDH domain through eight mishift_els_1, whose EN is the
 mishift_isolo_1 to ``valid_h``. VDDH, VDDL and VSS are ports. The instances leave their supply
 pins out, because OpenSTA's Verilog reader takes no supply pin that Liberty lists as a
 ``pg_pin``; ``block/route.tcl`` connects every cell's VDDH, VDDL and VSS pins to the supply nets
-by name. ``route.tcl`` adds the tap and fill cells, so every row cell of the library stands in
-the block. Each later cell issue adds its cell to the Verilog.
+by name. The tap and fill cells are not in the Verilog, because they have no logic and their
+places follow from the floorplan. ``route.tcl`` adds them, so every row cell of the library
+stands in the placed and routed block. Each later cell issue adds its cell to the Verilog.
 
 .. list-table:: Instances
    :header-rows: 1
@@ -80,22 +81,30 @@ Floorplan and power grid
      - every supply joins its rails and stripes through Metal4, and Metal5 carries the
        supply pins
    * - pins
-     - signal pins on Metal3 at the left and right edges and on Metal4 at the lower and upper
-       edges, placed by ``place_pins``; supply pins on the Metal5 straps at the edges
-     -
+     - signal pins placed by ``place_pins`` on Metal3 at the side edges or on Metal4 at the
+       lower and upper edges (in the run below all 20 on Metal4 at the lower edge), and the
+       supply pins on the Metal5 straps at the side edges
+     - 
    * - routing
      - Metal2 to Metal5, ``detailed_route -droute_end_iter 20``
      - a count limit on the router's iterations
 
-The kit's deck implements one latch-up rule, LU.b: no n+ diffusion in the p-well farther than
-LU.b (20 um) from a pSD tie. ``route.tcl`` reads LU.b from the deck's rule values and sets the
-tap distance to twice that. ``tapcell`` then puts a tap every 40 um in the lowest and highest
-rows and every 80 um, offset by 40 um, in the rows between, so the taps alone would leave some
-n+ diffusion of those rows farther than LU.b from a tap. Every mishift cell carries its own
-substrate tie under the VSS rail over its whole width, so LU.b holds within each cell wherever
-it stands; the tap is the row end and adds ties, and the fill cells have no diffusion. The
-routed check runs the kit's whole deck, LU.b with it, on the block. A tap distance of 20 um
-left row segments shorter than mishift_els_1 (design review finding 87).
+The kit's deck bounds latch-up by LU.a and LU.b, 20 um from any p+ diffusion in an NWell to an
+NWell tie and from any n+ diffusion in the p-well to a substrate tie, and by LU.c to LU.d1, which
+bound how far a tie reaches beyond its contacts. Every mishift cell carries its substrate tie
+under the VSS rail and its VDDH well tie over its whole width, and the lv pocket has its own, so
+these rules hold within each cell wherever it stands. The tap is the row end and adds ties, and
+the fill cells have no diffusion. ``route.tcl`` reads LU.b from the deck's rule values and sets
+the tap distance to twice that. ``tapcell`` then puts a tap every 40 um in the lowest and
+highest rows and every 80 um, offset by 40 um, in the rows between. The lowest and highest rows
+therefore hold segments of 39.04 um between taps, and ``route.tcl`` stops if the widest cell
+(mishift_els_1, 25.44 um) would not fit in one. A tap distance of LU.b itself left segments
+shorter than mishift_els_1 (design review finding 87). The routed check runs the kit's whole
+deck, the latch-up rules with it, on the block.
+
+Row ends must line up. ThickGateOx reaches 0.27 um past the row end, so row ends that stand two
+or three sites apart across a shared rail break TGO.e or TGO.f (design review finding 91). The
+floorplan has no blockage, and every row spans the core.
 
 Writing the GDS
 ---------------
@@ -104,8 +113,9 @@ Writing the GDS
 the site and every cell's LEF view, and maps each LEF layer to its GDS layer through the kit's
 layer map, less the instance names and outlines. Each placed cell comes from its own GDS. The
 reader takes a flipped cell's offset from its LEF size: without the cells' LEF it placed every
-cell of a flipped row one row too low (design review finding 85), so a placed cell without a
-LEF view or a GDS stops the script.
+cell of a flipped row one row too low (design review finding 85). A placed cell without a LEF
+view or a GDS, and a LEF size that differs from the cell's outline on the die area's layer of
+the map (189/4), stop the script.
 
 Figures
 -------
@@ -113,7 +123,7 @@ Figures
 ``block/figures.py`` reads the DEF, the cells' LEF, OpenROAD's log and the detailed router's
 violation report, and writes ``build/block/route.txt``. It sums the wire length of each layer
 from the DEF's routes, and that sum must agree within 1 um with the total that the detailed
-router printed last, which it rounds to whole um. The utilisation counts the cells and taps
+router printed last, which it gives in whole um (the fraction cut off, in the runs seen). The utilisation counts the cells and taps
 against the rows; fill is left out.
 
 .. list-table:: Figures of ``make block`` in the CI run of commit fb0c4bb, on 2 cores

@@ -25,7 +25,9 @@ finding 80 from the runs that planted the new stacking cases, and finding 81 fro
 side-by-side run. Findings 82 to 84 are the plan review's findings from the trial place and
 route (LEF without cuts, two-site gaps, the lone row-end tap) as they were built, and findings
 85 to 90 were found while the fill cells, the LEF cuts and the routed block were built and run
-through signoff's routed check. A cover that names
+through signoff's routed check. Findings 91 to 95 come from a review of that change by one
+reviewer who had only the requirements and the plan, with the change and probes on the kit's
+deck. A cover that names
 a ``signoff/pending`` row is not built yet.
 
 .. list-table::
@@ -795,10 +797,13 @@ a ``signoff/pending`` row is not built yet.
      - ``tapcell`` with a distance of 20 um, LU.b itself, left row segments shorter than
        mishift_els_1, which could not be placed.
      - low
-     - The tap distance is twice LU.b, read from the deck. Taps alone then leave some diffusion
-       farther than LU.b from a tap in the rows between the lowest and highest, but every cell
-       ties its own substrate over its whole width.
-     - signoff's routed check, which runs LU.b on the block.
+     - The tap distance is twice LU.b, read from the deck, and ``route.tcl`` stops when the
+       segments that it leaves in the lowest and highest rows cannot hold the widest cell. Taps
+       alone then leave some diffusion farther than LU.b from a tap in the rows between, but
+       every cell ties its own substrate and well over its whole width, so LU.a and LU.b hold
+       in each cell.
+     - signoff's routed check, which runs the deck's latch-up rules on the block;
+       ``tests/block.test`` (block-lu-b, block-widest).
    * - 88
      - Magic writes NOWIREEXTENSIONATPIN into every LEF, which LEF 5.6 made obsolete, and
        OpenROAD warned once per cell.
@@ -820,3 +825,40 @@ a ``signoff/pending`` row is not built yet.
      - ``block/figures.py`` holds each layer's sum to the detailed router's own total within
        1 um and refuses points after a via, diagonal segments and statements it does not read.
      - ``tests/block.test`` (figures-case by hand, figures-wire-inside, figures-wire-past).
+   * - 91
+     - Row ends that do not line up across a shared rail fail: two taps at row ends two sites
+       apart across the VDDH rail broke TGO.e, and three sites apart across the VSS rail broke
+       TGO.f, because ThickGateOx reaches 0.27 um past every cell edge. One site apart was
+       clean.
+     - low
+     - None in the cells. The README and ``doc/block.rst`` say that row ends must line up, and
+       the block's rows all span its core.
+     - None; a floorplan with blockages or macros would need its own check.
+   * - 92
+     - ``block/gds.py`` took a stale LEF view, 0.48 um narrower than the cell's GDS, with exit
+       0 and placed the flipped taps 0.48 um off their places, over their neighbours.
+     - medium
+     - The script stops when a placed cell's LEF size differs from its outline on 189/4.
+     - ``tests/block.test`` (gds-size).
+   * - 93
+     - ``views::add_cuts`` files a cut by its net, so a pin with two ports would get every cut
+       of its net in both, and a cut of a port's net away from the pin's metal would still go
+       into the port. Magic writes one port a pin, with all of the net's metal, and every built
+       LEF passed a comparison of each cut with its port's metal.
+     - low
+     - A pin with more than one port stops the run.
+     - ``tests/views.test`` (cuts-two-ports, cuts-built).
+   * - 94
+     - A cell without devices and without a frame file would be one site wide with ties, which
+       the pSD.k check always refuses, and the manual called that the default.
+     - low
+     - The manual says that every cell without devices needs a frame file.
+     - ``tests/layout.test`` (frame-tie-area-short).
+   * - 95
+     - The stacking checks fill the rows around a laid cell with the filler derived from the
+       tap, so a fill cell beside a cell with a band in the same row, across the rail from a
+       third cell, is never laid, although the block has such neighbours.
+     - low
+     - None in the stacking checks. The manual names the gap; signoff's abutment check lays
+       every pair side by side and the routed block has them.
+     - signoff's abutment and routed checks, for aligned rows only.

@@ -182,8 +182,9 @@ Frames
 
 A cell without devices, a tap or a fill cell, has nothing that sets its width, so its frame file
 ``cells/CELL.frame`` gives it: a line ``sites N`` and a line ``ties yes`` or ``ties no``, with
-``#`` comments. Without a frame file such a cell is one site wide with ties. A frame file for a
-cell with devices, a line that is not read and a width of no sites are errors. A cell with ties
+``#`` comments. Without a frame file such a cell would be one site wide with ties, which the
+pSD.k check below refuses, so every cell without devices needs one. A frame file for a cell
+with devices, a line that is not read and a width of no sites are errors. A cell with ties
 gets the substrate tie under the VSS rail and the VDDH well tie, contacted on every track, as
 every drawn cell does; a cell without ties gets the rails, the VDDL rail, the VDDH NWell and
 ThickGateOx only.
@@ -391,9 +392,11 @@ Both stacking checks fill a row one site at a time. mishift_tap_1 is two sites w
 shapes repeat every site, so ``stacking.one_site`` derives the filler from it: its first site,
 with what reaches past its left edge, and what reaches past its right edge moved one site to the
 left. The derived cell, laid at each site of the tap, must give the tap back on every layer, or
-the check refuses the filler. A row of the derived cell is therefore a row of taps, in even and
-odd lengths alike. The fill cells have no ties, so each has a band, its whole width at the VSS
-rail.
+the check refuses the filler. A row of the derived cell has the tap's shapes at every site. The
+fill cells have no ties, so each has a band, its whole width at the VSS rail, and is laid as a
+cell. The filler that stands beside the laid cells in their own rows is always the derived tap,
+so a fill cell beside a cell with a band in the same row is not laid here; signoff's abutment
+check and the routed block judge that neighbour.
 
 The template's numbers prove the device layers across a shared rail, because
 ``template::check`` covers every cell flipped across either rail. What can differ between two

@@ -128,9 +128,10 @@ proc views::write_finish {cell width opening out} {
 }
 
 # Magic's LEF writer leaves the Via1 and Via2 cuts out, and a router then
-# lays its own cut beside a hidden one. The cuts of a port's net go into
-# that pin's port, where its metal already stands, and all others into
-# OBS. metal is layout::metal, ports maps each port's net to its pin name.
+# lays its own cut beside a hidden one. Magic writes the whole metal of a
+# port's net into the pin's one port, so the net's cuts go there, and all
+# others into OBS. metal is layout::metal, ports maps each port's net to its
+# pin name.
 proc views::add_cuts {path metal ports} {
     set by_pin {}
     set obstructions {}
@@ -156,9 +157,14 @@ proc views::add_cuts {path metal ports} {
     set in_port 0
     set in_obs 0
     set written {}
+    set ported {}
     foreach line $lines {
         if {[regexp {^  PIN (\S+)$} $line -> pin]} {
         } elseif {$pin ne "" && $line eq "    PORT"} {
+            if {$pin in $ported} {
+                error "views: $path gives pin $pin more than one port, and its cuts one"
+            }
+            lappend ported $pin
             set in_port 1
         } elseif {$in_port && $line eq "    END"} {
             if {[dict exists $by_pin $pin]} {

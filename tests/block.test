@@ -142,8 +142,8 @@ test tap-gap-orders {the widest gap between neighbouring taps, in either order w
 } -result {{5.76 1} {5.76 1} {8.64 2} {8.64 2}}
 
 # block/gds.py on the case, with a GDS of each case cell written at test
-# time: one Metal1 box over the cell's outline, or two top cells for the
-# named cell
+# time: one Metal1 box over the cell's outline and the outline on 189/4, or
+# two top cells for the named cell
 set kit [file join $env(PDK_ROOT) ihp-sg13g2]
 set layer_map [file join $kit libs.tech klayout tech sg13g2.map]
 set tech_lef [file join $kit libs.ref sg13g2_stdcell lef sg13g2_tech.lef]
@@ -160,6 +160,7 @@ for name, width in (("case_tap_1", 960), ("case_inv_1", 1920), ("case_fill_1", 4
     layout.dbu = 0.001
     cell = layout.create_cell(name)
     cell.shapes(layout.layer(8, 0)).insert(db.Box(0, 0, width, 7560))
+    cell.shapes(layout.layer(189, 4)).insert(db.Box(0, 0, width, 7560))
     if name == twice:
         layout.create_cell("case_other")
     layout.write(f"{folder}/{name}.gds")
@@ -215,6 +216,11 @@ test gds-no-lef {a placed cell without a LEF view fails} -body {
     lindex [gds [as_def [file join $blocks block_def.txt]] [list $tech_lef $lef {*}$case_views]] 1
 } -match glob -result {gds: no LEF view of case_inv_1, which * places}
 
+test gds-size {a LEF view whose size differs from the cell's outline fails} -body {
+    set lef [variant cells.lef {"SIZE 1.920 BY 7.560" "SIZE 2.400 BY 7.560"}]
+    lindex [gds [as_def [file join $blocks block_def.txt]] [list $tech_lef $lef {*}$case_views]] 1
+} -result {gds: the outline of case_inv_1 on 189/4 is (0,0;1920,7560), and its LEF view is 2.400 by 7.560 um}
+
 test gds-two-tops {a cell's GDS with two top cells fails} -body {
     set views [case_gds [file join [tcltest::temporaryDirectory] gds-twice] case_inv_1]
     lindex [gds [as_def [file join $blocks block_def.txt]] [list $tech_lef [file join $blocks cells.lef] {*}$views]] 1
@@ -264,6 +270,20 @@ test block-vddl-missing {a LEF whose VDDL pin has no Metal3 is an error} -body {
     block::vddl_rail [written cuts.lef [string map {"LAYER Metal3" "LAYER Metal2"} \
         [read_text [file join $cases frame cuts.lef]]]]
 } -returnCodes error -match glob -result {block: * has no VDDL rail on Metal3}
+
+test block-widest {the widest macro among LEF files, in either order} -body {
+    set wide [written wide.lef "MACRO case_wide\n  SIZE 25.440 BY 7.560 ;\nEND case_wide\n"]
+    set narrow [file join $blocks cells.lef]
+    list [block::widest [list $wide $narrow]] [block::widest [list $narrow $wide]]
+} -result {25.44 25.44}
+
+test block-widest-within {the widest macro of one file, listed before the narrower ones} -body {
+    block::widest [written two.lef "MACRO case_a\n  SIZE 3.000 BY 7.560 ;\nEND case_a\nMACRO case_b\n  SIZE 1.000 BY 7.560 ;\nEND case_b\n"]
+} -result 3.0
+
+test block-widest-none {LEF files without a macro size are an error} -body {
+    block::widest [list [written site.lef "SITE case_site\n  SIZE 0.480 BY 7.560 ;\nEND case_site\n"]]
+} -returnCodes error -match glob -result {block: no macro size in *site.lef}
 
 test block-no-file {a missing file is an error} -body {
     block::vddl_rail [file join $blocks none.lef]

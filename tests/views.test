@@ -71,6 +71,15 @@ test cuts-no-pin {a port whose pin the LEF lacks is an error} -body {
     views::add_cuts $path {v1 {{150 1050 340 1240 Y}}} {Y Y}
 } -returnCodes error -match glob -result {views: * has no port of pin Y for its cuts}
 
+test cuts-two-ports {a pin with two ports is refused, because its cuts would go to one} -body {
+    set path [scratch_lef twoports]
+    set text [read_text $path]
+    set handle [open $path w]
+    puts -nonewline $handle [string map {"  END A\n" "    PORT\n      LAYER Metal1 ;\n        RECT 1.000 1.000 1.300 1.300 ;\n    END\n  END A\n"} $text]
+    close $handle
+    views::add_cuts $path $metal {A A VDDL VDDL}
+} -returnCodes error -match glob -result {views: * gives pin A more than one port, and its cuts one}
+
 test cuts-missing {a missing LEF is an error} -body {
     views::add_cuts [file join [tcltest::temporaryDirectory] none.lef] $metal {A A}
 } -returnCodes error -match glob -result {couldn't open *}

@@ -17,9 +17,9 @@ VDDH (`sg13_hv_*` devices) over a common VSS.
 | mishift_tap_1 | substrate and well ties, row end, two sites | drawn |
 | mishift_fill_1, mishift_fill_2, mishift_fill_4 | fill of one, two and four sites: rails, wells and ThickGateOx, no devices | drawn |
 
-Every gap in a row must be filled with the fill cells. ThickGateOx reaches 0.27 um past both side
-edges of every cell, so two cells two sites apart leave 0.42 um of gap against TGO.e's 0.86 um,
-and a row end needs mishift_tap_1. The block `mishift_block` (`block/`, `doc/block.rst`) shows
+Every gap in a row must be filled with the fill cells, and the row ends of rows that share a rail
+must line up. ThickGateOx reaches 0.27 um past both side edges of every cell, so two cells two
+sites apart leave 0.42 um of gap against TGO.e's 0.86 um, and a row end needs mishift_tap_1. The block `mishift_block` (`block/`, `doc/block.rst`) shows
 a placed and routed row set of the library, filled and tapped.
 
 The cells still to come are listed in `signoff/pending`.
