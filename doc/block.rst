@@ -147,12 +147,14 @@ against the rows; fill is left out.
      - 0 of 53
    * - detailed routing
      - 0 violations after 3 iterations
-   * - place and route
-     - RUNTIME
+   * - place-and-route stage (``make block``)
+     - 53 s
 
-signoff's routed check found every row cell in the block as now drawn, no violation of the kit's
-deck and the 279 devices of the netlist in the extracted layout. It does not judge the block's
-timing, antennas or density.
+In the same run, signoff's routed check found every row cell in the block as now drawn, no
+violation of the kit's deck and the 279 devices of the netlist in the extracted layout. It does
+not judge the block's timing, antennas or density. The later changes to ``route.tcl`` (the site,
+the VDDL rail and the tap width read from the LEF views) wrote the same DEF in a run outside
+CI.
 
 The cells' Metal2 routing rows are horizontal, against the kit's vertical Metal2. The router
 still reached every pin and ran 117 um of vertical Metal2 over the cells, and did the rest of
