@@ -790,7 +790,8 @@ a ``signoff/pending`` row is not built yet.
      - medium
      - ``stacking.one_site`` derives a one-site filler from the tap and refuses a filler whose
        shapes do not repeat every site; the derived cell laid at both of the tap's sites must
-       give the tap back. 1890 pieces, 123 s with the deck on 2 cores.
+       give the tap back. 1890 pieces, 125 s on 2 cores in the CI run of 9daf3d6, over the
+       stage's 120 s (``signoff/pending``, plan:budget:stacking).
      - ``tests/stacking.test`` (stacking-one-site, stacking-one-site-differs,
        stacking-tap-derived).
    * - 87
