@@ -6,6 +6,9 @@ import sys
 
 import klayout.db as db
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import figures  # noqa: E402
+
 # purposes of the kit's map that the block does not take: the instances'
 # names as text and their outlines, which no check reads
 DROPPED = {"COMP"}
@@ -35,30 +38,24 @@ def read_map(path):
 
 def placed_masters(text, path):
     """The cell names that the DEF's COMPONENTS section places."""
-    section = re.search(r"^\s*COMPONENTS \d+ ;(.*?)^\s*END COMPONENTS", text, re.M | re.S)
-    if not section or "END DESIGN" not in text:
+    if "END DESIGN" not in text:
         raise SystemExit(f"gds: {path} is cut off or has no COMPONENTS section")
-    masters = {entry.split()[2] for entry in section[1].split(";") if entry.strip().startswith("-")}
+    try:
+        masters = {entry.split()[2] for entry in figures.section(text, "COMPONENTS", path) if entry.startswith("-")}
+    except figures.Unreadable as error:
+        raise SystemExit(f"gds: {error}")
     if not masters:
         raise SystemExit(f"gds: {path} places no cell")
     return masters
 
 
 def lef_sizes(paths):
-    """{macro: (width, height)} in dbu of 1 nm, from the LEF files."""
-    sizes = {}
-    for path in paths:
-        try:
-            with open(path) as handle:
-                text = handle.read()
-        except OSError as error:
-            raise SystemExit(f"gds: cannot read {path}: {error.strerror}")
-        for name, body in re.findall(r"^\s*MACRO (\S+)\s*$(.*?)^\s*END \1\s*$", text, re.M | re.S):
-            size = re.search(r"^\s*SIZE ([\d.]+) BY ([\d.]+) ;", body, re.M)
-            if not size:
-                raise SystemExit(f"gds: {path}: macro {name} has no SIZE")
-            sizes[name] = (round(float(size[1]) * 1000), round(float(size[2]) * 1000))
-    return sizes
+    """{macro: (width, height)} in nm, from the LEF files."""
+    try:
+        sizes = figures.lef_sizes(paths)
+    except figures.Unreadable as error:
+        raise SystemExit(f"gds: {error}")
+    return {name: (round(width * 1000), round(height * 1000)) for name, (width, height) in sizes.items()}
 
 
 def outline_layer(lines, path):

@@ -6,7 +6,8 @@ namespace eval layout {
     variable placements_tried 48
     variable placement_weights {1 1 2 2 1 2 2}
     variable ordered 0
-    variable frame {sites 1 ties yes}
+    variable unframed {sites 1 ties yes}
+    variable frame $unframed
 }
 
 foreach part {placement drawing pocket routing} {
@@ -178,7 +179,8 @@ proc layout::check_devices {devices} {
 # a frame file gives a cell without devices its width in sites and says
 # whether it has ties; lines of "sites N" and "ties yes|no", # comments
 proc layout::read_frame {path} {
-    set frame {sites 1 ties yes}
+    variable unframed
+    set frame $unframed
     if {[catch {open $path r} handle]} {
         error "layout: cannot read the frame file $path"
     }
@@ -216,7 +218,8 @@ proc layout::build {cell order {frame {}}} {
     if {[llength $frame] && [llength $devices]} {
         error "layout: a frame file is for a cell without devices, and [dict get $cell name] has [llength $devices]"
     }
-    set layout::frame [dict merge {sites 1 ties yes} $frame]
+    variable unframed
+    set layout::frame [dict merge $unframed $frame]
     if {[llength $order]} {
         set named [lmap device $devices {dict get $device name}]
         foreach name $order {
