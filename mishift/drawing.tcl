@@ -1,7 +1,7 @@
 # contacts of a column over an Activ span: centres, evenly spread
 proc layout::contact_rows {bottom top} {
     set size [rule Cnt_a]
-    set pitch [expr {$size + [rule Cnt_b]}]
+    set pitch [template::size contact_pitch]
     set room [expr {$top - $bottom - 2 * [rule Cnt_c] - $size}]
     if {$room < 0} {
         error "layout: Activ of [template::um [expr {$top - $bottom}]] um is too narrow for a contact"
@@ -17,7 +17,7 @@ proc layout::contact_rows {bottom top} {
 
 # Metal1 long enough for the least area, grown away from the device
 proc layout::min_length {bottom top direction} {
-    set least [snap [expr {int(ceil(1e6 * [rules::raw M1_d] / [rule M1_a]))}]]
+    set least [template::size m1_least_length]
     if {$top - $bottom >= $least} {
         return [list $bottom $top]
     }
@@ -39,10 +39,10 @@ proc layout::span {edge align width} {
 # Activ of a chain: each gate at its own finger width, each contact column as
 # wide as its wider neighbour, stepping down clear of a narrower gate
 proc layout::draw_chain {columns kind flavour edge align gate_side supply_side} {
-    set half [diffusion_half]
+    set half [template::size diffusion_half]
     set diffusion [devices::get $kind $flavour diffusion]
     set contact [devices::get $kind $flavour contact]
-    set contact_half [expr {[rule Cnt_a] / 2}]
+    set contact_half [template::size contact_half]
     set endcap [rule M1_c1]
     set count [llength $columns]
     set neighbour_gap {}
@@ -103,7 +103,7 @@ proc layout::draw_chain {columns kind flavour edge align gate_side supply_side} 
 
 proc layout::draw_terminal {x net bottom top kind flavour supply_side stretch} {
     variable supplies
-    set half [expr {[rule M1_a] / 2}]
+    set half [template::size metal_half]
     set rail [devices::rail $kind $flavour]
     if {$net in $supplies && $net ne $rail} {
         error "layout: $net on a [string toupper $flavour] [string toupper $kind]MOS diffusion is not drawn"
@@ -123,10 +123,10 @@ proc layout::draw_terminal {x net bottom top kind flavour supply_side stretch} {
 
 # a gate with its contact beyond the Activ, on the side named
 proc layout::draw_gate {x net device length bottom top side neighbour_gap} {
-    set contact_half [expr {[rule Cnt_a] / 2}]
+    set contact_half [template::size contact_half]
     set pad_half [expr {$contact_half + [rule Cnt_d]}]
     set endcap [rule Gat_c]
-    set metal_half [expr {[rule M1_a] / 2}]
+    set metal_half [template::size metal_half]
     set metal_end [expr {$contact_half + [rule M1_c1]}]
     set offset [expr {[rule Cnt_e] + $contact_half}]
     if {$neighbour_gap < [rule M1_b]} {
@@ -152,17 +152,12 @@ proc layout::draw_gate {x net device length bottom top side neighbour_gap} {
     pin $net $x $low $high gate $device
 }
 
-proc layout::m2_least_length {} {
-    set width [expr {[rule V1_a] + 2 * [rule Mn_c]}]
-    return [expr {2 * [snap [expr {int(ceil(1e6 * [rules::raw Mn_d] / $width / 2))}]]}]
-}
-
 proc layout::via_stack {x y net} {
-    set via_half [expr {[rule V1_a] / 2}]
-    set m1_half [expr {$via_half + [rule V1_c]}]
-    set m1_end [expr {$via_half + [rule V1_c1]}]
-    set m2_half [expr {$via_half + [rule Mn_c]}]
-    set m2_end [expr {max($via_half + [rule Vn_c1], [m2_least_length] / 2)}]
+    set via_half [template::size via_half]
+    set m1_half [template::size pad_half]
+    set m1_end [template::size pad_end]
+    set m2_half [template::size m2_half]
+    set m2_end [expr {max([template::size m2_end], [template::size m2_least_length] / 2)}]
     add m1 [expr {$x - $m1_half}] [expr {$y - $m1_end}] [expr {$x + $m1_half}] [expr {$y + $m1_end}] $net
     add v1 [expr {$x - $via_half}] [expr {$y - $via_half}] [expr {$x + $via_half}] [expr {$y + $via_half}] $net
     add m2 [expr {$x - $m2_end}] [expr {$y - $m2_half}] [expr {$x + $m2_end}] [expr {$y + $m2_half}] $net
@@ -194,7 +189,7 @@ proc layout::draw_frame {} {
 # rail, contacted on every track
 proc layout::draw_ties {} {
     variable width
-    set contact_half [expr {[rule Cnt_a] / 2}]
+    set contact_half [template::size contact_half]
     lassign [template::get substrate_tie] tie_low tie_high
     lassign [template::get well_tie] well_low well_high
     add hvpsd 0 $tie_low $width $tie_high

@@ -21,8 +21,9 @@ proc layout::reset {} {
     variable labels {}
     variable width 0
     variable opening {}
-    variable partners {}
     variable demand {}
+    variable drawn {}
+    variable bins {}
     variable spacing {}
 }
 
@@ -37,6 +38,12 @@ proc layout::add {layer x0 y0 x1 y1 {net ""}} {
     lappend shapes [list $layer $x0 $y0 $x1 $y1]
     if {$layer in {m1 m2 m3 v1 v2}} {
         dict lappend metal $layer [list $x0 $y0 $x1 $y1 $net]
+        if {[dict exists $layout::bins $layer]} {
+            file_in_bins $layer [expr {[llength [dict get $metal $layer]] - 1}] $x0 $y0 $x1 $y1
+        }
+    }
+    if {$layer in {m1 v1} && [dict size $layout::drawn]} {
+        forget_columns $x0 $x1
     }
 }
 
@@ -104,21 +111,46 @@ proc layout::spacing {layer} {
 # shapes of a layer whose x range comes within reach of the band x0 to x1
 proc layout::near {layer x0 x1} {
     variable metal
+    variable bins
     if {![dict exists $metal $layer]} {
         return {}
     }
+    if {![dict exists $bins $layer]} {
+        dict set bins $layer 1
+        set index 0
+        foreach other [dict get $metal $layer] {
+            file_in_bins $layer $index {*}[lrange $other 0 3]
+            incr index
+        }
+    }
     set reach [lindex [spacing $layer] 1]
+    set low [expr {$x0 - $reach}]
+    set high [expr {$x1 + $reach}]
+    set site [template::get site_width]
+    set found {}
+    for {set bin [expr {$low / $site}]} {$bin <= $high / $site} {incr bin} {
+        if {[dict exists $bins $layer/$bin]} {
+            lappend found {*}[dict get $bins $layer/$bin]
+        }
+    }
+    set shapes [dict get $metal $layer]
     set result {}
-    foreach other [dict get $metal $layer] {
-        if {[lindex $other 0] < $x1 + $reach && [lindex $other 2] > $x0 - $reach} {
+    foreach index [lsort -integer -unique $found] {
+        set other [lindex $shapes $index]
+        if {[lindex $other 0] < $high && [lindex $other 2] > $low} {
             lappend result $other
         }
     }
     return $result
 }
 
-proc layout::snap {nm} {
-    return [expr {int(ceil($nm / 5.0)) * 5}]
+# shapes of a layer by the site columns they span, for near
+proc layout::file_in_bins {layer index x0 y0 x1 y1} {
+    variable bins
+    set site [template::get site_width]
+    for {set bin [expr {$x0 / $site}]} {$bin <= $x1 / $site} {incr bin} {
+        dict lappend bins $layer/$bin $index
+    }
 }
 
 proc layout::track_x {track} {
@@ -142,7 +174,7 @@ proc layout::room {kind flavour} {
 
 proc layout::check_devices {devices} {
     set widest [template::get widest_cell]
-    set narrowest [expr {[rule Cnt_a] + 2 * [rule Cnt_c]}]
+    set narrowest [expr {2 * [template::size diffusion_half]}]
     foreach device $devices {
         dict with device {}
         set where [expr {$flavour eq "hv" ? "hv [string toupper $kind]MOS band" : "lv pocket"}]
@@ -205,194 +237,45 @@ proc layout::read_frame {path} {
 }
 
 proc layout::build {cell order {frame {}}} {
-    variable width
-    variable labels
-    variable opening
     variable shapes
     variable metal
     variable pins
-    variable placements_tried
-    variable placement_weights
+    variable labels
+    variable width
+    variable opening
+    variable unframed
+    variable partners
     set devices [dict get $cell devices]
     variable ordered [expr {[llength $order] > 0}]
     if {[llength $frame] && [llength $devices]} {
         error "layout: a frame file is for a cell without devices, and [dict get $cell name] has [llength $devices]"
     }
-    variable unframed
     set layout::frame [dict merge $unframed $frame]
-    if {[llength $order]} {
-        set named [lmap device $devices {dict get $device name}]
-        foreach name $order {
-            if {$name ni $named} {
-                error "layout: the order file names $name, which the netlist has not"
-            }
-        }
-        set sorted {}
-        foreach name $order {
-            lappend sorted [lindex $devices [lsearch $named $name]]
-        }
-        foreach device $devices {
-            if {[dict get $device name] ni $order} {
-                lappend sorted $device
-            }
-        }
-        set devices $sorted
-    }
+    set devices [in_order $devices $order]
     check_devices $devices
-    set lv [lmap device $devices {expr {[dict get $device flavour] eq "lv" ? $device : [continue]}}]
-    set hn [lmap device $devices {expr {[dict get $device flavour] eq "hv" && [dict get $device kind] eq "n" ? $device : [continue]}}]
-    set hp [lmap device $devices {expr {[dict get $device flavour] eq "hv" && [dict get $device kind] eq "p" ? $device : [continue]}}]
-    set ln [lmap device $lv {expr {[dict get $device kind] eq "n" ? $device : [continue]}}]
-    set lp [lmap device $lv {expr {[dict get $device kind] eq "p" ? $device : [continue]}}]
-    set n_chains [band_chains $hn]
-    set p_chains [band_chains $hp]
-    set sizes [list [arrangements [llength [chains $ln]]] [arrangements [llength [chains $lp]]] \
-        [arrangements [llength $n_chains]] [arrangements [llength $p_chains]] 3 \
-        [expr {max(1, [llength $hn])}] [expr {max(1, [llength $hp])}]]
-    if {[llength $order]} {
-        set sizes [list 1 1 1 1 3 1 1]
-    }
-
-    # placements in rising distance from the one found first, the chains
-    # kept in the order file's order where there is one; the narrowest cell
-    # with the least wiring among those that route is kept
-    set best {}
-    set first_error ""
-    set tried 0
-    set farthest 0
-    foreach size $sizes weight $placement_weights {
-        incr farthest [expr {($size - 1) * $weight}]
-    }
-    set spare 0
-    for {set distance 0} {$distance <= $farthest && $tried < $placements_tried} {incr distance} {
-        foreach placement [placements $sizes $distance] {
-            if {$tried >= $placements_tried} {
-                break
-            }
-            reset
-            variable partners [find_partners $devices]
-            set status [catch {place $cell $devices $lv $hn $hp $placement $spare} result]
-            if {!$status && !$result} {
-                continue
-            }
-            if {$status} {
-                incr tried
-                if {$first_error eq ""} {
-                    set first_error $result
-                }
-                continue
-            }
-            incr tried
-            set score [list $width [wiring]]
-            if {$best eq "" || [better $score [lindex $best 0]]} {
-                set best [list $score [list $shapes $metal $pins $labels $width $opening]]
-            }
-        }
-
-        # a cell that routes in no placement gets a spare track, once
-        if {$best eq "" && !$spare && ($distance == $farthest || $tried >= $placements_tried)} {
-            set spare 1
-            set distance -1
-            set tried 0
-        }
-    }
-    if {$best eq ""} {
-        error [expr {$first_error eq "" ? "layout: no placement was tried" : $first_error}]
-    }
-    lassign [lindex $best 1] shapes metal pins labels width opening
+    set partners [find_partners $devices]
+    lassign [search $cell $devices] shapes metal pins labels width opening
     return $width
 }
 
-# the devices with the one at index moved to the front, where the chain
-# finder starts
-proc layout::first {devices index} {
-    if {$index == 0} {
+# the devices an order file names first, in its order
+proc layout::in_order {devices order} {
+    if {![llength $order]} {
         return $devices
     }
-    return [linsert [lreplace $devices $index $index] 0 [lindex $devices $index]]
-}
-
-# whether a placement scored {width wiring} beats another: the narrower
-# cell, then the less wiring
-proc layout::better {score other} {
-    lassign $score width wiring
-    lassign $other other_width other_wiring
-    return [expr {$width < $other_width || ($width == $other_width && $wiring < $other_wiring)}]
-}
-
-# every placement at distance, the sum of its indices each times its
-# weight, each index under its size
-# The bands weigh twice as much as the pocket, because the pocket decides
-# whether a cell routes and the bands mostly how long its wires are.
-proc layout::placements {sizes distance {weights ""}} {
-    variable placement_weights
-    if {$weights eq ""} {
-        set weights $placement_weights
-    }
-    if {![llength $sizes]} {
-        return [expr {$distance == 0 ? [list {}] : {}}]
-    }
-    set result {}
-    set size [lindex $sizes 0]
-    set weight [lindex $weights 0]
-    for {set index 0} {$index < $size && $index * $weight <= $distance} {incr index} {
-        foreach rest [placements [lrange $sizes 1 end] [expr {$distance - $index * $weight}] [lrange $weights 1 end]] {
-            lappend result [linsert $rest 0 $index]
+    set named [lmap device $devices {dict get $device name}]
+    foreach name $order {
+        if {$name ni $named} {
+            error "layout: the order file names $name, which the netlist has not"
         }
     }
-    return $result
-}
-
-# one placement: pocket, then the NMOS band clear of it, then the PMOS band
-# from the first track, over the start of the NMOS band or over its end,
-# and spare free tracks at the right; 0 where the PMOS band would widen the
-# cell or there is none to shift
-proc layout::place {cell devices lv hn hp placement {spare 0}} {
-    variable width
-    lassign $placement pocket_n pocket_p band_n band_p shift n_first p_first
-    set site [template::get site_width]
-    set first_n 1
-    set pocket_right 0
-    if {[llength $lv]} {
-        set pocket_right [draw_pocket $lv [list $pocket_n $pocket_p]]
-        set clear [expr {$pocket_right + [rule TGO_b] + max([rule TGO_a] + [diffusion_half], \
-            [rule TGO_c] - [rule Cnt_f] - [rule Cnt_a] / 2)}]
-        set first_n [expr {int(ceil(double($clear - [template::get track_offset]) / $site))}]
-    }
-    set n_chains [arrange [band_chains [first $hn $n_first]] $band_n]
-    set p_chains [arrange [band_chains [first $hp $p_first]] $band_p]
-    set last 0
-    set n_last $first_n
-    if {[llength $n_chains]} {
-        set n_last [draw_band $n_chains n $first_n]
-        set last $n_last
-    }
-    if {[llength $p_chains]} {
-        set p_tracks [expr {[lindex [band_columns $p_chains 1] 1] - 1}]
-        set start [lindex [list 1 $first_n [expr {max(1, $n_last - $p_tracks)}]] $shift]
-        if {$shift && ($start == 1 || $start + $p_tracks > max($n_last, 1 + $p_tracks))} {
-            return 0
+    set sorted [lmap name $order {lindex $devices [lsearch $named $name]}]
+    foreach device $devices {
+        if {[dict get $device name] ni $order} {
+            lappend sorted $device
         }
-        set last [expr {max($last, [draw_band $p_chains p $start])}]
-    } elseif {$shift} {
-        return 0
     }
-    set sites [expr {[llength $devices] ? $last + 2 + $spare : [dict get $layout::frame sites]}]
-    if {$pocket_right} {
-        set sites [expr {max($sites, int(ceil(double($pocket_right + [template::get pocket_margin]) / $site)))}]
-    }
-    set width [expr {$sites * $site}]
-    if {[dict get $layout::frame ties]} {
-        check_tie_area $width
-    }
-    if {$width > [template::get widest_cell]} {
-        error "layout: the cell would be [template::um $width] um wide,\
-            more than the widest cell of [template::um [template::get widest_cell]] um"
-    }
-    draw_frame
-    route
-    label_ports [dict get $cell ports] [dict get $cell spelling]
-    return 1
+    return $sorted
 }
 
 # A cell alone at a row end, beside a fill cell, has only its own tie's pSD

@@ -132,17 +132,13 @@ proc layout::columns {chain x pitch_command} {
 }
 
 proc layout::least_pitch {length} {
-    return [snap [expr {$length + 2 * [rule Cnt_f] + [rule Cnt_a]}]]
+    return [template::snap [expr {$length + 2 * [rule Cnt_f] + [rule Cnt_a]}]]
 }
 
 proc layout::track_pitch {length} {
     set site [template::get site_width]
     set least [expr {$length + 2 * [rule Cnt_f] + [rule Cnt_a]}]
     return [expr {int(ceil(double($least) / $site)) * $site}]
-}
-
-proc layout::diffusion_half {} {
-    return [expr {[rule Cnt_a] / 2 + [rule Cnt_c]}]
 }
 
 # the hv bands
@@ -154,36 +150,45 @@ proc layout::band_limits {kind} {
     return [template::get pgate]
 }
 
-# every order of a list, the given order first
-proc layout::permutations {items} {
-    if {[llength $items] <= 1} {
-        return [list $items]
+# the order of items at index, counting the orders as a nested loop over
+# the first item, then the next, would list them
+proc layout::permutation {items index} {
+    set count [llength $items]
+    set place 1
+    for {set i 2} {$i < $count} {incr i} {
+        set place [expr {$place * $i}]
     }
     set result {}
-    for {set i 0} {$i < [llength $items]} {incr i} {
-        foreach rest [permutations [lreplace $items $i $i]] {
-            lappend result [linsert $rest 0 [lindex $items $i]]
-        }
+    for {set left [expr {$count - 1}]} {$left > 0} {incr left -1} {
+        set pick [expr {$index / $place}]
+        set index [expr {$index % $place}]
+        set place [expr {$place / $left}]
+        lappend result [lindex $items $pick]
+        set items [lreplace $items $pick $pick]
     }
-    return $result
+    return [concat $result $items]
 }
 
 # how many arrangements arrange takes for count chains
 proc layout::arrangements {count} {
-    set orders 1
+    return [expr {[factorial $count] * (1 << $count)}]
+}
+
+proc layout::factorial {count} {
+    set product 1
     for {set i 2} {$i <= $count} {incr i} {
-        set orders [expr {$orders * $i}]
+        set product [expr {$product * $i}]
     }
-    return [expr {$orders * (1 << $count)}]
+    return $product
 }
 
 # chains in one of their orders, each turned end for end where the mask
 # says; arrangement 0 leaves them as found
 proc layout::arrange {chains arrangement {keep_right ""}} {
     set count [llength $chains]
-    set orders [permutations [lsearch -all $chains *]]
-    set order [lindex $orders [expr {$arrangement % [llength $orders]}]]
-    set mask [expr {$arrangement / [llength $orders]}]
+    set orders [factorial $count]
+    set order [permutation [lsearch -all $chains *] [expr {$arrangement % $orders}]]
+    set mask [expr {$arrangement / $orders}]
     set result [lmap index $order {lindex $chains $index}]
     if {$keep_right ne "" && $count && [right_net [lindex $result end]] ne $keep_right &&
         [left_net [lindex $result end]] eq $keep_right} {
@@ -213,7 +218,7 @@ proc layout::band_chains {devices} {
 # apart by Act.b, and the last track that the band takes
 proc layout::band_columns {chains first_track} {
     set site [template::get site_width]
-    set gap_tracks [expr {int(ceil(double(2 * [diffusion_half] + [rule Act_b]) / $site))}]
+    set gap_tracks [expr {int(ceil(double(2 * [template::size diffusion_half] + [rule Act_b]) / $site))}]
     set track $first_track
     set last_track $first_track
     set placed {}
@@ -237,4 +242,227 @@ proc layout::draw_band {chains kind first_track} {
         }
     }
     return $last_track
+}
+
+# the placement search
+
+# the devices with the one at index moved to the front, where the chain
+# finder starts
+proc layout::first {devices index} {
+    if {$index == 0} {
+        return $devices
+    }
+    return [linsert [lreplace $devices $index $index] 0 [lindex $devices $index]]
+}
+
+# whether a placement scored {width wiring count} beats another: the
+# narrower cell, then the less wiring, then the one tried first
+proc layout::better {score other} {
+    lassign $score width wiring index
+    lassign $other other_width other_wiring other_index
+    return [expr {$width < $other_width || ($width == $other_width &&
+        ($wiring < $other_wiring || ($wiring == $other_wiring && $index < $other_index)))}]
+}
+
+# every placement at distance, the sum of its indices each times its
+# weight, each index under its size
+# The bands weigh twice as much as the pocket, because the pocket decides
+# whether a cell routes and the bands mostly how long its wires are.
+proc layout::placements {sizes distance {weights ""}} {
+    variable placement_weights
+    if {$weights eq ""} {
+        set weights $placement_weights
+    }
+    if {![llength $sizes]} {
+        return [expr {$distance == 0 ? [list {}] : {}}]
+    }
+    set result {}
+    set size [lindex $sizes 0]
+    set weight [lindex $weights 0]
+    for {set index 0} {$index < $size && $index * $weight <= $distance} {incr index} {
+        foreach rest [placements [lrange $sizes 1 end] [expr {$distance - $index * $weight}] [lrange $weights 1 end]] {
+            lappend result [linsert $rest 0 $index]
+        }
+    }
+    return $result
+}
+
+# one placement drawn without its wiring: pocket, then the NMOS band clear
+# of it, then the PMOS band from the first track, over the start of the NMOS
+# band or over its end, and spare free tracks at the right; 0 where the PMOS
+# band would widen the cell or there is none to shift
+proc layout::place {devices lv hn hp placement spare} {
+    variable width
+    lassign $placement pocket_n pocket_p band_n band_p shift n_first p_first
+    set site [template::get site_width]
+    set first_n 1
+    set pocket_right 0
+    if {[llength $lv]} {
+        set pocket_right [draw_pocket $lv [list $pocket_n $pocket_p]]
+        set clear [expr {$pocket_right + [rule TGO_b] + max([rule TGO_a] + [template::size diffusion_half], \
+            [rule TGO_c] - [rule Cnt_f] - [template::size contact_half])}]
+        set first_n [expr {int(ceil(double($clear - [template::get track_offset]) / $site))}]
+    }
+    set n_chains [arrange [band_chains [first $hn $n_first]] $band_n]
+    set p_chains [arrange [band_chains [first $hp $p_first]] $band_p]
+    set last 0
+    set n_last $first_n
+    if {[llength $n_chains]} {
+        set n_last [draw_band $n_chains n $first_n]
+        set last $n_last
+    }
+    if {[llength $p_chains]} {
+        set p_tracks [expr {[lindex [band_columns $p_chains 1] 1] - 1}]
+        set start [lindex [list 1 $first_n [expr {max(1, $n_last - $p_tracks)}]] $shift]
+        if {$shift && ($start == 1 || $start + $p_tracks > max($n_last, 1 + $p_tracks))} {
+            return 0
+        }
+        set last [expr {max($last, [draw_band $p_chains p $start])}]
+    } elseif {$shift} {
+        return 0
+    }
+    set sites [expr {[llength $devices] ? $last + 2 + $spare : [dict get $layout::frame sites]}]
+    if {$pocket_right} {
+        set sites [expr {max($sites, int(ceil(double($pocket_right + [template::get pocket_margin]) / $site)))}]
+    }
+    set width [expr {$sites * $site}]
+    if {[dict get $layout::frame ties]} {
+        check_tie_area $width
+    }
+    if {$width > [template::get widest_cell]} {
+        error "layout: the cell would be [template::um $width] um wide,\
+            more than the widest cell of [template::um [template::get widest_cell]] um"
+    }
+    draw_frame
+    return 1
+}
+
+# Every placement that the count allows is drawn first, without its wiring.
+# They are then routed narrowest first and in rising order of a bound that
+# their wiring cannot be under, and the search stops where that bound
+# passes the best wiring found, so it keeps what routing every one of them
+# would keep: the narrowest, then the least wiring, then the first.
+proc layout::search {cell devices} {
+    variable placements_tried
+    variable placement_weights
+    set lv [lmap device $devices {expr {[dict get $device flavour] eq "lv" ? $device : [continue]}}]
+    set hn [lmap device $devices {expr {[dict get $device flavour] eq "hv" && [dict get $device kind] eq "n" ? $device : [continue]}}]
+    set hp [lmap device $devices {expr {[dict get $device flavour] eq "hv" && [dict get $device kind] eq "p" ? $device : [continue]}}]
+    set sizes [search_sizes $lv $hn $hp]
+    set first_error ""
+    foreach spare {0 1} {
+        set drawn {}
+        set errors {}
+        set farthest 0
+        foreach size $sizes weight $placement_weights {
+            incr farthest [expr {($size - 1) * $weight}]
+        }
+        set count 0
+        for {set distance 0} {$distance <= $farthest && $count < $placements_tried} {incr distance} {
+            foreach placement [placements $sizes $distance] {
+                if {$count >= $placements_tried} {
+                    break
+                }
+                reset
+                if {[catch {place $devices $lv $hn $hp $placement $spare} result]} {
+                    dict set errors $count $result
+                    incr count
+                } elseif {$result} {
+                    lappend drawn [list $count [snapshot]]
+                    incr count
+                }
+            }
+        }
+        lassign [route_best $cell $drawn errors] best
+        if {$best ne ""} {
+            return $best
+        }
+        if {$first_error eq "" && [dict size $errors]} {
+            set first_error [dict get $errors [lindex [lsort -integer [dict keys $errors]] 0]]
+        }
+    }
+    error [expr {$first_error eq "" ? "layout: no placement was tried" : $first_error}]
+}
+
+# how many choices each part of a placement has: the arrangements of the
+# pocket's NMOS and PMOS rows and of the two bands, the PMOS band's start
+# and the first device of each band
+proc layout::search_sizes {lv hn hp} {
+    variable ordered
+    if {$ordered} {
+        return {1 1 1 1 3 1 1}
+    }
+    set ln [lmap device $lv {expr {[dict get $device kind] eq "n" ? $device : [continue]}}]
+    set lp [lmap device $lv {expr {[dict get $device kind] eq "p" ? $device : [continue]}}]
+    list [arrangements [llength [chains $ln]]] [arrangements [llength [chains $lp]]] \
+        [arrangements [llength [band_chains $hn]]] [arrangements [llength [band_chains $hp]]] 3 \
+        [expr {max(1, [llength $hn])}] [expr {max(1, [llength $hp])}]
+}
+
+proc layout::snapshot {} {
+    variable shapes
+    variable metal
+    variable pins
+    variable labels
+    variable width
+    variable opening
+    list $shapes $metal $pins $labels $width $opening
+}
+
+proc layout::restore {state} {
+    variable shapes
+    variable metal
+    variable pins
+    variable labels
+    variable width
+    variable opening
+    variable drawn {}
+    variable bins {}
+    lassign $state shapes metal pins labels width opening
+}
+
+# the best drawn placement that routes, as {snapshot}, or {} where none
+# does; errors gains each routing error by its placement's count
+proc layout::route_best {cell drawn errorsVar} {
+    upvar 1 $errorsVar errors
+    variable labels
+    set ranked {}
+    foreach entry $drawn {
+        lassign $entry index state
+        restore $state
+        lappend ranked [list [lindex $state 4] [wiring_bound] $index $state]
+    }
+    set ranked [lsort -integer -index 0 [lsort -integer -index 1 [lsort -integer -index 2 $ranked]]]
+    set best {}
+    foreach entry $ranked {
+        lassign $entry width bound index state
+        if {$best ne "" && ![better [list $width $bound $index] $best]} {
+            break
+        }
+        restore $state
+        set ceiling ""
+        if {$best ne ""} {
+            lassign $best best_width best_wiring best_index
+            set ceiling [expr {$index > $best_index ? $best_wiring : $best_wiring + 1}]
+        }
+        if {[catch {
+            if {[route $ceiling]} {
+                label_ports [dict get $cell ports] [dict get $cell spelling]
+            }
+        } message]} {
+            dict set errors $index $message
+            continue
+        }
+        if {![llength $labels]} {
+            continue
+        }
+        set score [list $width [wiring] $index]
+        if {$best eq "" || [better $score $best]} {
+            set best [concat $score [list [snapshot]]]
+        }
+    }
+    if {$best eq ""} {
+        return {}
+    }
+    return [list [lindex $best 3]]
 }

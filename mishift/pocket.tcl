@@ -17,7 +17,7 @@ proc layout::draw_pocket {devices {arrangements {0 0}}} {
             }
         }
     }
-    set half [diffusion_half]
+    set half [template::size diffusion_half]
     set ring [expr {2 * $half}]
     set implant_gap [expr {max([rule Act_b], [rule pSD_c1] + [rule pSD_d])}]
     set left [template::get pocket_margin]
@@ -33,7 +33,7 @@ proc layout::draw_pocket {devices {arrangements {0 0}}} {
     # the pocket covers its lower end, NW.f elsewhere
     set below [expr {$nwell_bottom - [template::strip_top]}]
     set apart [expr {$below >= [rule NW_f1] ? 0 : int(ceil(sqrt([rule NW_f1] ** 2 - $below ** 2)))}]
-    set ring_gap [snap [expr {max([rule NW_f], $apart)}]]
+    set ring_gap [template::snap [expr {max([rule NW_f], $apart)}]]
 
     foreach chain [arrange [chains $nmos] [lindex $arrangements 0]] {
         set columns [columns $chain $x least_pitch]
@@ -66,12 +66,12 @@ proc layout::draw_pocket {devices {arrangements {0 0}}} {
     set tie_bottom $pmos_bottom
     set tie_top [expr {max($pmos_top, $vddl_y + $half)}]
     add nsd $tie_left $tie_bottom [expr {$tie_left + $ring}] $tie_top
-    set contact_half [expr {[rule Cnt_a] / 2}]
+    set contact_half [template::size contact_half]
     foreach y [contact_rows $tie_bottom $tie_top] {
         add nsc [expr {$tie_x - $contact_half}] [expr {$y - $contact_half}] \
             [expr {$tie_x + $contact_half}] [expr {$y + $contact_half}]
     }
-    set metal_half [expr {[rule M1_a] / 2}]
+    set metal_half [template::size metal_half]
     set rows [contact_rows $tie_bottom $tie_top]
     set stripe_bottom [expr {[lindex $rows 0] - $contact_half - [rule M1_c1]}]
     set stripe_top [expr {[lindex $rows end] + $contact_half + [rule M1_c1]}]
@@ -116,7 +116,7 @@ proc layout::draw_pocket {devices {arrangements {0 0}}} {
     # gates are reached only from above and each net on them needs a row
     set highest [expr {max($highest, [template::get nwell_bottom] - [rule NW_f] - $ring)}]
 
-    set ring_bottom [snap $highest]
+    set ring_bottom [template::snap $highest]
     set ring_top [expr {$ring_bottom + $ring}]
     if {$ring_top + [rule NW_f] > [template::get nwell_bottom]} {
         error "layout: the pocket's guard ring would reach [template::um $ring_top] um, closer to the\
@@ -127,7 +127,7 @@ proc layout::draw_pocket {devices {arrangements {0 0}}} {
     add psd $left $tie_high [expr {$left + $ring}] $ring_top
     add psd $ring_left $tie_high $ring_right $ring_top
     add psd $left $ring_bottom $ring_right $ring_top
-    set pitch [expr {[rule Cnt_a] + [rule Cnt_b]}]
+    set pitch [template::size contact_pitch]
     set edge [expr {$ring_top - [rule Cnt_c] - $contact_half}]
     foreach ring_x [list [expr {$left + $half}] [expr {$ring_left + $half}]] {
         for {set y [expr {$edge - $pitch}]} {$y - $contact_half >= [template::get substrate_tie 1] + [rule Cnt_b]} {incr y -$pitch} {

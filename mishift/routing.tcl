@@ -9,7 +9,7 @@ namespace eval layout {
     variable scarce_rows 3
 }
 
-proc layout::route {} {
+proc layout::route {{ceiling ""}} {
     variable pins
     variable shapes
     variable metal
@@ -32,11 +32,16 @@ proc layout::route {} {
     demand $order
     set tried {}
     while 1 {
-        set failed [route_in_order $order]
+        set failed [route_in_order $order $ceiling]
         if {$failed eq ""} {
             break
         }
+        if {$failed eq "-"} {
+            return 0
+        }
         lassign $saved shapes metal
+        variable drawn {}
+        variable bins {}
         lappend tried $order
         set order [linsert [lsearch -all -inline -not -exact $order $failed] 0 $failed]
         if {$order in $tried} {
@@ -45,6 +50,7 @@ proc layout::route {} {
     }
     route_rail_gates VSS
     route_rail_gates VDDH
+    return 1
 }
 
 # for each row, the units of every net that reach it and reach no more than
@@ -54,7 +60,6 @@ proc layout::demand {nets} {
     variable scarce_rows
     variable pins
     variable demand {}
-    variable drawn {}
     set sizes [wire_sizes]
     foreach net $nets {
         dict for {unit rows} [reach $net [units [dict get $pins $net]] $sizes] {
@@ -89,16 +94,26 @@ proc layout::blocking {net rect} {
     return [expr {int($cost)}]
 }
 
-# the first net of the order that found no rows, or ""
-proc layout::route_in_order {order} {
+# the first net of the order that found no rows, "" when all are routed, or
+# "-" once the wiring can no longer come under the ceiling
+proc layout::route_in_order {order ceiling} {
     variable pins
+    variable supplies
+    set bounds {}
+    foreach net $order {
+        dict set bounds $net [expr {$net in $supplies ? 0 : [net_bound [dict get $pins $net]]}]
+    }
+    set left [tcl::mathop::+ 0 {*}[dict values $bounds]]
     foreach net $order {
         set list [dict get $pins $net]
-        if {[llength [lsort -unique [lmap pin $list {lindex $pin 0}]]] == 1 && [join_column $net]} {
-            continue
+        incr left [expr {-[dict get $bounds $net]}]
+        if {[llength [lsort -unique [lmap pin $list {lindex $pin 0}]]] > 1 || ![join_column $net]} {
+            if {![route_rows $net $list]} {
+                return $net
+            }
         }
-        if {![route_rows $net $list]} {
-            return $net
+        if {$ceiling ne "" && [wiring] + $left >= $ceiling} {
+            return -
         }
     }
     return ""
@@ -124,26 +139,37 @@ proc layout::commit {net rects} {
 
 # wire shapes of a net, the same for every row set
 proc layout::wire_sizes {} {
-    set via_half [expr {[rule V1_a] / 2}]
-    return [dict create via_half $via_half \
-        pad_half [expr {$via_half + [rule V1_c]}] \
-        pad_end [expr {$via_half + [rule V1_c1]}] \
-        m2_half [expr {$via_half + [rule Mn_c]}] \
-        m2_end [expr {$via_half + [rule Vn_c1]}] \
-        metal_half [expr {[rule M1_a] / 2}]]
+    dict create \
+        via_half [template::size via_half] \
+        pad_half [template::size pad_half] \
+        pad_end [template::size pad_end] \
+        m2_half [template::size m2_half] \
+        m2_end [template::size m2_end] \
+        metal_half [template::size metal_half]
 }
 
 # Metal1 stripe of a column from its pins to the rows given, with a pad and
-# a Via1 on each row, or "" where one of them clashes; remembered until the
-# next net is routed
+# a Via1 on each row, or "" where one of them clashes; remembered until
+# Metal1 or Via1 is added near the column
 proc layout::column_rects {net x pins rows sizes {among ""}} {
     variable drawn
     set rows [lsort -unique -integer $rows]
-    set key [list $net $x $pins $rows]
-    if {![dict exists $drawn $key]} {
-        dict set drawn $key [draw_column $net $x $pins $rows $sizes $among]
+    set key [list $net $pins $rows]
+    if {![dict exists $drawn $x $key]} {
+        dict set drawn $x $key [draw_column $net $x $pins $rows $sizes $among]
     }
-    return [dict get $drawn $key]
+    return [dict get $drawn $x $key]
+}
+
+# columns whose Metal1 and Via1 neighbourhood a new shape from x0 to x1 enters
+proc layout::forget_columns {x0 x1} {
+    variable drawn
+    set reach [expr {[template::size pad_half] + max([lindex [spacing m1] 1], [lindex [spacing v1] 1])}]
+    foreach x [dict keys $drawn] {
+        if {$x0 < $x + $reach && $x1 > $x - $reach} {
+            dict unset drawn $x
+        }
+    }
 }
 
 proc layout::draw_column {net x pins rows sizes among} {
@@ -230,10 +256,10 @@ proc layout::row_rect {net y xs sizes} {
     dict with sizes {}
     set left [expr {[tcl::mathfunc::min {*}$xs] - $m2_end}]
     set right [expr {[tcl::mathfunc::max {*}$xs] + $m2_end}]
-    set short [expr {[m2_least_length] - ($right - $left)}]
+    set short [expr {[template::size m2_least_length] - ($right - $left)}]
     if {$short > 0} {
-        set left [expr {$left - [snap [expr {($short + 1) / 2}]]}]
-        set right [expr {$right + [snap [expr {($short + 1) / 2}]]}]
+        set left [expr {$left - [template::snap [expr {($short + 1) / 2}]]}]
+        set right [expr {$right + [template::snap [expr {($short + 1) / 2}]]}]
     }
     set rect [list $left [expr {$y - $m2_half}] $right [expr {$y + $m2_half}]]
     if {[clash m2 $rect $net] ne ""} {
@@ -271,8 +297,15 @@ proc layout::reach {net units sizes {nearby ""}} {
         set x [lindex [split $unit /] 0]
         dict set reach $unit {}
         set among [expr {[dict exists $nearby $x] ? [dict get $nearby $x] : [nearby $x $sizes]}]
+        if {![dict exists $among blocks]} {
+            dict set among blocks [stripe_blocks $net $x [dict get $among m1]]
+        }
+        set pad_end [dict get $sizes pad_end]
+        set low [tcl::mathfunc::min {*}[lmap pin $list {lindex $pin 1}]]
+        set high [tcl::mathfunc::max {*}[lmap pin $list {lindex $pin 2}]]
         foreach y [rows] {
-            if {[column_rects $net $x $list [list $y] $sizes $among] eq ""} {
+            if {[blocked [dict get $among blocks] [expr {min($low, $y - $pad_end)}] [expr {max($high, $y + $pad_end)}]] ||
+                [column_rects $net $x $list [list $y] $sizes $among] eq ""} {
                 continue
             }
             set run 0
@@ -311,35 +344,62 @@ proc layout::units {list} {
 # the cheapest set of one, two or three rows that joins every unit of the
 # net; each unit goes to the row it reaches at least cost, and each row to
 # the next by a joint, a column whose stripe reaches both or a free track
-# The count of row sets tried is bounded, and a search cut short fails.
+# Sets are drawn in rising order of a bound that no set's cost can be under,
+# its units' runs and the Metal2 between its columns, and the search stops
+# where that bound reaches the best cost, so it keeps the set, and the first
+# of equal sets, that drawing every set would keep. The count of sets drawn
+# is bounded, and a search cut short fails.
 proc layout::route_rows {net list} {
-    variable width
     variable row_sets_per_net
-    variable drawn {}
     set sizes [wire_sizes]
     set units [units $list]
     set xs [lsort -unique -integer [lmap unit [dict keys $units] {lindex [split $unit /] 0}]]
     set nearby {}
     set tracks [lmap x [inner_tracks] {expr {$x in $xs ? [continue] : $x}}]
     foreach x [concat $xs $tracks] {
-        dict set nearby $x [nearby $x $sizes]
+        set around [nearby $x $sizes]
+        dict set around blocks [stripe_blocks $net $x [dict get $around m1]]
+        dict set nearby $x $around
     }
     set reach [reach $net $units $sizes $nearby]
+    set joints {}
     set usable [lsort -integer -unique [concat {*}[lmap {unit rows} $reach {dict keys $rows}]]]
-    set tried 0
+    set drawn_sets 0
+    set parts {}
     set best {}
-    foreach size {1 2 3} {
-        if {$size == 3 && $best ne ""} {
-            break
+    foreach group {{1 2} 3} {
+        set bounded {}
+        set index 0
+        foreach size $group {
+            foreach set [row_sets $usable $size] {
+                set bound [set_bound $net $units $reach $set $sizes parts]
+                if {$bound ne ""} {
+                    lappend bounded [list $bound $index $set]
+                }
+                incr index
+            }
         }
-        foreach set [row_sets $usable $size] {
-            if {[incr tried] > $row_sets_per_net} {
+        set best_index ""
+        foreach entry [lsort -integer -index 0 [lsort -integer -index 1 $bounded]] {
+            lassign $entry bound index set
+            if {$best ne "" && ($bound > [lindex $best 0] || ($bound == [lindex $best 0] && $index > $best_index))} {
+                break
+            }
+            if {[incr drawn_sets] > $row_sets_per_net} {
                 return 0
             }
-            set option [row_set $net $units $reach $set [concat $xs $tracks] $sizes $nearby]
-            if {$option ne "" && ($best eq "" || [lindex $option 0] < [lindex $best 0])} {
-                set best $option
+            set option [row_set $net $units $reach $set [concat $xs $tracks] $sizes $nearby joints]
+            if {$option eq ""} {
+                continue
             }
+            if {$best eq "" || [lindex $option 0] < [lindex $best 0] ||
+                ([lindex $option 0] == [lindex $best 0] && $index < $best_index)} {
+                set best $option
+                set best_index $index
+            }
+        }
+        if {$best ne ""} {
+            break
         }
     }
     if {$best eq ""} {
@@ -347,6 +407,52 @@ proc layout::route_rows {net list} {
     }
     commit $net [lindex $best 1]
     return 1
+}
+
+# least cost of a row set: each unit's run to the nearest row of the set,
+# each joint's height less what one column of the net covers, and each row's
+# Metal2 from its first to its last unit with what that much Metal2 costs
+# beside partners and over other nets' columns; "" where a unit reaches none
+# of the rows or a row takes none
+proc layout::set_bound {net units reach set sizes partsVar} {
+    upvar 1 $partsVar parts
+    set bound 0
+    set spans {}
+    dict for {unit list} $units {
+        set choice ""
+        foreach y $set {
+            if {[dict exists $reach $unit $y] && ($choice eq "" || [dict get $reach $unit $y] < [dict get $reach $unit $choice])} {
+                set choice $y
+            }
+        }
+        if {$choice eq ""} {
+            return ""
+        }
+        incr bound [dict get $reach $unit $choice]
+        dict lappend spans $choice [lindex [split $unit /] 0]
+    }
+    if {[dict size $spans] < [llength $set]} {
+        return ""
+    }
+    foreach low [lrange $set 0 end-1] high [lrange $set 1 end] {
+        if {![dict exists $parts joint $low $high]} {
+            dict set parts joint $low $high [expr {$high - $low - [covered $units $low $high]}]
+        }
+        incr bound [dict get $parts joint $low $high]
+    }
+    set end [dict get $sizes m2_end]
+    set half [dict get $sizes m2_half]
+    dict for {y xs} $spans {
+        set left [expr {[tcl::mathfunc::min {*}$xs] - $end}]
+        set right [expr {[tcl::mathfunc::max {*}$xs] + $end}]
+        if {![dict exists $parts row $y $left $right]} {
+            set rect [list $left [expr {$y - $half}] $right [expr {$y + $half}]]
+            dict set parts row $y $left $right [expr {max($right - $left, [template::size m2_least_length]) +
+                [coupling $net $rect] + [blocking $net $rect]}]
+        }
+        incr bound [dict get $parts row $y $left $right]
+    }
+    return $bound
 }
 
 # every set of size rows out of rows, each in rising order
@@ -365,7 +471,8 @@ proc layout::row_sets {rows size} {
 
 # one row set drawn: {cost rects}, or "" where a unit reaches none of its
 # rows, a row takes no unit or no joint is free
-proc layout::row_set {net units reach set candidates sizes nearby} {
+proc layout::row_set {net units reach set candidates sizes nearby jointsVar} {
+    upvar 1 $jointsVar joints
     lassign [spacing m1] space
     set pad_end [dict get $sizes pad_end]
     set cost 0
@@ -401,14 +508,7 @@ proc layout::row_set {net units reach set candidates sizes nearby} {
         set xs [concat [dict get $row_xs $low] [dict get $row_xs $high]]
         set left [tcl::mathfunc::min {*}$xs]
         set right [tcl::mathfunc::max {*}$xs]
-        set found ""
-        set nearest [lmap x $candidates {list [expr {max(0, $left - $x, $x - $right)}] $x}]
-        foreach x [lmap entry [lsort -integer -index 0 $nearest] {lindex $entry 1}] {
-            if {[column_rects $net $x {} [list $low $high] $sizes [dict get $nearby $x]] ne ""} {
-                set found $x
-                break
-            }
-        }
+        set found [joint $net $low $high $left $right $candidates $sizes $nearby joints]
         if {$found eq ""} {
             return ""
         }
@@ -472,6 +572,74 @@ proc layout::row_set {net units reach set candidates sizes nearby} {
     return [list $cost $rects]
 }
 
+# the most of low to high that the pins of one column of the net cover
+proc layout::covered {units low high} {
+    set most 0
+    set by_column {}
+    dict for {unit list} $units {
+        set x [lindex [split $unit /] 0]
+        set sum [expr {[dict exists $by_column $x] ? [dict get $by_column $x] : 0}]
+        foreach pin $list {
+            incr sum [expr {max(0, min($high, [lindex $pin 2]) - max($low, [lindex $pin 1]))}]
+        }
+        dict set by_column $x $sum
+        set most [expr {max($most, $sum)}]
+    }
+    return $most
+}
+
+# the column nearest left to right whose stripe joins rows low and high,
+# remembered for the net
+proc layout::joint {net low high left right candidates sizes nearby jointsVar} {
+    upvar 1 $jointsVar joints
+    set key [list $low $high $left $right]
+    if {[dict exists $joints $key]} {
+        return [dict get $joints $key]
+    }
+    set pad_end [dict get $sizes pad_end]
+    set found ""
+    set nearest [lmap x $candidates {list [expr {max(0, $left - $x, $x - $right)}] $x}]
+    foreach x [lmap entry [lsort -integer -index 0 $nearest] {lindex $entry 1}] {
+        if {[blocked [dict get $nearby $x blocks] [expr {$low - $pad_end}] [expr {$high + $pad_end}]]} {
+            continue
+        }
+        if {[column_rects $net $x {} [list $low $high] $sizes [dict get $nearby $x]] ne ""} {
+            set found $x
+            break
+        }
+    }
+    dict set joints $key $found
+    return $found
+}
+
+# the spans of y where a Metal1 stripe of the net at x would come closer to
+# another net's Metal1 than the rule allows
+proc layout::stripe_blocks {net x among} {
+    lassign [spacing m1] space wide threshold
+    set half [template::size metal_half]
+    set blocks {}
+    foreach other $among {
+        lassign $other x0 y0 x1 y1 owner
+        if {$owner eq $net} {
+            continue
+        }
+        set least [expr {min($x1 - $x0, $y1 - $y0) > $threshold ? $wide : $space}]
+        if {max($x0 - $x - $half, $x - $half - $x1) < $least} {
+            lappend blocks [list [expr {$y0 - $least}] [expr {$y1 + $least}]]
+        }
+    }
+    return $blocks
+}
+
+proc layout::blocked {blocks low high} {
+    foreach block $blocks {
+        if {$low < [lindex $block 1] && $high > [lindex $block 0]} {
+            return 1
+        }
+    }
+    return 0
+}
+
 # how far x lies outside left to right
 proc layout::outside {left right x} {
     return [expr {max(0, $left - $x, $x - $right)}]
@@ -522,7 +690,7 @@ proc layout::route_rail_gates {net} {
     if {![dict exists $pins $net]} {
         return
     }
-    set half [expr {[rule M1_a] / 2}]
+    set half [template::size metal_half]
     set edge [expr {$net eq "VSS" ? 0 : [template::get row_height]}]
     set tracks [inner_tracks]
     foreach pin [dict get $pins $net] {
@@ -569,7 +737,7 @@ proc layout::route_vddl_gates {} {
             the Metal2 row under the VDDL rail"
     }
     set x [lindex [lsort -integer [lmap pin $list {lindex $pin 0}]] 0]
-    set via_half [expr {[rule V1_a] / 2}]
+    set via_half [template::size via_half]
     add v2 [expr {$x - $via_half}] [expr {$y - $via_half}] [expr {$x + $via_half}] [expr {$y + $via_half}] VDDL
     return 1
 }
@@ -581,7 +749,7 @@ proc layout::join_column {net} {
     set x [lindex $list 0 0]
     set low [tcl::mathfunc::min {*}[lmap pin $list {lindex $pin 1}]]
     set high [tcl::mathfunc::max {*}[lmap pin $list {lindex $pin 2}]]
-    set half [expr {[rule M1_a] / 2}]
+    set half [template::size metal_half]
     set rect [list [expr {$x - $half}] $low [expr {$x + $half}] $high]
     if {[clash m1 $rect $net] ne ""} {
         return 0
@@ -601,7 +769,6 @@ proc layout::rows {} {
 
 proc layout::route_net {net {list ""} {rows ""}} {
     variable pins
-    variable drawn {}
     if {$list eq ""} {
         set list [dict get $pins $net]
     }
@@ -641,4 +808,45 @@ proc layout::route_net {net {list ""} {rows ""}} {
     }
     commit $net [lindex $best 1]
     return 1
+}
+
+# wiring that no routing of the placement can go under: what is drawn, and
+# the least that each net to route adds
+proc layout::wiring_bound {} {
+    variable pins
+    variable supplies
+    set bound [wiring]
+    dict for {net list} $pins {
+        if {$net ni $supplies} {
+            incr bound [net_bound $list]
+        }
+    }
+    return $bound
+}
+
+# the least wiring a net adds: Metal1 over the pins of each unit, and at
+# least the height between its lowest and highest pin less the Metal2 of
+# three rows, because what is added is joined and only Metal1 runs upright;
+# for a net of several columns also a via pad in each and Metal2 from the
+# first to the last
+proc layout::net_bound {list} {
+    if {[llength $list] < 2} {
+        return 0
+    }
+    set sizes [wire_sizes]
+    set over 0
+    dict for {unit unit_pins} [units $list] {
+        incr over [expr {[tcl::mathfunc::max {*}[lmap pin $unit_pins {lindex $pin 2}]] -
+            [tcl::mathfunc::min {*}[lmap pin $unit_pins {lindex $pin 1}]]}]
+    }
+    set height [expr {[tcl::mathfunc::max {*}[lmap pin $list {lindex $pin 2}]] -
+        [tcl::mathfunc::min {*}[lmap pin $list {lindex $pin 1}]] - 6 * [dict get $sizes m2_half]}]
+    set bound [expr {max($over, $height)}]
+    set xs [lsort -unique -integer [lmap pin $list {lindex $pin 0}]]
+    if {[llength $xs] > 1} {
+        set pad [expr {2 * max([dict get $sizes pad_half], [dict get $sizes pad_end])}]
+        set ends [expr {2 * [dict get $sizes m2_end]}]
+        incr bound [expr {[llength $xs] * $pad + max([lindex $xs end] - [lindex $xs 0] + $ends, [template::size m2_least_length])}]
+    }
+    return $bound
 }

@@ -3,6 +3,7 @@ package require json
 namespace eval rules {
     variable values {}
     variable source ""
+    variable loads 0
 }
 
 proc rules::load {path} {
@@ -25,6 +26,7 @@ proc rules::load {path} {
         error "rules: drc_rules in $path is not an object"
     }
     set source $path
+    incr rules::loads
 }
 
 # value in nm, looked up by the deck's own name (NW_b1, Cnt_c)

@@ -1,6 +1,6 @@
-# row template in nm; every value is a design choice, checked against the rules below
-
 namespace eval template {
+    variable sizes {}
+    variable sizes_loaded -1
     variable numbers {
         site_width      480
         row_height      7560
@@ -59,8 +59,34 @@ proc template::vddl_centre {} {
     return [expr {([get vddl_rail 0] + [get vddl_rail 1]) / 2}]
 }
 
+# up to the 5 nm grid
 proc template::snap {nm} {
-    return [expr {(($nm + 4) / 5) * 5}]
+    return [expr {int(ceil($nm / 5.0)) * 5}]
+}
+
+# sizes that follow from the rules, worked out once for each rule file
+proc template::size {name} {
+    variable sizes
+    variable sizes_loaded
+    if {$sizes_loaded != $rules::loads} {
+        set via_half [expr {[rule V1_a] / 2}]
+        set m2_width [expr {[rule V1_a] + 2 * [rule Mn_c]}]
+        set sizes [dict create \
+            contact_half [expr {[rule Cnt_a] / 2}] \
+            contact_pitch [expr {[rule Cnt_a] + [rule Cnt_b]}] \
+            diffusion_half [expr {[rule Cnt_a] / 2 + [rule Cnt_c]}] \
+            metal_half [expr {[rule M1_a] / 2}] \
+            m1_least_length [snap [expr {int(ceil(1e6 * [rules::raw M1_d] / [rule M1_a]))}]] \
+            via_half $via_half \
+            pad_half [expr {$via_half + [rule V1_c]}] \
+            pad_end [expr {$via_half + [rule V1_c1]}] \
+            m2_half [expr {$via_half + [rule Mn_c]}] \
+            m2_end [expr {$via_half + [rule Vn_c1]}] \
+            m2_width $m2_width \
+            m2_least_length [expr {2 * [snap [expr {int(ceil(1e6 * [rules::raw Mn_d] / $m2_width / 2))}]]}]]
+        set sizes_loaded $rules::loads
+    }
+    return [dict get $sizes $name]
 }
 
 # rule, what is measured and the value in nm, which must reach the rule's
@@ -71,17 +97,17 @@ proc template::clearances {} {
     set tie_psd_top [expr {[get substrate_tie 1] + [rule pSD_c1]}]
     set strip [strip_top]
     set lv_nwell [lv_nwell_bottom]
-    set via_half [expr {[rule V1_a] / 2 + [rule V1_c1]}]
+    set via_half [size pad_end]
     set tie_height [expr {[get substrate_tie 1] - [get substrate_tie 0]}]
     set well_tie_height [expr {[get well_tie 1] - [get well_tie 0]}]
     set rail_width [expr {[get vddl_rail 1] - [get vddl_rail 0]}]
     set rail_centre [vddl_centre]
-    set m2_width [expr {[rule V1_a] + 2 * [rule Mn_c]}]
+    set m2_width [size m2_width]
     set row_offset [expr {($rail_centre - [get pin_rows 0]) % [get pin_pitch]}]
     set row_offset [expr {min($row_offset, [get pin_pitch] - $row_offset)}]
     # abutted cells whose oxide overlaps leave no gap, which TGO.e allows
     set tgo_gap [expr {-2 * [get tgo_side]}]
-    set diffusion_half [expr {[rule Cnt_a] / 2 + [rule Cnt_c]}]
+    set diffusion_half [size diffusion_half]
     list \
         [list NW.b1 "VDDL NWell top to VDDH NWell" \
             [expr {[get nwell_bottom] - [get lv_nwell_top]}]] \

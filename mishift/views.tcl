@@ -9,7 +9,7 @@ namespace eval views {
 }
 
 proc views::um {nm} {
-    return "[format %.3f [expr {$nm / 1000.0}]]um"
+    return "[template::um $nm]um"
 }
 
 proc views::area {x0 y0 x1 y1} {
@@ -74,7 +74,7 @@ proc views::write_site {out} {
     puts $handle "SITE mishift_site"
     puts $handle "  CLASS CORE ;"
     puts $handle "  SYMMETRY X Y ;"
-    puts $handle "  SIZE [format %.3f [expr {[template::get site_width] / 1000.0}]] BY [format %.3f [expr {[template::get row_height] / 1000.0}]] ;"
+    puts $handle "  SIZE [template::um [template::get site_width]] BY [template::um [template::get row_height]] ;"
     puts $handle "END mishift_site"
     puts $handle ""
     puts $handle "END LIBRARY"
