@@ -49,12 +49,6 @@ proc netlist::lines {text} {
 # upper-case names, and spelling holds each port as the .subckt line writes
 # it, for its label.
 proc netlist::load {path cell} {
-    if {![file readable $path]} {
-        error "netlist: cannot read $path"
-    }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
     set found 0
     set inside 0
     set reading 0
@@ -62,10 +56,7 @@ proc netlist::load {path cell} {
     set spelling {}
     set names {}
     set devices {}
-    if {[catch {lines $text} entries]} {
-        error "netlist: $path: $entries"
-    }
-    foreach entry $entries {
+    foreach entry [read_lines $path] {
         lassign $entry number line
         set where "netlist: $path line $number"
         if {[catch {llength $line} count]} {
@@ -84,17 +75,7 @@ proc netlist::load {path cell} {
                 }
                 set reading 1
                 set found 1
-                if {$count < 3} {
-                    error "$where: $cell has no ports"
-                }
-                foreach port [lrange $line 2 end] {
-                    if {[dict exists $names [string tolower $port]]} {
-                        error "$where: port $port is listed twice"
-                    }
-                    set net [net_name names $port]
-                    lappend ports $net
-                    dict set spelling $net $port
-                }
+                lassign [subcircuit $where $line $cell names] ports spelling
             }
             continue
         }
@@ -109,62 +90,9 @@ proc netlist::load {path cell} {
         if {!$inside} {
             error "$where: '$line' outside a subcircuit"
         }
-        if {!$reading} {
-            continue
+        if {$reading} {
+            lappend devices [device $where $line names]
         }
-        if {[string index $head 0] ne "x"} {
-            error "$where: only X instances of the kit's MOS devices are read, not '$line'"
-        }
-        if {$count < 6} {
-            error "$where: a device needs d g s b and a model: '$line'"
-        }
-        lassign $line name d g s b model
-        set model [string tolower $model]
-        if {![devices::known $model]} {
-            error "$where: unknown device $model"
-        }
-        lassign [devices::of_model $model] kind flavour
-        set device [dict create name $name model $model kind $kind flavour $flavour ng 1]
-        foreach terminal {d g s b} net [list $d $g $s $b] {
-            dict set device $terminal [net_name names $net]
-        }
-        foreach parameter [lrange $line 6 end] {
-            if {![regexp {^([A-Za-z_]+)=(\S+)$} $parameter -> key value]} {
-                error "$where: cannot read parameter '$parameter'"
-            }
-            set key [string tolower $key]
-            switch -- $key {
-                w - l {
-                    if {[catch {length $value} nm]} {
-                        error "$where: $nm"
-                    }
-                    dict set device $key $nm
-                }
-                ng {
-                    if {![string is integer -strict $value] || $value < 1} {
-                        error "$where: ng must be a whole number, not $value"
-                    }
-                    dict set device ng $value
-                }
-                m {
-                    if {$value ne "1"} {
-                        error "$where: m=$value is not drawn, use ng"
-                    }
-                }
-                default {
-                    error "$where: unknown parameter $key"
-                }
-            }
-        }
-        foreach key {w l} {
-            if {![dict exists $device $key]} {
-                error "$where: $name has no $key"
-            }
-        }
-        if {[dict get $device w] % [dict get $device ng] != 0} {
-            error "$where: w of $name does not divide into [dict get $device ng] fingers on the 1 nm grid"
-        }
-        lappend devices $device
     }
     if {$inside} {
         error "netlist: $path ends inside a subcircuit"
@@ -174,6 +102,101 @@ proc netlist::load {path cell} {
     }
     check_nets "netlist: $path" $cell $ports $devices
     return [dict create name $cell ports $ports spelling $spelling devices $devices]
+}
+
+proc netlist::read_lines {path} {
+    if {![file readable $path]} {
+        error "netlist: cannot read $path"
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    if {[catch {lines $text} entries]} {
+        error "netlist: $path: $entries"
+    }
+    return $entries
+}
+
+# ports of the .subckt line and their spellings
+proc netlist::subcircuit {where line cell namesVar} {
+    upvar 1 $namesVar names
+    if {[llength $line] < 3} {
+        error "$where: $cell has no ports"
+    }
+    set ports {}
+    set spelling {}
+    foreach port [lrange $line 2 end] {
+        if {[dict exists $names [string tolower $port]]} {
+            error "$where: port $port is listed twice"
+        }
+        set net [net_name names $port]
+        lappend ports $net
+        dict set spelling $net $port
+    }
+    return [list $ports $spelling]
+}
+
+# one device line
+proc netlist::device {where line namesVar} {
+    upvar 1 $namesVar names
+    if {[string index [string tolower [lindex $line 0]] 0] ne "x"} {
+        error "$where: only X instances of the kit's MOS devices are read, not '$line'"
+    }
+    if {[llength $line] < 6} {
+        error "$where: a device needs d g s b and a model: '$line'"
+    }
+    lassign $line name d g s b model
+    set model [string tolower $model]
+    if {![devices::known $model]} {
+        error "$where: unknown device $model"
+    }
+    lassign [devices::of_model $model] kind flavour
+    set device [dict create name $name model $model kind $kind flavour $flavour ng 1]
+    foreach terminal {d g s b} net [list $d $g $s $b] {
+        dict set device $terminal [net_name names $net]
+    }
+    set device [parameters $where $device [lrange $line 6 end]]
+    foreach key {w l} {
+        if {![dict exists $device $key]} {
+            error "$where: $name has no $key"
+        }
+    }
+    if {[dict get $device w] % [dict get $device ng] != 0} {
+        error "$where: w of $name does not divide into [dict get $device ng] fingers on the 1 nm grid"
+    }
+    return $device
+}
+
+proc netlist::parameters {where device words} {
+    foreach parameter $words {
+        if {![regexp {^([A-Za-z_]+)=(\S+)$} $parameter -> key value]} {
+            error "$where: cannot read parameter '$parameter'"
+        }
+        set key [string tolower $key]
+        switch -- $key {
+            w - l {
+                if {[catch {length $value} nm]} {
+                    error "$where: $nm"
+                }
+                dict set device $key $nm
+            }
+            ng {
+                if {![string is integer -strict $value] || $value < 1} {
+                    error "$where: ng must be a whole number, not $value"
+                }
+                dict set device ng $value
+            }
+            m {
+                if {$value ne "1"} {
+                    error "$where: m=$value is not drawn, use ng"
+                }
+            }
+            default {
+                error "$where: unknown parameter $key"
+            }
+        }
+    }
+    return $device
 }
 
 # one spelling per net, whatever the case it is written in
