@@ -28,9 +28,11 @@ proc netlist::lines {text} {
         if {$line eq "" || [string index $line 0] eq "*"} {
             continue
         }
-        set semicolon [string first ";" $line]
-        if {$semicolon >= 0} {
-            set line [string trim [string range $line 0 [expr {$semicolon - 1}]]]
+        regsub {;.*} $line {} line
+        regsub {\s\$.*} $line {} line
+        set line [string trim $line]
+        if {$line eq ""} {
+            continue
         }
         if {[string index $line 0] eq "+"} {
             if {![llength $result]} {
@@ -56,13 +58,31 @@ proc netlist::load {path cell} {
     set spelling {}
     set names {}
     set devices {}
+    set ended 0
     foreach entry [read_lines $path] {
         lassign $entry number line
         set where "netlist: $path line $number"
+        if {$ended} {
+            error "$where: '$line' after .end"
+        }
+        regexp {^\S+} $line head
+        set head [string tolower $head]
+        if {$head in {.lib .include}} {
+            if {$reading} {
+                error "$where: $head inside the subcircuit $cell"
+            }
+            continue
+        }
         if {[catch {llength $line} count]} {
             error "$where: cannot split '$line'"
         }
-        set head [string tolower [lindex $line 0]]
+        if {$head eq ".end"} {
+            if {$inside} {
+                error "$where: .end inside a subcircuit"
+            }
+            set ended 1
+            continue
+        }
         if {$head eq ".subckt"} {
             if {$inside} {
                 error "$where: .subckt inside .subckt"
@@ -189,6 +209,11 @@ proc netlist::parameters {where device words} {
             m {
                 if {$value ne "1"} {
                     error "$where: m=$value is not drawn, use ng"
+                }
+            }
+            ad - as - pd - ps - nrd - nrs - sa - sb - sd {
+                if {![regexp -nocase {^[-+]?[0-9]*\.?[0-9]+(e[-+]?[0-9]+)?(meg|[fpnumk])?[a-z]*$} $value]} {
+                    error "$where: $key=$value is no number"
                 }
             }
             default {

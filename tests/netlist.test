@@ -70,6 +70,50 @@ test netlist-port-twice {a port listed twice, in any case, is refused} -body {
     netlist::load [file join $cases port_twice.spice] case_port_twice
 } -returnCodes error -match glob -result {netlist: *port_twice.spice line 1: port y is listed twice}
 
+proc read_case {file cell} {
+    global cases
+    set netlist [netlist::load [file join $cases $file] $cell]
+    list [dict get $netlist ports] [lmap device [dict get $netlist devices] {
+        dict with device { list $name $model $d $g $s $b $w $l $ng }
+    }]
+}
+
+test netlist-exported {an xschem export of an inverter reads as the plain netlist does} -body {
+    read_case exported_inverter.spice case_exported
+} -result {{A Y VDDH VDDL VSS} {{XM1 sg13_hv_nmos Y A VSS VSS 1000 450 1} {XM2 sg13_hv_pmos Y A VDDH VDDH 1500 450 1}}}
+
+test netlist-end {a .end after the subcircuits is read} -body {
+    llength [lindex [read_case end_card.spice case_end] 1]
+} -result 2
+
+test netlist-after-end {a line after .end is refused} -body {
+    netlist::load [file join $cases after_end.spice] case_after_end
+} -returnCodes error -match glob -result {netlist: *after_end.spice line 7: 'XMN2 Y A VSS VSS *' after .end}
+
+test netlist-end-inside {a .end inside the subcircuit is refused} -body {
+    netlist::load [file join $cases end_inside.spice] case_end_inside
+} -returnCodes error -match glob -result {netlist: *end_inside.spice line 5: .end inside a subcircuit}
+
+test netlist-dollar {a $ after white space starts a comment, a $ inside a name does not} -body {
+    read_case dollar_comment.spice case_dollar
+} -result {{A B Y VDDH VDDL VSS} {{XMN1 sg13_hv_nmos Y A {n$1} VSS 1000 450 1} {XMN2 sg13_hv_nmos {n$1} B VSS VSS 1000 450 1} {XMP1 sg13_hv_pmos Y A VDDH VDDH 1000 450 1} {XMP2 sg13_hv_pmos Y B VDDH VDDH 1000 450 1}}}
+
+test netlist-lib {.lib and .include outside the subcircuit are passed over} -body {
+    llength [lindex [read_case lib_include.spice case_lib] 1]
+} -result 2
+
+test netlist-lib-inside {a .lib inside the subcircuit is refused} -body {
+    netlist::load [file join $cases lib_inside.spice] case_lib_inside
+} -returnCodes error -match glob -result {netlist: *lib_inside.spice line 3: .lib inside the subcircuit case_lib_inside}
+
+test netlist-diffusion {diffusion and stress parameters are read and not used} -body {
+    read_case diffusion.spice case_diffusion
+} -result {{A Y VDDH VDDL VSS} {{XMN sg13_hv_nmos Y A VSS VSS 1000 450 1} {XMP sg13_hv_pmos Y A VDDH VDDH 1500 450 1}}}
+
+test netlist-diffusion-garbled {a diffusion parameter that is no number is refused} -body {
+    netlist::load [file join $cases diffusion_garbled.spice] case_diffusion_garbled
+} -returnCodes error -match glob -result {netlist: *diffusion_garbled.spice line 2: as=wide is no number}
+
 test netlist-magic-no-output {Magic exits non-zero on an output left off the ports and leaves no view} -body {
     lassign [synthesise case_no_y [list MISHIFT_NETLIST [file join $cases no_port_y.spice]]] code output out
     list $code [regexp {mishift: netlist: .*net Y joins NMOS and PMOS diffusion} $output] [views_left $out case_no_y]
