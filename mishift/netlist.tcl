@@ -99,6 +99,9 @@ proc netlist::load {path cell} {
             }
             continue
         }
+        if {$head eq ".param" && (!$inside || $reading)} {
+            error "$where: $line: [unread]"
+        }
         if {$head eq ".ends"} {
             if {!$inside} {
                 error "$where: .ends with no .subckt"
@@ -143,8 +146,13 @@ proc netlist::subcircuit {where line cell namesVar} {
     if {[llength $line] < 3} {
         error "$where: $cell has no ports"
     }
+    plain $where $line
     set ports {}
     set spelling {}
+    set first [lsearch -regexp [string tolower $line] {=|^params:$}]
+    if {$first >= 0} {
+        error "$where: [lrange $line $first end] on the .subckt line: [unread]"
+    }
     foreach port [lrange $line 2 end] {
         if {[dict exists $names [string tolower $port]]} {
             error "$where: port $port is listed twice"
@@ -159,6 +167,7 @@ proc netlist::subcircuit {where line cell namesVar} {
 # one device line
 proc netlist::device {where line namesVar} {
     upvar 1 $namesVar names
+    plain $where $line
     if {[string index [string tolower [lindex $line 0]] 0] ne "x"} {
         error "$where: only X instances of the kit's MOS devices are read, not '$line'"
     }
@@ -185,6 +194,17 @@ proc netlist::device {where line namesVar} {
         error "$where: w of $name does not divide into [dict get $device ng] fingers on the 1 nm grid"
     }
     return $device
+}
+
+proc netlist::unread {} {
+    return "parameters and expressions are not read; write the value, for example w=0.8u"
+}
+
+# refuses {expr} and quoted values
+proc netlist::plain {where line} {
+    if {[regexp {[^\s{}'"]*(?:\{[^\}]*\}?|'[^']*'?|"[^"]*"?|\})} $line item]} {
+        error "$where: $item: [unread]"
+    }
 }
 
 proc netlist::parameters {where device words} {

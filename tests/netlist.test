@@ -114,6 +114,30 @@ test netlist-diffusion-garbled {a diffusion parameter that is no number is refus
     netlist::load [file join $cases diffusion_garbled.spice] case_diffusion_garbled
 } -returnCodes error -match glob -result {netlist: *diffusion_garbled.spice line 2: as=wide is no number}
 
+test netlist-subckt-parameter {a parameter on the .subckt line is refused as one} -body {
+    netlist::load [file join $cases subckt_param.spice] case_subckt_param
+} -returnCodes error -match glob -result {netlist: *subckt_param.spice line 2: wn=0.8u on the .subckt line: parameters and expressions are not read; write the value, for example w=0.8u}
+
+test netlist-subckt-params {params: on the .subckt line is refused} -body {
+    netlist::load [file join $cases subckt_params.spice] case_subckt_params
+} -returnCodes error -match glob -result {netlist: *subckt_params.spice line 1: PARAMS: wn=0.8u wp=1.5u on the .subckt line: parameters and expressions are not read*}
+
+test netlist-param-line {a .param line is refused} -body {
+    netlist::load [file join $cases param_line.spice] case_param_line
+} -returnCodes error -match glob -result {netlist: *param_line.spice line 1: .param wn=0.8u: parameters and expressions are not read*}
+
+test netlist-brace-value {a value in braces is refused} -body {
+    netlist::load [file join $cases brace_value.spice] case_brace
+} -returnCodes error -match glob -result {netlist: *brace_value.spice line 2: w={wn}: parameters and expressions are not read; write the value, for example w=0.8u}
+
+test netlist-quoted-value {a quoted value is refused} -body {
+    netlist::load [file join $cases quoted_value.spice] case_quoted
+} -returnCodes error -match glob -result {netlist: *quoted_value.spice line 3: w='1.5 \* wn': parameters and expressions are not read*}
+
+test netlist-parameters-elsewhere {parameters in a subcircuit that is not read are passed over} -body {
+    llength [lindex [read_case param_other.spice case_param_other] 1]
+} -result 2
+
 test netlist-magic-no-output {Magic exits non-zero on an output left off the ports and leaves no view} -body {
     lassign [synthesise case_no_y [list MISHIFT_NETLIST [file join $cases no_port_y.spice]]] code output out
     list $code [regexp {mishift: netlist: .*net Y joins NMOS and PMOS diffusion} $output] [views_left $out case_no_y]

@@ -1,0 +1,4 @@
+.subckt case_brace A Y VDDH VDDL VSS
+XMN Y A VSS VSS sg13_hv_nmos w={wn} l=0.45u ng=1
+XMP Y A VDDH VDDH sg13_hv_pmos w=1.5u l=0.45u ng=1
+.ends

@@ -1,0 +1,5 @@
+.param wn=0.8u
+.subckt case_param_line A Y VDDH VDDL VSS
+XMN Y A VSS VSS sg13_hv_nmos w=0.8u l=0.45u ng=1
+XMP Y A VDDH VDDH sg13_hv_pmos w=1.5u l=0.45u ng=1
+.ends

@@ -1,0 +1,4 @@
+.subckt case_subckt_params A Y VDDH VDDL VSS PARAMS: wn=0.8u wp=1.5u
+XMN Y A VSS VSS sg13_hv_nmos w=0.8u l=0.45u ng=1
+XMP Y A VDDH VDDH sg13_hv_pmos w=1.5u l=0.45u ng=1
+.ends
