@@ -171,14 +171,26 @@ proc netlist::device {where line namesVar} {
     if {[string index [string tolower [lindex $line 0]] 0] ne "x"} {
         error "$where: only X instances of the kit's MOS devices are read, not '$line'"
     }
-    if {[llength $line] < 6} {
-        error "$where: a device needs d g s b and a model: '$line'"
+    set name [lindex $line 0]
+    set words [string tolower [lrange $line 1 end]]
+    set at [lsearch -exact [lmap word $words {devices::known $word}] 1]
+    if {$at < 0} {
+        if {[llength $line] < 6} {
+            error "$where: a device needs d g s b and a model: '$line'"
+        }
+        set first [lsearch -glob $words *=*]
+        set model [lindex $words [expr {$first < 0 ? "end" : $first - 1}]]
+        if {$model eq ""} {
+            error "$where: a device needs d g s b and a model: '$line'"
+        }
+        error "$where: unknown device $model"
+    }
+    if {$at != 4} {
+        error "$where: $name has $at terminals before its model [lindex $words $at],\
+            where a MOS device has four (d g s b)"
     }
     lassign $line name d g s b model
     set model [string tolower $model]
-    if {![devices::known $model]} {
-        error "$where: unknown device $model"
-    }
     lassign [devices::of_model $model] kind flavour
     set device [dict create name $name model $model kind $kind flavour $flavour ng 1]
     foreach terminal {d g s b} net [list $d $g $s $b] {

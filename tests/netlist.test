@@ -138,6 +138,18 @@ test netlist-parameters-elsewhere {parameters in a subcircuit that is not read a
     llength [lindex [read_case param_other.spice case_param_other] 1]
 } -result 2
 
+test netlist-five-pins {a device with five terminals is refused with the count} -body {
+    netlist::load [file join $cases five_pins.spice] case_five_pins
+} -returnCodes error -match glob -result {netlist: *five_pins.spice line 3: XMN has 5 terminals before its model sg13_hv_nmos, where a MOS device has four (d g s b)}
+
+test netlist-three-pins {a device with three terminals is refused with the count} -body {
+    netlist::load [file join $cases three_pins.spice] case_three_pins
+} -returnCodes error -match glob -result {netlist: *three_pins.spice line 3: XMN has 3 terminals before its model sg13_hv_nmos, where*}
+
+test netlist-five-pins-unknown {the model of an unknown device is the word before its parameters} -body {
+    netlist::load [file join $cases five_pins_unknown.spice] case_five_unknown
+} -returnCodes error -match glob -result {netlist: *five_pins_unknown.spice line 3: unknown device nokit_nmos}
+
 test netlist-magic-no-output {Magic exits non-zero on an output left off the ports and leaves no view} -body {
     lassign [synthesise case_no_y [list MISHIFT_NETLIST [file join $cases no_port_y.spice]]] code output out
     list $code [regexp {mishift: netlist: .*net Y joins NMOS and PMOS diffusion} $output] [views_left $out case_no_y]

@@ -1,0 +1,5 @@
+* a device line without its body
+.subckt case_three_pins A Y VDDH VDDL VSS
+XMN Y A VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XMP Y A VDDH VDDH sg13_hv_pmos w=1.5u l=0.45u ng=1
+.ends
