@@ -58,6 +58,7 @@ proc netlist::load {path cell} {
     set spelling {}
     set names {}
     set devices {}
+    set seen {}
     set ended 0
     foreach entry [read_lines $path] {
         lassign $entry number line
@@ -113,9 +114,18 @@ proc netlist::load {path cell} {
         if {!$inside} {
             error "$where: '$line' outside a subcircuit"
         }
-        if {$reading} {
-            lappend devices [device $where $line names]
+        if {!$reading} {
+            continue
         }
+        set device [device $where $line names]
+        set name [dict get $device name]
+        set key [string tolower $name]
+        if {[dict exists $seen $key]} {
+            lassign [dict get $seen $key] first spelled
+            error "$where: device $name is named twice, as $spelled on line $first (SPICE ignores case)"
+        }
+        dict set seen $key [list $number $name]
+        lappend devices $device
     }
     if {$inside} {
         error "netlist: $path ends inside a subcircuit"

@@ -150,6 +150,14 @@ test netlist-five-pins-unknown {the model of an unknown device is the word befor
     netlist::load [file join $cases five_pins_unknown.spice] case_five_unknown
 } -returnCodes error -match glob -result {netlist: *five_pins_unknown.spice line 3: unknown device nokit_nmos}
 
+test netlist-name-twice {two devices whose names differ only in case are refused} -body {
+    netlist::load [file join $cases name_twice.spice] case_name_twice
+} -returnCodes error -match glob -result {netlist: *name_twice.spice line 4: device xmn1 is named twice, as XMN1 on line 3 (SPICE ignores case)}
+
+test netlist-name-near {devices whose names differ in one character are read} -body {
+    lmap device [lindex [read_case name_near.spice case_name_near] 1] {lindex $device 0}
+} -result {XMN1 xmn11 XMP1 XMP2}
+
 test netlist-magic-no-output {Magic exits non-zero on an output left off the ports and leaves no view} -body {
     lassign [synthesise case_no_y [list MISHIFT_NETLIST [file join $cases no_port_y.spice]]] code output out
     list $code [regexp {mishift: netlist: .*net Y joins NMOS and PMOS diffusion} $output] [views_left $out case_no_y]
