@@ -167,11 +167,26 @@ proc netlist::subcircuit {where line cell namesVar} {
         if {[dict exists $names [string tolower $port]]} {
             error "$where: port $port is listed twice"
         }
+        if {[supply_like $port]} {
+            error "$where: port $port is named as a supply, but a cell has three supply ports,\
+                VDDH, VDDL and VSS"
+        }
         set net [net_name names $port]
         lappend ports $net
         dict set spelling $net $port
     }
     return [list $ports $spelling]
+}
+
+# a supply name other than the cell's own three
+# AVDD or DVSS as well as VDD, and the names of other libraries' rails
+proc netlist::supply_like {port} {
+    variable supplies
+    set name [string tolower $port]
+    if {$name in [string tolower $supplies]} {
+        return 0
+    }
+    expr {[regexp {^[a-z]?(vdd|vss|vcc|vee|gnd)} $name] || $name in {vpwr vgnd vpb vnb}}
 }
 
 # one device line

@@ -158,6 +158,38 @@ test netlist-name-near {devices whose names differ in one character are read} -b
     lmap device [lindex [read_case name_near.spice case_name_near] 1] {lindex $device 0}
 } -result {XMN1 xmn11 XMP1 XMP2}
 
+test netlist-port-vdd {a port named VDD is refused, naming the three supply ports} -body {
+    netlist::load [file join $cases port_vdd.spice] case_port_vdd
+} -returnCodes error -match glob -result {netlist: *port_vdd.spice line 2: port VDD is named as a supply, but a cell has three supply ports, VDDH, VDDL and VSS}
+
+test netlist-port-vddh1 {a port named VDDH1 beside VDDH is refused} -body {
+    netlist::load [file join $cases port_vddh1.spice] case_port_vddh1
+} -returnCodes error -match glob -result {netlist: *port_vddh1.spice line 2: port VDDH1 is named as a supply*}
+
+# the VDD case with its extra port renamed
+proc port_named {name} {
+    global cases
+    set handle [open [file join $cases port_vdd.spice]]
+    set text [string map [list " VDD " " $name "] [read $handle]]
+    close $handle
+    set path [makeFile $text port_$name.spice]
+    if {![catch {netlist::load $path case_port_vdd} message]} {
+        return read
+    }
+    if {[string match "*port $name is named as a supply*" $message]} {
+        return refused
+    }
+    return $message
+}
+
+test netlist-supply-names {supply names of other libraries and with one leading letter are refused} -body {
+    lmap name {vdd VDDHX vddl2 AVDD dvss Vss1 GND agnd VCC VEE VPWR vgnd VPB vnb} {port_named $name}
+} -result {refused refused refused refused refused refused refused refused refused refused refused refused refused refused}
+
+test netlist-signal-names {names a step away from a supply's are signals} -body {
+    lmap name {VD VDH ABVDD VPWR1 NVB EN_VDD} {port_named $name}
+} -result {read read read read read read}
+
 test netlist-magic-no-output {Magic exits non-zero on an output left off the ports and leaves no view} -body {
     lassign [synthesise case_no_y [list MISHIFT_NETLIST [file join $cases no_port_y.spice]]] code output out
     list $code [regexp {mishift: netlist: .*net Y joins NMOS and PMOS diffusion} $output] [views_left $out case_no_y]

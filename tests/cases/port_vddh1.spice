@@ -1,0 +1,5 @@
+* VDDH1 beside VDDH
+.subckt case_port_vddh1 A Y VDDH1 VDDH VDDL VSS
+XMN Y A VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XMP Y A VDDH VDDH sg13_hv_pmos w=1.5u l=0.45u ng=1
+.ends
