@@ -294,7 +294,8 @@ proc netlist::net_name {namesVar net} {
 }
 
 # supply ports, and internal nets that are driven and lead somewhere
-# The node inside a series stack does both.
+# The node inside a series stack does both. A net on sources and bodies
+# alone is a supply that is no port, so those devices float.
 proc netlist::check_nets {where cell ports devices} {
     variable supplies
     foreach supply $supplies {
@@ -304,20 +305,29 @@ proc netlist::check_nets {where cell ports devices} {
     }
     set gates {}
     set terminals {}
+    set bodies {}
     foreach device $devices {
         set name [dict get $device name]
         dict lappend gates [dict get $device g] $name
+        dict lappend bodies [dict get $device b] $name
         foreach terminal {d s} {
             dict lappend terminals [dict get $device $terminal] [list $name [dict get $device kind] $terminal]
         }
     }
-    set nets [lsort -unique [concat [dict keys $gates] [dict keys $terminals]]]
+    set nets [lsort -unique [concat [dict keys $gates] [dict keys $terminals] [dict keys $bodies]]]
     foreach net $nets {
         if {$net in $ports} {
             continue
         }
         set driven [expr {[dict exists $gates $net] ? [dict get $gates $net] : {}}]
         set touched [expr {[dict exists $terminals $net] ? [dict get $terminals $net] : {}}]
+        set drains [lsearch -all -inline -index 2 $touched d]
+        if {![llength $driven] && ![llength $drains]} {
+            set wells [expr {[dict exists $bodies $net] ? [dict get $bodies $net] : {}}]
+            set names [lsort -unique [concat [lmap entry $touched {lindex $entry 0}] $wells]]
+            error "$where: net $net touches only sources and bodies ([join $names {, }]) and is no port\
+                of $cell, so nothing supplies it"
+        }
         if {![llength $touched]} {
             error "$where: net $net drives the gate of [join $driven {, }] but no device drives it\
                 and it is no port of $cell"
@@ -331,8 +341,7 @@ proc netlist::check_nets {where cell ports devices} {
                 of $cell, so it is an output that goes nowhere"
         }
         if {[llength $touched] == 1} {
-            lassign [lindex $touched 0] name kind terminal
-            error "$where: net $net ends on the [dict get {d drain s source} $terminal] of $name\
+            error "$where: net $net ends on the drain of [lindex $touched 0 0]\
                 and leads nowhere, for it drives no gate and is no port of $cell"
         }
     }

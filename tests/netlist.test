@@ -190,6 +190,18 @@ test netlist-signal-names {names a step away from a supply's are signals} -body 
     lmap name {VD VDH ABVDD VPWR1 NVB EN_VDD} {port_named $name}
 } -result {read read read read read read}
 
+test netlist-source-only {a net on sources alone that is no port is refused with its name} -body {
+    netlist::load [file join $cases source_only.spice] case_source_only
+} -returnCodes error -match glob -result {netlist: *source_only.spice: net VDD touches only sources and bodies (XMP1, XMP2) and is no port of case_source_only, so nothing supplies it}
+
+test netlist-sources-and-drain {a net on two sources and a drain is legal} -body {
+    llength [lindex [read_case sources_and_drain.spice case_sources_drain] 1]
+} -result 6
+
+test netlist-body-only {a body on a net of its own is refused} -body {
+    netlist::load [file join $cases body_only.spice] case_body_only
+} -returnCodes error -match glob -result {netlist: *body_only.spice: net nw touches only sources and bodies (XMP) and is no port*}
+
 test netlist-magic-no-output {Magic exits non-zero on an output left off the ports and leaves no view} -body {
     lassign [synthesise case_no_y [list MISHIFT_NETLIST [file join $cases no_port_y.spice]]] code output out
     list $code [regexp {mishift: netlist: .*net Y joins NMOS and PMOS diffusion} $output] [views_left $out case_no_y]
