@@ -134,6 +134,7 @@ proc netlist::load {path cell} {
         error "netlist: $path has no subcircuit $cell"
     }
     check_nets "netlist: $path" $cell $ports $devices
+    check_gates "netlist: $path" $ports $devices
     return [dict create name $cell ports $ports spelling $spelling devices $devices]
 }
 
@@ -343,6 +344,38 @@ proc netlist::check_nets {where cell ports devices} {
         if {[llength $touched] == 1} {
             error "$where: net $net ends on the drain of [lindex $touched 0 0]\
                 and leads nowhere, for it drives no gate and is no port of $cell"
+        }
+    }
+}
+
+# thin-oxide gates kept off VDDH
+# A net that hv devices alone drive can swing to VDDH. A net that an lv
+# device drives as well, as in the down-shifter's cross-coupled pair, and
+# every port are taken as lv.
+proc netlist::check_gates {where ports devices} {
+    set drivers {}
+    foreach device $devices {
+        foreach terminal {d s} {
+            dict lappend drivers [dict get $device $terminal] [dict get $device name] [dict get $device flavour]
+        }
+    }
+    foreach device $devices {
+        if {[dict get $device flavour] ne "lv"} {
+            continue
+        }
+        set name [dict get $device name]
+        set gate [dict get $device g]
+        if {$gate eq "VDDH"} {
+            error "$where: the gate of lv device $name is on VDDH, which no thin-oxide gate may see"
+        }
+        if {$gate in $ports} {
+            continue
+        }
+        set flavours [dict values [dict get $drivers $gate]]
+        if {"lv" ni $flavours} {
+            set names [lsort -unique [dict keys [dict get $drivers $gate]]]
+            error "$where: the gate of lv device $name is on net $gate, which only hv devices drive\
+                ([join $names {, }]), so it can see VDDH"
         }
     }
 }

@@ -202,6 +202,22 @@ test netlist-body-only {a body on a net of its own is refused} -body {
     netlist::load [file join $cases body_only.spice] case_body_only
 } -returnCodes error -match glob -result {netlist: *body_only.spice: net nw touches only sources and bodies (XMP) and is no port*}
 
+test netlist-lv-gate-hv-net {an lv gate on a net that only hv devices drive is refused with its device} -body {
+    netlist::load [file join $cases lv_gate_hv_net.spice] case_lv_gate_hv
+} -returnCodes error -match glob -result {netlist: *lv_gate_hv_net.spice: the gate of lv device XMPO is on net x, which only hv devices drive (XMNA, XMPA), so it can see VDDH}
+
+test netlist-lv-gate-vddh {an lv gate on VDDH is refused} -body {
+    netlist::load [file join $cases lv_gate_vddh.spice] case_lv_gate_vddh
+} -returnCodes error -match glob -result {netlist: *lv_gate_vddh.spice: the gate of lv device XMNL is on VDDH, which no thin-oxide gate may see}
+
+test netlist-lv-gate-mixed {an lv gate on a net that an hv and an lv device drive is legal} -body {
+    llength [lindex [read_case lv_gate_mixed.spice case_lv_gate_mixed] 1]
+} -result 4
+
+test netlist-lv-gate-rails {lv gates on a port, VDDL and VSS are legal} -body {
+    llength [lindex [read_case lv_gate_rails.spice case_lv_gate_rails] 1]
+} -result 4
+
 test netlist-magic-no-output {Magic exits non-zero on an output left off the ports and leaves no view} -body {
     lassign [synthesise case_no_y [list MISHIFT_NETLIST [file join $cases no_port_y.spice]]] code output out
     list $code [regexp {mishift: netlist: .*net Y joins NMOS and PMOS diffusion} $output] [views_left $out case_no_y]
