@@ -244,6 +244,16 @@ test netlist-magic-too-wide {Magic exits non-zero on a device wider than its ban
     list $code [regexp {wider than the hv NMOS band} $output] [views_left $out case_too_wide]
 } -result {1 1 {}}
 
+test netlist-magic-exported {Magic draws the xschem export of an inverter} -body {
+    lassign [synthesise case_exported [list MISHIFT_NETLIST [file join $cases exported_inverter.spice]]] code output out
+    list $code [regexp {mishift: case_exported \S+ um wide, Magic DRC count 0} $output] [views_left $out case_exported]
+} -result {0 1 {mag/case_exported.mag magic/case_exported.gds lef/case_exported.lef magic/case_exported.finish}}
+
+test netlist-magic-source-only {Magic exits non-zero on a supply that is no port and leaves no view} -body {
+    lassign [synthesise case_source_only [list MISHIFT_NETLIST [file join $cases source_only.spice]]] code output out
+    list $code [regexp {mishift: netlist: .*net VDD touches only sources and bodies} $output] [views_left $out case_source_only]
+} -result {1 1 {}}
+
 file delete -force {*}[glob -nocomplain -directory $scratch *]
 cleanupTests
 file delete -force $scratch
