@@ -193,10 +193,10 @@ proc netlist::supply_like {port} {
 # one device line
 proc netlist::device {where line namesVar} {
     upvar 1 $namesVar names
-    plain $where $line
     if {[string index [string tolower [lindex $line 0]] 0] ne "x"} {
         error "$where: only X instances of the kit's MOS devices are read, not '$line'"
     }
+    plain $where $line
     set name [lindex $line 0]
     set words [string tolower [lrange $line 1 end]]
     set at [lsearch -exact [lmap word $words {devices::known $word}] 1]
@@ -270,7 +270,7 @@ proc netlist::parameters {where device words} {
                 }
             }
             ad - as - pd - ps - nrd - nrs - sa - sb - sd {
-                if {![regexp -nocase {^[-+]?[0-9]*\.?[0-9]+(e[-+]?[0-9]+)?(meg|[fpnumk])?[a-z]*$} $value]} {
+                if {![regexp -nocase {^[-+]?[0-9]*\.?[0-9]+(e[-+]?[0-9]+)?[a-z]*$} $value]} {
                     error "$where: $key=$value is no number"
                 }
             }
