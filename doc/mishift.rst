@@ -159,16 +159,76 @@ Names are read without regard to case, as SPICE reads them. ``vss``, ``Vss`` and
 net, the supplies are known by their upper-case names inside mishift, and each port is labelled
 as the ``.subckt`` line writes it. A value without a unit is in metres, as in SPICE.
 
+The reader takes the subcircuit of the cell's name and passes over any other subcircuit in the
+file. An exported netlist is read as long as it holds only the lines below.
+
+.. list-table:: Lines of a netlist
+   :header-rows: 1
+
+   * - Line
+     - Read as
+   * - ``.subckt CELL PORT ...``
+     - the cell and its ports
+   * - ``XNAME D G S B MODEL PARAMETER=VALUE ...``
+     - a device, whose model is ``sg13_lv_nmos``, ``sg13_lv_pmos``, ``sg13_hv_nmos`` or
+       ``sg13_hv_pmos``
+   * - ``+ ...``
+     - the continuation of the line above
+   * - ``.ends``
+     - the end of a subcircuit
+   * - ``.end``
+     - the end of the netlist, after the last subcircuit
+   * - ``.lib``, ``.include``
+     - not used, and accepted outside a subcircuit only, because the layout takes the kit's
+       devices by their model names
+   * - ``* ...``
+     - a comment
+
+A ``;``, or a ``$`` after white space, starts a comment that runs to the end of the line. A
+``$`` inside a word is part of it, so ``n$1`` is a net name. Any other element (``M``, ``R`` or
+``C`` lines, for example) is refused, as is any line outside a subcircuit that the table does not
+list.
+
+.. list-table:: Device parameters
+   :header-rows: 1
+
+   * - Parameter
+     - Use
+   * - ``w``, ``l``
+     - width over all fingers and gate length, both required
+   * - ``ng``
+     - number of fingers, 1 if not given, and ``w`` must divide into them on the 1 nm grid
+   * - ``m``
+     - 1 only, since parallel devices are drawn as fingers with ``ng``
+   * - ``ad``, ``as``, ``pd``, ``ps``, ``nrd``, ``nrs``, ``sa``, ``sb``, ``sd``
+     - not used, because the layout draws its own diffusion, but each must be a number
+
+Parameters and expressions are not read. A ``.param`` line, parameters on the ``.subckt`` line
+(``wn=0.8u`` or ``params:``) and a value in braces or quotes (``w={wn}``, ``w='2*wn'``) are
+refused, and the value must be written in their place (``w=0.8u``).
+
 The run stops with an error that names the net or device when
 
 * a supply port VDDH, VDDL or VSS is missing, since every cell carries the three rails,
+* another port is named as a supply, which is a name that is or begins with VDD, VSS, VCC, VEE or
+  GND, also after one letter (AVDD, DVSS), or is VPWR, VGND, VPB or VNB, in any case,
 * a port is listed twice,
+* two devices have the same name in any case (XMN1 and xmn1),
+* a device has other than four terminals, counted up to its model, which is the first word that
+  names one of the four models or else the last word before the first parameter,
 * a net that is no port drives gates but touches no diffusion, which is an input left off the
   ``.subckt`` line,
+* a net that is no port touches only sources and bodies, which is a supply left off the
+  ``.subckt`` line (``VDD`` on PMOS sources) and leaves those devices floating,
 * a net that is no port and drives no gate joins NMOS and PMOS diffusion, which is an output left
-  off the ``.subckt`` line, or ends on a single drain or source.
+  off the ``.subckt`` line, or ends on a single drain,
+* an lv gate is on VDDH, or on a net whose drains and sources are all on hv devices, since such a
+  net can reach VDDH.
 
-The node inside a series stack touches two diffusions of one type and stays legal.
+The node inside a series stack touches two diffusions of one type and stays legal. Note that it
+must be the drain of one of its devices, because a net on sources alone is refused. An lv gate
+may be on a port, on VDDL, on VSS or on a net that lv and hv devices drive together, as in the
+down-shifter, whose cross-coupled lv PMOS pair is pulled down by hv NMOS.
 
 Before anything is drawn every device is checked against the room it will get. A gate must be at
 least as long as Gat.a1, Gat.a2, Gat.a3 or Gat.a4 allows for its type, and its fingers must fit
