@@ -1,7 +1,3 @@
-# delays of the parasitics bench, extracted against schematic, and the
-# wiring capacitance of an extracted netlist
-# usage: tclsh benches/ratios.tcl NGSPICE_LOG EXTRACTED_NETLIST CELL
-
 source [file join [file dirname [file normalize [info script]]] bench.tcl]
 
 namespace eval ratios {
@@ -120,13 +116,14 @@ proc ratios::total {capacitors net} {
     return $sum
 }
 
-# the tables of delays and of the wiring capacitance of the cross-coupled pair
+# delay and wiring capacitance tables
 proc ratios::lines {log netlist cell} {
     set rows [table [pick $log [names]]]
     set capacitors [capacitors $netlist $cell]
     set coupling [coupling $capacitors x xb]
     set x_total [total $capacitors x]
     set xb_total [total $capacitors xb]
+    set an_total [total $capacitors an]
 
     set lines {}
     lappend lines "| cell | edge | schematic (ps) | extracted (ps) | extracted/schematic |" "|---|---|---|---|---|"
@@ -138,6 +135,7 @@ proc ratios::lines {log netlist cell} {
     lappend lines [format "| x to xb | %.3f |" [expr {$coupling * 1e15}]]
     lappend lines [format "| x, total | %.3f |" [expr {$x_total * 1e15}]]
     lappend lines [format "| xb, total | %.3f |" [expr {$xb_total * 1e15}]]
+    lappend lines [format "| an, total | %.3f |" [expr {$an_total * 1e15}]]
     return $lines
 }
 

@@ -51,7 +51,7 @@ targets run the benches outside signoff:
 | Target | Result | Contents |
 |---|---|---|
 | `make report-lsup` | `reports/lsup_size.md` | sizing runs of the schematic of mishift_lsup_1 |
-| `make report-parasitics` | printed, for `reports/parasitics.md` | delays of mishift_lsup_1 and the kit's sg13g2_LevelUp on their schematics and on the netlists that `signoff extract` writes (`signoff/kit.toml` names the kit cell), and the wiring capacitance of the cross-coupled pair |
+| `make report-parasitics` | printed, for `reports/parasitics.md` | delays of mishift_lsup_1 and the kit's sg13g2_LevelUp on their schematics and on the netlists that `signoff extract` writes (`signoff/kit.toml` names the kit cell), and the wiring capacitance of the cross-coupled pair and of an |
 | `make report-keepers` | `reports/els_keepers.md` | keeper length of mishift_els_1 against its lowest working VDDL and static current |
 | `make stacking-full` | printed | the kit's DRC deck on every ordered pair of cells at every site offset, the check that the band check replaced in CI |
 | `make stacking-compare` | `reports/stacking_compare.md` | the band check and the full check side by side on the library, each corpus cell with a band and the planted cases |
