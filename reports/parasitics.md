@@ -21,11 +21,11 @@ Both cells are run at tt (VDDH 3.3 V, VDDL 1.2 V, 25 C). A is driven from 0 to V
 | sg13g2_LevelUp | rise | 616.7 | 602.1 | 0.976 |
 | sg13g2_LevelUp | fall | 653.0 | 638.6 | 0.978 |
 
-Both edges are within 15% of the schematic. The fall is the slower to recover, because it passes through the input inverter in the pocket, whose output an carries 2.7 fF of wiring to the two fingers of MN2, and then through xb and the rise of x through MP1.
+Both edges are within 15% of the schematic. The fall is the slower to recover, because it passes through the input inverter in the pocket, whose output an carries 2.708 fF of wiring to the two fingers of MN2, and then through xb and the rise of x through MP1.
 
 The kit cell is slightly faster extracted than as a schematic. Its CDL gives no drain and source areas, so the models estimate them, and the estimate is larger than the drawn diffusion by more than the cell's wiring capacitance adds.
 
-## Wiring capacitance of the cross-coupled pair
+## Wiring capacitance
 
 The sums below are over the capacitors of the extracted mishift_lsup_1.
 
@@ -34,6 +34,7 @@ The sums below are over the capacitors of the extracted mishift_lsup_1.
 | x to xb | 0.480 |
 | x, total | 2.379 |
 | xb, total | 1.768 |
+| an, total | 2.708 |
 
 ## Layouts tried
 
@@ -52,4 +53,4 @@ Three more tries were dropped: joints on free tracks taken before the net's own 
 
 ## Run
 
-The delay and capacitance tables are from `make report-parasitics` (`tclsh benches/parasitics.tcl`), run on commit 7cea73797cd1d3e52f917ec6f8f330b8fe6f78ab with uncommitted changes. The rows of the layouts tried are from the earlier shell form of the bench, run on the working tree while the layout was changed. The bench extracts both cells again from build/gds/mishift_lsup_1.gds and the kit's GDS before it simulates, and takes about 5 s.
+The delay and capacitance tables are from `make report-parasitics` (`tclsh benches/parasitics.tcl`), run on commit 7cea73797cd1d3e52f917ec6f8f330b8fe6f78ab with uncommitted changes. The row of an is from the same command run on commit d21aef1276f3023affbc1ce0984a5fa3b609ac79, the first to print it, which gave the same delays and the same capacitances of x and xb. The rows of the layouts tried are from the earlier shell form of the bench, run on the working tree while the layout was changed. The bench extracts both cells again from build/gds/mishift_lsup_1.gds and the kit's GDS before it simulates, and takes about 5 s.
