@@ -370,7 +370,10 @@ a ``signoff/pending`` row is not built yet.
      - The PMOS band may start over the NMOS band, the chain finder may start from another
        device, placements are compared by their wiring, a net may take two rows where that is
        shorter, and the two gates of the output inverter may go to different rows. The ratios
-       are 1.061 on the rise and 1.140 on the fall, against at most 1.15.
+       of extracted to schematic delay are 1.061 on the rise and 1.140 on the fall, from the
+       earlier shell form of the parasitics bench (a 0.2 ns ramp from rail to rail) run on the
+       working tree while the layout was changed. No limit of the specification applies to
+       them (finding 34).
      - ``reports/parasitics.md`` (``make report-parasitics``).
    * - 42
      - The settle criterion of finding 10 fails mishift_els_1 at every supply, because the
