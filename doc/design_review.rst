@@ -377,8 +377,9 @@ a ``signoff/pending`` row is not built yet.
      - ``reports/parasitics.md`` (``make report-parasitics``).
    * - 42
      - The settle criterion of finding 10 fails mishift_els_1 at every supply, because the
-       series nodes ``mx``, ``sp`` and ``yp`` rest between two devices that are off (``mx`` at
-       0.95 V 10 us after A rises, at tt).
+       series nodes ``mx``, ``sp`` and ``yp`` rest between two devices that are off. A probe of
+       the schematic at tt, whose deck is not in the repository, read ``mx`` at 0.95 V 10 us
+       after A rose.
      - medium
      - The criterion is applied to every internal net on a gate, which the bench reads from
        the netlist it simulates. A series node drives no gate and draws no current through a

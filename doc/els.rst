@@ -230,9 +230,10 @@ within 10% of VDDL above VSS, the VDDL level takes 10% of VDDL either side and V
 VDDH. For this cell those nets are ``an``, ``enb``, ``ip``, ``mi``, ``mo``, ``my`` and
 ``s``. The series nodes ``mx``, ``ne``, ``sp`` and ``yp`` are left out. Each sits between two
 devices that are both off in some state and drives no gate, so it cannot draw current through a
-following stage. At tt on the schematic, ``mx`` rests at 1.11 V 20 ns after A rises and at
-0.95 V after 10 us, so no settling time would bring it within 10% of a rail. The bench takes the
-gate nets from the netlist it simulates, schematic or extracted.
+following stage. In probes of the schematic at tt, whose decks are not in the repository,
+``mx`` rested at 1.11 V 20 ns after A rose and at 0.95 V after 10 us, so no settling time would
+bring it within 10% of a rail. The bench takes the gate nets from the netlist it simulates,
+schematic or extracted.
 
 Static and off-state currents
 -----------------------------
