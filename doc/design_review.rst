@@ -422,8 +422,9 @@ a ``signoff/pending`` row is not built yet.
        bench, a transient of 80 ns, could not see it. The reviewer's DC solutions and 1 s
        transients of the schematic gave 16 uA at ff, 0 C and 3.0 V, 1.4 uA at tt, -40 C and
        3.0 V and 1.3 uA at fs, 125 C and 3.0 V. Transients of 10 ms from the states that A
-       leaves, run afterwards, ended at those points with ``mi`` and ``mo`` at VDDH and under
-       1 nA, so what the cell settles to over seconds is not decided.
+       leaves, run afterwards as probes whose decks are not in the repository, ended at those
+       points with ``mi`` and ``mo`` at VDDH and under 1 nA, so what the cell settles to over
+       seconds is not decided.
      - high
      - The isolation bench solves the DC state, with the solver started from the two states A
        leaves. Holders of
@@ -528,9 +529,10 @@ a ``signoff/pending`` row is not built yet.
    * - 57
      - The holders act only while EN is high. When EN falls before VDDL returns and the gap
        lasts milliseconds, or VDDL falls while EN is low, ``mi`` or ``mo`` drifts as in the
-       first cell: on the schematic ``mo`` reached 0.86 V and VDDH drew 32 uA at 10 ms at ff,
-       -40 C and 3.6 V, and Y rose to VDDH at about 17 ms with A low. A gap of 20 us was
-       harmless, and Y took the state of A once VDDL returned in every case.
+       first cell. In the reviewer's probes of the schematic, whose decks are not in the
+       repository, ``mo`` reached 0.86 V and VDDH drew 32 uA at 10 ms at ff, -40 C and 3.6 V,
+       and Y rose to VDDH at about 17 ms with A low. A gap of 20 us was harmless, and Y took
+       the state of A once VDDL returned in every case.
      - medium
      - None in the circuit. The isolation protocol keeps EN high from before VDDL falls until
        VDDL is valid, and ``doc/els.rst`` states it. Cross-coupled NMOS keepers on ``mi`` and
