@@ -21,12 +21,16 @@ CHAR := char/char.tcl char/cells.tcl char/job.tcl char/characterise.tcl char/lib
 # layouts, then the Liberty and Verilog models characterised from them
 library: all char
 
-all: $(GDS)
+all: $(GDS) $(BUILT_LEF)
 
 # The folder is a prerequisite too, so that adding or removing an order file
 # redraws. mishift/draw names a missing schematic.
-build/gds/%.gds: $$(wildcard cells/$$*.spice cells/$$*.order cells/$$*.frame) cells $(SOURCES)
+build/gds/%.gds build/lef/%.lef: $$(wildcard cells/$$*.spice cells/$$*.order cells/$$*.frame) cells $(SOURCES)
 	@mishift/draw $* cells/$*.spice build
+
+# every drawing writes the site as well
+build/lef/mishift_site.lef: | build/lef/mishift_tap_1.lef
+	@mishift/draw mishift_tap_1 cells/mishift_tap_1.spice build
 
 # Each corpus cell is drawn in a run folder of its own, so that parallel
 # Magic processes share no folder, and its GDS and LEF are copied out only
@@ -38,10 +42,8 @@ build/corpus/gds/%.gds: $$(wildcard tests/cases/corpus/$$*.spice tests/cases/cor
 	@cp build/corpus/run/$*/lef/$*.lef build/corpus/lef/
 	@cp build/corpus/run/$*/gds/$*.gds build/corpus/gds/
 
-build/lef/%.lef: build/gds/%.gds ;
-
 # copies the rebuilt LEF into the committed views
-lef: $(GDS)
+lef: $(BUILT_LEF)
 	cp $(BUILT_LEF) lef/
 
 # netlists that signoff extracts from the layouts, which are what the

@@ -1,6 +1,3 @@
-# run as: magic -dnull -noconsole -rcfile <kit magicrc> mishift/build.tcl
-# with MISHIFT_CELL set; Magic must read standard input from /dev/null
-
 set here [file dirname [file normalize [info script]]]
 
 proc setting {name default} {
@@ -11,38 +8,53 @@ proc setting {name default} {
     return $default
 }
 
+# progress lines, flushed because Magic's standard output is a pipe
+proc say {text} {
+    puts "mishift: $text"
+    flush stdout
+}
+
+proc read_words {path} {
+    set handle [open $path r]
+    set words [regexp -all -inline {\S+} [read $handle]]
+    close $handle
+    return $words
+}
+
 proc build {here} {
-    global env
     set cell [setting MISHIFT_CELL ""]
-    if {$cell eq ""} {
-        error "MISHIFT_CELL is not set"
+    if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $cell]} {
+        error "the cell name '$cell' is refused: a cell name starts with a letter and holds only letters,\
+            digits and underscores, as the kit's cell names do"
     }
     set out [file normalize [setting MISHIFT_OUT build]]
     foreach stale [list mag/$cell.mag magic/$cell.gds magic/$cell.finish lef/$cell.lef gds/$cell.gds] {
-        file delete -force $out/$stale
+        file delete -force -- $out/$stale
     }
     foreach source {rules template devices netlist layout views} {
         source $here/$source.tcl
     }
-    set pdk [setting PDK_ROOT ""]
-    set deck $pdk/ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json
+    set deck [setting PDK_ROOT ""]/ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json
     rules::load [setting MISHIFT_RULES $deck]
     template::check
     set netlist [netlist::load [setting MISHIFT_NETLIST cells/$cell.spice] $cell]
     set order {}
     set order_file [setting MISHIFT_ORDER cells/$cell.order]
     if {[file exists $order_file]} {
-        set handle [open $order_file r]
-        set order [regexp -all -inline {\S+} [read $handle]]
-        close $handle
+        set order [read_words $order_file]
     }
     set frame {}
     set frame_file [setting MISHIFT_FRAME cells/$cell.frame]
     if {[file exists $frame_file]} {
         set frame [layout::read_frame $frame_file]
     }
+    set ::cell $cell
+    proc layout::report {text} {
+        say "$::cell: $text"
+    }
     set width [layout::build $netlist $order $frame]
 
+    # paint, and Magic's own DRC for the log
     random seed 20261219
     load $cell -force
     views::paint_all $layout::shapes
@@ -52,8 +64,9 @@ proc build {here} {
     drc catchup
     set count [drc list count total]
     if {$count} {
-        puts "mishift: Magic DRC: [drc listall why]"
+        say "Magic DRC: [drc listall why]"
     }
+
     views::write $cell $width $out
     set ports {}
     set spelling [dict get $netlist spelling]
@@ -64,7 +77,7 @@ proc build {here} {
     views::drop_obsolete $out/lef/$cell.lef
     views::write_site $out
     views::write_finish $cell $width $layout::opening $out
-    puts "mishift: $cell [template::um $width] um wide, Magic DRC count $count"
+    say "$cell [template::um $width] um wide, Magic DRC count $count"
 }
 
 if {[catch {build $here} message]} {

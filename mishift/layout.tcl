@@ -14,6 +14,9 @@ foreach part {placement drawing pocket routing} {
     source [file join [file dirname [info script]] $part.tcl]
 }
 
+# progress of a drawing; build.tcl prints it
+proc layout::report {text} {}
+
 proc layout::reset {} {
     variable shapes {}
     variable metal {}

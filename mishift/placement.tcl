@@ -343,36 +343,17 @@ proc layout::place {devices lv hn hp placement spare} {
 # passes the best wiring found, so it keeps what routing every one of them
 # would keep: the narrowest, then the least wiring, then the first.
 proc layout::search {cell devices} {
-    variable placements_tried
-    variable placement_weights
     set lv [lmap device $devices {expr {[dict get $device flavour] eq "lv" ? $device : [continue]}}]
     set hn [lmap device $devices {expr {[dict get $device flavour] eq "hv" && [dict get $device kind] eq "n" ? $device : [continue]}}]
     set hp [lmap device $devices {expr {[dict get $device flavour] eq "hv" && [dict get $device kind] eq "p" ? $device : [continue]}}]
     set sizes [search_sizes $lv $hn $hp]
     set first_error ""
+
+    # a cell that routes in no placement gets a spare track, once
     foreach spare {0 1} {
-        set drawn {}
-        set errors {}
-        set farthest 0
-        foreach size $sizes weight $placement_weights {
-            incr farthest [expr {($size - 1) * $weight}]
-        }
-        set count 0
-        for {set distance 0} {$distance <= $farthest && $count < $placements_tried} {incr distance} {
-            foreach placement [placements $sizes $distance] {
-                if {$count >= $placements_tried} {
-                    break
-                }
-                reset
-                if {[catch {place $devices $lv $hn $hp $placement $spare} result]} {
-                    dict set errors $count $result
-                    incr count
-                } elseif {$result} {
-                    lappend drawn [list $count [snapshot]]
-                    incr count
-                }
-            }
-        }
+        lassign [draw_placements $devices $lv $hn $hp $sizes $spare] drawn errors
+        report "[expr {[llength $drawn] + [dict size $errors]}] placements[expr {$spare ? " with a spare track" : ""}],\
+            [llength $drawn] drawn and [dict size $errors] refused"
         lassign [route_best $cell $drawn errors] best
         if {$best ne ""} {
             return $best
@@ -382,6 +363,37 @@ proc layout::search {cell devices} {
         }
     }
     error [expr {$first_error eq "" ? "layout: no placement was tried" : $first_error}]
+}
+
+# the placements that the count allows, each drawn without its wiring, as
+# {count snapshot} pairs, and the errors of those that could not be drawn by
+# their count
+proc layout::draw_placements {devices lv hn hp sizes spare} {
+    variable placements_tried
+    variable placement_weights
+    set farthest 0
+    foreach size $sizes weight $placement_weights {
+        incr farthest [expr {($size - 1) * $weight}]
+    }
+    set drawn {}
+    set errors {}
+    set count 0
+    for {set distance 0} {$distance <= $farthest && $count < $placements_tried} {incr distance} {
+        foreach placement [placements $sizes $distance] {
+            if {$count >= $placements_tried} {
+                break
+            }
+            reset
+            if {[catch {place $devices $lv $hn $hp $placement $spare} result]} {
+                dict set errors $count $result
+                incr count
+            } elseif {$result} {
+                lappend drawn [list $count [snapshot]]
+                incr count
+            }
+        }
+    }
+    list $drawn $errors
 }
 
 # how many choices each part of a placement has: the arrangements of the
@@ -434,6 +446,9 @@ proc layout::route_best {cell drawn errorsVar} {
     }
     set ranked [lsort -integer -index 0 [lsort -integer -index 1 [lsort -integer -index 2 $ranked]]]
     set best {}
+    set routed 0
+    set dropped 0
+    set failed 0
     foreach entry $ranked {
         lassign $entry width bound index state
         if {$best ne "" && ![better [list $width $bound $index] $best]} {
@@ -451,16 +466,21 @@ proc layout::route_best {cell drawn errorsVar} {
             }
         } message]} {
             dict set errors $index $message
+            incr failed
             continue
         }
         if {![llength $labels]} {
+            incr dropped
             continue
         }
+        incr routed
         set score [list $width [wiring] $index]
         if {$best eq "" || [better $score $best]} {
             set best [concat $score [list [snapshot]]]
         }
     }
+    report "$routed routed in full, $dropped dropped once their wiring passed the best, $failed failed to route,\
+        [expr {[llength $ranked] - $routed - $dropped - $failed}] left by the bound"
     if {$best eq ""} {
         return {}
     }

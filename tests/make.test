@@ -63,6 +63,20 @@ test make-order-removed {a removed order file redraws its cell} -body {
     up_to_date $tap
 } -result 1
 
+test make-lef-missing {a LEF view deleted on its own is drawn again} -body {
+    make_in {} build/lef/mishift_tap_1.lef
+    file delete [file join $tree build lef mishift_tap_1.lef]
+    list [up_to_date build/lef/mishift_tap_1.lef] [lindex [make_in {} build/lef/mishift_tap_1.lef] 0] \
+        [file exists [file join $tree build lef mishift_tap_1.lef]]
+} -result {1 0 1}
+
+test make-site-missing {a deleted site view is written again} -body {
+    make_in {} build/lef/mishift_site.lef
+    file delete [file join $tree build lef mishift_site.lef]
+    list [up_to_date build/lef/mishift_site.lef] [lindex [make_in {} build/lef/mishift_site.lef] 0] \
+        [file exists [file join $tree build lef mishift_site.lef]]
+} -result {1 0 1}
+
 test make-no-pdk {a build that stops before Magic leaves no view of its cell} -body {
     make_in {} $tap
     age $tap
