@@ -25,6 +25,13 @@ proc draw {cell netlist} {
     list $status $output
 }
 
+proc read_file {path} {
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
 proc missing {planted} {
     global tree
     lmap path $planted {expr {[file exists [file join $tree $path]] ? [continue] : $path}}
@@ -56,6 +63,23 @@ test draw-name-drawn {a name of letters, digits and underscores is drawn and rem
 test draw-names-listed {the list of cell name cases holds a drawn name and the refused ones} -body {
     lsort -unique [lmap entry $names {lindex $entry 1}]
 } -result {drawn refused}
+
+test draw-cases-generated {the committed large cases are what their generator writes} -body {
+    set generator [file join $cases generate.tcl]
+    exec tclsh $generator twice [file join $root cells mishift_els_1.spice] mishift_els_1 [file join $scratch els_twice.spice]
+    exec tclsh $generator chain 40 [file join $scratch hv_chain40.spice]
+    list [expr {[read_file [file join $scratch els_twice.spice]] eq [read_file [file join $cases els_twice.spice]]}] \
+        [expr {[read_file [file join $scratch hv_chain40.spice]] eq [read_file [file join $cases corpus hv_chain40.spice]]}]
+} -result {1 1}
+
+# Twice mishift_els_1 is wider than the widest cell in every placement. The
+# time is printed, not judged.
+test draw-twice {a cell of 52 devices is drawn or refused, and its time printed} -body {
+    set started [clock milliseconds]
+    lassign [draw els_twice [file join $cases els_twice.spice]] status output
+    puts "els_twice, 52 devices: exit $status in [expr {([clock milliseconds] - $started) / 1000.0}] s"
+    list $status [regexp {mishift: layout: the cell would be \S+ um wide, more than the widest cell} $output]
+} -result {1 1}
 
 file delete -force {*}[glob -nocomplain -directory $scratch *]
 cleanupTests
