@@ -1,4 +1,10 @@
-# contacts of a column over an Activ span: centres, evenly spread
+# a square cut of a contact layer centred on x y
+proc layout::contact {layer x y} {
+    set half [template::size contact_half]
+    add $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# centres of the contacts over an Activ span, evenly spread
 proc layout::contact_rows {bottom top} {
     set size [rule Cnt_a]
     set pitch [template::size contact_pitch]
@@ -88,8 +94,7 @@ proc layout::draw_chain {columns kind flavour edge align gate_side supply_side} 
         add $diffusion $left $bottom $right $top
         set rows [contact_rows $bottom $top]
         foreach y $rows {
-            add $contact [expr {$x - $contact_half}] [expr {$y - $contact_half}] \
-                [expr {$x + $contact_half}] [expr {$y + $contact_half}]
+            contact $contact $x $y
         }
         set stretch $gate_side
         if {$neighbour_gap < [rule M1_b]} {
@@ -143,8 +148,7 @@ proc layout::draw_gate {x net device length bottom top side neighbour_gap} {
             [expr {$top + $endcap}]
     }
     add poly [expr {$x - $poly_half}] [expr {$y - $pad_half}] [expr {$x + $poly_half}] [expr {$y + $pad_half}]
-    add pc [expr {$x - $contact_half}] [expr {$y - $contact_half}] \
-        [expr {$x + $contact_half}] [expr {$y + $contact_half}]
+    contact pc $x $y
     set grow [expr {$neighbour_gap < [rule M1_b] ? "away" : "over"}]
     set direction [expr {($side eq "up") == ($grow eq "away") ? "up" : "down"}]
     lassign [min_length [expr {$y - $metal_end}] [expr {$y + $metal_end}] $direction] low high
@@ -189,7 +193,6 @@ proc layout::draw_frame {} {
 # rail, contacted on every track
 proc layout::draw_ties {} {
     variable width
-    set contact_half [template::size contact_half]
     lassign [template::get substrate_tie] tie_low tie_high
     lassign [template::get well_tie] well_low well_high
     add hvpsd 0 $tie_low $width $tie_high
@@ -198,10 +201,8 @@ proc layout::draw_ties {} {
     set well_y [expr {($well_low + $well_high) / 2}]
     set track 0
     while {[set x [track_x $track]] < $width} {
-        add hvpsc [expr {$x - $contact_half}] [expr {$tie_y - $contact_half}] \
-            [expr {$x + $contact_half}] [expr {$tie_y + $contact_half}]
-        add hvnsc [expr {$x - $contact_half}] [expr {$well_y - $contact_half}] \
-            [expr {$x + $contact_half}] [expr {$well_y + $contact_half}]
+        contact hvpsc $x $tie_y
+        contact hvnsc $x $well_y
         incr track
     }
 }

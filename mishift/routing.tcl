@@ -416,20 +416,14 @@ proc layout::route_rows {net list} {
 # of the rows or a row takes none
 proc layout::set_bound {net units reach set sizes partsVar} {
     upvar 1 $partsVar parts
-    set bound 0
+    set assigned [assign $units $reach $set]
+    if {$assigned eq ""} {
+        return ""
+    }
+    lassign $assigned on bound
     set spans {}
-    dict for {unit list} $units {
-        set choice ""
-        foreach y $set {
-            if {[dict exists $reach $unit $y] && ($choice eq "" || [dict get $reach $unit $y] < [dict get $reach $unit $choice])} {
-                set choice $y
-            }
-        }
-        if {$choice eq ""} {
-            return ""
-        }
-        incr bound [dict get $reach $unit $choice]
-        dict lappend spans $choice [lindex [split $unit /] 0]
+    dict for {unit y} $on {
+        dict lappend spans $y [lindex [split $unit /] 0]
     }
     if {[dict size $spans] < [llength $set]} {
         return ""
@@ -473,23 +467,11 @@ proc layout::row_sets {rows size} {
 # rows, a row takes no unit or no joint is free
 proc layout::row_set {net units reach set candidates sizes nearby jointsVar} {
     upvar 1 $jointsVar joints
-    lassign [spacing m1] space
-    set pad_end [dict get $sizes pad_end]
-    set cost 0
-    set on {}
-    dict for {unit list} $units {
-        set choice ""
-        foreach y $set {
-            if {[dict exists $reach $unit $y] && ($choice eq "" || [dict get $reach $unit $y] < [dict get $reach $unit $choice])} {
-                set choice $y
-            }
-        }
-        if {$choice eq ""} {
-            return ""
-        }
-        dict set on $unit $choice
-        incr cost [dict get $reach $unit $choice]
+    set assigned [assign $units $reach $set]
+    if {$assigned eq ""} {
+        return ""
     }
+    lassign $assigned on cost
     set row_xs {}
     foreach y $set {
         set xs [lmap {unit y_on} $on {expr {$y_on == $y ? [lindex [split $unit /] 0] : [continue]}}]
@@ -527,7 +509,47 @@ proc layout::row_set {net units reach set candidates sizes nearby jointsVar} {
         incr cost [expr {max(0, $high - $low - $covered) + [outside $left $right $found]}]
     }
 
-    # each column's stripes, those closer than M1.b merged into one
+    set rects [column_stripes $net $items $sizes $nearby]
+    if {$rects eq "-"} {
+        return ""
+    }
+    foreach y $set {
+        set rect [row_rect $net $y [dict get $row_xs $y] $sizes]
+        if {$rect eq ""} {
+            return ""
+        }
+        lappend rects [list m2 $rect]
+        incr cost [expr {[lindex $rect 2] - [lindex $rect 0] + [coupling $net $rect] + [blocking $net $rect]}]
+    }
+    return [list $cost $rects]
+}
+
+# each unit of the net on the row of the set that it reaches with the least
+# run, as {on cost}, or "" where a unit reaches none of them
+proc layout::assign {units reach set} {
+    set cost 0
+    set on {}
+    dict for {unit list} $units {
+        set choice ""
+        foreach y $set {
+            if {[dict exists $reach $unit $y] && ($choice eq "" || [dict get $reach $unit $y] < [dict get $reach $unit $choice])} {
+                set choice $y
+            }
+        }
+        if {$choice eq ""} {
+            return ""
+        }
+        dict set on $unit $choice
+        incr cost [dict get $reach $unit $choice]
+    }
+    list $on $cost
+}
+
+# the Metal1 of each column, stripes closer than M1.b merged into one, or
+# "-" where one clashes
+proc layout::column_stripes {net items sizes nearby} {
+    lassign [spacing m1] space
+    set pad_end [dict get $sizes pad_end]
     set rects {}
     dict for {x list} $items {
         set spans {}
@@ -556,20 +578,12 @@ proc layout::row_set {net units reach set candidates sizes nearby jointsVar} {
             lassign $span - - pins rows
             set column [column_rects $net $x $pins $rows $sizes [dict get $nearby $x]]
             if {$column eq ""} {
-                return ""
+                return -
             }
             lappend rects {*}$column
         }
     }
-    foreach y $set {
-        set rect [row_rect $net $y [dict get $row_xs $y] $sizes]
-        if {$rect eq ""} {
-            return ""
-        }
-        lappend rects [list m2 $rect]
-        incr cost [expr {[lindex $rect 2] - [lindex $rect 0] + [coupling $net $rect] + [blocking $net $rect]}]
-    }
-    return [list $cost $rects]
+    return $rects
 }
 
 # the most of low to high that the pins of one column of the net cover
