@@ -1,7 +1,5 @@
-# the four device models: kind, flavour, the supply of their body and
-# supply-side diffusion, their layers in Magic and their least gate length
-
 namespace eval devices {
+    variable supplies {VDDH VDDL VSS}
     variable models {
         sg13_lv_nmos {n lv}
         sg13_lv_pmos {p lv}

@@ -1,10 +1,10 @@
-# a square cut of a contact layer centred on x y
+# one contact cut
 proc layout::contact {layer x y} {
     set half [template::size contact_half]
     add $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
-# centres of the contacts over an Activ span, evenly spread
+# contact centres over an Activ span
 proc layout::contact_rows {bottom top} {
     set size [rule Cnt_a]
     set pitch [template::size contact_pitch]
@@ -21,7 +21,7 @@ proc layout::contact_rows {bottom top} {
     return $rows
 }
 
-# Metal1 long enough for the least area, grown away from the device
+# Metal1 grown to M1.d
 proc layout::min_length {bottom top direction} {
     set least [template::size m1_least_length]
     if {$top - $bottom >= $least} {
@@ -33,8 +33,6 @@ proc layout::min_length {bottom top direction} {
     return [list [expr {$top - $least}] $top]
 }
 
-# one row of devices: Activ, gates, contacts, Metal1 pins
-
 proc layout::span {edge align width} {
     if {$align eq "bottom"} {
         return [list $edge [expr {$edge + $width}]]
@@ -42,8 +40,8 @@ proc layout::span {edge align width} {
     return [list [expr {$edge - $width}] $edge]
 }
 
-# Activ of a chain: each gate at its own finger width, each contact column as
-# wide as its wider neighbour, stepping down clear of a narrower gate
+# Each contact column is as wide as its wider neighbour and steps its
+# Activ down Gat.d clear of a narrower gate.
 proc layout::draw_chain {columns kind flavour edge align gate_side supply_side} {
     set half [template::size diffusion_half]
     set diffusion [devices::get $kind $flavour diffusion]
@@ -126,7 +124,7 @@ proc layout::draw_terminal {x net bottom top kind flavour supply_side stretch} {
     pin $net $x $bottom $top contact
 }
 
-# a gate with its contact beyond the Activ, on the side named
+# gate and its poly contact
 proc layout::draw_gate {x net device length bottom top side neighbour_gap} {
     set contact_half [template::size contact_half]
     set pad_half [expr {$contact_half + [rule Cnt_d]}]
@@ -168,8 +166,6 @@ proc layout::via_stack {x y net} {
     add v2 [expr {$x - $via_half}] [expr {$y - $via_half}] [expr {$x + $via_half}] [expr {$y + $via_half}] $net
 }
 
-# ties, wells and rails across the whole cell
-
 proc layout::draw_frame {} {
     variable width
     variable frame
@@ -189,8 +185,7 @@ proc layout::draw_frame {} {
     add m3 0 $low $width $high VDDL
 }
 
-# the substrate tie under the VSS rail and the well tie under the VDDH
-# rail, contacted on every track
+# substrate and well ties
 proc layout::draw_ties {} {
     variable width
     lassign [template::get substrate_tie] tie_low tie_high

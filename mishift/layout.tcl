@@ -1,8 +1,5 @@
-# a cell as a list of rectangles in nm; nothing here calls Magic, so the
-# same code runs under tclsh in the tests
-
 namespace eval layout {
-    variable supplies {VDDH VDDL VSS}
+    namespace upvar ::devices supplies supplies
     variable placements_tried 48
     variable placement_weights {1 1 2 2 1 2 2}
     variable ordered 0
@@ -14,7 +11,7 @@ foreach part {placement drawing pocket routing} {
     source [file join [file dirname [info script]] $part.tcl]
 }
 
-# progress of a drawing; build.tcl prints it
+# progress, printed by build.tcl
 proc layout::report {text} {}
 
 proc layout::reset {} {
@@ -55,20 +52,9 @@ proc layout::pin {net x y0 y1 kind {device ""}} {
     dict lappend pins $net [list $x $y0 $y1 $kind $device]
 }
 
-# gap between two rectangles along the axis where they are apart; 0 or less
-# when they touch or overlap
-proc layout::gap {a b} {
-    lassign $a ax0 ay0 ax1 ay1
-    lassign $b bx0 by0 bx1 by1
-    set dx [expr {max($bx0 - $ax1, $ax0 - $bx1)}]
-    set dy [expr {max($by0 - $ay1, $ay0 - $by1)}]
-    return [expr {max($dx, $dy)}]
-}
-
-# the first shape closer than the rule allows, or ""; shapes of one net may
-# touch but never leave a gap under the rule between them, unless same is
-# -net, where the caller fills such gaps itself; among, where given, holds
-# the only shapes that can come that close
+# first shape too close, or ""
+# Shapes of one net may touch but never leave a gap under the rule, unless
+# same is -net, where the caller fills such gaps itself.
 proc layout::clash {layer rect net {same ""} {among -all}} {
     variable metal
     if {$among eq "-all"} {
@@ -77,7 +63,7 @@ proc layout::clash {layer rect net {same ""} {among -all}} {
         }
         set among [dict get $metal $layer]
     }
-    lassign [spacing $layer] space wide threshold
+    set wide [lindex [spacing $layer] 1]
     lassign $rect ax0 ay0 ax1 ay1
     foreach other $among {
         lassign $other x0 y0 x1 y1 other_net
@@ -88,16 +74,22 @@ proc layout::clash {layer rect net {same ""} {among -all}} {
         if {$other_net eq $net && ($apart <= 0 || $same eq "-net")} {
             continue
         }
-        # the wide-line spacing is kept whatever the parallel run
-        set least [expr {min($x1 - $x0, $y1 - $y0) > $threshold ? $wide : $space}]
-        if {$apart < $least} {
+        if {$apart < [least $layer $other]} {
             return $other
         }
     }
     return ""
 }
 
-# least spacing, wide-line spacing and the width that makes a line wide
+# space a shape asks of its neighbours
+# A wide line asks the wide-line space whatever the parallel run.
+proc layout::least {layer shape} {
+    lassign [spacing $layer] space wide threshold
+    lassign $shape x0 y0 x1 y1
+    expr {min($x1 - $x0, $y1 - $y0) > $threshold ? $wide : $space}
+}
+
+# space, wide space, wide width
 proc layout::spacing {layer} {
     variable spacing
     if {![dict exists $spacing $layer]} {
@@ -111,7 +103,7 @@ proc layout::spacing {layer} {
     return [dict get $spacing $layer]
 }
 
-# shapes of a layer whose x range comes within reach of the band x0 to x1
+# shapes within reach of x0 to x1
 proc layout::near {layer x0 x1} {
     variable metal
     variable bins
@@ -147,7 +139,7 @@ proc layout::near {layer x0 x1} {
     return $result
 }
 
-# shapes of a layer by the site columns they span, for near
+# shapes by site column
 proc layout::file_in_bins {layer index x0 y0 x1 y1} {
     variable bins
     set site [template::get site_width]
@@ -160,7 +152,7 @@ proc layout::track_x {track} {
     return [expr {[template::get track_offset] + $track * [template::get site_width]}]
 }
 
-# room for each device, checked before anything is drawn
+# room for each device
 # A SPICE value without a unit is in metres, so l=0.45 asks for a gate 0.45 m
 # long and must stop here.
 
@@ -209,10 +201,7 @@ proc layout::check_devices {devices} {
     }
 }
 
-# the whole cell
-
-# a frame file gives a cell without devices its width in sites and says
-# whether it has ties; lines of "sites N" and "ties yes|no", # comments
+# frame of a cell without devices
 proc layout::read_frame {path} {
     variable unframed
     set frame $unframed
@@ -261,7 +250,7 @@ proc layout::build {cell order {frame {}}} {
     return $width
 }
 
-# the devices an order file names first, in its order
+# order file's devices first
 proc layout::in_order {devices order} {
     if {![llength $order]} {
         return $devices
@@ -294,8 +283,7 @@ proc layout::check_tie_area {width} {
     }
 }
 
-# signal wiring of a routed cell: the length of every Metal1 and Metal2
-# shape off the supplies, and the weighted run of partner nets side by side
+# signal wiring of a routed cell
 proc layout::wiring {} {
     variable metal
     variable supplies
@@ -318,8 +306,7 @@ proc layout::wiring {} {
     return $total
 }
 
-# port labels: supplies on their rails, signals on their first Metal1 pin,
-# each in the spelling of the .subckt line
+# port labels
 proc layout::label_ports {ports spelling} {
     variable labels
     variable pins

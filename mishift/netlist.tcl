@@ -1,5 +1,5 @@
 namespace eval netlist {
-    variable supplies {VDDH VDDL VSS}
+    namespace upvar ::devices supplies supplies
     variable scale {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6}
 }
 

@@ -1,10 +1,8 @@
-# devices and chains
-
 proc layout::finger_width {device} {
     return [expr {[dict get $device w] / [dict get $device ng]}]
 }
 
-# nets along a device from one end: a g b g a ...
+# nets along a device: a g b g a ...
 proc layout::sequence {device first} {
     set a [dict get $device $first]
     set b [dict get $device [expr {$first eq "s" ? "d" : "s"}]]
@@ -20,8 +18,7 @@ proc layout::ends {device} {
     return [list [lindex $nets 0] [lindex $nets end]]
 }
 
-# devices in order, chained where a diffusion net is shared, preferring equal
-# finger widths; each chain is a list of {device first-terminal}
+# chains of {device first-terminal}
 # A chain starts on the side of its first device that gives it a partner, or
 # with an order file, the side that makes the longer chain.
 proc layout::chains {devices {mixed 0}} {
@@ -47,7 +44,7 @@ proc layout::chains {devices {mixed 0}} {
     return $chains
 }
 
-# a chain from device on the side first, and the devices left over
+# one chain and the devices left
 proc layout::grow {device first remaining mixed} {
     set chain [list [list $device $first]]
     set right [lindex [sequence $device $first] end]
@@ -83,7 +80,7 @@ proc layout::left_net {chain} {
     return [lindex [sequence $device $side] 0]
 }
 
-# the first device with an end on net, of the same finger width if there is one
+# next device of a chain
 # A cell with an order file takes the next device of its order when that has
 # the net on either side, whatever its width, where widths may mix, so that
 # the file names the chains.
@@ -109,7 +106,7 @@ proc layout::partner {devices net width mixed} {
     return $other
 }
 
-# contact and gate columns of a chain from x, with a pitch function
+# contact and gate columns
 proc layout::columns {chain x pitch_command} {
     set columns {}
     set first 1
@@ -141,8 +138,6 @@ proc layout::track_pitch {length} {
     return [expr {int(ceil(double($least) / $site)) * $site}]
 }
 
-# the hv bands
-
 proc layout::band_limits {kind} {
     if {$kind eq "n"} {
         return [template::get ngate]
@@ -150,8 +145,7 @@ proc layout::band_limits {kind} {
     return [template::get pgate]
 }
 
-# the order of items at index, counting the orders as a nested loop over
-# the first item, then the next, would list them
+# permutation by its index
 proc layout::permutation {items index} {
     set count [llength $items]
     set place 1
@@ -169,7 +163,7 @@ proc layout::permutation {items index} {
     return [concat $result $items]
 }
 
-# how many arrangements arrange takes for count chains
+# orders times end-for-end turns
 proc layout::arrangements {count} {
     return [expr {[factorial $count] * (1 << $count)}]
 }
@@ -182,8 +176,7 @@ proc layout::factorial {count} {
     return $product
 }
 
-# chains in one of their orders, each turned end for end where the mask
-# says; arrangement 0 leaves them as found
+# one arrangement of the chains
 proc layout::arrange {chains arrangement {keep_right ""}} {
     set count [llength $chains]
     set orders [factorial $count]
@@ -214,8 +207,7 @@ proc layout::band_chains {devices} {
     return [chains $devices $mixed]
 }
 
-# contact and gate columns of each chain of a band from first_track, chains
-# apart by Act.b, and the last track that the band takes
+# band columns and its last track
 proc layout::band_columns {chains first_track} {
     set site [template::get site_width]
     set gap_tracks [expr {int(ceil(double(2 * [template::size diffusion_half] + [rule Act_b]) / $site))}]
@@ -244,10 +236,7 @@ proc layout::draw_band {chains kind first_track} {
     return $last_track
 }
 
-# the placement search
-
-# the devices with the one at index moved to the front, where the chain
-# finder starts
+# device at index first
 proc layout::first {devices index} {
     if {$index == 0} {
         return $devices
@@ -255,8 +244,7 @@ proc layout::first {devices index} {
     return [linsert [lreplace $devices $index $index] 0 [lindex $devices $index]]
 }
 
-# whether a placement scored {width wiring count} beats another: the
-# narrower cell, then the less wiring, then the one tried first
+# narrower, less wiring, tried first
 proc layout::better {score other} {
     lassign $score width wiring index
     lassign $other other_width other_wiring other_index
@@ -264,8 +252,7 @@ proc layout::better {score other} {
         ($wiring < $other_wiring || ($wiring == $other_wiring && $index < $other_index)))}]
 }
 
-# every placement at distance, the sum of its indices each times its
-# weight, each index under its size
+# placements at one distance
 # The bands weigh twice as much as the pocket, because the pocket decides
 # whether a cell routes and the bands mostly how long its wires are.
 proc layout::placements {sizes distance {weights ""}} {
@@ -287,10 +274,9 @@ proc layout::placements {sizes distance {weights ""}} {
     return $result
 }
 
-# one placement drawn without its wiring: pocket, then the NMOS band clear
-# of it, then the PMOS band from the first track, over the start of the NMOS
-# band or over its end, and spare free tracks at the right; 0 where the PMOS
-# band would widen the cell or there is none to shift
+# one placement without its wiring
+# Returns 0 where the PMOS band's shifted start would widen the cell or
+# there is nothing to shift.
 proc layout::place {devices lv hn hp placement spare} {
     variable width
     lassign $placement pocket_n pocket_p band_n band_p shift n_first p_first
@@ -349,7 +335,7 @@ proc layout::search {cell devices} {
     set sizes [search_sizes $lv $hn $hp]
     set first_error ""
 
-    # a cell that routes in no placement gets a spare track, once
+    # then once with a spare track
     foreach spare {0 1} {
         lassign [draw_placements $devices $lv $hn $hp $sizes $spare] drawn errors
         report "[expr {[llength $drawn] + [dict size $errors]}] placements[expr {$spare ? " with a spare track" : ""}],\
@@ -365,9 +351,7 @@ proc layout::search {cell devices} {
     error [expr {$first_error eq "" ? "layout: no placement was tried" : $first_error}]
 }
 
-# the placements that the count allows, each drawn without its wiring, as
-# {count snapshot} pairs, and the errors of those that could not be drawn by
-# their count
+# placements drawn, errors by count
 proc layout::draw_placements {devices lv hn hp sizes spare} {
     variable placements_tried
     variable placement_weights
@@ -396,9 +380,7 @@ proc layout::draw_placements {devices lv hn hp sizes spare} {
     list $drawn $errors
 }
 
-# how many choices each part of a placement has: the arrangements of the
-# pocket's NMOS and PMOS rows and of the two bands, the PMOS band's start
-# and the first device of each band
+# choices of each part of a placement
 proc layout::search_sizes {lv hn hp} {
     variable ordered
     if {$ordered} {
@@ -433,8 +415,7 @@ proc layout::restore {state} {
     lassign $state shapes metal pins labels width opening
 }
 
-# the best drawn placement that routes, as {snapshot}, or {} where none
-# does; errors gains each routing error by its placement's count
+# best placement that routes
 proc layout::route_best {cell drawn errorsVar} {
     upvar 1 $errorsVar errors
     variable labels

@@ -39,7 +39,7 @@ proc layout::draw_pocket {devices {arrangements {0 0}}} {
     return $ring_right
 }
 
-# lv NMOS chains, then the VDDL NWell's lv PMOS chains
+# lv NMOS and PMOS rows
 proc layout::pocket_rows {pocket nmos pmos arrangements} {
     dict with pocket {}
     set half [template::size diffusion_half]
@@ -70,7 +70,7 @@ proc layout::pocket_rows {pocket nmos pmos arrangements} {
     dict merge $pocket [dict create right $right tops $tops nwell_left $nwell_left pmos_top $pmos_top last $last]
 }
 
-# VDDL tie, its stack to the Metal3 rail, and the VDDL NWell
+# VDDL tie and NWell
 proc layout::pocket_tie {pocket} {
     dict with pocket {}
     set half [template::size diffusion_half]
@@ -104,8 +104,7 @@ proc layout::pocket_tie {pocket} {
     dict merge $pocket [dict create nwell_right $nwell_right nwell_top $nwell_top]
 }
 
-# pSD guard ring closed on the substrate tie; returns its right edge and
-# leaves its top in the pocket as ring_top
+# guard ring
 proc layout::pocket_ring {pocketVar} {
     upvar 1 $pocketVar pocket
     dict with pocket {}
@@ -115,7 +114,7 @@ proc layout::pocket_ring {pocketVar} {
     set ring_left [expr {$nwell_right + $ring_gap}]
     set ring_right [expr {$ring_left + $ring}]
 
-    # clear of the pocket's implants, gates and Metal1
+    # clear of the pocket
     set highest [expr {max($nwell_top + [rule NW_f], [lindex [lsort -integer $tops] end] + $implant_gap,
         $pmos_top + [rule pSD_i] + [rule pSD_b] + [rule pSD_c1])}]
     variable shapes

@@ -1,7 +1,3 @@
-# routing: a net takes one Metal2 row where one reaches all its pins, else
-# two or three rows, each unit of pins on a row it reaches, joined by Metal1
-# in a column or a free track; nets that failed are tried again first
-
 namespace eval layout {
     variable row_sets_per_net 3000
     variable coupling_weight 4
@@ -53,9 +49,7 @@ proc layout::route {{ceiling ""}} {
     return 1
 }
 
-# for each row, the units of every net that reach it and reach no more than
-# scarce_rows rows, each weighted by how few rows it reaches, in the cell
-# before any net is routed
+# demand for each row
 proc layout::demand {nets} {
     variable scarce_rows
     variable pins
@@ -75,7 +69,7 @@ proc layout::demand {nets} {
     }
 }
 
-# what a Metal2 row takes from the columns of other nets under it
+# other nets' columns under a row
 proc layout::blocking {net rect} {
     variable demand
     variable blocking_weight
@@ -94,8 +88,8 @@ proc layout::blocking {net rect} {
     return [expr {int($cost)}]
 }
 
-# the first net of the order that found no rows, "" when all are routed, or
-# "-" once the wiring can no longer come under the ceiling
+# the net that failed, "" or "-"
+# "-" says that the wiring can no longer come under the ceiling.
 proc layout::route_in_order {order ceiling} {
     variable pins
     variable supplies
@@ -137,7 +131,7 @@ proc layout::commit {net rects} {
     }
 }
 
-# wire shapes of a net, the same for every row set
+# wire sizes
 proc layout::wire_sizes {} {
     dict create \
         via_half [template::size via_half] \
@@ -148,9 +142,8 @@ proc layout::wire_sizes {} {
         metal_half [template::size metal_half]
 }
 
-# Metal1 stripe of a column from its pins to the rows given, with a pad and
-# a Via1 on each row, or "" where one of them clashes; remembered until
-# Metal1 or Via1 is added near the column
+# column stripe, pads and vias
+# A column is remembered until Metal1 or Via1 is added near it.
 proc layout::column_rects {net x pins rows sizes {among ""}} {
     variable drawn
     set rows [lsort -unique -integer $rows]
@@ -161,7 +154,7 @@ proc layout::column_rects {net x pins rows sizes {among ""}} {
     return [dict get $drawn $x $key]
 }
 
-# columns whose Metal1 and Via1 neighbourhood a new shape from x0 to x1 enters
+# columns a new shape comes near
 proc layout::forget_columns {x0 x1} {
     variable drawn
     set reach [expr {[template::size pad_half] + max([lindex [spacing m1] 1], [lindex [spacing v1] 1])}]
@@ -212,11 +205,10 @@ proc layout::draw_column {net x pins rows sizes among} {
     return $rects
 }
 
-# Metal1 that closes each gap under M1.b between a via pad and a shape of
-# its own net, which would otherwise leave a notch; "-" where the two only
-# face each other across a corner
+# notch fills beside a via pad
+# Returns "-" where the pad and a shape of its net only face each other
+# across a corner, which no fill closes.
 proc layout::fills {pad net among} {
-    lassign [spacing m1] space wide threshold
     lassign $pad px0 py0 px1 py1
     set fills {}
     foreach other $among {
@@ -227,8 +219,7 @@ proc layout::fills {pad net among} {
         set dx [expr {max($x0 - $px1, $px0 - $x1)}]
         set dy [expr {max($y0 - $py1, $py0 - $y1)}]
         set apart [expr {max($dx, $dy)}]
-        set least [expr {min($x1 - $x0, $y1 - $y0) > $threshold ? $wide : $space}]
-        if {$apart <= 0 || $apart >= $least} {
+        if {$apart <= 0 || $apart >= [least m1 $other]} {
             continue
         }
         if {$dx < 0} {
@@ -242,7 +233,7 @@ proc layout::fills {pad net among} {
     return $fills
 }
 
-# the Metal1 and Via1 shapes that a column at x can come near
+# shapes near a column
 proc layout::nearby {x sizes} {
     set pad_half [dict get $sizes pad_half]
     set via_half [dict get $sizes via_half]
@@ -250,8 +241,7 @@ proc layout::nearby {x sizes} {
         v1 [near v1 [expr {$x - $via_half}] [expr {$x + $via_half}]]]
 }
 
-# Metal2 of a row from its leftmost to its rightmost column, at least as
-# long as Mn.d asks, or "" where it clashes
+# Metal2 of a row
 proc layout::row_rect {net y xs sizes} {
     dict with sizes {}
     set left [expr {[tcl::mathfunc::min {*}$xs] - $m2_end}]
@@ -268,8 +258,7 @@ proc layout::row_rect {net y xs sizes} {
     return $rect
 }
 
-# weighted parallel run of a Metal2 row beside a partner net's Metal2 on the
-# next row
+# run beside a partner's Metal2
 proc layout::coupling {net rect} {
     variable metal
     variable partners
@@ -289,8 +278,7 @@ proc layout::coupling {net rect} {
     return $cost
 }
 
-# the rows that each unit of a net reaches, as a dict of unit to a dict of
-# row to the Metal1 run that it takes
+# rows each unit reaches
 proc layout::reach {net units sizes {nearby ""}} {
     set reach {}
     dict for {unit list} $units {
@@ -318,9 +306,9 @@ proc layout::reach {net units sizes {nearby ""}} {
     return $reach
 }
 
-# the pins of a net in units, x/n: pins of one column stay together unless
-# more than a row pitch lies between them, so that the gate of an NMOS and
-# the gate of a PMOS in one column may go to different rows
+# pins in units of one column
+# Pins more than a row pitch apart form two units, so that the gates of an
+# NMOS and a PMOS in one column may go to different rows.
 proc layout::units {list} {
     set columns {}
     foreach pin $list {
@@ -341,14 +329,11 @@ proc layout::units {list} {
     return $units
 }
 
-# the cheapest set of one, two or three rows that joins every unit of the
-# net; each unit goes to the row it reaches at least cost, and each row to
-# the next by a joint, a column whose stripe reaches both or a free track
-# Sets are drawn in rising order of a bound that no set's cost can be under,
-# its units' runs and the Metal2 between its columns, and the search stops
-# where that bound reaches the best cost, so it keeps the set, and the first
-# of equal sets, that drawing every set would keep. The count of sets drawn
-# is bounded, and a search cut short fails.
+# cheapest set of one to three rows
+# Sets are drawn in rising order of a bound that their cost cannot be under,
+# and the search stops where the bound reaches the best cost, so it keeps
+# the set, and the first of equal sets, that drawing every set would keep.
+# A search cut short by the count fails.
 proc layout::route_rows {net list} {
     variable row_sets_per_net
     set sizes [wire_sizes]
@@ -409,11 +394,7 @@ proc layout::route_rows {net list} {
     return 1
 }
 
-# least cost of a row set: each unit's run to the nearest row of the set,
-# each joint's height less what one column of the net covers, and each row's
-# Metal2 from its first to its last unit with what that much Metal2 costs
-# beside partners and over other nets' columns; "" where a unit reaches none
-# of the rows or a row takes none
+# least cost of a row set
 proc layout::set_bound {net units reach set sizes partsVar} {
     upvar 1 $partsVar parts
     set assigned [assign $units $reach $set]
@@ -449,7 +430,7 @@ proc layout::set_bound {net units reach set sizes partsVar} {
     return $bound
 }
 
-# every set of size rows out of rows, each in rising order
+# sets of size rows
 proc layout::row_sets {rows size} {
     if {$size == 0} {
         return [list {}]
@@ -463,8 +444,7 @@ proc layout::row_sets {rows size} {
     return $sets
 }
 
-# one row set drawn: {cost rects}, or "" where a unit reaches none of its
-# rows, a row takes no unit or no joint is free
+# one row set drawn
 proc layout::row_set {net units reach set candidates sizes nearby jointsVar} {
     upvar 1 $jointsVar joints
     set assigned [assign $units $reach $set]
@@ -481,7 +461,7 @@ proc layout::row_set {net units reach set candidates sizes nearby jointsVar} {
         dict set row_xs $y $xs
     }
 
-    # joints between neighbouring rows of the set, nearest the units first
+    # joints between neighbouring rows
     set items {}
     dict for {unit y} $on {
         dict lappend items [lindex [split $unit /] 0] [list [dict get $units $unit] [list $y]]
@@ -524,8 +504,7 @@ proc layout::row_set {net units reach set candidates sizes nearby jointsVar} {
     return [list $cost $rects]
 }
 
-# each unit of the net on the row of the set that it reaches with the least
-# run, as {on cost}, or "" where a unit reaches none of them
+# each unit on its nearest row
 proc layout::assign {units reach set} {
     set cost 0
     set on {}
@@ -545,8 +524,7 @@ proc layout::assign {units reach set} {
     list $on $cost
 }
 
-# the Metal1 of each column, stripes closer than M1.b merged into one, or
-# "-" where one clashes
+# column stripes, close ones merged
 proc layout::column_stripes {net items sizes nearby} {
     lassign [spacing m1] space
     set pad_end [dict get $sizes pad_end]
@@ -586,7 +564,7 @@ proc layout::column_stripes {net items sizes nearby} {
     return $rects
 }
 
-# the most of low to high that the pins of one column of the net cover
+# most of a joint one column covers
 proc layout::covered {units low high} {
     set most 0
     set by_column {}
@@ -602,8 +580,7 @@ proc layout::covered {units low high} {
     return $most
 }
 
-# the column nearest left to right whose stripe joins rows low and high,
-# remembered for the net
+# nearest free joint
 proc layout::joint {net low high left right candidates sizes nearby jointsVar} {
     upvar 1 $jointsVar joints
     set key [list $low $high $left $right]
@@ -626,10 +603,8 @@ proc layout::joint {net low high left right candidates sizes nearby jointsVar} {
     return $found
 }
 
-# the spans of y where a Metal1 stripe of the net at x would come closer to
-# another net's Metal1 than the rule allows
+# spans a stripe cannot cross
 proc layout::stripe_blocks {net x among} {
-    lassign [spacing m1] space wide threshold
     set half [template::size metal_half]
     set blocks {}
     foreach other $among {
@@ -637,7 +612,7 @@ proc layout::stripe_blocks {net x among} {
         if {$owner eq $net} {
             continue
         }
-        set least [expr {min($x1 - $x0, $y1 - $y0) > $threshold ? $wide : $space}]
+        set least [least m1 $other]
         if {max($x0 - $x - $half, $x - $half - $x1) < $least} {
             lappend blocks [list [expr {$y0 - $least}] [expr {$y1 + $least}]]
         }
@@ -654,13 +629,13 @@ proc layout::blocked {blocks low high} {
     return 0
 }
 
-# how far x lies outside left to right
 proc layout::outside {left right x} {
     return [expr {max(0, $left - $x, $x - $right)}]
 }
 
-# nets that gate each other's drain or source in a pair of alike devices, such as
-# the latch nodes of a cross-coupled pair
+# latch partners
+# Two nets are partners where each gates the other's drain or source in two
+# devices of one kind and flavour, as in a cross-coupled pair.
 proc layout::find_partners {devices} {
     variable supplies
     set partners {}
@@ -685,8 +660,9 @@ proc layout::find_partners {devices} {
     return $partners
 }
 
-# tracks for joints and drops, all but the two at the side edges, where a
-# Via1 pad's Metal2 would come within Mn.b of an abutted cell's
+# tracks for joints and drops
+# The two edge tracks are left out, where a Via1 pad's Metal2 would come
+# within Mn.b of an abutted cell's.
 proc layout::inner_tracks {} {
     variable width
     set tracks {}
@@ -696,8 +672,7 @@ proc layout::inner_tracks {} {
     return $tracks
 }
 
-# gates on VSS and VDDH, in their own column where it is free, else over a
-# Metal2 row to a drop onto the rail in the nearest free track
+# gates on VSS and VDDH
 proc layout::route_rail_gates {net} {
     variable pins
     variable width
@@ -734,8 +709,9 @@ proc layout::nearer {x a b} {
     return [expr {abs($a - $x) - abs($b - $x)}]
 }
 
-# gates on VDDL in a cell with no pocket, and so no VDDL tie, take the
-# Metal2 row under the VDDL rail and a Via2 up to it
+# gates on VDDL without a pocket
+# A cell with no pocket has no VDDL tie, so its VDDL gates take the Metal2
+# row under the VDDL rail and a Via2 up to it.
 proc layout::route_vddl_gates {} {
     variable pins
     if {![dict exists $pins VDDL]} {
@@ -756,7 +732,7 @@ proc layout::route_vddl_gates {} {
     return 1
 }
 
-# pins of one net in one column, joined straight on Metal1 when nothing is between
+# one column joined on Metal1
 proc layout::join_column {net} {
     variable pins
     set list [dict get $pins $net]
@@ -824,8 +800,7 @@ proc layout::route_net {net {list ""} {rows ""}} {
     return 1
 }
 
-# wiring that no routing of the placement can go under: what is drawn, and
-# the least that each net to route adds
+# least wiring of a placement
 proc layout::wiring_bound {} {
     variable pins
     variable supplies
@@ -838,11 +813,10 @@ proc layout::wiring_bound {} {
     return $bound
 }
 
-# the least wiring a net adds: Metal1 over the pins of each unit, and at
-# least the height between its lowest and highest pin less the Metal2 of
-# three rows, because what is added is joined and only Metal1 runs upright;
-# for a net of several columns also a via pad in each and Metal2 from the
-# first to the last
+# least wiring a net adds
+# What is added is joined and only Metal1 runs upright, so it takes at
+# least the height from the lowest to the highest pin, less the Metal2 of
+# three rows.
 proc layout::net_bound {list} {
     if {[llength $list] < 2} {
         return 0

@@ -29,7 +29,7 @@ proc rules::load {path} {
     incr rules::loads
 }
 
-# value in nm, looked up by the deck's own name (NW_b1, Cnt_c)
+# value in nm by the deck's name
 proc rule {name} {
     set raw [rules::raw $name]
     return [expr {int(round($raw * 1000.0))}]

@@ -40,21 +40,20 @@ proc template::um {nm} {
     return [format %.3f [expr {$nm / 1000.0}]]
 }
 
-# the VDDL NWell of the pocket starts where both the substrate tie under the
-# ThickGateOx strip and a flipped neighbour's own pocket allow it
+# VDDL NWell bottom
 proc template::lv_nwell_bottom {} {
     set tie [expr {[get substrate_tie 1] + [rule NW_f1]}]
     set mirrored [expr {([rule NW_b1] + 1) / 2}]
     return [snap [expr {max($tie, $mirrored)}]]
 }
 
-# top of the ThickGateOx strip left under the pocket, as narrow as TGO.f
-# allows; it keeps the oxide whole below the rail whatever stands below
+# top of the oxide strip under the pocket
+# The strip keeps ThickGateOx whole below the rail whatever stands below.
 proc template::strip_top {} {
     return [expr {[get tgo 0] + [rule TGO_f]}]
 }
 
-# the VDDL rail's centre line, where its Via2 stacks land
+# VDDL rail centre
 proc template::vddl_centre {} {
     return [expr {([get vddl_rail 0] + [get vddl_rail 1]) / 2}]
 }
@@ -64,7 +63,7 @@ proc template::snap {nm} {
     return [expr {int(ceil($nm / 5.0)) * 5}]
 }
 
-# sizes that follow from the rules, worked out once for each rule file
+# sizes derived from the rules
 proc template::size {name} {
     variable sizes
     variable sizes_loaded
@@ -89,10 +88,9 @@ proc template::size {name} {
     return [dict get $sizes $name]
 }
 
-# rule, what is measured and the value in nm, which must reach the rule's
+# rule, what is measured, value in nm
 # The cell alone, flipped across either rail and at a row end all reduce to
-# these distances. pSD.c1 and Gat.c set how far the tie implant and the gate
-# end caps reach, and enter the pSD.j1, pSD.j and Gat.d rows.
+# these distances.
 proc template::clearances {} {
     set tie_psd_top [expr {[get substrate_tie 1] + [rule pSD_c1]}]
     set strip [strip_top]
@@ -105,7 +103,7 @@ proc template::clearances {} {
     set m2_width [size m2_width]
     set row_offset [expr {($rail_centre - [get pin_rows 0]) % [get pin_pitch]}]
     set row_offset [expr {min($row_offset, [get pin_pitch] - $row_offset)}]
-    # abutted cells whose oxide overlaps leave no gap, which TGO.e allows
+    # overlapping oxide leaves no gap
     set tgo_gap [expr {-2 * [get tgo_side]}]
     set diffusion_half [size diffusion_half]
     list \
@@ -182,7 +180,7 @@ proc template::clearances {} {
             [expr {2 * [get vddl_rail 0]}]]
 }
 
-# lists every broken rule, each with what broke it
+# every broken rule
 proc template::check {} {
     set broken {}
     foreach clearance [clearances] {

@@ -1,5 +1,3 @@
-# the Magic side: paint the rectangles, label the ports, write the views
-
 namespace eval views {
     variable order {
         nwell hvndiff hvpdiff ndiff pdiff hvpsd psd hvnsd nsd poly
@@ -16,7 +14,7 @@ proc views::area {x0 y0 x1 y1} {
     box [um $x0] [um $y0] [um $x1] [um $y1]
 }
 
-# via cuts come out of Magic with a border, so their areas grow by it
+# Magic draws via cuts with a border, so their areas grow by it.
 proc views::paint_all {shapes} {
     variable order
     variable types
@@ -67,7 +65,7 @@ proc views::write {cell width out} {
     }
 }
 
-# the site, which Magic's LEF writer does not write
+# site, which Magic does not write
 proc views::write_site {out} {
     set handle [open $out/lef/mishift_site.lef w]
     puts $handle "VERSION 5.7 ;"
@@ -81,7 +79,7 @@ proc views::write_site {out} {
     close $handle
 }
 
-# the pSD of the substrate tie, past both side edges by pSD.c1
+# tie implant past both edges
 proc views::tie_implant {width} {
     lassign [template::get substrate_tie] tie_low tie_high
     set enclosure [rule pSD_c1]
@@ -89,8 +87,7 @@ proc views::tie_implant {width} {
         [expr {$width + $enclosure}] [expr {$tie_high + $enclosure}]]
 }
 
-# ThickGateOx and the edge implants, which the finishing step writes in
-# place of Magic's own; lines of "rect LAYER x0 y0 x1 y1" in nm
+# rectangles for the finishing step
 proc views::write_finish {cell width opening out} {
     lassign [template::get tgo] low high
     set side [template::get tgo_side]
@@ -130,8 +127,7 @@ proc views::write_finish {cell width opening out} {
 # Magic's LEF writer leaves the Via1 and Via2 cuts out, and a router then
 # lays its own cut beside a hidden one. Magic writes the whole metal of a
 # port's net into the pin's one port, so the net's cuts go there, and all
-# others into OBS. metal is layout::metal, ports maps each port's net to its
-# pin name.
+# others into OBS.
 proc views::add_cuts {path metal ports} {
     set by_pin {}
     set obstructions {}
@@ -199,7 +195,7 @@ proc views::add_cuts {path metal ports} {
     close $handle
 }
 
-# pairs of layer name and RECT line as LEF layer blocks, in the pairs' order
+# LEF layer blocks
 proc views::layer_blocks {pairs} {
     set blocks {}
     set current ""
@@ -213,8 +209,8 @@ proc views::layer_blocks {pairs} {
     return $blocks
 }
 
-# Magic's LEF writer starts with NOWIREEXTENSIONATPIN, which LEF 5.6 made
-# obsolete and every reader warns about; the line is dropped
+# Magic writes NOWIREEXTENSIONATPIN, which LEF 5.6 made obsolete and every
+# reader warns about.
 proc views::drop_obsolete {path} {
     set handle [open $path r]
     set text [read $handle]
