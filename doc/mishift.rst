@@ -10,23 +10,31 @@ Running
 -------
 
 ``make`` draws every cell. For one cell make runs ``mishift/draw CELL cells/CELL.spice build``,
-which deletes the cell's old views, runs::
+which checks the cell's name, deletes the cell's old views, runs::
 
     MISHIFT_CELL=CELL timeout $MAGIC_SECONDS magic -dnull -noconsole \
         -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc mishift/build.tcl < /dev/null
     $PYTHON_EXE mishift/finish.py build/magic/CELL.gds build/magic/CELL.finish build/gds/CELL.gds
 
-and prints the ``mishift:`` lines of Magic's log. Magic in batch mode exits with status 0 after a
-script error when its standard input is at its end, and waits for console input when it is open.
+and shows the ``mishift:`` lines of Magic's log while Magic runs: how many placements were
+drawn, how many were routed in full, the cell's width and Magic's own DRC count, and at the end
+the time the whole drawing took. Magic in batch mode exits with status 0 after a script error
+when its standard input is at its end, and waits for console input when it is open.
 ``build.tcl`` therefore catches every error, prints it after ``mishift:`` and exits 1, and Magic
 gets ``/dev/null`` as standard input under a time-out of ``MAGIC_SECONDS`` (120 s unless set).
 When any step fails, ``mishift/draw`` prints the ``mishift:`` line that gives the cause, or says
 that the time-out was reached, and deletes every view of the cell, so that nothing stale is
 judged. A cell with no schematic is named as such.
 
-A view depends on its schematic, its order file, its frame file, the ``cells`` folder and the
-synthesiser's sources. The folder is there so that adding or removing an order or frame file
-redraws the cells.
+A cell name starts with a letter and holds only letters, digits and underscores, as the kit's
+cell names do. The name becomes part of file names and Magic commands, so ``mishift/draw`` and
+``build.tcl`` refuse any other name before anything is deleted or drawn, and no file but the
+cell's own five views is ever removed.
+
+The GDS and LEF views are both targets of one drawing, so a missing LEF redraws its cell, and
+every drawing writes ``build/lef/mishift_site.lef`` as well. A view depends on its schematic,
+its order file, its frame file, the ``cells`` folder and the synthesiser's sources. The folder
+is there so that adding or removing an order or frame file redraws the cells.
 
 .. list-table:: Settings of ``build.tcl``
    :header-rows: 1
@@ -120,7 +128,9 @@ Steps
        ``Cnt_c``, ``Mn_b``); a missing name or an unreadable file is an error
    * - template
      - ``template.tcl``
-     - holds the row template and checks every clearance it implies before drawing
+     - holds the row template, the sizes that follow from the rules (via pads, Metal2 widths
+       and least lengths, contact pitch) and checks every clearance the template implies before
+       drawing
    * - netlist
      - ``netlist.tcl``
      - reads the one ``.subckt`` of X instances of ``sg13_lv_nmos``, ``sg13_lv_pmos``,
@@ -130,9 +140,9 @@ Steps
      - maps each model to its kind and flavour, and each kind to its supply, its diffusion and
        contact layers and its least gate length
    * - placement
-     - ``placement.tcl``, ``layout.tcl``
-     - chains devices that share a diffusion net, arranges the chains and places the hv bands;
-       ``layout.tcl`` tries the placements and keeps the best one that routes
+     - ``placement.tcl``
+     - chains devices that share a diffusion net, arranges the chains, places the hv bands, and
+       searches the placements for the best one that routes
    * - pocket
      - ``pocket.tcl``
      - places the lv devices, the VDDL NWell and its tie, and the guard ring
@@ -366,9 +376,9 @@ Placement
 ---------
 
 A cell is placed more than once and the narrowest placement that routes is kept, and among
-those the one with the least signal wiring: the length of every Metal1 and Metal2 shape off the
-supplies, with the parallel run of latch partners on neighbouring rows counted four times more.
-A placement chooses, for the pocket's NMOS and PMOS rows and for the two hv bands, an order of
+those the one with the least signal wiring, and among those the one tried first. The signal
+wiring is the length of every Metal1 and Metal2 shape off the supplies, and for each Metal2 shape
+four times its run beside a latch partner's Metal2 on a neighbouring row. A placement chooses, for the pocket's NMOS and PMOS rows and for the two hv bands, an order of
 the chains and which of them are turned end for end. For each hv band it chooses the device
 that the chain finder starts from, which changes the order of devices inside a chain, and it
 starts the PMOS band at the first track, above the first track of the NMOS band, or with its end
@@ -381,6 +391,22 @@ routes, the placements are tried once more with a spare track at the right edge,
 gate on the far rail a free track to drop on. With an order file the chains of the pocket and
 the bands keep its order and are not turned, the chain finder starts from the first device
 named, and only the PMOS band's start is chosen.
+
+The 48 placements are all drawn first, without their wiring, which sets each one's width. Each
+then gets a bound that its wiring cannot be under: the wiring already drawn, and for each net
+to route the Metal1 over the pins of each unit, the height from its lowest to its highest pin
+less the Metal2 of three rows (what routing adds is joined, and only Metal1 runs upright), and
+for a net of several columns a via pad in each and Metal2 from its first column to its last.
+The placements are routed narrowest first and in rising order of that bound. Routing stops at
+the first placement that is wider than the best one found, or whose bound is not below the best
+wiring, and a placement is dropped as soon as the wiring of its routed nets and the bounds of
+those left reach the best wiring. The cell that is kept is the one that routing every placement
+would keep, with one exception: a placement dropped in an order of nets that a later net would
+have made the router give up, and whose next order would then have come out cheaper, is lost.
+Every cell of the library and the corpus was drawn with the same rectangles before and after
+this search was introduced (a comparison of the layout lists in ``tclsh``, listed in design
+review finding 96). The chain finder's arrangements are taken by their index, so a band of many
+chains costs no more to arrange than a band of few.
 
 Routing
 -------
@@ -400,16 +426,30 @@ two of those rows are then tried, and sets of three when no smaller set routes. 
 to the row of the set that it reaches with the least Metal1, every row takes a Metal2 wire from
 its first to its last column, and neighbouring rows of the set are joined by Metal1 in a column
 of the net or a free track whose stripe reaches both. Stripes of one column closer than M1.b
-are drawn as one. In the pocket such a joint is found right
-of the guard ring, because Metal1 cannot pass the gates inside it. Joints and drops never use
+are drawn as one. In the pocket such a joint is found right of the guard ring, because Metal1 cannot pass the gates inside it. Joints and drops never use
 the track at either side edge, where a Via1 pad's Metal2 would come within Mn.b of an abutted
-cell's. A set is taken only when its Metal2 keeps
-Mn.b from every other net. Its cost is the new Metal1 and Metal2 length, the part of each joint
-that no pin of its column covers already, four times
-the length that a Metal2 wire runs beside a latch partner's Metal2 on the next row, and a
-charge for each pin of a net still to route that can reach only three rows or fewer and would
-lose one under the wire. The cheapest set is drawn. A via pad under M1.b from a shape of its own
-net is joined to it with Metal1, so that no notch is left.
+cell's. A set is taken only when its Metal2 keeps Mn.b from every other net. Its cost is:
+
+* for each unit, the Metal1 run from its pins to its row,
+* for each joint, the part of its height that no pin of its column covers, and how far its
+  column lies outside the columns of the two rows,
+* for each row, the length of its Metal2, four times the length that it runs beside a latch
+  partner's Metal2 on a neighbouring row, and 4,200 for each unit of another net that lies
+  under it on that row, divided by the number of rows that the unit could reach.
+
+The units of the last item are found once for each placement, before any net is routed, and
+only units that could reach three rows or fewer count. They count whether their net is routed
+already or not. The cheapest set is drawn, and of sets of equal cost the one of fewer rows,
+then the one of lower rows. A via pad under M1.b from a shape of its own net is joined to it with Metal1, so that no
+notch is left.
+
+Sets are not all drawn. Each set first gets a bound that its cost cannot be under: the runs of
+its units, the joints' heights less what one column of the net covers, and each row's Metal2
+from its first to its last unit with that Metal2's partner and blocking charges. Sets are
+drawn in rising order of that bound, and the search stops where the bound reaches the best
+cost found. A joint column whose stripe would cross another net's Metal1 is passed over without
+drawing it, and the columns that a net reaches are remembered until Metal1 or Via1 is added
+near them.
 
 Latch partners are the nets that gate each other's drain or source in two devices of one kind
 and flavour, such as x and xb of a cross-coupled pair. Their charge keeps them off neighbouring rows
@@ -417,11 +457,10 @@ where another set or placement allows it, which is the rule chosen for the latch
 
 When a net finds no set, the nets are routed again from the start with that net first and the
 others in their previous order, until an order comes back that was tried already. That ends the
-placement. Fifteen rows give at most 575 sets for a net, so the count of 3,000 sets per net
-stops only a search on a taller row. The build stops with the message of the chain finder's own
-placement when no placement routes. Drawing the down-shifter's structure (lsdn_pair) took 9.6 s and
-mishift_lsup_1 6.3 s in Magic in runs of ``mishift/draw`` on this commit, most of it in
-placements that do not route or are compared, against the budget of 10 s a cell.
+placement. Fifteen rows give at most 575 sets for a net, so the count of 3,000 sets drawn per
+net stops only a search on a taller row. The build stops with the message of the chain finder's
+own placement when no placement routes. The time each cell took to draw is in
+``reports/draw_times.md``.
 
 Gates on a supply are joined to its rail after the signals. A gate on VSS or VDDH is joined on
 Metal1 in its own column when nothing lies between its contact and the rail. Otherwise a Metal2
@@ -535,10 +574,18 @@ with mishift_tap_1 as their tap, and prints how many passed both (``scripts/corp
    * - els_holders_left
      - the enable level shifter with EN-switched holders on ``mi`` and ``mo``, with an order file
        that puts them at the left of the NMOS band
+   * - hv_chain40
+     - a chain of 20 hv inverters, 40 devices, for the time a large cell takes to draw
 
-In the run of this commit 18 of the 19 corpus netlists passed drc and lvs. els_holders_left fails
-drc, because the router leaves two Via1 of one net closer than V1.b. A netlist that does not
-draw clean stays in the corpus with a row in ``signoff/pending``.
+``make corpus`` prints how many netlists passed both checks, and the CI log holds that count for
+each commit. els_holders_left fails drc, because the router leaves two Via1 of one net closer
+than V1.b. A netlist that does not draw clean stays in the corpus with a row in
+``signoff/pending``.
+
+hv_chain40 and ``tests/cases/els_twice.spice``, two copies of mishift_els_1 in one cell (52
+devices), are written by ``tests/cases/generate.tcl``, and ``tests/draw.test`` checks that the
+committed files are what it writes. els_twice is refused, because every placement of it is wider
+than the widest cell of 48 um. ``tests/draw.test`` draws it and prints the time.
 
 Characterisation
 ----------------
