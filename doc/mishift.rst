@@ -574,18 +574,17 @@ with mishift_tap_1 as their tap, and prints how many passed both (``scripts/corp
    * - els_holders_left
      - the enable level shifter with EN-switched holders on ``mi`` and ``mo``, with an order file
        that puts them at the left of the NMOS band
-   * - hv_chain40
-     - a chain of 20 hv inverters, 40 devices, for the time a large cell takes to draw
 
 ``make corpus`` prints how many netlists passed both checks, and the CI log holds that count for
 each commit. els_holders_left fails drc, because the router leaves two Via1 of one net closer
 than V1.b. A netlist that does not draw clean stays in the corpus with a row in
 ``signoff/pending``.
 
-hv_chain40 and ``tests/cases/els_twice.spice``, two copies of mishift_els_1 in one cell (52
-devices), are written by ``tests/cases/generate.tcl``, and ``tests/draw.test`` checks that the
-committed files are what it writes. els_twice is refused, because every placement of it is wider
-than the widest cell of 48 um. ``tests/draw.test`` draws it and prints the time.
+Two larger cases stand outside the corpus: ``tests/cases/hv_chain40.spice``, a chain of 20 hv
+inverters, and ``tests/cases/els_twice.spice``, two copies of mishift_els_1 in one cell (52
+devices). ``tests/cases/generate.tcl`` writes both, and ``tests/draw.test`` checks that the
+committed files are what it writes, draws both and prints their times. The chain must draw, and
+els_twice is refused, because every placement of it is wider than the widest cell of 48 um.
 
 Characterisation
 ----------------

@@ -20,8 +20,8 @@ proc draw {cell netlist} {
     set status [catch {exec mishift/draw $cell $netlist $out 2>@1} output]
     set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
     set result [expr {$status ? "refused" : "drawn"}]
-    if {[regexp -line {^mishift: (\S+ um wide)} $output -> width]} {
-        set result "drawn, $width"
+    if {[regexp -line {^mishift: \S+ (\S+) um wide} $output -> width]} {
+        set result "drawn, $width um wide"
     }
     if {$status && [regexp -line {^mishift: (layout: [^,]*)} $output -> why]} {
         set result "refused: $why"
@@ -37,6 +37,7 @@ foreach cell [lrange [lindex $cells 0] 2 end] {
 foreach netlist [lsort [glob tests/cases/corpus/*.spice]] {
     lappend rows [draw [file rootname [file tail $netlist]] $netlist]
 }
+lappend rows [draw hv_chain40 tests/cases/hv_chain40.spice]
 lappend rows [draw els_twice tests/cases/els_twice.spice]
 
 set commit [exec git rev-parse HEAD]

@@ -69,7 +69,7 @@ test draw-cases-generated {the committed large cases are what their generator wr
     exec tclsh $generator twice [file join $root cells mishift_els_1.spice] mishift_els_1 [file join $scratch els_twice.spice]
     exec tclsh $generator chain 40 [file join $scratch hv_chain40.spice]
     list [expr {[read_file [file join $scratch els_twice.spice]] eq [read_file [file join $cases els_twice.spice]]}] \
-        [expr {[read_file [file join $scratch hv_chain40.spice]] eq [read_file [file join $cases corpus hv_chain40.spice]]}]
+        [expr {[read_file [file join $scratch hv_chain40.spice]] eq [read_file [file join $cases hv_chain40.spice]]}]
 } -result {1 1}
 
 # Twice mishift_els_1 is wider than the widest cell in every placement. The
@@ -80,6 +80,13 @@ test draw-twice {a cell of 52 devices is drawn or refused, and its time printed}
     puts "els_twice, 52 devices: exit $status in [expr {([clock milliseconds] - $started) / 1000.0}] s"
     list $status [regexp {mishift: layout: the cell would be \S+ um wide, more than the widest cell} $output]
 } -result {1 1}
+
+test draw-chain {a chain of 40 hv devices is drawn, and its time printed} -body {
+    set started [clock milliseconds]
+    lassign [draw hv_chain40 [file join $cases hv_chain40.spice]] status output
+    puts "hv_chain40, 40 devices: exit $status in [expr {([clock milliseconds] - $started) / 1000.0}] s"
+    list $status [regexp {mishift: hv_chain40 \S+ um wide, Magic DRC count 0} $output]
+} -result {0 1}
 
 file delete -force {*}[glob -nocomplain -directory $scratch *]
 cleanupTests

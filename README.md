@@ -56,7 +56,7 @@ targets run the benches outside signoff:
 | `make stacking-full` | printed | the kit's DRC deck on every ordered pair of cells at every site offset, the check that the band check replaced in CI |
 | `make stacking-compare` | `reports/stacking_compare.md` | the band check and the full check side by side on the library, each corpus cell with a band and the planted cases |
 | `make report-char` | `reports/char_compare.md` | characterised A to Y delays, energy, pin capacitance and leakage of both extracted shifters beside the kit's sg13g2_LevelUp, run through the same characteriser at tt, ss and ff |
-| `make report-draw` | `reports/draw_times.md` | the time each library and corpus cell, and the 52-device case `tests/cases/els_twice.spice`, takes to draw alone |
+| `make report-draw` | `reports/draw_times.md` | the time each library and corpus cell, and the two large cases in `tests/cases`, takes to draw alone |
 | `make report-vmin` | `reports/vmin_corners.md` | lowest working VDDL of both extracted shifters and the kit's sg13g2_LevelUp at the signoff corners and at sf and fs at -40 C |
 
 The report scripts take the signoff corners from `signoff/mishift.limits.toml`, drive A with the
