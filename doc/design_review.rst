@@ -27,8 +27,9 @@ route (LEF without cuts, two-site gaps, the lone row-end tap) as they were built
 85 to 90 were found while the fill cells, the LEF cuts and the routed block were built and run
 through signoff's routed check. Findings 91 to 95 come from a review of that change by one
 reviewer who had only the requirements and the plan, with the change and probes on the kit's
-deck. A cover that names
-a ``signoff/pending`` row is not built yet.
+deck. Findings 96 to 105 were found while the synthesiser was repaired after it was tried as a
+new user would try it: names, large netlists, netlist mistakes and exported netlists. A cover
+that names a ``signoff/pending`` row is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -869,3 +870,107 @@ a ``signoff/pending`` row is not built yet.
      - None in the stacking checks. The manual names the gap; signoff's abutment check lays
        every pair side by side and the routed block has them.
      - signoff's abutment and routed checks, for aligned rows only.
+   * - 96
+     - ``mishift/draw`` removed the old views with an unquoted list, so a cell named ``g space``
+       deleted ``space.gds`` in the project's root and a cell named ``*`` deleted every GDS, LEF
+       and Magic view in the output folder, ``mishift_site.lef`` among them. Both runs then
+       stopped with "no subcircuit", which hid the loss. Names with a dot or a slash stopped
+       with Magic's or the shell's words.
+     - high
+     - A cell name must start with a letter and hold only letters, digits and underscores, as
+       the kit's cell names do. ``mishift/draw`` and ``build.tcl`` refuse any other name before
+       anything is deleted, and every path is quoted.
+     - ``tests/draw.test`` (draw-name-*, with the cases of ``tests/cases/cell_names.txt``).
+   * - 97
+     - Draw time grew steeply with the device count: a chain of hv inverters took 38 s for 20
+       devices, 524 s for 36 and did not finish in 1500 s for 40, and lsup_buffered took 26.1 s
+       and hv_aoi21 22.4 s against the 10 s a cell that the plan allows (runs of
+       ``mishift/draw`` on commit b672746, each pinned to one core). The chain finder's
+       arrangements built every order of a band's chains for each placement, every one of the
+       48 placements was routed in full, and every row set of every net was drawn.
+     - high
+     - An arrangement is taken by its index. The placements are routed in rising order of a
+       bound on their wiring and dropped once they cannot beat the best, row sets are drawn in
+       rising order of a bound on their cost, a column's drawing is remembered until metal is
+       added near it, and the metal is filed by site column. The count bounds are unchanged.
+       Every cell of the library and the corpus was drawn with the same rectangles as before,
+       compared as layout lists in ``tclsh``. The placement search moved into
+       ``placement.tcl``.
+     - ``reports/draw_times.md`` (``make report-draw``); ``tests/draw.test`` (draw-chain,
+       draw-twice), which prints both times in every CI log.
+   * - 98
+     - Netlist mistakes were drawn with exit 0 and passed drc and lvs, because the schematic
+       carried them too: two devices of one name, a net named VDD that is no port on PMOS
+       sources, which left them floating, VDD as an extra port, which the LEF gave as a signal
+       output, and an lv gate on a net that only hv devices drive.
+     - high
+     - The netlist reader refuses each, naming the net or device, and refuses an lv gate on
+       VDDH.
+     - ``tests/netlist.test`` with a case for each in ``tests/cases``, and a case a step past
+       each limit.
+   * - 99
+     - Lines that exported schematics hold were refused (``.end``, ``.lib`` outside the
+       subcircuit, ad, as, pd and ps, ``$`` comments), parameters were reported as ports that
+       touch no device, and a five-pin call as an unknown device.
+     - medium
+     - Those lines are read and the diffusion parameters are not used. Parameters, ``.param``
+       and ``{expr}`` values are refused with a message that says they are not read, and a
+       device line with other than four terminals is refused with its count.
+     - ``tests/netlist.test``, among them a Magic run on an exported inverter.
+   * - 100
+     - ``make build/lef/mishift_lsup_1.lef`` said "is up to date" when only the LEF was
+       missing, and ``make lef`` then failed in cp.
+     - low
+     - The GDS and the LEF are targets of one drawing, and a missing site view redraws the tap.
+     - ``tests/make.test`` (make-lef-missing, make-site-missing).
+   * - 101
+     - Derived sizes and helpers had several homes (the supply list, the 5 nm snap, the nm
+       formatter, the diffusion half-width, via, pad and Metal2 sizes, the spacing test and
+       contact arrays), GDS layer numbers were typed in ``finish.py``, and four procedures did
+       several jobs each.
+     - low
+     - ``template::size`` holds the sizes that follow from the rules, ``layout::least`` the
+       spacing a shape asks, ``layout::contact`` a contact cut, and the supply list sits in
+       ``devices.tcl``. ``finish.py`` reads the layer numbers from the kit's layer properties.
+       ``netlist::load``, ``draw_pocket``, ``row_set`` and ``layout::build`` are split along their
+       steps.
+     - The layout comparison of finding 97; ``tests/finish.test``; every committed LEF view
+       rebuilt byte-equal in the CI run of the change.
+   * - 102
+     - The manual said that the routing cost charges blocking for each pin of a net still to
+       route, while the code computes the demand once and charges every other net's units,
+       routed or not. It called the partner charge four times more in one place and four times
+       the length in another. Draw times of 9.6 s and 6.3 s, a delay-ratio limit of 1.15 in
+       finding 41, 2.7 fF on net an in ``reports/parasitics.md`` and 10 ms transients and a
+       10 us reading of mx in ``doc/els.rst`` and finding 46 named no run that made them.
+     - medium
+     - The manual gives the cost as the code computes it and the draw times by their report.
+       Finding 41 names the ratios' source and no limit, the parasitics bench prints an's
+       wiring capacitance, and the transients and the reading of mx are named as probes whose
+       decks are not in the repository.
+     - None; text, and the report of ``make report-parasitics``.
+   * - 103
+     - The new check of a net on sources alone refuses a correct series stack whose inner node
+       is written as the source of both of its devices.
+     - low
+     - None. SPICE allows it, but the manual asks for the inner node of a stack to be the drain
+       of one of its devices, and the message names the net.
+     - ``tests/netlist.test`` (the only-sources case).
+   * - 104
+     - A placement is dropped once its routed nets and the bounds of those left reach the best
+       wiring. Where a later net would have failed and the next order of nets would have come
+       out cheaper, the cell kept is not the one that routing every placement in full would
+       keep.
+     - low
+     - None. No cell of the library or the corpus changed, and the manual names the case.
+     - The layout comparison of finding 97.
+   * - 105
+     - The bound on a placement's wiring counts one upright run for a net whose pins lie both
+       low and high in two columns, where the router lays two rows and a joint, so it is
+       about three quarters of the wiring that routing finds. For a chain of inverters every
+       placement but the best is routed through most of its nets before it is dropped, and
+       hv_chain40 takes about 35 s to draw.
+     - medium
+     - None yet. The cells of the library and the corpus draw within 10 s.
+     - ``reports/draw_times.md``; ``tests/draw.test`` (draw-chain), which prints the time.
+
