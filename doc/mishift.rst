@@ -534,10 +534,9 @@ the implants there end at the heights that the template sets. ``signoff/pending`
 
 ``make stacking-full`` runs ``tests/stacking.py``, the check that lays every ordered pair of
 cells at every site offset and either way round, fills both rows with the filler derived from
-mishift_tap_1 and runs
-the whole front-end deck. It costs the square of the library (1616 stacked pairs and 1446 s on
-2 cores for four cells, in the CI run of the commit that added mishift_isolo_1), so it stays out
-of CI. ``make stacking-compare`` runs both checks side by side with ``tests/stacking_compare.py``
+mishift_tap_1 and runs the whole front-end deck. It costs the square of the library (1616
+stacked pairs and 1446 s on 2 cores for four cells, in the CI run of commit 186697f), so it
+stays out of CI. ``make stacking-compare`` runs both checks side by side with ``tests/stacking_compare.py``
 on the library, on each corpus cell with a band and on the planted cases, and writes
 ``reports/stacking_compare.md``. A marker of either check is placed by its rule, the group whose
 band it lies near, the other cell, the mirror, where the other cell stands against the band and

@@ -93,7 +93,7 @@ reads SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has every fail
 | block/ | the block's Verilog, its OpenROAD script, its GDS writer and its figures |
 | benches/ | the shared bench library `bench.tcl` (corners, models, the ngspice runner, numbers, subcircuits, ports and the input edge), the Tcl commands of signoff's benches (vmin, delay, static, isolation, resume, soa, tap) and the sizing and report scripts |
 | reports/ | short reports of bench runs |
-| scripts/ | the stage timer and the corpus count |
+| scripts/ | the stage timer, the corpus count and the draw-time report |
 | char/ | the characteriser, and the Liberty and Verilog writers |
 | lef/, lib/, verilog/ | the committed LEF, Liberty and Verilog views, each written by its generator |
 | signoff/ | the signoff configurations of the library, the corpus and the kit cell, the locked limits and the pending list |
