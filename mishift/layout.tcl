@@ -5,6 +5,7 @@ namespace eval layout {
     variable ordered 0
     variable unframed {sites 1 ties yes}
     variable frame $unframed
+    variable drawing {shapes metal pins labels width opening}
 }
 
 foreach part {placement drawing pocket routing} {
@@ -229,12 +230,6 @@ proc layout::read_frame {path} {
 }
 
 proc layout::build {cell order {frame {}}} {
-    variable shapes
-    variable metal
-    variable pins
-    variable labels
-    variable width
-    variable opening
     variable unframed
     variable partners
     set devices [dict get $cell devices]
@@ -246,8 +241,8 @@ proc layout::build {cell order {frame {}}} {
     set devices [in_order $devices $order]
     check_devices $devices
     set partners [find_partners $devices]
-    lassign [search $cell $devices] shapes metal pins labels width opening
-    return $width
+    restore [search $cell $devices]
+    return $layout::width
 }
 
 # order file's devices first

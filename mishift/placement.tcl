@@ -393,26 +393,19 @@ proc layout::search_sizes {lv hn hp} {
         [expr {max(1, [llength $hn])}] [expr {max(1, [llength $hp])}]
 }
 
+# what a placement has drawn
 proc layout::snapshot {} {
-    variable shapes
-    variable metal
-    variable pins
-    variable labels
-    variable width
-    variable opening
-    list $shapes $metal $pins $labels $width $opening
+    variable drawing
+    lmap name $drawing {set layout::$name}
 }
 
 proc layout::restore {state} {
-    variable shapes
-    variable metal
-    variable pins
-    variable labels
-    variable width
-    variable opening
+    variable drawing
+    foreach name $drawing value $state {
+        set layout::$name $value
+    }
     variable drawn {}
     variable bins {}
-    lassign $state shapes metal pins labels width opening
 }
 
 # best placement that routes
@@ -423,7 +416,7 @@ proc layout::route_best {cell drawn errorsVar} {
     foreach entry $drawn {
         lassign $entry index state
         restore $state
-        lappend ranked [list [lindex $state 4] [wiring_bound] $index $state]
+        lappend ranked [list $layout::width [wiring_bound] $index $state]
     }
     set ranked [lsort -integer -index 0 [lsort -integer -index 1 [lsort -integer -index 2 $ranked]]]
     set best {}
