@@ -477,15 +477,8 @@ proc layout::row_set {net units reach set candidates sizes nearby jointsVar} {
         dict lappend items $found [list {} [list $low $high]]
         dict lappend row_xs $low $found
         dict lappend row_xs $high $found
-        set covered 0
-        dict for {unit list} $units {
-            if {[lindex [split $unit /] 0] != $found} {
-                continue
-            }
-            foreach pin $list {
-                incr covered [expr {max(0, min($high, [lindex $pin 2]) - max($low, [lindex $pin 1]))}]
-            }
-        }
+        set cover [column_cover $units $low $high]
+        set covered [expr {[dict exists $cover $found] ? [dict get $cover $found] : 0}]
         incr cost [expr {max(0, $high - $low - $covered) + [outside $left $right $found]}]
     }
 
@@ -566,18 +559,21 @@ proc layout::column_stripes {net items sizes nearby} {
 
 # most of a joint one column covers
 proc layout::covered {units low high} {
-    set most 0
-    set by_column {}
+    tcl::mathfunc::max 0 {*}[dict values [column_cover $units $low $high]]
+}
+
+# how much of low to high the pins of each column cover
+proc layout::column_cover {units low high} {
+    set cover {}
     dict for {unit list} $units {
         set x [lindex [split $unit /] 0]
-        set sum [expr {[dict exists $by_column $x] ? [dict get $by_column $x] : 0}]
+        set sum [expr {[dict exists $cover $x] ? [dict get $cover $x] : 0}]
         foreach pin $list {
             incr sum [expr {max(0, min($high, [lindex $pin 2]) - max($low, [lindex $pin 1]))}]
         }
-        dict set by_column $x $sum
-        set most [expr {max($most, $sum)}]
+        dict set cover $x $sum
     }
-    return $most
+    return $cover
 }
 
 # nearest free joint
