@@ -28,8 +28,9 @@ route (LEF without cuts, two-site gaps, the lone row-end tap) as they were built
 through signoff's routed check. Findings 91 to 95 come from a review of that change by one
 reviewer who had only the requirements and the plan, with the change and probes on the kit's
 deck. Findings 96 to 105 were found while the synthesiser was repaired after it was tried as a
-new user would try it: names, large netlists, netlist mistakes and exported netlists. A cover
-that names a ``signoff/pending`` row is not built yet.
+new user would try it: names, large netlists, netlist mistakes and exported netlists. Findings
+106 and 107 were found while the router was repaired for conventional shifters drawn with
+sizes at random. A cover that names a ``signoff/pending`` row is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -973,4 +974,30 @@ that names a ``signoff/pending`` row is not built yet.
      - medium
      - None yet. The cells of the library and the corpus draw within 10 s.
      - ``reports/draw_times.md``; ``tests/draw.test`` (draw-chain), which prints the time.
-
+   * - 106
+     - In a conventional shifter the drain column of one hv NMOS and the gate column of the
+       cross-coupled PMOS it drives lie 0.24 um apart on one net, and both dropped onto one
+       Metal2 row: their Via1 came 0.05 um apart against V1.b's 0.22 um, and their pads left a
+       0.03 um notch under M1.b. The spacing test held every shape it was given to the rule,
+       shapes of one net included, but each column of a set was tested only against what was
+       drawn before it, and the columns of a set, drawn together, were never tested against
+       each other. The test also let a Via1 of one net overlap part of another. Of 40
+       conventional shifters with sizes drawn at random inside the bands (a probe whose
+       netlists are not in the repository), 25 failed signoff's drc in this way; the corpus
+       cell els_holders_left did too.
+     - high
+     - The columns of a set, and the drops of a supply gate's row, are tested against each
+       other before the set is taken, so a set whose Metal1 leaves a gap under M1.b or whose
+       Via1 come closer than V1.b is refused whatever nets they carry; a Via1 touches another
+       only where the two are one. In the same probe all 40 were clean in drc and lvs at the
+       widths they had before, and no cell of the library or the rest of the corpus changed.
+     - ``tests/routing.test`` (routing-via-space, routing-via-overlap, routing-notch,
+       routing-crowded-vias, routing-crowded-notch, routing-case-vias); corpus lsup_case_a,
+       lsup_case_b, lsup_case_c and els_holders_left (drc and lvs in CI).
+   * - 107
+     - Magic's own DRC, run by every drawing with the kit's tech file, counted 6 errors in
+       each of the cells of finding 106, and the drawing printed the count and went on.
+     - medium
+     - A drawing in which Magic's DRC finds any error stops, lists them and leaves no view.
+     - ``tests/rules.test`` (rules-magic-drc, with a rule file whose M1.b is loosened to
+       0.1 um, and rules-magic-good).

@@ -18,7 +18,8 @@ which checks the cell's name, deletes the cell's old views, runs::
 
 and shows the ``mishift:`` lines of Magic's log while Magic runs: how many placements were
 drawn, how many were routed in full, the cell's width and Magic's own DRC count, and at the end
-the time the whole drawing took. Magic in batch mode exits with status 0 after a script error
+the time the whole drawing took. A drawing in which Magic's DRC, with the kit's tech file, finds
+any error stops and lists them. Magic in batch mode exits with status 0 after a script error
 when its standard input is at its end, and waits for console input when it is open.
 ``build.tcl`` therefore catches every error, prints it after ``mishift:`` and exits 1, and Magic
 gets ``/dev/null`` as standard input under a time-out of ``MAGIC_SECONDS`` (120 s unless set).
@@ -426,7 +427,10 @@ two of those rows are then tried, and sets of three when no smaller set routes. 
 to the row of the set that it reaches with the least Metal1, every row takes a Metal2 wire from
 its first to its last column, and neighbouring rows of the set are joined by Metal1 in a column
 of the net or a free track whose stripe reaches both. Stripes of one column closer than M1.b
-are drawn as one. In the pocket such a joint is found right of the guard ring, because Metal1 cannot pass the gates inside it. Joints and drops never use
+are drawn as one. The columns of a set are tested against each other as well as against what
+is drawn, since they go in together: where the Metal1 of two of them leaves a gap under M1.b, or
+their Via1 come closer than V1.b, the set is refused whatever nets they carry, and so is a
+drop of a supply gate's row. A Via1 may touch another only where the two are one. In the pocket such a joint is found right of the guard ring, because Metal1 cannot pass the gates inside it. Joints and drops never use
 the track at either side edge, where a Via1 pad's Metal2 would come within Mn.b of an abutted
 cell's. A set is taken only when its Metal2 keeps Mn.b from every other net. Its cost is:
 
@@ -570,13 +574,15 @@ with mishift_tap_1 as their tap, and prints how many passed both (``scripts/corp
        down-shifter's structure
    * - hv_inv2, hv_inv4, hv_buf3, hv_nand2, hv_nor2, hv_aoi21
      - hv logic with two, three and four fingers
+   * - lsup_case_a, lsup_case_b, lsup_case_c
+     - conventional shifters with sizes drawn at random inside the bands, in which a gate column
+       and a drain column of one net, 0.24 um apart, both drop onto one row
    * - els_holders_left
      - the enable level shifter with EN-switched holders on ``mi`` and ``mo``, with an order file
        that puts them at the left of the NMOS band
 
 ``make corpus`` prints how many netlists passed both checks, and the CI log holds that count for
-each commit. els_holders_left fails drc, because the router leaves two Via1 of one net closer
-than V1.b. A netlist that does not draw clean stays in the corpus with a row in
+each commit. A netlist that does not draw clean stays in the corpus with a row in
 ``signoff/pending``.
 
 Two larger cases stand outside the corpus: ``tests/cases/hv_chain40.spice``, a chain of 20 hv

@@ -54,7 +54,7 @@ proc build {here} {
     }
     set width [layout::build $netlist $order $frame]
 
-    # paint, and Magic's own DRC for the log
+    # paint, and Magic's own DRC
     random seed 20261219
     load $cell -force
     views::paint_all $layout::shapes
@@ -64,7 +64,7 @@ proc build {here} {
     drc catchup
     set count [drc list count total]
     if {$count} {
-        say "Magic DRC: [drc listall why]"
+        error "Magic's DRC finds $count errors in $cell: [drc listall why]"
     }
 
     views::write $cell $width $out

@@ -54,8 +54,9 @@ proc layout::pin {net x y0 y1 kind {device ""}} {
 }
 
 # first shape too close, or ""
-# Shapes of one net may touch but never leave a gap under the rule, unless
-# same is -net, where the caller fills such gaps itself.
+# Metal of one net may touch but never leave a gap under the rule, unless
+# same is -net, where the caller fills such gaps itself. Two vias touch
+# only where they are one.
 proc layout::clash {layer rect net {same ""} {among -all}} {
     variable metal
     if {$among eq "-all"} {
@@ -72,7 +73,8 @@ proc layout::clash {layer rect net {same ""} {among -all}} {
         if {$apart >= $wide} {
             continue
         }
-        if {$other_net eq $net && ($apart <= 0 || $same eq "-net")} {
+        if {$other_net eq $net && ($apart <= 0 || $same eq "-net") &&
+            ($layer ne "v1" || [lrange $other 0 3] eq $rect)} {
             continue
         }
         if {$apart < [least $layer $other]} {

@@ -521,7 +521,7 @@ proc layout::assign {units reach set} {
 proc layout::column_stripes {net items sizes nearby} {
     lassign [spacing m1] space
     set pad_end [dict get $sizes pad_end]
-    set rects {}
+    set columns {}
     dict for {x list} $items {
         set spans {}
         foreach item $list {
@@ -551,10 +551,40 @@ proc layout::column_stripes {net items sizes nearby} {
             if {$column eq ""} {
                 return -
             }
-            lappend rects {*}$column
+            lappend columns [list $x $column]
         }
     }
-    return $rects
+    if {[crowded $net $columns]} {
+        return -
+    }
+    return [concat {*}[lmap column $columns {lindex $column 1}]]
+}
+
+# whether columns of one route come too close
+# Each column is tested against what is drawn, and the columns of a route
+# are drawn together, so they are tested against each other here.
+proc layout::crowded {net columns} {
+    set reach [expr {2 * ([template::size pad_half] + max([lindex [spacing m1] 1], [lindex [spacing v1] 1]))}]
+    set count [llength $columns]
+    for {set i 0} {$i < $count} {incr i} {
+        lassign [lindex $columns $i] x rects
+        for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
+            lassign [lindex $columns $j] other_x other_rects
+            if {abs($x - $other_x) >= $reach} {
+                continue
+            }
+            foreach rect $rects {
+                lassign $rect layer box
+                set among [lmap other $other_rects {
+                    expr {[lindex $other 0] eq $layer ? [concat [lindex $other 1] [list $net]] : [continue]}
+                }]
+                if {[clash $layer $box $net "" $among] ne ""} {
+                    return 1
+                }
+            }
+        }
+    }
+    return 0
 }
 
 # most of a joint one column covers
@@ -773,20 +803,23 @@ proc layout::route_net {net {list ""} {rows ""}} {
             continue
         }
         set cost 0
-        set rects [list [list m2 $rect]]
+        set drops {}
         dict for {x list} $columns {
             set column [column_rects $net $x $list [list $y] $sizes]
             if {$column eq ""} {
-                set rects {}
+                set drops {}
                 break
             }
-            lappend rects {*}$column
+            lappend drops [list $x $column]
             foreach pin $list {
                 incr cost [expr {max(0, $y - [lindex $pin 2], [lindex $pin 1] - $y)}]
             }
         }
-        if {[llength $rects] && ($best eq "" || $cost < [lindex $best 0])} {
-            set best [list $cost $rects]
+        if {![llength $drops] || [crowded $net $drops]} {
+            continue
+        }
+        if {$best eq "" || $cost < [lindex $best 0]} {
+            set best [list $cost [concat [list [list m2 $rect]] {*}[lmap drop $drops {lindex $drop 1}]]]
         }
     }
     if {$best eq ""} {

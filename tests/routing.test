@@ -98,6 +98,95 @@ test routing-fills {a pad under M1.b from its own net's shape is filled, not ref
         [layout::fills [list 1050 250 1260 800] x [dict get $layout::metal m1]]
 } -result [list [list [list 400 200 610 [expr {200 + [rule M1_b] - 5}]]] {} {} -]
 
+# a via whose left edge is at x0
+proc via_at {x0 {y0 0}} {
+    list $x0 $y0 [expr {$x0 + [rule V1_a]}] [expr {$y0 + [rule V1_a]}]
+}
+
+test routing-via-space {a via a step inside V1.b of another is refused, at V1.b and a step past accepted, whatever the nets} -body {
+    layout::reset
+    layout::add v1 {*}[via_at 0] x
+    set edge [rule V1_a]
+    set result {}
+    foreach net {x y} {
+        foreach gap [list [expr {[rule V1_b] - 5}] [rule V1_b] [expr {[rule V1_b] + 5}]] {
+            lappend result [expr {[layout::clash v1 [via_at [expr {$edge + $gap}]] $net] ne ""}]
+        }
+    }
+    set result
+} -result {1 0 0 1 0 0}
+
+test routing-via-overlap {a via of one net over part of another is refused, the same via is not} -body {
+    layout::reset
+    layout::add v1 {*}[via_at 0] x
+    list [expr {[layout::clash v1 [via_at 50] x] ne ""}] [expr {[layout::clash v1 [via_at 0] x] ne ""}]
+} -result {1 0}
+
+# a U of one net: two stripes on a bar, gap apart
+test routing-notch {a Metal1 notch a step inside M1.b is refused, at M1.b and a step past accepted} -body {
+    set result {}
+    foreach gap [list [expr {[rule M1_b] - 5}] [rule M1_b] [expr {[rule M1_b] + 5}]] {
+        layout::reset
+        layout::add m1 0 0 [expr {320 + $gap}] 200 x
+        layout::add m1 0 0 160 2000 x
+        lappend result [expr {[layout::clash m1 [list [expr {160 + $gap}] 0 [expr {320 + $gap}] 2000] x] ne ""}]
+    }
+    set result
+} -result {1 0 0}
+
+# two columns of one net, each a stripe, a pad and a via on one row
+proc column_at {x} {
+    set half [template::size metal_half]
+    set pad_half [template::size pad_half]
+    set pad_end [template::size pad_end]
+    set via_half [template::size via_half]
+    list $x [list [list m1 [list [expr {$x - $half}] 0 [expr {$x + $half}] 2000]] \
+        [list m1 [list [expr {$x - $pad_half}] [expr {1000 - $pad_end}] [expr {$x + $pad_half}] [expr {1000 + $pad_end}]]] \
+        [list v1 [list [expr {$x - $via_half}] [expr {1000 - $via_half}] [expr {$x + $via_half}] [expr {1000 + $via_half}]]]]
+}
+
+test routing-crowded-vias {columns of one route whose vias come a step inside V1.b are refused, in either order} -body {
+    layout::reset
+    set result {}
+    foreach gap [list [expr {[rule V1_b] - 5}] [rule V1_b]] {
+        set one [column_at 1000]
+        set two [column_at [expr {1000 + [rule V1_a] + $gap}]]
+        lappend result [layout::crowded x [list $one $two]] [layout::crowded x [list $two $one]]
+    }
+    set result
+} -result {1 1 0 0}
+
+test routing-crowded-notch {columns of one route whose stripes leave a gap a step inside M1.b are refused} -body {
+    layout::reset
+    set half [template::size metal_half]
+    set result {}
+    foreach gap [list [expr {[rule M1_b] - 5}] [rule M1_b]] {
+        set x [expr {1000 + 2 * $half + $gap}]
+        set one [list 1000 [list [list m1 [list [expr {1000 - $half}] 0 [expr {1000 + $half}] 2000]]]]
+        set two [list $x [list [list m1 [list [expr {$x - $half}] 500 [expr {$x + $half}] 3000]]]]
+        lappend result [layout::crowded x [list $one $two]] [layout::crowded x [list $two $one]]
+    }
+    set result
+} -result {1 1 0 0}
+
+# a via drawn twice in one place is one via
+test routing-case-vias {a conventional shifter whose two drops of one net once left Via1 under V1.b has none} -body {
+    built lsup_case_a
+    set vias [dict get $layout::metal v1]
+    set close {}
+    for {set i 0} {$i < [llength $vias]} {incr i} {
+        for {set j [expr {$i + 1}]} {$j < [llength $vias]} {incr j} {
+            lassign [lindex $vias $i] ax0 ay0 ax1 ay1
+            lassign [lindex $vias $j] x0 y0 x1 y1
+            if {[lrange [lindex $vias $i] 0 3] ne [list $x0 $y0 $x1 $y1] &&
+                max($x0 - $ax1, $ax0 - $x1, $y0 - $ay1, $ay0 - $y1) < [rule V1_b]} {
+                lappend close [list [lindex $vias $i] [lindex $vias $j]]
+            }
+        }
+    }
+    set close
+} -result {}
+
 test routing-units {pins of one column split where more than a row pitch lies between them} -body {
     set pitch [template::get pin_pitch]
     set low {1000 500 900 gate G1}

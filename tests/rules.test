@@ -44,6 +44,30 @@ test rules-magic-missing-key {Magic exits non-zero on a missing rule and leaves 
     list $code [regexp {mishift: rules: no rule named NW_b1} $output] [views_left $out case_inverter]
 } -result {1 1 {}}
 
+# a copy of the kit's rule file with one rule set to a value in um
+proc with_rule {name value} {
+    global kit_rules
+    set handle [open $kit_rules r]
+    set text [read $handle]
+    close $handle
+    set text [regsub "\"$name\":\\s*\[0-9.\]+" $text "\"$name\": $value"]
+    set path [file join [tcltest::temporaryDirectory] with-$name.json]
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+    return $path
+}
+
+# Magic checks with the kit's own tech file, whatever rule file mishift read
+test rules-magic-drc {a drawing in which Magic's DRC finds errors stops and leaves no view} -body {
+    rules::load [with_rule M1_b 0.1]
+    set loosened [rule M1_b]
+    lassign [synthesise lsup_case_a [list MISHIFT_RULES [with_rule M1_b 0.1] \
+        MISHIFT_NETLIST [file join $cases corpus lsup_case_a.spice]]] code output out
+    list $loosened $code [regexp {mishift: Magic's DRC finds [1-9][0-9]* errors in lsup_case_a: .*M1\.b} $output] \
+        [views_left $out lsup_case_a]
+} -result {100 1 1 {}}
+
 test rules-magic-good {with the kit's rules the same cell is drawn} -body {
     lassign [synthesise case_inverter [list MISHIFT_NETLIST [file join $cases inverter.spice]]] code output out
     list $code [views_left $out case_inverter]
