@@ -357,23 +357,26 @@ proc layout::route_rows {net list} {
         set index 0
         foreach size $group {
             foreach set [row_sets $usable $size] {
-                set bound [set_bound $net $units $reach $set $sizes parts]
-                if {$bound ne ""} {
-                    lappend bounded [list $bound $index $set]
+                set assigned [assign $units $reach $set]
+                if {$assigned ne ""} {
+                    set bound [set_bound $net $units $assigned $set $sizes parts]
+                    if {$bound ne ""} {
+                        lappend bounded [list $bound $index $set $assigned]
+                    }
                 }
                 incr index
             }
         }
         set best_index ""
         foreach entry [lsort -integer -index 0 [lsort -integer -index 1 $bounded]] {
-            lassign $entry bound index set
+            lassign $entry bound index set assigned
             if {$best ne "" && ($bound > [lindex $best 0] || ($bound == [lindex $best 0] && $index > $best_index))} {
                 break
             }
             if {[incr drawn_sets] > $row_sets_per_net} {
                 return 0
             }
-            set option [row_set $net $units $reach $set [concat $xs $tracks] $sizes $nearby joints]
+            set option [row_set $net $units $assigned $set [concat $xs $tracks] $sizes $nearby joints]
             if {$option eq ""} {
                 continue
             }
@@ -394,13 +397,9 @@ proc layout::route_rows {net list} {
     return 1
 }
 
-# least cost of a row set
-proc layout::set_bound {net units reach set sizes partsVar} {
+# least cost of a row set, or "" where a row takes no unit
+proc layout::set_bound {net units assigned set sizes partsVar} {
     upvar 1 $partsVar parts
-    set assigned [assign $units $reach $set]
-    if {$assigned eq ""} {
-        return ""
-    }
     lassign $assigned on bound
     set spans {}
     dict for {unit y} $on {
@@ -445,20 +444,12 @@ proc layout::row_sets {rows size} {
 }
 
 # one row set drawn
-proc layout::row_set {net units reach set candidates sizes nearby jointsVar} {
+proc layout::row_set {net units assigned set candidates sizes nearby jointsVar} {
     upvar 1 $jointsVar joints
-    set assigned [assign $units $reach $set]
-    if {$assigned eq ""} {
-        return ""
-    }
     lassign $assigned on cost
     set row_xs {}
     foreach y $set {
-        set xs [lmap {unit y_on} $on {expr {$y_on == $y ? [lindex [split $unit /] 0] : [continue]}}]
-        if {![llength $xs]} {
-            return ""
-        }
-        dict set row_xs $y $xs
+        dict set row_xs $y [lmap {unit y_on} $on {expr {$y_on == $y ? [lindex [split $unit /] 0] : [continue]}}]
     }
 
     # joints between neighbouring rows
