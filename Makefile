@@ -96,7 +96,7 @@ STAGE := scripts/stage
 # budgets in seconds on 2 cores
 test:
 	@$(STAGE) build 60 $(MAKE) --no-print-directory all
-	@$(STAGE) characterisation 900 $(MAKE) --no-print-directory char
+	@$(STAGE) characterisation 600 $(MAKE) --no-print-directory char
 	@$(STAGE) unit-tests 120 tclsh tests/all.tcl
 	@$(STAGE) stacking 120 $(MAKE) --no-print-directory stacking
 	@$(STAGE) corpus 120 $(MAKE) --no-print-directory corpus

@@ -14,8 +14,8 @@ module mishift_els_1 (
     assign Y = A & ~EN;
 
     specify
-        (A => Y) = (0.733511, 1.09625);
-        (EN => Y) = (0.830875, 0.119137);
+        (A => Y) = (0.68095, 1.02686);
+        (EN => Y) = (0.153272, 0.140791);
     endspecify
 endmodule
 `endcelldefine
