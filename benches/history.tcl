@@ -1,35 +1,29 @@
-# histories into the states of a cell with A and EN, one transient for all,
-# and the settled current of each, read a decade of time apart
-
 source [file join [file dirname [file normalize [info script]]] bench.tcl]
 source [file join [file dirname [file normalize [info script]]] worst.tcl]
 
 namespace eval history {
-    # supplies come up and go down in 10 ns
+    # supply ramp
     variable supply_ramp_ns 10
 
-    # reads from 1 us after the last event, one a decade; the current is
-    # settled when the last decade moved it by 1% or less. At -40 C the
-    # leakage of the off state is some 40 fA and still moved 3.9% from
-    # 100 ms to 1 s, so the reads go on to 100 s.
+    # At -40 C the off-state leakage of some 40 fA still moved 3.9% from
+    # 100 ms to 1 s, so the reads, one a decade, go on to 100 s.
     variable decades 8
     variable first_read 1e-6
     variable settle_share 0.01
 
-    # ngspice solves every current to within abstol, so a change no larger
-    # is not resolved and counts as settled; at -40 C the off state carries
-    # 25 to 45 fA and moves by about 1 fA a decade for 100 s
+    # A change within abstol is not resolved by ngspice and counts as
+    # settled. At -40 C the off state carries 25 to 45 fA and moves by
+    # about 1 fA a decade for 100 s.
     variable abstol 1e-15
 
-    # the window of the peak current after an event, and the longest step
-    # in it
+    # peak window and step
     variable peak_window {1e-6 1.0}
     variable peak_step 1e-3
 
     variable load 7.5f
 }
 
-# level after every toggle, and the time in ns when the last one ends
+# final level and end in ns
 proc history::final {signal ramp} {
     lassign $signal level times
     set end 0
@@ -40,8 +34,8 @@ proc history::final {signal ramp} {
     return [list $level $end]
 }
 
-# one history: name, the state it ends in, and each of vddh, vddl, a and en as
-# {start-level toggle-times}; a follows VDDL and en follows VDDH
+# one history from four signals
+# Each signal is {start toggles}. A follows VDDL and EN follows VDDH.
 proc history::make {name vddh vddl a en} {
     variable supply_ramp_ns
     set end 0
@@ -64,9 +58,7 @@ proc history::name_of {state} {
     return [expr {$vddl ? "a${a}_en$en" : "vddl_off_en$en"}]
 }
 
-# the histories of the plan into a state with VDDL up: power-up in both
-# orders, each sequence of A and EN edges into it, and with EN high, VDDL
-# switched off from either state of A and back on
+# histories into a VDDL-up state
 proc history::into {a en} {
     set na [expr {1 - $a}]
     set ne [expr {1 - $en}]
@@ -88,8 +80,7 @@ proc history::into {a en} {
     return $list
 }
 
-# the histories into VDDL off with EN high: VDDL switched off from either
-# state of A with EN high, VDDH alone, and EN raised after VDDL went off
+# histories into VDDL off, EN high
 proc history::into_off {} {
     set up {0 {10}}
     return [list \
@@ -100,7 +91,7 @@ proc history::into_off {} {
         [make en_after_off_a1 $up {0 {100 200}} {1 {}} {0 {300}}]]
 }
 
-# the names each state must be reached by
+# histories each state needs
 proc history::required {state} {
     lassign $state a en vddl
     if {!$vddl} {
@@ -113,8 +104,7 @@ proc history::required {state} {
     return $names
 }
 
-# every history ends in the state it claims, and every state is reached by
-# each history that it requires
+# states against their histories
 proc history::verify {histories states} {
     set found {}
     foreach history $histories {
@@ -135,7 +125,7 @@ proc history::verify {histories states} {
     }
 }
 
-# read times in s after a history's end
+# read times in s
 proc history::reads {end_ns} {
     variable decades
     variable first_read
@@ -146,7 +136,7 @@ proc history::reads {end_ns} {
     return $times
 }
 
-# the sources, the cell and its load of one history, numbered INDEX
+# sources, cell and load
 proc history::instance {index history cell ports} {
     variable supply_ramp_ns
     variable load
@@ -163,8 +153,7 @@ proc history::instance {index history cell ports} {
     return $lines
 }
 
-# the transient of every history, each on its own cell and supplies, with
-# the currents at each read, the end voltage of every inner net and Y
+# transient of every history
 proc history::deck {title header netlist cell found histories} {
     set ports [dict get $found ports]
     set lines [list $title ".include \"$header\"" ".include \"$netlist\""]
@@ -197,17 +186,35 @@ proc history::deck {title header netlist cell found histories} {
             incr net
         }
     }
-    # the step may grow to a thousandth of the run once every edge has
-    # passed; a bound of one step (the ngspice default) would take 1e10
-    # steps to reach 1 s, and a hundredth stopped ngspice at the first edges
+    # The step may grow to a thousandth of the run once every edge has
+    # passed. The ngspice default bound would take 1e10 steps to reach 1 s,
+    # and a hundredth stopped ngspice at the first edges.
     set control [list ".options method=gear reltol=1e-4 abstol=$history::abstol" ".control" "set num_threads=1" \
         "tran 1n [format %.10g [expr {$stop + 1e-6}]] 0 [format %.6g [expr {double($stop) / 1000}]]"]
     return [join [concat $lines $control $measures [list echo] $echoes [list ".endc" ".end"]] \n]\n
 }
 
-# the deck with the largest VDDH current of each named history, over the
-# peak window after its last event
+# peak window in s
+proc history::window {history} {
+    variable peak_window
+    set end [expr {[dict get $history end] * 1e-9}]
+    lassign $peak_window from to
+    return [list [format %.15g [expr {$end + $from}]] [format %.15g [expr {$end + $to}]]]
+}
+
+# control lines before .endc
+proc history::measure {deck lines} {
+    set at [string first "\n.endc" $deck]
+    if {$at < 0} {
+        error "history: the deck has no control section"
+    }
+    return "[string range $deck 0 $at][join $lines \n][string range $deck $at end]"
+}
+
+# peak VDDH current measures
 proc history::peaks {deck histories names} {
+    variable peak_window
+    variable peak_step
     set measures {}
     set index 0
     foreach history $histories {
@@ -215,29 +222,23 @@ proc history::peaks {deck histories names} {
         if {[dict get $history name] ni $names} {
             continue
         }
-        set end [expr {[dict get $history end] * 1e-9}]
-        lassign $history::peak_window from to
-        lappend measures "meas tran peak$index max high$index from=[format %.10g [expr {$end + $from}]] to=[format %.10g [expr {$end + $to}]]" \
-            "echo \"peak_$index = \$&peak$index\""
+        lassign [window $history] from to
+        lappend measures "meas tran peak$index max high$index from=$from to=$to" "echo \"peak_$index = \$&peak$index\""
     }
-    set at [string first "\n.endc" $deck]
-    if {$at < 0} {
-        error "history: the deck has no control section"
-    }
-    set deck "[string range $deck 0 $at][join $measures \n][string range $deck $at end]"
+    set deck [measure $deck $measures]
 
-    # steps of up to a thousandth of the run let a peak overshoot: at tt
-    # the gap histories gave 26.7 uA against 12.8 uA with steps of 1 ms,
-    # so a source of its own puts a breakpoint every millisecond into the
-    # peak window
+    # Steps of up to a thousandth of the run let a peak overshoot: at tt
+    # the gap histories gave 26.7 uA against 12.8 uA with steps of 1 ms.
+    # A source of its own puts a breakpoint every peak step into the window.
     set last 0
     foreach history $histories {
         set last [expr {max($last, [dict get $history end] * 1e-9)}]
     }
     set points {}
     set level 0
-    for {set time 0.0} {$time <= $last + [lindex $history::peak_window 1] + $history::peak_step} {set time [expr {$time + $history::peak_step}]} {
-        lappend points [format %.6g $time] $level
+    set count [expr {int(ceil(($last + [lindex $peak_window 1]) / $peak_step)) + 1}]
+    for {set step 0} {$step <= $count} {incr step} {
+        lappend points [format %.10g [expr {$step * $peak_step}]] $level
         set level [expr {1 - $level}]
     }
     set at [string first "\n.options" $deck]
@@ -247,9 +248,7 @@ proc history::peaks {deck histories names} {
     return "[string range $deck 0 $at]VBREAK break 0 pwl([join $points { }])\nRBREAK break 0 1k[string range $deck $at end]"
 }
 
-# the last read of a list, settled when the last decade moved it by no more
-# than the settle share of the smaller of its two reads, or by no more than
-# abstol; returns {value settled change}
+# last read, settled and change
 proc history::settle {values} {
     variable settle_share
     variable abstol
@@ -273,8 +272,7 @@ proc history::settle {values} {
     return [list $last $settled $change]
 }
 
-# per history: the settled total and VDDH currents, Y and the end voltages
-# of the inner nets; an unsettled current is an error
+# settled results per history
 proc history::results {text histories found} {
     variable decades
     set figures [bench::figures $text]
@@ -307,7 +305,7 @@ proc history::results {text histories found} {
     return $results
 }
 
-# the largest value of KEY among results into STATE: {value history}
+# worst result into a state
 proc history::worst {results state key} {
     set values {}
     set names {}

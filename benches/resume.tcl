@@ -1,6 +1,3 @@
-# mishift_els_1 leaves its EN-high state for the state of A: A changed while
-# EN was high, and VDDL back on before or after EN falls, for signoff's
-# resume bench; also the VDDH current while EN is low with VDDL off
 # usage: tclsh benches/resume.tcl, with the SIGNOFF_ variables of a command bench
 
 source [file join [file dirname [file normalize [info script]]] history.tcl]
@@ -9,11 +6,15 @@ source [file join [file dirname [file normalize [info script]]] works.tcl]
 namespace eval resume {
     variable cell mishift_els_1
 
-    # nets are read this long after the last event
+    # end read delay
     variable wait 30e-9
+
+    # gap settling and swing
+    variable settle_at 1e-3
+    variable flip_share 0.1
 }
 
-# each history with the level Y must end at
+# histories and Y's end level
 proc resume::histories {} {
     set up {0 {10}}
     set late {0 {100}}
@@ -59,15 +60,14 @@ proc resume::deck {header netlist found list} {
             incr net
         }
     }
-    # every edge is a breakpoint of its source, so a 1 ns bound on the step
-    # only keeps the quiet stretches short; 50 ps took eight times as long
+    # Every edge is a breakpoint of its source, so the 1 ns bound only keeps
+    # the quiet stretches short. A bound of 50 ps took eight times as long.
     set control [list ".options method=gear reltol=1e-4 abstol=1e-15" ".control" "set num_threads=1" \
         "tran 100p [format %.10g [expr {$stop + 1e-9}]] 0 1n"]
     return [join [concat $lines $control $measures {".endc" ".end"}] \n]\n
 }
 
-# the reasons each history ends wrong: Y off its level by more than 10% of
-# VDDH, or a gate net off every rail
+# reasons a history ends wrong
 proc resume::judge {text list found vdd vddl} {
     set figures [bench::figures $text]
     set gates [bench::gates $found]
@@ -94,28 +94,131 @@ proc resume::judge {text list found vdd vddl} {
     return $verdicts
 }
 
-# EN low while VDDL stays off, EN falling after VDDL or VDDL falling with EN
-# low, from either state of A: nothing holds the mirror then, so the largest
-# VDDH current over the next second is printed
-proc resume::gap {folder header netlist found} {
-    variable cell
+# gap histories
+# A follows VDDL, so both VDDH-rising histories drive A at 0 V. Both are
+# kept so that the list does not rest on that.
+proc resume::gap_histories {} {
     set up {0 {10}}
-    set histories [list \
+    set list [list \
         [history::make en_falls_off_a0 $up {0 {100 200}} {0 {}} {1 {300}}] \
         [history::make en_falls_off_a1 $up {0 {100 200}} {1 {}} {1 {300}}] \
         [history::make off_en_low_a0 $up {0 {100 300}} {0 {}} {0 {}}] \
-        [history::make off_en_low_a1 $up {0 {100 300}} {1 {}} {0 {}}]]
+        [history::make off_en_low_a1 $up {0 {100 300}} {1 {}} {0 {}}] \
+        [history::make vddh_rises_off_a0 $up {0 {}} {0 {}} {0 {}}] \
+        [history::make vddh_rises_off_a1 $up {0 {}} {1 {}} {0 {}}]]
+    foreach history $list {
+        lassign [dict get $history state] a en vddl
+        if {$en || $vddl} {
+            error "resume: [dict get $history name] does not end with EN low and VDDL off"
+        }
+    }
+    return $list
+}
+
+# gap measures of Y and gates
+# Y's level is read where the peak window opens.
+proc resume::swings {deck histories found} {
+    variable settle_at
+    set gates [bench::gates $found]
+    set lines {}
+    set index 0
+    foreach history $histories {
+        incr index
+        set end [expr {[dict get $history end] * 1e-9}]
+        lassign [history::window $history] from to
+        set settle [format %.15g [expr {$end + $settle_at}]]
+        lappend lines "meas tran ylevel$index find v(y$index) at=$from" \
+            "meas tran ymax$index max v(y$index) from=$from to=$to" \
+            "meas tran ymin$index min v(y$index) from=$from to=$to" \
+            "meas tran ysettle$index find v(y$index) at=$settle"
+        foreach name {level max min settle} {
+            lappend lines "echo \"y_${name}_$index = \$&y$name$index\""
+        }
+        set net 0
+        foreach gate $gates {
+            lappend lines "meas tran gsettle${index}_$net find v(x$index.$gate) at=$settle" \
+                "echo \"gate_settle_${index}_$gate = \$&gsettle${index}_$net\""
+            incr net
+        }
+    }
+    return [history::measure $deck $lines]
+}
+
+# reasons each gap history flips
+proc resume::flips {figures histories found vdd} {
+    variable flip_share
+    variable settle_at
+    if {$vdd <= 0} {
+        error "resume: VDDH is $vdd V"
+    }
+    # VDDL is off at the end of every gap history, so its rail is VSS
+    set allowance [expr {$flip_share * $vdd}]
+    set rails [list 0 $allowance $vdd $allowance]
+    set gates [bench::gates $found]
+    set verdicts {}
+    set index 0
+    foreach history $histories {
+        incr index
+        set level [bench::figure $figures y_level_$index]
+        set high [bench::figure $figures y_max_$index]
+        set low [bench::figure $figures y_min_$index]
+        if {$high < $low} {
+            error "resume: Y of [dict get $history name] peaks at $high V below its least $low V"
+        }
+        set reasons {}
+        if {$high - $level > $allowance} {
+            lappend reasons "Y rises from [format %.4g $level] V to [format %.4g $high] V"
+        }
+        if {$level - $low > $allowance} {
+            lappend reasons "Y falls from [format %.4g $level] V to [format %.4g $low] V"
+        }
+        set nets [list Y [bench::figure $figures y_settle_$index]]
+        foreach gate $gates {
+            lappend nets $gate [bench::figure $figures gate_settle_${index}_$gate]
+        }
+        foreach {net volts} $nets {
+            if {![works::near_rail $volts $rails]} {
+                lappend reasons "$net rests at [format %.4g $volts] V [format %g [expr {$settle_at * 1e3}]] ms after the last event"
+            }
+        }
+        lappend verdicts [dict get $history name] $reasons
+    }
+    return $verdicts
+}
+
+# gap peaks and flips
+proc resume::gap_run {folder header netlist found vdd} {
+    variable cell
+    set histories [gap_histories]
     set names [lmap history $histories {dict get $history name}]
     set deck [history::deck "$cell with EN low and VDDL off" $header $netlist $cell $found $histories]
-    set figures [bench::figures [bench::simulate [file join $folder gap.sp] [history::peaks $deck $histories $names]]]
-    set peaks {}
+    set deck [swings [history::peaks $deck $histories $names] $histories $found]
+    set figures [bench::figures [bench::simulate [file join $folder gap.sp] $deck]]
+    set verdicts [flips $figures $histories $found $vdd]
+    set results {}
     set index 0
     foreach name $names {
         incr index
-        dict set peaks $name [bench::figure $figures peak_$index]
+        dict set results $name [dict create peak [bench::figure $figures peak_$index] reasons [dict get $verdicts $name]]
     }
-    lassign [worst::pick $peaks $names] largest which
-    return [list "worst of els_iddh_gap_na is $which" "els_iddh_gap_na = [format %.6g [expr {$largest * 1e9}]]"]
+    return $results
+}
+
+# gap figure lines
+proc resume::gap_lines {results} {
+    set peaks [dict map {name result} $results {dict get $result peak}]
+    lassign [worst::pick $peaks [dict keys $results]] largest which
+    set lines [list "worst of els_iddh_gap_na is $which" "els_iddh_gap_na = [format %.6g [expr {$largest * 1e9}]]"]
+    set flipped 0
+    dict for {name result} $results {
+        set reasons [dict get $result reasons]
+        if {[llength $reasons]} {
+            incr flipped
+            lappend lines "$name flips: [join $reasons {; }]"
+        }
+    }
+    lappend lines "els_gap_flips = $flipped"
+    return $lines
 }
 
 proc resume::main {} {
@@ -134,7 +237,7 @@ proc resume::main {} {
         }
     }
     puts "els_wrong_ends = $wrong"
-    foreach line [gap $folder $header $netlist $found] {
+    foreach line [gap_lines [gap_run $folder $header $netlist $found $vdd]] {
         puts $line
     }
 }

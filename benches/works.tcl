@@ -1,4 +1,3 @@
-# judges one run of a shifter bench from the figures it printed
 # usage: tclsh benches/works.tcl NGSPICE_LOG
 
 source [file join [file dirname [file normalize [info script]]] bench.tcl]
@@ -10,7 +9,7 @@ namespace eval works {
     variable current_limit 100e-9
 }
 
-# a dict of works (0 or 1), the worst VDDH current and the reasons it fails
+# verdict of one run
 proc works::judge {figures} {
     variable needed
     variable high_share
@@ -45,10 +44,9 @@ proc works::judge {figures} {
     return [dict create works [expr {[llength $reasons] == 0}] ivddh_worst $worst reasons $reasons]
 }
 
-# gate nets that rest more than 10% away from every rail
-# nodes is a dict of net to {rise VOLTS fall VOLTS}, read 20 ns after each
-# edge. VSS and VDDL allow 10% of VDDL and VDDH allows 10% of VDDH, so an
-# hv net halfway up passes at no supply.
+# gate nets off every rail
+# VSS and VDDL allow 10% of VDDL and VDDH allows 10% of VDDH, so an hv net
+# halfway up passes at no supply.
 proc works::unsettled {nodes vddh vddl} {
     variable low_share
     if {$vddl <= 0 || $vddh <= $vddl} {
@@ -59,13 +57,7 @@ proc works::unsettled {nodes vddh vddl} {
     dict for {net edges} $nodes {
         foreach edge {rise fall} {
             set volts [dict get $edges $edge]
-            set settled 0
-            foreach {rail allowance} $rails {
-                if {abs($volts - $rail) <= $allowance} {
-                    set settled 1
-                }
-            }
-            if {!$settled} {
+            if {![near_rail $volts $rails]} {
                 lappend reasons "$net rests at [format %.4g $volts] V after the $edge of A"
             }
         }
@@ -73,8 +65,17 @@ proc works::unsettled {nodes vddh vddl} {
     return $reasons
 }
 
-# the lines that a run prints: its figures, the worst VDDH current, each
-# reason it fails and the verdict
+# voltage near a rail
+proc works::near_rail {volts rails} {
+    foreach {rail allowance} $rails {
+        if {abs($volts - $rail) <= $allowance} {
+            return 1
+        }
+    }
+    return 0
+}
+
+# printed lines of a run
 proc works::lines {figures} {
     variable needed
     set verdict [judge $figures]

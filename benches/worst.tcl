@@ -1,17 +1,16 @@
-# worst of a set of figures, and the figure lines a bench prints from it
-
 source [file join [file dirname [file normalize [info script]]] bench.tcl]
 
 namespace eval worst {
-    # bench, figure printed, scale to its unit, figures of the run it takes
+    # bench, figure, scale, sources
     variable figures {
         delay els_tpd_50f_ns 1e9 {tpd_rise tpd_fall}
+        delay els_en_tpd_50f_ns 1e9 {en_tpd_rise en_tpd_fall}
     }
 }
 
-# largest of the named figures and the name that gave it
-# A missing or negative figure is an error: ngspice leaves a delay or a
-# current negative only when its measure went wrong.
+# largest named figure
+# ngspice leaves a delay or a current negative only when its measure went
+# wrong, so a negative figure is an error.
 proc worst::pick {values names} {
     set largest ""
     set which ""
@@ -34,7 +33,7 @@ proc worst::pick {values names} {
     return [list $largest $which]
 }
 
-# the lines that a bench prints for its worst figures
+# worst figure lines
 proc worst::report {bench text} {
     variable figures
     set values [bench::figures $text]

@@ -169,8 +169,20 @@ test worst-negative {a negative current is an error} -body {
 } -returnCodes error -result {worst: figure idd_a1_en0 is negative: -1e-12}
 
 test worst-report {the delay bench prints its worst delay in ns} -body {
-    worst::report delay "tpd_rise = 6.6E-10\ntpd_fall = 1.0578E-09\n"
+    lrange [worst::report delay "tpd_rise = 6.6E-10\ntpd_fall = 1.0578E-09\nen_tpd_rise = 1e-9\nen_tpd_fall = 1e-9\n"] 0 1
 } -result {{worst of els_tpd_50f_ns is tpd_fall} {els_tpd_50f_ns = 1.0578}}
+
+test worst-report-en-rise {the worst EN delay is Y rising after EN falls when that edge is the slower} -body {
+    lrange [worst::report delay "tpd_rise = 6.6E-10\ntpd_fall = 1.0578E-09\nen_tpd_rise = 1.0208E-09\nen_tpd_fall = 2.5966E-10\n"] 2 3
+} -result {{worst of els_en_tpd_50f_ns is en_tpd_rise} {els_en_tpd_50f_ns = 1.0208}}
+
+test worst-report-en-fall {the worst EN delay is Y falling after EN rises when that edge is the slower} -body {
+    lrange [worst::report delay "tpd_rise = 6.6E-10\ntpd_fall = 1.0578E-09\nen_tpd_rise = 2.5966E-10\nen_tpd_fall = 1.0208E-09\n"] 2 3
+} -result {{worst of els_en_tpd_50f_ns is en_tpd_fall} {els_en_tpd_50f_ns = 1.0208}}
+
+test worst-report-en-missing {a delay log without an EN edge is an error} -body {
+    worst::report delay "tpd_rise = 6.6E-10\ntpd_fall = 1.0578E-09\nen_tpd_rise = 2.5966E-10\n"
+} -returnCodes error -result {worst: figure en_tpd_fall is missing}
 
 test worst-report-garbled {a garbled delay is an error} -body {
     worst::report delay "tpd_rise = 6.6E-10\ntpd_fall = 1.0578E-0x9\n"
@@ -280,6 +292,31 @@ test delay-deck {the delay bench drives A with the 0.2 ns transition, holds EN l
         [regexp -line {^VE en 0 0$} $deck] [regexp -line {^CL y 0 50f$} $deck]
 } -result {1 1 1 1}
 
+test delay-en-deck {EN toggles from high with the 0.2 ns transition on VDDH while A stays at VDDL, and both edges are timed at half VDDH} -body {
+    set deck [delay::en_deck header.spice cells.spice {A EN Y VDDH VDDL VSS} 3.3 1.2]
+    list [regexp -line {^VPE pe 0 (.*)$} $deck -> source] [string equal $source [bench::pattern 1 {1 11}]] \
+        [regexp -line {^BE en 0 v=v\(pe\)\*v\(vddh\)$} $deck] [regexp -line {^VA a 0 1.2$} $deck] [regexp -line {^CL y 0 50f$} $deck] \
+        [regexp -line {^meas tran en_tpd_rise trig v\(en\) val=\$&half fall=1 targ v\(y\) val=\$&half rise=1$} $deck] \
+        [regexp -line {^meas tran en_tpd_fall trig v\(en\) val=\$&half rise=1 targ v\(y\) val=\$&half fall=1$} $deck] \
+        [regexp -line {^let half = v\(vddh\)\[0\]/2$} $deck]
+} -result {1 1 1 1 1 1 1 1}
+
+test delay-edges {each edge is printed in ns} -body {
+    delay::edges "tpd_rise = 6.6E-10\ntpd_fall = 1.0578E-09\nen_tpd_rise = 1.0208E-09\nen_tpd_fall = 2.5966E-10\n"
+} -result {{els_tpd_rise_50f_ns = 0.66} {els_tpd_fall_50f_ns = 1.0578} {els_en_tpd_rise_50f_ns = 1.0208} {els_en_tpd_fall_50f_ns = 0.25966}}
+
+test delay-edges-missing {a log without an EN edge is an error} -body {
+    delay::edges "tpd_rise = 6.6E-10\ntpd_fall = 1.0578E-09\nen_tpd_rise = 1.0208E-09\n"
+} -returnCodes error -result {bench: figure en_tpd_fall is missing}
+
+test delay-edges-garbled {an EN edge that is no number is an error} -body {
+    delay::edges "tpd_rise = 6.6E-10\ntpd_fall = 1.0578E-09\nen_tpd_rise = 1.0208E-0x9\nen_tpd_fall = 2.5966E-10\n"
+} -returnCodes error -result {bench: en_tpd_rise is not a number: 1.0208E-0x9}
+
+test delay-edges-negative {a negative edge is an error} -body {
+    delay::edges "tpd_rise = 6.6E-10\ntpd_fall = 1.0578E-09\nen_tpd_rise = -1e-12\nen_tpd_fall = 2.5966E-10\n"
+} -returnCodes error -result {delay: en_tpd_rise is negative: -1e-12}
+
 test delay-unset {the delay bench outside signoff is an error} -body {
     set saved [array get env SIGNOFF_*]
     foreach name [array names env SIGNOFF_*] {
@@ -304,18 +341,23 @@ test delay-exit {the command exits non-zero when its simulation fails} -body {
     list $status [string match "bench: ngspice reported on *" $output]
 } -result {1 1}
 
-test delay-run {the worst delay at tt is printed in ns with the edge that gave it} -body {
+test delay-run {the worst delays from A and from EN at tt are printed in ns with the edges that gave them} -body {
     set run [file join $scratch delay]
     set tt [bench::corner tt]
     set header [bench::header [file join $run header.spice] tt [dict get $tt vdd] [dict get $tt vddl] [dict get $tt temp]]
-    lassign [delay::run [file join $root cells mishift_els_1.spice] $header $run [dict get $tt vdd] [dict get $tt vddl]] which figure
+    set lines [delay::run [file join $root cells mishift_els_1.spice] $header $run [dict get $tt vdd] [dict get $tt vddl]]
     set figures [bench::figures [bench::read_file [file join $run delay.log]]]
-    set rise [dict get $figures tpd_rise]
-    set fall [dict get $figures tpd_fall]
-    set edge [expr {$rise > $fall ? "tpd_rise" : "tpd_fall"}]
-    list [string equal $which "worst of els_tpd_50f_ns is $edge"] \
-        [string equal $figure "els_tpd_50f_ns = [format %.6g [expr {max($rise, $fall) * 1e9}]]"]
-} -result {1 1}
+    set figures [dict merge $figures [bench::figures [bench::read_file [file join $run delay_en.log]]]]
+    set result {}
+    foreach {figure rise fall} {els_tpd_50f_ns tpd_rise tpd_fall els_en_tpd_50f_ns en_tpd_rise en_tpd_fall} {which value} [lrange $lines 0 3] {
+        set rising [dict get $figures $rise]
+        set falling [dict get $figures $fall]
+        set edge [expr {$rising > $falling ? $rise : $fall}]
+        lappend result [string equal $which "worst of $figure is $edge"] \
+            [string equal $value "$figure = [format %.6g [expr {max($rising, $falling) * 1e9}]]"]
+    }
+    lappend result [llength $lines]
+} -result {1 1 1 1 8}
 
 # tap
 

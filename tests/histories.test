@@ -1,9 +1,9 @@
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 source [file join $root benches static.tcl]
 source [file join $root benches isolation.tcl]
-source [file join $root benches resume.tcl]
+source [file join $root benches gap_step.tcl]
 
-# a result into state with the given total
+# result with a total
 proc result {name state total} {
     dict create name $name state $state total $total
 }
@@ -256,5 +256,200 @@ test resume-judge-missing {a log without a gate net of a history is an error} -b
     resume::judge [string map {{gate_2_mo = 0} {}} $text] [lrange [resume::histories] 0 2] $found 3.3 1.2
 } -returnCodes error -match glob -result {*gate_2_mo is missing*}
 
-file delete -force {*}[glob -nocomplain -directory $scratch stand_in_*]
+# gap histories
+
+test gap-list {the gap histories hold VDDH rising with VDDL off from both A, and every one ends with EN low and VDDL off} -body {
+    lmap history [resume::gap_histories] {list [dict get $history name] [lrange [dict get $history state] 1 2]}
+} -result {{en_falls_off_a0 {0 0}} {en_falls_off_a1 {0 0}} {off_en_low_a0 {0 0}} {off_en_low_a1 {0 0}} {vddh_rises_off_a0 {0 0}} {vddh_rises_off_a1 {0 0}}}
+
+test gap-vddh-rises {the VDDH-rising histories end with VDDH's own rise, VDDL and EN never up, from A low and A high} -body {
+    lmap history [lrange [resume::gap_histories] 4 5] {
+        list [dict get $history vddh] [dict get $history vddl] [dict get $history a] [dict get $history en] [dict get $history end]
+    }
+} -result {{{0 {10}} {0 {}} {0 {}} {0 {}} 20} {{0 {10}} {0 {}} {1 {}} {0 {}} 20}}
+
+test gap-windows {Y's level is read 1 us after the last event, its extremes and the peak from 1 us to 1 s after it, to 10 fs} -body {
+    set history [lindex [resume::gap_histories] 0]
+    set found [bench::subcircuit [bench::read_file [file join $root cells mishift_els_1.spice]] mishift_els_1]
+    set deck [history::deck probe header.spice cell.spice mishift_els_1 $found [list $history]]
+    set deck [resume::swings [history::peaks $deck [list $history] [list [dict get $history name]]] [list $history] $found]
+    set end [expr {[dict get $history end] * 1e-9}]
+    set from [expr {$end + 1e-6}]
+    set to [expr {$end + 1.0}]
+    set found {}
+    foreach pattern {
+        {^meas tran peak1 max high1 from=(\S+) to=(\S+)$}
+        {^meas tran ymax1 max v\(y1\) from=(\S+) to=(\S+)$}
+        {^meas tran ymin1 min v\(y1\) from=(\S+) to=(\S+)$}
+    } {
+        regexp -line $pattern $deck -> start stop
+        lappend found [expr {abs($start - $from) < 1e-14 && abs($stop - $to) < 1e-14}]
+    }
+    regexp -line {^meas tran ylevel1 find v\(y1\) at=(\S+)$} $deck -> level
+    regexp -line {^meas tran gsettle1_3 find v\(x1.mi\) at=(\S+)$} $deck -> settle
+    lappend found [expr {abs($level - $from) < 1e-14}] [expr {abs($settle - $end - 1e-3) < 1e-14}]
+} -result {1 1 1 1 1}
+
+test gap-breakpoints {the breakpoint source steps by the peak step past the end of every window} -body {
+    set histories [resume::gap_histories]
+    set deck [history::peaks "title\n.options x\n.control\n.endc\n.end\n" $histories {}]
+    regexp -line {^VBREAK break 0 pwl\((.*)\)$} $deck -> points
+    set times [lmap {time level} $points {set time}]
+    list [lrange $times 0 2] [expr {[lindex $times end] >= 1.0 + 310e-9 + $history::peak_step}] [expr {[lindex $times end] - 1.0 < 3 * $history::peak_step}]
+} -result {{0 0.001 0.002} 1 1}
+
+# made-up gap figures, all holding
+
+proc gap_figures {vdd {changes {}}} {
+    set found [bench::subcircuit [bench::read_file [file join $::root cells mishift_els_1.spice]] mishift_els_1]
+    set figures {}
+    foreach index {1 2 3 4 5 6} {
+        foreach name {level max min settle} {
+            dict set figures y_${name}_$index 0.0
+        }
+        foreach gate [bench::gates $found] {
+            dict set figures gate_settle_${index}_$gate [dict get [list an 0 enb $vdd ip 0 mi $vdd mo 0 my $vdd s $vdd] $gate]
+        }
+        dict set figures peak_$index 1e-11
+    }
+    list [dict merge $figures $changes] $found
+}
+
+proc gap_count {vdd changes} {
+    lassign [gap_figures $vdd $changes] figures found
+    set verdicts [resume::flips $figures [resume::gap_histories] $found $vdd]
+    lmap {name reasons} $verdicts {llength $reasons}
+}
+
+test gap-flip-past {Y a step past 10% of VDDH above its level flips, at 3.3 V and 3.6 V} -body {
+    lmap vdd {3.3 3.6} {gap_count $vdd [list y_max_2 [expr {0.1 * $vdd * 1.001}]]}
+} -result {{0 1 0 0 0 0} {0 1 0 0 0 0}}
+
+test gap-flip-inside {Y a step inside 10% of VDDH above its level holds, at 3.3 V and 3.6 V} -body {
+    lmap vdd {3.3 3.6} {gap_count $vdd [list y_max_2 [expr {0.1 * $vdd * 0.999}] y_settle_2 [expr {0.1 * $vdd * 0.999}]]}
+} -result {{0 0 0 0 0 0} {0 0 0 0 0 0}}
+
+test gap-flip-falling {Y high that falls a step past 10% of VDDH flips, a step inside holds} -body {
+    set high {}
+    foreach name {level max min settle} {
+        lappend high y_${name}_3 3.3
+    }
+    list [gap_count 3.3 [concat $high [list y_min_3 [expr {3.3 - 0.33 * 1.001}]]]] \
+        [gap_count 3.3 [concat $high [list y_min_3 [expr {3.3 - 0.33 * 0.999}]]]]
+} -result {{0 0 1 0 0 0} {0 0 0 0 0 0}}
+
+test gap-unsettled-gate {a gate net halfway up 1 ms after the last event is counted though Y holds} -body {
+    lassign [gap_figures 3.3 {gate_settle_4_mo 1.65}] figures found
+    dict get [resume::flips $figures [resume::gap_histories] $found 3.3] off_en_low_a1
+} -result {{mo rests at 1.65 V 1 ms after the last event}}
+
+test gap-unsettled-y {Y that starts halfway up and is still there at 1 ms is counted though it moves less than 10%} -body {
+    lassign [gap_figures 3.3 {y_level_5 1.6 y_max_5 1.7 y_min_5 1.6 y_settle_5 1.7}] figures found
+    dict get [resume::flips $figures [resume::gap_histories] $found 3.3] vddh_rises_off_a0
+} -result {{Y rests at 1.7 V 1 ms after the last event}}
+
+test gap-garbled {a figure that is no number is an error, never a hold} -body {
+    resume::flips [bench::figures "y_level_1 = 0\ny_max_1 = 3.3x\n"] [resume::gap_histories] [lindex [gap_figures 3.3] 1] 3.3
+} -returnCodes error -result {bench: y_max_1 is not a number: 3.3x}
+
+test gap-missing {a log without one history's settled Y is an error} -body {
+    lassign [gap_figures 3.3] figures found
+    resume::flips [dict remove $figures y_settle_6] [resume::gap_histories] $found 3.3
+} -returnCodes error -result {bench: figure y_settle_6 is missing}
+
+test gap-swapped {a log whose Y peaks below its least is an error} -body {
+    lassign [gap_figures 3.3 {y_max_1 0.1 y_min_1 0.2}] figures found
+    resume::flips $figures [resume::gap_histories] $found 3.3
+} -returnCodes error -match glob -result {*peaks at 0.1 V below its least 0.2 V}
+
+test gap-lines {the count is printed with one line for each history that flips, and the worst peak in nA} -body {
+    set results {}
+    foreach name {en_falls_off_a0 vddh_rises_off_a1 off_en_low_a0} peak {2e-11 3e-11 1e-11} reasons {{} {{Y rises from 0 V to 3.3 V}} {}} {
+        dict set results $name [dict create peak $peak reasons $reasons]
+    }
+    resume::gap_lines $results
+} -result {{worst of els_iddh_gap_na is vddh_rises_off_a1} {els_iddh_gap_na = 0.03} {vddh_rises_off_a1 flips: Y rises from 0 V to 3.3 V} {els_gap_flips = 1}}
+
+test gap-lines-negative {a negative peak is an error} -body {
+    resume::gap_lines [dict create en_falls_off_a0 {peak -1e-12 reasons {}}]
+} -returnCodes error -match glob -result {*negative*}
+
+# The stand-in's Y charges through 8.542 or 10.44 Gohm into 1 nF, so it
+# crosses 10% of VDDH at 0.9 s or 1.1 s and is at 0.3646 V or 0.3015 V at
+# 1 s. VDDH carries 3.3 V / R when the window opens.
+
+proc gap_stand_in {tau} {
+    global scratch cases
+    set folder [file join $scratch gap_cell_$tau]
+    file mkdir $folder
+    set netlist [bench::write_file [file join $folder cell.spice] [string map [list TAU [expr {$tau * 1e9}]] [bench::read_file [file join $cases gap_cell.spice]]]]
+    set header [bench::header [file join $folder header.spice] tt 3.3 1.2 25]
+    set saved $resume::cell
+    set resume::cell gap_cell
+    try {
+        return [list [resume::gap_run $folder $header $netlist [bench::read_subcircuit $netlist gap_cell] 3.3] $folder]
+    } finally {
+        set resume::cell $saved
+    }
+}
+
+test gap-late-flip {a Y that leaves its level at 0.9 s is counted in every history, and the peak is the hand value} -body {
+    lassign [gap_stand_in 8.542] results folder
+    set figures [bench::figures [bench::read_file [file join $folder gap.log]]]
+    list [bench::figure [bench::figures [join [resume::gap_lines $results] \n]] els_gap_flips] \
+        [expr {abs([bench::figure $figures y_max_5] - 0.3646) < 1e-3}] \
+        [expr {abs([dict get $results vddh_rises_off_a0 peak] - 3.3 / 8.542e9) / (3.3 / 8.542e9) < 1e-3}]
+} -result {6.0 1 1}
+
+test gap-after-window {a Y that leaves its level at 1.1 s is not counted} -body {
+    lassign [gap_stand_in 10.44] results folder
+    bench::figure [bench::figures [join [resume::gap_lines $results] \n]] els_gap_flips
+} -result 0.0
+
+test gap-missing-netlist {the resume bench run with no extracted netlist exits non-zero} -body {
+    set code [catch {exec env SIGNOFF_NETLIST=[file join $scratch none.spice] SIGNOFF_HEADER=[file join $cases settle_cell.spice] \
+        SIGNOFF_DIR=$scratch SIGNOFF_VDD=3.3 SIGNOFF_VDDL=1.2 tclsh [file join $root benches resume.tcl]} message]
+    list $code [string match {*cannot read*none.spice*} $message]
+} -result {1 1}
+
+# step report
+
+test step-agree-past {a coarse peak 5.1% above or below the fine one disagrees} -body {
+    list [gap_step::agree 105.1e-9 100e-9] [gap_step::agree 94.9e-9 100e-9]
+} -result {0 0}
+
+test step-agree-inside {a coarse peak 4.9% above or below the fine one agrees} -body {
+    list [gap_step::agree 104.9e-9 100e-9] [gap_step::agree 95.1e-9 100e-9]
+} -result {1 1}
+
+test step-agree-small {below 1 nA at both steps, 49 pA apart agrees and 51 pA apart does not, in both orders} -body {
+    list [gap_step::agree 0.549e-9 0.5e-9] [gap_step::agree 0.5e-9 0.549e-9] [gap_step::agree 0.551e-9 0.5e-9] [gap_step::agree 0.5e-9 0.551e-9]
+} -result {1 1 0 0}
+
+test step-agree-one-small {a peak just over 1 nA is compared in share with one under it} -body {
+    list [gap_step::agree 1.01e-9 0.98e-9] [gap_step::agree 1.04e-9 0.98e-9]
+} -result {1 0}
+
+test step-agree-garbled {a peak that is no current is an error} -body {
+    gap_step::agree 1e-9 -2e-9
+} -returnCodes error -result {gap_step: a peak is no current: -2e-9}
+
+test step-report {the report opens with its command and commit, states the rule and marks each history} -body {
+    set coarse {}
+    set fine {}
+    foreach name {en_falls_off_a0 vddh_rises_off_a0} low {1e-11 2.9e-4} high {1.2e-11 2.8e-4} reasons {{} {{Y rises from 0 V to 3.3 V}}} {
+        dict set coarse $name [dict create peak $low reasons $reasons]
+        dict set fine $name [dict create peak $high reasons $reasons]
+    }
+    set lines [split [gap_step::report build/extracted/mishift_els_1.spice 1e-3 1e-4 $coarse $fine] \n]
+    list [string match "Generated by benches/gap_step.tcl (make report-gap-step) on commit *" [lindex $lines 0]] \
+        [llength [lsearch -all $lines {*at most 5% of the peak at the finer step*}]] \
+        [lsearch -inline $lines {| en_falls_off_a0 *}] [lsearch -inline $lines {| vddh_rises_off_a0 *}] [lindex $lines end-1]
+} -result {1 1 {| en_falls_off_a0 | 0.01 | 0.012 | yes | holds | holds |} {| vddh_rises_off_a0 | 2.9e+05 | 2.8e+05 | yes | flips: Y rises from 0 V to 3.3 V | flips: Y rises from 0 V to 3.3 V |} {Every peak agrees, so the step of 1 ms is fine enough for this netlist.}}
+
+test step-missing-netlist {the step report without a netlist is an error} -body {
+    gap_step::main [list [file join $scratch none.spice]]
+} -returnCodes error -match glob -result {gap_step: cannot read *none.spice*}
+
+file delete -force {*}[glob -nocomplain -directory $scratch stand_in_* gap_cell_*]
 cleanupTests
