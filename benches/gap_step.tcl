@@ -48,7 +48,8 @@ proc gap_step::verdict {reasons} {
 }
 
 proc gap_step::nanoamps {amps} {
-    format %.4g [expr {$amps * 1e9}]
+    set value [expr {$amps * 1e9}]
+    format [expr {$value >= 1000 ? "%.0f" : "%.4g"}] $value
 }
 
 # report of both runs
@@ -81,9 +82,14 @@ proc gap_step::report {shown coarse_step fine_step coarse fine} {
         "| history | peak, [lindex $steps 0] ms step (nA) | peak, [lindex $steps 1] ms step (nA) | agree | Y, [lindex $steps 0] ms step | Y, [lindex $steps 1] ms step |" \
         "|---|---|---|---|---|---|" {*}$rows ""]
     foreach step $steps values $figures {
-        lappend lines "With a step of $step ms els_iddh_gap_na is [format %.4g [bench::figure $values els_iddh_gap_na]] nA and els_gap_flips is [format %.0f [bench::figure $values els_gap_flips]]."
+        lappend lines "With a step of $step ms els_iddh_gap_na is [nanoamps [expr {[bench::figure $values els_iddh_gap_na] * 1e-9}]] nA and els_gap_flips is [format %.0f [bench::figure $values els_gap_flips]]."
     }
-    lappend lines "" [expr {$disagree ? "$disagree of [llength $rows] peaks disagree, so the step of [lindex $steps 0] ms is not fine enough for this netlist." : "Every peak agrees, so the step of [lindex $steps 0] ms is fine enough for this netlist."}]
+    if {$disagree} {
+        set verb [expr {$disagree == 1 ? "disagrees" : "disagree"}]
+        lappend lines "" "$disagree of [llength $rows] peaks $verb, so the step of [lindex $steps 0] ms is not fine enough for this netlist."
+    } else {
+        lappend lines "" "Every peak agrees, so the step of [lindex $steps 0] ms is fine enough for this netlist."
+    }
     return [join $lines \n]\n
 }
 

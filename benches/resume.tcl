@@ -193,12 +193,18 @@ proc resume::gap_run {folder header netlist found vdd} {
     set names [lmap history $histories {dict get $history name}]
     set deck [history::deck "$cell with EN low and VDDL off" $header $netlist $cell $found $histories]
     set deck [swings [history::peaks $deck $histories $names] $histories $found]
-    set figures [bench::figures [bench::simulate [file join $folder gap.sp] $deck]]
+    return [gap_results [bench::simulate [file join $folder gap.sp] $deck] $histories $found $vdd]
+}
+
+# gap peaks and flips from a log
+proc resume::gap_results {text histories found vdd} {
+    set figures [bench::figures $text]
     set verdicts [flips $figures $histories $found $vdd]
     set results {}
     set index 0
-    foreach name $names {
+    foreach history $histories {
         incr index
+        set name [dict get $history name]
         dict set results $name [dict create peak [bench::figure $figures peak_$index] reasons [dict get $verdicts $name]]
     }
     return $results
