@@ -236,7 +236,7 @@ proc history::peaks {deck histories names} {
     }
     set points {}
     set level 0
-    set count [expr {int(ceil(($last + [lindex $peak_window 1]) / $peak_step)) + 1}]
+    set count [expr {int(floor(($last + [lindex $peak_window 1]) / $peak_step)) + 1}]
     for {set step 0} {$step <= $count} {incr step} {
         lappend points [format %.10g [expr {$step * $peak_step}]] $level
         set level [expr {1 - $level}]

@@ -290,12 +290,12 @@ test gap-windows {Y's level is read 1 us after the last event, its extremes and 
     lappend found [expr {abs($level - $from) < 1e-14}] [expr {abs($settle - $end - 1e-3) < 1e-14}]
 } -result {1 1 1 1 1}
 
-test gap-breakpoints {the breakpoint source steps by the peak step past the end of every window} -body {
+test gap-breakpoints {the breakpoint source steps by the peak step to past the end of every window} -body {
     set histories [resume::gap_histories]
     set deck [history::peaks "title\n.options x\n.control\n.endc\n.end\n" $histories {}]
     regexp -line {^VBREAK break 0 pwl\((.*)\)$} $deck -> points
     set times [lmap {time level} $points {set time}]
-    list [lrange $times 0 2] [expr {[lindex $times end] >= 1.0 + 310e-9 + $history::peak_step}] [expr {[lindex $times end] - 1.0 < 3 * $history::peak_step}]
+    list [lrange $times 0 2] [expr {[lindex $times end] >= 1.0 + 310e-9}] [expr {[lindex $times end] - 1.0 < 2 * $history::peak_step}]
 } -result {{0 0.001 0.002} 1 1}
 
 # made-up gap figures, all holding
