@@ -14,7 +14,7 @@ BUILT_LIB := $(CORNERS:%=build/lib/mishift_%.lib)
 CHAR := char/char.tcl char/cells.tcl char/job.tcl char/characterise.tcl char/liberty.tcl benches/bench.tcl \
 	signoff/mishift.limits.toml
 
-.PHONY: library all lef char views block test stacking stacking-full stacking-compare corpus report-lsup report-parasitics report-keepers report-vmin report-char report-draw clean
+.PHONY: library all lef char views block test stacking stacking-full stacking-compare corpus report-lsup report-parasitics report-keepers report-els-sizing report-vmin report-char report-draw clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -143,6 +143,12 @@ report-parasitics: all
 # keeper length of mishift_els_1 against its lowest VDDL and static current
 report-keepers:
 	tclsh benches/keepers.tcl
+
+# the candidates of benches/els_candidates.tcl beside the schematic and the
+# extracted drawn cell of mishift_els_1
+report-els-sizing: all
+	signoff extract signoff/mishift.toml mishift_els_1
+	tclsh benches/els_sizing.tcl -jobs $(JOBS)
 
 # lowest working VDDL of both extracted shifters and sg13g2_LevelUp at five
 # corners

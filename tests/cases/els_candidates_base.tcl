@@ -1,0 +1,1 @@
+candidate mishift_els_1 {}
