@@ -11,7 +11,7 @@ XMN2 mo an VSS VSS sg13_hv_nmos w=6.0u l=0.45u ng=2
 * modified Wilson mirror, MP2 and MP3 diode-connected
 XMP1 mx my VDDH VDDH sg13_hv_pmos w=5.1u l=0.4u ng=3
 XMP2 my my VDDH VDDH sg13_hv_pmos w=0.3u l=0.4u ng=1
-XMP3 mi mi mx VDDH sg13_hv_pmos w=5.1u l=0.4u ng=3
+XMP3 mi mi mx VDDH sg13_hv_pmos w=3.4u l=0.4u ng=2
 XMP4 mo mi my VDDH sg13_hv_pmos w=1.5u l=0.4u ng=1
 * keepers of the mirror's high nodes
 XMKI mi ip VDDH VDDH sg13_hv_pmos w=0.3u l=1.9u ng=1
@@ -25,7 +25,7 @@ XMKIN2 nk mo VSS VSS sg13_hv_nmos w=0.3u l=0.45u ng=1
 XMKON mo mi VSS VSS sg13_hv_nmos w=0.3u l=0.45u ng=1
 * inverter path
 XMPP ip mi VDDH VDDH sg13_hv_pmos w=0.3u l=0.4u ng=1
-XMNP ip mi VSS VSS sg13_hv_nmos w=1.0u l=0.45u ng=1
+XMNP ip mi VSS VSS sg13_hv_nmos w=1.3u l=0.45u ng=1
 * complementary OR, s = !(ip | mo)
 XMPS1 sp mo VDDH VDDH sg13_hv_pmos w=1.7u l=0.4u ng=1
 XMPS2 s ip sp VDDH sg13_hv_pmos w=1.7u l=0.4u ng=1
