@@ -54,15 +54,6 @@ namespace eval els_sizing {
         sites draw - sites {sites} %.0f
     }
 
-    # lines that the delay and resume benches do not print yet; one of these
-    # that is missing reads as not run, and it leaves this list once its
-    # bench prints it, so that a missing line is an error again
-    variable pending {
-        els_tpd_rise_50f_ns els_tpd_fall_50f_ns
-        els_en_tpd_rise_50f_ns els_en_tpd_fall_50f_ns els_en_tpd_50f_ns
-        els_gap_flips
-    }
-
     # targets of the sizing, on the figures above
     variable targets {
         vddl_min max 0.72
@@ -357,7 +348,6 @@ proc els_sizing::outcome {bench result} {
 
 # one cell of the table: {value NUMBER}, {none}, {notrun TEXT} or {error TEXT}
 proc els_sizing::cell {bench outcome line} {
-    variable pending
     lassign $outcome kind detail
     if {$kind ne "figures"} {
         return $outcome
@@ -365,9 +355,6 @@ proc els_sizing::cell {bench outcome line} {
     if {[dict exists $detail $line]} {
         set value [dict get $detail $line]
         return [expr {$value eq "none" ? {none} : [list value $value]}]
-    }
-    if {$line in $pending} {
-        return [list notrun "$bench does not print $line yet"]
     }
     return [list error "$bench printed no $line"]
 }
@@ -391,11 +378,16 @@ proc els_sizing::row {outcomes} {
 # the pick
 
 # targets a row misses; a figure that is not a number misses its target
+# A least charge of none means that no pulse up to the study's top upset Y,
+# which meets a lower bound.
 proc els_sizing::misses {cells} {
     variable targets
     set missed {}
     foreach {key sense limit} $targets {
         lassign [dict get $cells $key] kind value
+        if {$kind eq "none" && $sense eq "min"} {
+            continue
+        }
         if {$kind ne "value" || ($sense eq "max" ? $value > $limit : $value < $limit)} {
             lappend missed $key
         }
@@ -518,7 +510,7 @@ proc els_sizing::jobs {row netlist folder headers draw} {
         lassign $run bench corner
         set script [dict get $scripts $bench]
         if {![file exists [file join $root $script]]} {
-            continue
+            error "els_sizing: no $script"
         }
         set place [file join $folder $bench-$corner]
         set used $netlist
@@ -528,8 +520,12 @@ proc els_sizing::jobs {row netlist folder headers draw} {
         }
         lassign [dict get $headers $corner] header values
         dict with values {}
+        set command [list [info nameofexecutable] [file join $root $script]]
+        if {$bench eq "charge"} {
+            lappend command -corner $corner -jobs 1 $used $cell $place
+        }
         lappend jobs [dict create row $row run $run name "$row $bench $corner" folder $place \
-            command [list [info nameofexecutable] [file join $root $script]] \
+            command $command \
             environment [list SIGNOFF_NETLIST $used SIGNOFF_HEADER $header SIGNOFF_DIR $place \
                 SIGNOFF_VDD $vdd SIGNOFF_VDDL $vddl SIGNOFF_CORNER $corner SIGNOFF_PROCESS $process SIGNOFF_TEMP $temp]]
     }

@@ -1,7 +1,7 @@
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 source [file join $root benches els_sizing.tcl]
 
-set schematic [bench::read_file [file join $root cells mishift_els_1.spice]]
+set schematic [bench::read_file [file join $cases els_sizing_cell.spice]]
 
 # a row in which every figure meets its target exactly at its limit, with
 # some cells replaced
@@ -59,9 +59,13 @@ test pick-missing-delay {a missing delay is taken as the longest} -body {
     pick_both [row_of gap {value 2000} tpd_tt {error "delay exited with status 1"}] [row_of static {value 200} tpd_tt {value 0.99}]
 } -result {two two}
 
-test misses-not-numbers {an error, none and not run each miss their target} -body {
+test misses-not-numbers {an error and not run miss their target, and none meets a lower bound} -body {
     els_sizing::misses [row_of vddl_min {error "vmin exited with status 1"} charge none en_cap {notrun "not printed"}]
-} -result {vddl_min charge en_cap}
+} -result {vddl_min en_cap}
+
+test misses-none-upper {none misses an upper bound} -body {
+    els_sizing::misses [row_of gap none]
+} -result {gap}
 
 test misses-limits {each target is met at its limit and missed just past it} -body {
     set wrong {}
@@ -93,7 +97,7 @@ test edit-sizes {w, l and ng of an instance are replaced and the rest of its lin
 test edit-remove-add {an instance is removed, a device is added, and the order file loses the removed one} -body {
     set base [file join $scratch base mishift_els_1.spice]
     bench::write_file $base $schematic
-    file copy -force [file join $root cells mishift_els_1.order] [file join $scratch base]
+    file copy -force [file join $cases els_sizing_cell.order] [file join $scratch base mishift_els_1.order]
     set folder [file join $scratch swapped]
     set netlist [els_sizing::write_candidate $folder $base {{XMPH none} {add XMNX mo EN VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1}}]
     set names [lmap device [dict get [bench::read_subcircuit $netlist mishift_els_1] devices] {lindex $device 0}]
@@ -186,7 +190,7 @@ test outcome-status {a bench that exits non-zero is an error with its last messa
 test outcome-missing {a line that the bench must print and did not is an error} -body {
     set cells [els_sizing::row [dict create {resume tt} [els_sizing::outcome resume [result_of 0 "els_wrong_ends = 0\n"]]]]
     list [dict get $cells gap] [dict get $cells flips]
-} -result {{error {resume printed no els_iddh_gap_na}} {notrun {resume does not print els_gap_flips yet}}}
+} -result {{error {resume printed no els_iddh_gap_na}} {error {resume printed no els_gap_flips}}}
 
 test outcome-none {a charge line of none is read as none} -body {
     set output "charge_mi_fall_a0_en0_fc = 53.8\ncharge_mo_rise_a1_en0_fc = none\nleast_charge_fc = none\n"

@@ -14,8 +14,8 @@ module mishift_els_1 (
     assign Y = A & ~EN;
 
     specify
-        (A => Y) = (0.68095, 1.02686);
-        (EN => Y) = (0.153272, 0.140791);
+        (A => Y) = (0.665547, 0.981005);
+        (EN => Y) = (0.154358, 0.141921);
     endspecify
 endmodule
 `endcelldefine
