@@ -49,3 +49,7 @@ candidate cross_keepers {
     {add XMKX1 mi mo VSS VSS sg13_hv_nmos w=0.3u l=0.45u ng=1}
     {add XMKX2 mo mi VSS VSS sg13_hv_nmos w=0.3u l=0.45u ng=1}
 }
+
+candidate mi_keeper_long {
+    {XMKIN1 l=2.0u}
+}

@@ -18,8 +18,9 @@ XMKI mi ip VDDH VDDH sg13_hv_pmos w=0.3u l=1.9u ng=1
 XMKO mo s VDDH VDDH sg13_hv_pmos w=0.3u l=3.0u ng=1
 XMKY my ip VDDH VDDH sg13_hv_pmos w=1.0u l=0.4u ng=1
 * keepers of the mirror's low nodes
-* The mi keeper needs ip and mo both high, so it lets go as soon as either
-* edge starts and never fights the mirror or MKI.
+* The mi keeper needs ip and mo both high, so it lets go as soon as mo falls.
+* Below about 0.71 V of VDDL, MN2 no longer brings mo that low, and it holds
+* mi against the mirror.
 XMKIN1 mi ip nk VSS sg13_hv_nmos w=0.3u l=0.45u ng=1
 XMKIN2 nk mo VSS VSS sg13_hv_nmos w=0.3u l=0.45u ng=1
 XMKON mo mi VSS VSS sg13_hv_nmos w=0.3u l=0.45u ng=1
