@@ -14,7 +14,7 @@ BUILT_LIB := $(CORNERS:%=build/lib/mishift_%.lib)
 CHAR := char/char.tcl char/cells.tcl char/job.tcl char/characterise.tcl char/liberty.tcl benches/bench.tcl \
 	signoff/mishift.limits.toml
 
-.PHONY: library all lef char views block test stacking stacking-full stacking-compare corpus report-lsup report-parasitics report-keepers report-els-sizing report-vmin report-gap-step report-char report-draw clean
+.PHONY: library all lef char views block test stacking stacking-full stacking-compare corpus report-lsup report-parasitics report-keepers report-els-sizing report-els-caps report-vmin report-gap-step report-char report-draw clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -149,6 +149,12 @@ report-keepers:
 report-els-sizing: all
 	signoff extract signoff/mishift.toml mishift_els_1
 	tclsh benches/els_sizing.tcl -jobs $(JOBS)
+
+# wiring capacitance of mishift_els_1's inner nets, the landed cell of 705eb5b
+# beside the drawn one
+report-els-caps: all
+	signoff extract signoff/mishift.toml mishift_els_1
+	tclsh benches/els_caps.tcl 705eb5b reports/els_caps.md
 
 # lowest working VDDL of both extracted shifters and sg13g2_LevelUp at five
 # corners

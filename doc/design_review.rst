@@ -30,7 +30,11 @@ reviewer who had only the requirements and the plan, with the change and probes 
 deck. Findings 96 to 105 were found while the synthesiser was repaired after it was tried as a
 new user would try it: names, large netlists, netlist mistakes and exported netlists. Findings
 106 and 107 were found while the router was repaired for conventional shifters drawn with
-sizes at random. A cover that names a ``signoff/pending`` row is not built yet.
+sizes at random. Findings 108 to 115 were measured on mishift_els_1 before it was changed to
+hold its state with VDDL off whatever EN does, findings 116 to 120 are findings 19 to 23 of the
+plan review of the fourth plan change, findings 121 to 126 come from a review of that circuit
+change by one reviewer who had only the requirements, the plan and the changed cell, with probes
+on the schematic, and finding 127 was found while the cell was sized. A cover that names a ``signoff/pending`` row is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -540,8 +544,9 @@ sizes at random. A cover that names a ``signoff/pending`` row is not built yet.
        VDDL is valid, and ``doc/els.rst`` states it. Cross-coupled NMOS keepers on ``mi`` and
        ``mo`` would hold the mirror without VDDL but fight every edge of A and raise the lowest
        working VDDL, and were not tried. The project's row els_gap_current bounds the VDDH
-       current of such a gap at 1 uA and is missed (13.6 uA at tt, 137 uA at ff, extracted).
-     - The resume bench's gap histories, row els_gap_current, open in ``signoff/pending``.
+       current of such a gap at 1 uA and was missed (13.6 uA at tt, 137 uA at ff, extracted).
+       Finding 108 closes it with keepers that let go while the input changes.
+     - The resume bench's gap histories, rows els_gap_current and els_gap_flips.
    * - 58
      - A falling EN with A high now switches the mirror before Y rises, so the EN to Y rising
        delay at 50 fF grew from 0.31 to 0.82 ns at tt, 0.46 to 1.38 ns at ss and 0.22 to
@@ -1001,3 +1006,176 @@ sizes at random. A cover that names a ``signoff/pending`` row is not built yet.
      - A drawing in which Magic's DRC finds any error stops, lists them and leaves no view.
      - ``tests/rules.test`` (rules-magic-drc, with a rule file whose M1.b is loosened to
        0.1 um, and rules-magic-good).
+   * - 108
+     - With VDDL off and EN low nothing held the mirror's low node, and it drifted. From A high
+       the VDDH current burst to about 30 uA at tt for some 20 ms, and at ff from A low it
+       reached 99 uA and Y went from 0 to 3.6 V after 72 ms. The row els_gap_current stood open
+       at 13.6 uA (tt), 32.7 uA (ss) and 137 uA (ff). The kit's sg13g2_LevelUp draws 5.3 uA at
+       tt and 243 uA at ff in the same state from A high.
+     - high
+     - Each low mirror node has a keeper of its own. MKIN1 and MKIN2 in series (gates ``ip``
+       and ``mo``) hold ``mi`` at VSS in the A-high state, and MKON (gate ``mi``) holds ``mo``
+       at VSS in the A-low state, so the cell holds its state by its own feedback whatever EN
+       does. The EN holders, MNE and the ``enb`` inverter are gone. In the signoff run of
+       1473efb the largest VDDH current over the second after each gap history is 0.028 to
+       0.235 nA at tt, ss and ff, and no history flips.
+     - The resume bench's gap histories (rows els_gap_current and els_gap_flips, tt, ss and ff);
+       the sizing run's candidate no_low_keepers (``reports/els_sizing.md``).
+   * - 109
+     - Between 0.684 and 0.747 V of VDDL at tt the cell gave the right Y but drew 16 to 46 uA
+       from VDDH with A high, because MN1 could not pull ``mi`` down against MKI and the mirror.
+     - medium
+     - MN1 is 6 um wide, and once ``mo`` is high the ``mi`` keeper pulls ``mi`` to VSS. The
+       lowest working VDDL, with the VDDH current under 100 nA, is 0.7043 V at tt and 0.6825 V
+       at ff (signoff run of 1473efb).
+     - The vmin bench (row els_vddl_min).
+   * - 110
+     - Extraction added a third to the falling edge: 0.898 ns on the schematic against 1.207 ns
+       extracted at tt and 50 fF.
+     - medium
+     - The order file puts MP1 and MP3 in one diffusion chain and MKIN1 beside MN1. The ratio is
+       1.257 for the falling edge and 1.119 for the rising edge at tt, against 1.2. ``mi``
+       still carries about 8 fF of wiring, and the falling edge waits for the mirror to lift
+       it. Missed, and listed.
+     - ``reports/els_sizing.md`` (extracted over schematic); ``signoff/pending``
+       (plan:target:els_fall_ratio).
+   * - 111
+     - The EN falling to Y rising delay grew from 0.12 to 0.83 ns at 7.5 fF when the EN holders
+       were added, and it depended on VDDL. While EN forces the mirror into the A-low state, EN
+       falling waits for the whole mirror (1.02 ns at 50 fF, 0.75 ns at the smallest point;
+       the sixth, low case of the plan review of the fourth plan change).
+     - medium
+     - EN only clamps Y through the output NOR. The worst EN to Y delay at 50 fF with A high is
+       0.495 ns at tt, 0.761 ns at ss and 0.344 ns at ff (signoff run of 1473efb).
+     - The delay bench (rows els_en_delay_50f and the stretch row els_en_delay_50f_goal).
+   * - 112
+     - EN was a heavy pin, 14.6 fF in the tt Liberty, so the block's shared enable carried
+       0.126 pF against the 0.05 pF that any output may drive.
+     - medium
+     - EN drives only MPY1 and MNY2: 5.17 fF in the tt Liberty.
+     - signoff's arcs check (capacitance of EN against ngspice); ``reports/els_sizing.md`` (EN
+       cap).
+   * - 113
+     - In a 32-bit bus block routed at 60% and 75% utilisation and timed with OpenSTA on
+       OpenRCX parasitics at tt against 1 ns from input to output, every path through
+       mishift_els_1 failed (arrival 1.33 ns, 1.10 ns of it in the shifter).
+     - medium
+     - None yet. The tt Liberty's A to Y fall at its smallest point is 0.887 ns (it was
+       1.0 ns), and the timing step itself is not built.
+     - ``signoff/pending`` (plan:block:timing-step).
+   * - 114
+     - mishift_lsup_1 followed by mishift_isolo_1 is 134 um2 and switches in about 0.7 ns at
+       50 fF, so wherever VDDL stays above 0.84 V a block designer gains nothing from
+       mishift_els_1.
+     - low
+     - None beyond this change. The manual sets the three side by side in the same runs and
+       names what mishift_els_1 is for: inputs below the conventional shifter's lowest VDDL and
+       a state held with VDDL off.
+     - ``reports/els_compare.md`` (``make report-els-compare``); doc/els.rst.
+   * - 115
+     - The falling edge drew 715 fJ from VDDH at 7.5 fF, 2.3 times the kit shifter's 311 fJ.
+     - medium
+     - The cell is sized for the falling edge and its energy: 591.6 fJ on the fall and 584.7 fJ
+       on the rise (extracted, energy bench of the sizing run). The fall meets 600 fJ, and the
+       rise misses its bound of 573 fJ by 2%.
+     - ``reports/els_sizing.md``; ``signoff/pending`` (plan:target:els_rise_energy).
+   * - 116
+     - Finding 19 of the plan review of the fourth plan change: mishift_lsup_1 does not switch
+       at VDDL 0.8 V (its lowest working VDDL is 0.834 V at tt), so a 0.8 V corner in the main
+       configuration would fail it.
+     - high
+     - None yet. Each lower input supply gets a configuration of its own that lists only the
+       cells that work there, with a binding lowest-VDDL row 50 mV below that supply.
+     - ``signoff/pending`` (plan:char:low-vddl-liberty).
+   * - 117
+     - Finding 20 of the same review: OpenSTA checks no driver limit on a net that an input
+       port drives, so the timing step would pass with an unbuffered enable.
+     - medium
+     - None yet. Every input port gets a driving cell, and a case with an unbuffered enable
+       must fail the step.
+     - ``signoff/pending`` (plan:block:timing-step).
+   * - 118
+     - Finding 21 of the same review: one load index gives every output max_capacitance
+       0.05 pF, so a buffer of four times the drive could still drive only three EN pins.
+     - medium
+     - None yet. Each cell's load index scales with its drive.
+     - ``signoff/pending`` (plan:char:load-index).
+   * - 119
+     - Finding 22 of the same review: no gap history had VDDH rising with VDDL off and EN low.
+       The landed cell then drew 55.1 uA at 1 us and 63.9 uA at 3.39 us at tt and settled with
+       Y at 3.3 V and A low.
+     - medium
+     - The gap histories include VDDH rising with VDDL off and EN low, from A low and A high.
+       Y's level is its value 1 us after the last event, and the resume bench counts each gap
+       history in which Y leaves it by more than 10% of VDDH within 1 s, or the cell is not
+       settled after 1 ms (row els_gap_flips, at most 0).
+     - The resume bench at tt, ss and ff; ``tests/histories.test`` (gap flip counts a step past
+       and inside 10% of VDDH, a late flip, a cell not settled at 1 ms).
+   * - 120
+     - Finding 23 of the same review: the characterisation budget did not follow from its own
+       numbers.
+     - low
+     - ``make test`` prints the characterisation stage against 600 s (10 min), the figure of
+       the plan's budget table.
+     - The stage times in the CI log.
+   * - 121
+     - From the review of this change: the A to Y targets at 50 fF (1.0 ns at tt, 1.7 ns at
+       ss) are out of reach at the reviewed sizes (schematic fall 0.899 ns at tt, 1.443 ns at
+       ss), and the new keepers cost 55 ps on the falling edge at tt.
+     - high
+     - The cell was sized again on extracted figures (``reports/els_sizing.md``). The drawn
+       cell gives 1.091 ns at tt and 1.797 ns at ss, extracted. Both targets are missed and
+       listed, with the reason that the falling edge waits for the mirror to lift ``mi`` to the
+       inverter's threshold.
+     - The delay bench (row els_delay_50f and the stretch row); ``signoff/pending``
+       (plan:target:els_delay_tt, plan:target:els_delay_ss).
+   * - 122
+     - From the same review: at low VDDL, MN2 cannot pull ``mo`` below MKIN2's threshold, so
+       the ``mi`` keeper holds ``mi`` against the mirror and the cell rests between states (tt,
+       0.708 V: ``mi`` 1.04 V, ``mo`` 1.26 V, 97 uA). With VDDL coming back on a 1 ms ramp at ff
+       the cell draws up to 332 uA for 247 us (33 nC), against 1.9 nC without the new keepers.
+       The netlist's comment said that the keeper never fights the mirror.
+     - medium
+     - The comment is corrected. A 2 um long MKIN1 gives back 14 mV of the lowest VDDL on the
+       schematic for 47 ps of falling delay; it is the sizing run's candidate mi_keeper_long and
+       was not taken, because the drawn cell meets 0.72 V. The ramp current has no fix yet.
+     - ``reports/els_sizing.md``; ``signoff/pending`` (plan:finding:els-vddl-ramp).
+   * - 123
+     - From the same review: a DC solution or a coarse time step can rest on an unstable middle
+       state. At sf, -40 C and 3.6 V the vmin search's DC start alternated between fail and
+       pass and gave 0.873 V against 0.782 V, and Gear with a step of a thousandth of the run
+       held VDDH rising with VDDL off and EN high in a middle state for 1 s (29.7 uA at ss,
+       102 uA at ff), a false failure that two step sizes agree on.
+     - medium
+     - None yet in the benches. The signoff rows did not meet the case in the signoff run of
+       1473efb. The lowest-supply study must start each point from a ramp or confirm the state
+       it starts from.
+     - ``signoff/pending`` (plan:finding:middle-state-start).
+   * - 124
+     - From the same review: the critical charge of ``mi`` (discharged, A and EN low) is
+       41.5 fC on the schematic, below the landed cell's 53.8 fC.
+     - low
+     - None needed. The extracted cell gives 58.5 fC (``study/charge.tcl``), wiring included.
+     - ``reports/els_sizing.md`` (least charge).
+   * - 125
+     - From the same review: little margin on the EN to Y delay against the 0.6 ns target and
+       the 0.5 ns stretch row.
+     - low
+     - None. Extracted, the worst is 0.495 ns at tt.
+     - The delay bench (rows els_en_delay_50f and els_en_delay_50f_goal).
+   * - 126
+     - From the same review: ``mx`` rests near |Vtp| with A high and ``nk`` floats with A low,
+       so a check of every internal node would flag them.
+     - low
+     - None. The vmin bench judges only the nets that drive a gate, read from the netlist it
+       simulates.
+     - ``tests/works.test``.
+   * - 127
+     - While the cell was sized, a shorter MKO (1.9 um) and another order file each moved the
+       lowest working VDDL: the vmin search's DC start at 0.806 V rested in the A-high state
+       with A low, so tt rose to 0.81 V, and the other order file put ff at 0.826 V. Below some
+       VDDL both states are stable with A low.
+     - medium
+     - MKO stays 3.0 um long and the order file is that of the signoff run of 1473efb (ff
+       0.6825 V). The margin is not shown by any check beyond the vmin bench at three corners.
+     - The vmin bench (row els_vddl_min); finding 123.

@@ -6,10 +6,10 @@ The netlists are those that signoff extract wrote for mishift_els_1 and mishift_
 
 | corner | process | VDDH (V) | VDDL (V) | temp (C) | mishift_els_1 (V) | mishift_lsup_1 (V) | sg13g2_LevelUp (V) |
 |---|---|---|---|---|---|---|---|
-| tt | tt | 3.3 | 1.2 | 25 | 0.7465 | 0.8379 | 0.9187 |
-| ss | ss | 3.0 | 1.08 | 125 | 0.7388 | 0.8393 | 0.9185 |
-| ff | ff | 3.6 | 1.32 | -40 | 0.7184 | 0.7861 | 0.8738 |
-| sf | sf | 3.6 | 1.2 | -40 | 0.8238 | 0.8977 | 0.9891 |
-| fs | fs | 3.6 | 1.2 | -40 | 0.7430 | 0.7992 | 0.8801 |
+| tt | tt | 3.3 | 1.2 | 25 | 0.7043 | 0.8379 | 0.9187 |
+| ss | ss | 3.0 | 1.08 | 125 | 0.6961 | 0.8393 | 0.9185 |
+| ff | ff | 3.6 | 1.32 | -40 | 0.6825 | 0.7861 | 0.8738 |
+| sf | sf | 3.6 | 1.2 | -40 | 0.7781 | 0.8977 | 0.9891 |
+| fs | fs | 3.6 | 1.2 | -40 | 0.7043 | 0.7992 | 0.8801 |
 
-Made by `make report-vmin` on commit 7cea73797cd1d3e52f917ec6f8f330b8fe6f78ab with uncommitted changes.
+Made by `make report-vmin` on commit ca004e756d79455102a99edf2d723a7ab9c49a6d with uncommitted changes.
