@@ -794,7 +794,7 @@ proc els_sizing::main {arguments} {
             }
             dict set result figures $figures
             set place [file join $folder $name]
-            lappend extracts [dict create row $name run {extract -} name "$name extract" folder [file join $place extract-log] \
+            lappend extracts [dict create row $name run {extract -} name "$name extract" folder [file join $place extract-job] \
                 command [list signoff extract [extract_config $place] $cell --to [file join $place extracted] --out [file join $place extract-log]] \
                 environment {}]
         }
