@@ -1136,9 +1136,10 @@ on the schematic, and finding 127 was found while the cell was sized. A cover th
        the cell draws up to 332 uA for 247 us (33 nC), against 1.9 nC without the new keepers.
        The netlist's comment said that the keeper never fights the mirror.
      - medium
-     - The comment is corrected. A 2 um long MKIN1 gives back 14 mV of the lowest VDDL on the
-       schematic for 47 ps of falling delay; it is the sizing run's candidate mi_keeper_long and
-       was not taken, because the drawn cell meets 0.72 V. The ramp current has no fix yet.
+     - The comment is corrected. A 2 um long MKIN1 gave back 14 mV of the lowest VDDL on the
+       schematic in the review for 47 ps of falling delay. In the sizing run (candidate
+       mi_keeper_long) it cost 71 ps of falling delay, extracted, and the vmin bench gave
+       0.747 V, so it was not taken. The ramp current has no fix yet.
      - ``reports/els_sizing.md``; ``signoff/pending`` (plan:finding:els-vddl-ramp).
    * - 123
      - From the same review: a DC solution or a coarse time step can rest on an unstable middle
@@ -1155,7 +1156,7 @@ on the schematic, and finding 127 was found while the cell was sized. A cover th
      - From the same review: the critical charge of ``mi`` (discharged, A and EN low) is
        41.5 fC on the schematic, below the landed cell's 53.8 fC.
      - low
-     - None needed. The extracted cell gives 58.5 fC (``study/charge.tcl``), wiring included.
+     - None needed. The extracted cell gives 56.5 fC (``study/charge.tcl``), wiring included.
      - ``reports/els_sizing.md`` (least charge).
    * - 125
      - From the same review: little margin on the EN to Y delay against the 0.6 ns target and

@@ -6,6 +6,7 @@ in the VDDH domain. It follows the block structure of "Wide Range Enable Level S
 Multi-Supply Voltage Designs", Section 3.2: a modified Wilson current mirror turns the lv input
 into an hv level, an inverter path and a complementary OR combine the two branches of the
 mirror, and an output NOR clamps Y low while EN is high. Every device is sized for SG13G2.
+The cell holds its state by its own feedback while VDDL is off, whatever EN does.
 
 .. list-table:: Ports
    :header-rows: 1
@@ -24,7 +25,7 @@ mirror, and an output NOR clamps Y low while EN is high. Every device is sized f
      - A & !EN
    * - VDDH, VDDL, VSS
      - supplies
-     - VDDL may be off while EN is high
+     - VDDL may be off
 
 Operation
 ---------
@@ -32,65 +33,59 @@ Operation
 The lv inverter on VDDL makes ``an``. MN1 (gate A) pulls the mirror's input node ``mi`` and MN2
 (gate ``an``) pulls its output node ``mo``. The mirror is four hv PMOS: MP1 and MP3 in series from
 VDDH to ``mi`` through ``mx``, MP2 and MP4 from VDDH to ``mo`` through ``my``, with MP2 and MP3
-diode-connected. MP1 is ten times as wide as MP2, so a small current through MP4 into ``mo``
+diode-connected. MP1 is 17 times as wide as MP2, so a small current through MP4 into ``mo``
 lifts ``mi`` quickly. The hv inverter from ``mi`` makes ``ip``, the NOR of ``ip`` and ``mo``
 makes ``s``, and the NOR of ``s`` and EN is Y.
 
 When A rises, MN1 pulls ``mi`` down and ``ip`` rises, so ``s`` falls and Y rises. MP4 then
 charges ``mo`` from ``my``. When A falls, MN2 pulls ``mo`` down, MP4 pulls ``my`` down, MP1
 turns on and MP3 lifts ``mi``. ``s`` rises only once both ``ip`` and ``mo`` are low, so the
-falling edge waits for the mirror and is the slower one at every signoff corner.
+falling edge waits for the mirror to lift ``mi`` to the threshold of the inverter path, which
+trips low for that reason.
 
-The mirror alone leaves each of its nodes weakly held in one state: ``mo`` with A high, and
-``mi`` with A low, where it rests about two thresholds below VDDH and the inverter path then
-draws tens of microamps. Three PMOS settle them:
+Each mirror node is driven in one direction only, so each has a keeper for the other level:
 
-* MKI holds ``mi`` at VDDH while ``ip`` is low,
-* MKO holds ``mo`` at VDDH while ``s`` is low,
-* MKY lifts ``my`` to VDDH while ``ip`` is low, where the mirror alone leaves it about 0.45 V
-  below the rail, so that MP1 is fully off.
+.. list-table:: Keepers
+   :header-rows: 1
+
+   * - Device
+     - Holds
+     - On while
+   * - MKI
+     - ``mi`` at VDDH
+     - ``ip`` is low (A low)
+   * - MKO
+     - ``mo`` at VDDH
+     - ``s`` is low (A high)
+   * - MKY
+     - ``my`` at VDDH, so that MP1 is fully off
+     - ``ip`` is low (A low)
+   * - MKIN1 and MKIN2, in series
+     - ``mi`` at VSS
+     - ``ip`` and ``mo`` are both high (A high)
+   * - MKON
+     - ``mo`` at VSS
+     - ``mi`` is high (A low)
 
 MKI and MKO are long and narrow, because each is still on while its node's pull-down starts to
-switch it, and the pull-down has only VDDL on its gate. MKY is off whenever the mirror works on
-the falling edge and needs no such limit.
+switch it, and the pull-down has only VDDL on its gate. The low keepers let go early in each
+edge. MKON turns off as MN1 pulls ``mi`` down, and the ``mi`` keeper turns off as soon as MN2
+pulls ``mo`` below an NMOS threshold, so the mirror does not have to overcome it. Below about
+0.71 V of VDDL at tt, MN2 no longer brings ``mo`` that low against MKO and MP4, and the ``mi``
+keeper then holds ``mi`` against the mirror. That sets the lowest working VDDL together with
+MKI and MKO (design review finding 122).
 
-The low levels are held by MN1 and MN2 while VDDL is up. With EN high VDDL may be off, and then
-MN1 and MN2 have no gate drive. EN itself therefore forces the cell into the state that A low
-gives, whatever A and VDDL do:
+With VDDL off, A and ``an`` are both at VSS, so MN1 and MN2 are off and the keepers alone hold
+the state that the cell had. Y keeps its level whatever EN does, and the mirror draws no
+current because every node sits at a rail. When VDDL returns, MN1 or MN2 takes the state of A
+exactly as on an edge of A. With VDDH rising and VDDL never up the keepers settle the cell into
+one of its two states during the ramp.
 
-* an hv inverter on VDDH, XMPB and XMNB, makes ``enb`` from EN,
-* XMNE, in series with MN1 at its source, is off while EN is high, so MN1 cannot pull ``mi``,
-* XMPH pulls ``mi`` to VDDH, and XMNH pulls ``mo`` to VSS.
-
-With ``mi`` at VDDH, MP3 and MP4 are off, so the mirror carries no current, ``ip`` is low, ``s``
-is high and every gate net sits at a rail. No device fights another in this state, so the holders
-can be small. When EN falls, XMPH and XMNH let go and XMNE joins MN1 to VSS. With A low the cell
-is already in its state. With A high, MN1 pulls ``mi`` down against MKI exactly as on a rising
-edge of A, and Y rises once the mirror has switched. EN may fall before or after VDDL returns.
-With VDDL still off when EN falls, ``an`` is low and MN2 is off, so ``mo`` is left low but not
-held, and the state of A is taken as soon as VDDL returns.
-
-The holders need EN high for the whole time that VDDL is off. With EN low and VDDL off nothing
-holds ``mi`` or ``mo``, as in the first drawn cell, and leakage lifts the low one off VSS over
-about a millisecond. The resume bench prints the largest VDDH current over the second after EN
-falls with VDDL off, or after VDDL falls with EN low, from either state of A. It is 13.6 uA at
-tt and 137 uA at ff on the extracted cell (``signoff sim signoff/mishift.toml resume``), against
-the project's bound of 1 uA (row els_gap_current, open in ``signoff/pending``). A gap of 20 us
-drew no such current in the reviewer's probes. The cell resolves to the state of A once VDDL
-returns in every case.
-
-Since the cell leaves EN high in the state of A low, a falling EN with A high must switch the
-mirror before Y rises. The EN to Y rising delay at 50 fF therefore grew from 0.31 ns to 0.82 ns
-at tt, from 0.46 ns to 1.38 ns at ss and from 0.22 ns to 0.55 ns at ff (schematic, from the
-review of the change), and it now depends on VDDL as the A to Y delay does. No row of the
-specification bounds it. The falling edge of Y on a rising EN is unchanged.
-
-The first drawn cell had no such holders. With VDDL off and EN high, leakage lifted ``mo`` off
-VSS over milliseconds, and at ff, 0 C and VDDH = 3.0 V the schematic settled after about 100 ms
-with ``mo`` at 0.78 V and 16.1 uA from VDDH. Holders of ``mi`` and ``mo`` that kept the cell's
-present state while EN was high were tried before, and they left it between states when A fell
-with EN high. The holders here do not keep a state. They force one, and the pull-down that
-would fight them is cut.
+EN only clamps Y. It drives MPY1, in series with MPY2 on the VDDH side of Y, and MNY2 from Y to
+VSS, and nothing in the mirror. EN falling with A high therefore lets Y rise through the output
+NOR alone, and the EN pin carries two gates (5.17 fF in the tt Liberty). The isolation protocol
+still keeps EN high from before VDDL falls until VDDL is valid, because Y is a function of A
+only while VDDL is up.
 
 .. list-table:: Devices of ``cells/mishift_els_1.spice``
    :header-rows: 1
@@ -107,118 +102,84 @@ would fight them is cut.
      - input inverter on VDDL
    * - XMN1
      - sg13_hv_nmos
-     - 4.0 / 0.45
+     - 6.0 / 0.45
      - 2
      - pulls ``mi`` low when A is high
-   * - XMNE
-     - sg13_hv_nmos
-     - 4.0 / 0.45
-     - 2
-     - cuts MN1 from VSS while EN is high
    * - XMN2
      - sg13_hv_nmos
      - 6.0 / 0.45
      - 2
      - pulls ``mo`` low when A is low
-   * - XMPB, XMNB
-     - sg13_hv_pmos, sg13_hv_nmos
-     - 1.0 / 0.40, 0.5 / 0.45
-     - 1, 1
-     - ``enb`` = !EN
-   * - XMPH
-     - sg13_hv_pmos
-     - 0.3 / 0.40
-     - 1
-     - holds ``mi`` at VDDH while EN is high
-   * - XMNH
-     - sg13_hv_nmos
-     - 0.5 / 0.45
-     - 1
-     - holds ``mo`` at VSS while EN is high
    * - XMP1, XMP3
      - sg13_hv_pmos
-     - 3.0 / 0.40
-     - 2
+     - 5.1 / 0.40, 3.4 / 0.40
+     - 3, 2
      - mirror input branch, MP3 diode-connected
    * - XMP2, XMP4
      - sg13_hv_pmos
-     - 0.3 / 0.40, 1.0 / 0.40
+     - 0.3 / 0.40, 1.5 / 0.40
      - 1
      - mirror output branch, MP2 diode-connected
    * - XMKI, XMKO
      - sg13_hv_pmos
-     - 0.3 / 1.90
+     - 0.3 / 1.90, 0.3 / 3.00
      - 1
-     - keepers of ``mi`` and ``mo``
+     - high keepers of ``mi`` and ``mo``
    * - XMKY
      - sg13_hv_pmos
      - 1.0 / 0.40
      - 1
      - lifts ``my``
+   * - XMKIN1, XMKIN2, XMKON
+     - sg13_hv_nmos
+     - 0.3 / 0.45
+     - 1
+     - low keepers of ``mi`` and ``mo``
    * - XMPP, XMNP
      - sg13_hv_pmos, sg13_hv_nmos
-     - 0.3 / 0.40, 2.0 / 0.45
+     - 0.3 / 0.40, 1.3 / 0.45
      - 1
      - inverter path, tripping low so that ``ip`` falls early in the rise of ``mi``
    * - XMPS1, XMPS2, XMNS1, XMNS2
      - sg13_hv_pmos, sg13_hv_nmos
-     - 1.5 / 0.40, 1.0 / 0.45
+     - 1.7 / 0.40, 1.0 / 0.45
      - 1
      - complementary OR, ``s`` = !(``ip`` | ``mo``)
    * - XMPY1, XMPY2
      - sg13_hv_pmos
-     - 3.0 / 0.40
-     - 3, 2
+     - 1.7 / 0.40
+     - 1
      - output NOR, EN on the VDDH side
    * - XMNY1, XMNY2
      - sg13_hv_nmos
-     - 2.0 / 0.45, 1.0 / 0.45
+     - 2.0 / 0.45, 0.6 / 0.45
      - 2, 1
      - output NOR
 
-Keepers and the lowest working VDDL
------------------------------------
+Sizing
+------
 
-A rising A must pull ``mi`` through MKI, and a falling A must pull ``mo`` through MKO, each with
-only VDDL on the pull-down's gate. The keepers therefore set the lowest working VDDL, and their
-length is the trade. ``reports/els_keepers.md`` (``make report-keepers``) holds the runs of the
-schematic that the figures below come from. Without keepers the cell fails the vmin bench
-already at the nominal VDDL, and its settled static current is 6.1 uA at tt, because ``mi``
-rests between the rails. With keepers of any length from 0.4 to 3.9 um the settled static
-current is 0.043 nA at tt and 0.61 nA at ss, so the static current does not trade against the
-keeper length once the keepers are there.
-What the length buys is the lowest working VDDL, at the cost of width in the PMOS band:
+The sizes come from a sizing run of the schematic and of the extracted layout of each
+candidate (``reports/els_sizing.md``, ``make report-els-sizing``). Each candidate changes the
+drawn cell in one respect, and the run draws it with mishift, extracts it and runs the benches
+of signoff on both netlists. The pick is made on the extracted figures, and it is the drawn
+cell. Without the low keepers (no_low_keepers) the falling edge is 66 ps faster at tt, but the
+gap current reaches 57 uA and the least critical charge falls to 48.3 fC. With each low node held
+by the other mirror node (cross_keepers) the lowest working VDDL rises to 0.715 V and the
+falling-edge energy to 624 fJ, because the ``mi`` keeper then stays on whenever ``mo`` sticks
+partway on a falling edge at low VDDL. Longer MKI and MKO (long_keepers) lower the lowest working
+VDDL of the schematic to 0.690 V but raise that of the extracted cell to 0.754 V, and cost
+0.10 ns of falling delay and 261 fJ of falling-edge energy. A 2 um long MKIN1 (mi_keeper_long)
+gave 0.697 V on the schematic in the review, from a search that started each point in the
+right state, but 0.824 V in the vmin bench, whose operating point at the start can rest in the
+wrong state. The earlier study of keeper length on the first cells is in
+``reports/els_keepers.md``, made on commit 5060f00.
 
-.. list-table:: Keeper length, schematic
-   :header-rows: 1
-
-   * - Keeper length (um)
-     - Lowest VDDL, tt (V)
-     - Lowest VDDL, sf, -40 C, VDDH 3.6 V (V)
-     - Keeper / MN1 at that VDDL
-   * - 0.4
-     - 0.957
-     - 1.028
-     - 0.68
-   * - 0.9
-     - 0.831
-     - 0.912
-     - 0.63
-   * - 1.9 (drawn)
-     - 0.747
-     - 0.820
-     - 0.55
-   * - 3.9
-     - 0.694
-     - 0.764
-     - 0.45
-
-The ratio is the drain current of one keeper, 0.3 um wide, with its gate at VSS, over that of
-MN1 with its gate at the lowest working VDDL of that row, both with 3.6 V across them, at sf and
--40 C. At 0.95 V on MN1's gate the drawn keeper carries 0.23 times MN1's current. The cell fails
-before a keeper outdrives MN1, because MP3 also feeds ``mi`` while MN1 pulls it down. The 0.6 V
-goal would need keepers well beyond 3.9 um, or keepers that are off while A changes, which only
-an lv signal could switch in time and an lv signal cannot turn off an hv PMOS on VDDH.
+The falling edge sets the delay. Of its 1.09 ns at tt and 50 fF, extracted, 0.76 ns pass
+before ``ip`` falls: MN2 pulls ``mo`` down by 0.28 ns and the mirror then lifts ``mi``, which
+carries 8.3 fF of wiring (``reports/els_caps.md``, ``make report-els-caps``). In a probe outside
+the repository, the same capacitance added to ``mi`` of the schematic slowed its falling edge by
+0.11 ns.
 
 Settling
 --------
@@ -227,13 +188,15 @@ The vmin bench counts a supply as working only when Y passes 90% and 10% of VDDH
 each edge, the VDDH current in the last nanosecond before that falls below 100 nA, and every
 internal net that drives a gate lies within 10% of a rail. Any net, lv or hv, counts as low
 within 10% of VDDL above VSS, the VDDL level takes 10% of VDDL either side and VDDH takes 10% of
-VDDH. For this cell those nets are ``an``, ``enb``, ``ip``, ``mi``, ``mo``, ``my`` and
-``s``. The series nodes ``mx``, ``ne``, ``sp`` and ``yp`` are left out. Each sits between two
-devices that are both off in some state and drives no gate, so it cannot draw current through a
-following stage. In probes of the schematic at tt, whose decks are not in the repository,
-``mx`` rested at 1.11 V 20 ns after A rose and at 0.95 V after 10 us, so no settling time would
-bring it within 10% of a rail. The bench takes the gate nets from the netlist it simulates,
-schematic or extracted.
+VDDH. For this cell those nets are ``an``, ``ip``, ``mi``, ``mo``, ``my`` and ``s``. The series
+nodes ``mx``, ``nk``, ``sp`` and ``yp`` drive no gate and are left out. ``mx`` rests near one
+PMOS threshold with A high, and ``nk`` floats with A low. The bench takes the gate nets from
+the netlist it simulates, schematic or extracted.
+
+The search starts each VDDL from an operating point. Below some VDDL both states of the mirror
+are stable with A low, and an operating point can then start the cell in the wrong one. The
+drawn cell meets its row at the three signoff corners, but a shorter MKO or another order file
+moved the lowest working VDDL by up to 0.14 V this way (design review findings 123 and 127).
 
 Static and off-state currents
 -----------------------------
@@ -294,15 +257,27 @@ comes back with A at either level before or after EN falls. Each of the ten hist
 30 ns after its last event, with Y at the level of A within 10% of VDDH and every gate net
 within 10% of a rail (row els_resume).
 
+The resume bench also runs six gap histories, each on its own copy of the cell: EN falling with
+VDDL off (en_falls_off_a0, en_falls_off_a1), VDDL falling with EN low (off_en_low_a0,
+off_en_low_a1) and VDDH rising with EN low and VDDL never up (vddh_rises_off_a0,
+vddh_rises_off_a1), from A low and A high. It prints the largest VDDH current from 1 us to 1 s
+after the last event (row els_gap_current, at most 1 uA) and the number of histories in which Y
+leaves its level 1 us after the last event by more than 10% of VDDH within that second, or in
+which Y or a gate net is more than 10% of VDDH from every rail 1 ms after it (row
+els_gap_flips, none). Within the peak window a breakpoint falls every millisecond.
+``reports/els_gap_step.md`` (``make report-gap-step``) repeats the histories with a step ten
+times finer and compares the peaks.
+
 Figures
 -------
 
 The figures below are from the extracted layout at the three signoff corners. The columns
-"before" are the cell of commit 7cea737 without the EN holders, 47 sites wide, run through the
-benches of this commit in one signoff run. The columns "after" are the signoff run of this
-commit. Both runs drive A with the 0.2 ns transition from 20% to 80%.
+"before" are the signoff run of commit 705eb5b, with the EN holders, except the gap and EN
+figures, which come from the resume and delay benches of commit d2e6944 run on that cell. The
+columns "after" are the signoff run of commit 1473efb, whose cell is the one drawn here. Both
+drive A and EN with the 0.2 ns transition from 20% to 80%.
 
-.. list-table:: Extracted figures, before and after the EN holders
+.. list-table:: Extracted figures before and after the change
    :header-rows: 1
 
    * - Figure
@@ -314,147 +289,151 @@ commit. Both runs drive A with the 0.2 ns transition from 20% to 80%.
      - ff after
      - Limit
    * - lowest working VDDL (V)
-     - 0.743
      - 0.7465
+     - 0.7043
      - 0.7388
-     - 0.7388
-     - 0.7104
+     - 0.6961
      - 0.7184
+     - 0.6825
      - 0.95
-   * - worst delay at 50 fF, 0.2 ns input transition (ns)
-     - 1.208
+   * - worst A to Y delay at 50 fF (ns)
      - 1.206
-     - 1.978
+     - 1.091
      - 1.990
-     - 0.771
+     - 1.797
      - 0.772
+     - 0.709
      - 2.5
-   * - area, cell outline (um2)
-     - 170.55
-     - 192.33
-     -
-     -
-     -
-     -
-     - 80, stretch
-
-.. list-table:: Extracted figures after the EN holders
-   :header-rows: 1
-
-   * - Figure
-     - tt
-     - ss
-     - ff
-     - Limit
-   * - static current, settled, worst of the four states and their histories (nA)
+   * - worst EN to Y delay at 50 fF, A high (ns)
+     - 1.021
+     - 0.495
+     - 1.759
+     - 0.761
+     - 0.669
+     - 0.344
+     - 2.5
+   * - largest VDDH current over the second of a gap (nA)
+     - 280084
+     - 0.033
+     - 6069
+     - 0.235
+     - 484781
+     - 0.028
+     - 1000, project's own
+   * - gap histories in which Y flips or does not settle
+     - 2
+     - 0
+     - 3
+     - 0
+     - 5
+     - 0
+     - 0, project's own
+   * - static current, settled, worst of the four states (nA)
+     - 0.043
      - 0.043
      - 0.608
+     - 0.646
      - 0.046
+     - 0.045
      - 100
-   * - operating point against the settled static current, largest difference (%)
-     - 0.0008
-     - 0.0004
-     - 0.0013
-     - 20
    * - Y with VDDL off and EN high, settled (V)
      - 1.3e-10
+     - 3.3e-10
      - 2.8e-8
+     - 1.8e-7
      - 5.8e-10
+     - 3.8e-10
      - 0.1
    * - VDDH current with VDDL off and EN high, settled (nA)
      - 0.0010
+     - 0.0016
      - 0.120
+     - 0.257
      - 0.0031
+     - 0.0021
      - 100
    * - largest VDDH current from 1 us to 1 s after VDDL switches off (nA)
      - 0.0080
+     - 0.047
      - 0.122
+     - 0.259
      - 0.0079
+     - 0.035
      - 1000
-   * - largest VDDH current from 1 us to 1 s of EN low with VDDL off (nA)
-     - 13635
-     - 32682
-     - 137236
-     - 1000, project's own
-   * - histories out of EN high that end wrong
-     - 0
-     - 0
-     - 0
-     - 0
    * - largest voltage across an lv device (V)
      - 1.234
+     - 1.208
      - 1.113
+     - 1.092
      - 1.355
+     - 1.325
      - 1.5
 
-.. list-table:: Settled static current by state, worst history, signoff run of this commit (pA)
+The before figures of the gap rows include the VDDH-rising histories, which the cell of
+705eb5b was never run through in its own signoff run. There the largest current over the
+second was 13.6 uA at tt, 32.7 uA at ss and 137 uA at ff, without those histories. The row
+els_off_current_wide has its largest value, 2.85 nA, at ff, 125 C and VDDH 3.6 V.
+
+.. list-table:: Figures of the sizing run at tt, extracted (``reports/els_sizing.md``)
    :header-rows: 1
 
-   * - State
-     - tt total, VDDH
-     - tt history
-     - ss total, VDDH
-     - ss history
-     - ff total, VDDH
-     - ff history
-   * - A low, EN low
-     - 24.6, 1.5
-     - en_then_a
-     - 225.5, 152.7
-     - hv_first
-     - 45.2, 2.6
-     - hv_first
-   * - A high, EN low
-     - 43.1, 1.9
-     - en_then_a
-     - 607.7, 217.9
-     - a_then_en
-     - 22.0, 1.4
-     - en_edge
-   * - A high, EN high
-     - 42.2, 1.1
-     - a_edge
-     - 516.2, 126.4
-     - hv_first
-     - 23.7, 3.1
-     - a_then_en
-   * - A low, EN high
-     - 24.1, 1.0
-     - hv_first
-     - 192.4, 119.7
-     - hv_first
-     - 45.8, 3.1
-     - lv_first
+   * - Figure
+     - before
+     - after
+     - Target of the change
+   * - VDDH energy per rising edge of Y at 7.5 fF (fJ)
+     - 572.6
+     - 584.7
+     - 573, missed
+   * - VDDH energy per falling edge of Y at 7.5 fF (fJ)
+     - 714.5
+     - 591.6
+     - 600
+   * - EN capacitance (fF)
+     - 14.73
+     - 5.34
+     - 7
+   * - extracted over schematic, falling edge at 50 fF
+     - 1.34
+     - 1.257
+     - 1.2, missed
+   * - least critical charge of ``mi`` and ``mo`` (fC)
+     - 53.5
+     - 56.5
+     - 53.8
+   * - area, cell outline (um2)
+     - 192.33
+     - 174.18
+     - 220
 
-The histories into one state differ by less than 0.01% at every corner, so the worst is named only
-to show which run gave the figure. Most of the current at tt and ff flows from VDDL, through the
-lv input inverter. The operating points solved from the end states agree with the settled
-currents to within 0.002%.
+The before column of this table comes from the benches of the sizing run at commit a934102 on
+the cell of 705eb5b (energy, EN capacitance and ratio) and from ``study/charge.tcl`` of commit
+691295e on its extracted netlist (charge). Both least charges are for ``mi`` discharged with A and EN low. No other node and
+state of ``mi`` and ``mo`` upsets Y below 1000 fC, and every state with EN high is masked.
 
-The row els_off_current_wide repeats the settled VDDH current with VDDL off at -40, 0 and
-125 C with VDDH at 3.0 and 3.6 V at each corner. Its largest value is 1.63 nA, at ff, 125 C and
-3.6 V. The cell of commit 7cea737, run through the same benches, gives 5.22 uA in that row at
-tt, 0 C and 3.6 V, and 81 uA at ff in the switch-off row (``signoff sim signoff/mishift.toml
-isolation --corner ff`` in a copy of this commit with that cell). The static current of that cell, settled over the same
-histories, was already 0.043 nA at tt. Its old figure of 3.97 nA was read 40 ns after an edge.
+The worst A to Y delay misses the 1.0 ns at tt and the 1.7 ns at ss that the change aimed at,
+and the rising-edge energy misses its 573 fJ by 2%. All three are listed in
+``signoff/pending`` with the reason above.
 
-The lowest working VDDL at sf and fs, -40 C, VDDH = 3.6 V and VDDL = 1.2 V is 0.824 V and
-0.743 V (``reports/vmin_corners.md``, ``make report-vmin``, the same search on the same extracted
-netlists). In the same runs mishift_lsup_1 gives 0.898 V and 0.799 V, and the kit's
-sg13g2_LevelUp 0.989 V and 0.880 V. At tt the three cells work down to 0.747 V, 0.838 V and
-0.919 V. sg13g2_LevelUp has no enable and covers 95.2 um2 (4.75 um by 20.04 um in its GDS),
-about half of mishift_els_1.
+Against other crossings
+-----------------------
 
-The falling delay at ss is 1.99 ns extracted against 1.44 ns on the schematic (``signoff sim
-signoff/mishift.toml delay --schematic``). The placement keeps ``mi``, ``s`` and ``ip`` short:
-an order file puts the mirror's input devices over MN1, the complementary OR next to the output
-NOR and the output stage at the right end.
+COMPARE_TABLE
+
+The lowest working VDDL of the three at the five corners of the lowest-supply study is in
+``reports/vmin_corners.md`` (``make report-vmin``). mishift_els_1 works down to 0.704 V at tt and
+0.778 V at sf, -40 C and VDDH 3.6 V, against 0.838 V and 0.898 V for mishift_lsup_1 and 0.919 V
+and 0.989 V for sg13g2_LevelUp. Where VDDL stays above about 0.9 V at every corner, the pair of
+mishift_lsup_1 and mishift_isolo_1 is smaller and faster. mishift_els_1 is for inputs from a
+lower supply, and for a state that holds with VDDL off whatever EN does.
 
 Layout
 ------
 
-The cell is 53 sites wide, 25.44 um by 7.56 um, 192.33 um2, drawn by mishift with the order file
+The cell is 48 sites wide, 23.04 um by 7.56 um, 174.18 um2, drawn by mishift with the order file
 ``cells/mishift_els_1.order``. The input inverter sits in the lv pocket at the left. The PMOS band
-decides the width: its 14 devices form four chains, and the two keepers take 2.4 um each. The
-EN holders added 6 sites, 2.88 um, to the 47 sites of the first cell. XMNE shares its diffusion
-with MN1, and XMNH with MN2. The NMOS band ends about 3.5 um short of the cell's right edge.
+decides the width. The order file puts MP1 beside MP3, so that ``mx`` stays inside one diffusion
+(1.7 fF of wiring on ``mx`` against 6.0 fF with MP1 in another chain, in a probe outside
+the repository), keeps MP2, MP4, MKO
+and the complementary OR together, and puts the output NOR last. In the NMOS band it places
+MKIN2 and MKIN1 beside MN1, and MKON beside MN2.
