@@ -53,7 +53,9 @@ targets run the benches outside signoff:
 | `make report-lsup` | `reports/lsup_size.md` | sizing runs of the schematic of mishift_lsup_1 |
 | `make report-parasitics` | printed, for `reports/parasitics.md` | delays of mishift_lsup_1 and the kit's sg13g2_LevelUp on their schematics and on the netlists that `signoff extract` writes (`signoff/kit.toml` names the kit cell), and the wiring capacitance of the cross-coupled pair and of an |
 | `make report-keepers` | `reports/els_keepers.md` | keeper length of mishift_els_1 against its lowest working VDDL and static current |
-| `make report-els-sizing` | `reports/els_sizing.md` | the candidate sizings of `benches/els_candidates.tcl` and the schematic of mishift_els_1 through the signoff benches, the VDDH energy per edge, the EN capacitance and the drawn area, beside the extracted drawn cell, with the candidate that best meets the sizing targets |
+| `make report-els-sizing` | `reports/els_sizing.md` | the candidate sizings of `benches/els_candidates.tcl` and the schematic of mishift_els_1, each drawn and extracted, through the signoff benches, the VDDH energy per edge, the EN capacitance, the critical charge of the mirror nodes and the drawn area, with the candidate that best meets the sizing targets on its extracted figures |
+| `make report-els-caps` | `reports/els_caps.md` | wiring capacitance of `mi`, `mo`, `ip`, `s` and `Y` of the extracted mishift_els_1 beside that of the cell of commit 705eb5b, drawn again |
+| `make report-gap-step` | `reports/els_gap_step.md` | the gap histories of the resume bench at the bench's breakpoint step and at a step ten times finer |
 | `make stacking-full` | printed | the kit's DRC deck on every ordered pair of cells at every site offset, the check that the band check replaced in CI |
 | `make stacking-compare` | `reports/stacking_compare.md` | the band check and the full check side by side on the library, each corpus cell with a band and the planted cases |
 | `make report-char` | `reports/char_compare.md` | characterised A to Y delays, energy, pin capacitance and leakage of both extracted shifters beside the kit's sg13g2_LevelUp, run through the same characteriser at tt, ss and ff |
@@ -93,6 +95,7 @@ reads SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has every fail
 | cells/ | schematics, which are both the synthesiser's input and the LVS reference, order files and the frames of cells without devices |
 | block/ | the block's Verilog, its OpenROAD script, its GDS writer and its figures |
 | benches/ | the shared bench library `bench.tcl` (corners, models, the ngspice runner, numbers, subcircuits, ports and the input edge), the Tcl commands of signoff's benches (vmin, delay, static, isolation, resume, soa, tap), the energy and EN capacitance benches, and the sizing and report scripts |
+| study/ | the critical charge of chosen nodes, `charge.tcl`, the first part of the upset study |
 | reports/ | short reports of bench runs |
 | scripts/ | the stage timer, the corpus count and the draw-time report |
 | char/ | the characteriser, and the Liberty and Verilog writers |
