@@ -14,7 +14,7 @@ BUILT_LIB := $(CORNERS:%=build/lib/mishift_%.lib)
 CHAR := char/char.tcl char/cells.tcl char/job.tcl char/characterise.tcl char/liberty.tcl benches/bench.tcl \
 	signoff/mishift.limits.toml
 
-.PHONY: library all lef char views block test stacking stacking-full stacking-compare corpus report-lsup report-parasitics report-keepers report-els-sizing report-vmin report-gap-step report-char report-draw clean
+.PHONY: library all lef char views block test stacking stacking-full stacking-compare corpus report-lsup report-parasitics report-keepers report-els-sizing report-vmin report-els-compare report-gap-step report-char report-draw clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -156,6 +156,12 @@ report-vmin: all
 	signoff extract signoff/mishift.toml mishift_els_1 mishift_lsup_1
 	signoff extract signoff/kit.toml sg13g2_LevelUp
 	tclsh benches/vmin_report.tcl
+
+# delays, VDDH energy and area of mishift_els_1, mishift_lsup_1 into
+# mishift_isolo_1, and sg13g2_LevelUp at tt and ss
+report-els-compare: build/extracted/stamp
+	signoff extract signoff/kit.toml sg13g2_LevelUp
+	tclsh benches/els_compare.tcl -jobs $(JOBS)
 
 # gap histories at two breakpoint steps, into reports/els_gap_step.md
 report-gap-step: build/extracted/stamp

@@ -10,10 +10,16 @@ namespace eval delay {
     variable edges {1 11}
 }
 
-proc delay::deck {header netlist ports vddh vddl} {
-    variable cell
-    variable load
+# the deck for mishift_els_1 at 50 fF, or for CELL with the same ports by
+# name at LOAD
+proc delay::deck {header netlist ports vddh vddl {cell ""} {load ""}} {
     variable edges
+    if {$cell eq ""} {
+        set cell $delay::cell
+    }
+    if {$load eq ""} {
+        set load $delay::load
+    }
     set lines [list "$cell delay from A to Y, $load, 0.2 ns input transition" \
         ".include \"$header\"" ".include \"$netlist\"" \
         "VH vddh 0 $vddh" "VL vddl 0 $vddl" "VE en 0 0" \

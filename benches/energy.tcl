@@ -1,5 +1,4 @@
-# usage: tclsh benches/energy.tcl, with the SIGNOFF_ variables of a command
-# bench; prints the VDDH energy of mishift_els_1 for each edge of Y
+# usage: tclsh benches/energy.tcl, with the SIGNOFF_ variables of a command bench
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here bench.tcl]
@@ -9,15 +8,14 @@ namespace eval energy {
     variable load 7.5f
     variable edges {2 22}
 
-    # each window opens 0.5 ns before its edge and lasts 20 ns; the leakage
-    # baseline is the mean current of its last 2 ns
+    # window per edge, baseline over its tail
     variable lead 0.5
     variable window 20
     variable tail 2
 }
 
-# ports of a subcircuit, read from its .subckt line alone, so that a fixture
-# of switches and capacitors can stand in for the cell
+# Ports are read from the .subckt line alone, so that a fixture of switches
+# and capacitors can stand in for the cell.
 proc energy::ports {netlist cell} {
     set text [string map [list "\n+" " "] [bench::read_file $netlist]]
     foreach line [split $text \n] {
@@ -29,7 +27,7 @@ proc energy::ports {netlist cell} {
     error "energy: no subcircuit $cell in $netlist"
 }
 
-# start and end of each window in ns, rising edge of Y first
+# window bounds in ns, rise first
 proc energy::windows {} {
     variable edges
     variable lead
@@ -41,11 +39,14 @@ proc energy::windows {} {
     return $windows
 }
 
-proc energy::deck {header netlist ports vddh vddl} {
-    variable cell
+# the deck for mishift_els_1, or for CELL with the same ports by name
+proc energy::deck {header netlist ports vddh vddl {cell ""}} {
     variable load
     variable edges
     variable tail
+    if {$cell eq ""} {
+        set cell $energy::cell
+    }
     lassign [windows] rise_start rise_end fall_start fall_end
     set lines [list "$cell VDDH energy per edge of Y, $load, 0.2 ns input transition" \
         ".include \"$header\"" ".include \"$netlist\"" \
@@ -65,8 +66,8 @@ proc energy::deck {header netlist ports vddh vddl} {
     return [join [concat $lines $echoes {".endc" ".end"}] \n]\n
 }
 
-# figure lines from a log: energy in fJ less the baseline, after a check
-# that Y reached its level by the end of each window
+# energy in fJ less the baseline
+# Y must have reached its level by the end of each window.
 proc energy::report {text vddh} {
     variable window
     set figures [bench::figures $text]
@@ -85,14 +86,16 @@ proc energy::report {text vddh} {
     return $lines
 }
 
-proc energy::run {netlist header folder vddh vddl} {
-    variable cell
+proc energy::run {netlist header folder vddh vddl {cell ""}} {
+    if {$cell eq ""} {
+        set cell $energy::cell
+    }
     foreach value [list $vddh $vddl] {
         if {![bench::decimal $value] || $value <= 0} {
             error "energy: supply $value is not a positive number"
         }
     }
-    set deck [deck $header $netlist [ports $netlist $cell] $vddh $vddl]
+    set deck [deck $header $netlist [ports $netlist $cell] $vddh $vddl $cell]
     return [report [bench::simulate [file join $folder energy.sp] $deck] $vddh]
 }
 
