@@ -586,8 +586,8 @@ each commit. A netlist that does not draw clean stays in the corpus with a row i
 ``signoff/pending``.
 
 Two larger cases stand outside the corpus: ``tests/cases/hv_chain40.spice``, a chain of 20 hv
-inverters, and ``tests/cases/els_twice.spice``, two copies of mishift_els_1 in one cell (52
-devices). ``tests/cases/generate.tcl`` writes both, and ``tests/draw.test`` checks that the
+inverters, and ``tests/cases/els_twice.spice``, two copies in one cell (52 devices) of mishift_els_1 as it
+was at commit 705eb5b, with its EN holders (``tests/cases/els_landed.spice``). ``tests/cases/generate.tcl`` writes both, and ``tests/draw.test`` checks that the
 committed files are what it writes, draws both and prints their times. The chain must draw, and
 els_twice is refused, because every placement of it is wider than the widest cell of 48 um.
 

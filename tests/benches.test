@@ -122,7 +122,7 @@ test vmin-dead-cell {a cell that fails at the nominal supply is simulated there 
 
 test subcircuit-gates {the gate nets of mishift_els_1 are its inner nets on a gate} -body {
     bench::gates [bench::subcircuit [read_case ../../cells/mishift_els_1.spice] mishift_els_1]
-} -result {an enb ip mi mo my s}
+} -result {an ip mi mo my s}
 
 test subcircuit-missing {a netlist without the cell is an error} -body {
     bench::subcircuit [read_case vmin_dead.spice] nokit_cell

@@ -66,7 +66,7 @@ test draw-names-listed {the list of cell name cases holds a drawn name and the r
 
 test draw-cases-generated {the committed large cases are what their generator writes} -body {
     set generator [file join $cases generate.tcl]
-    exec tclsh $generator twice [file join $root cells mishift_els_1.spice] mishift_els_1 [file join $scratch els_twice.spice]
+    exec tclsh $generator twice [file join $cases els_landed.spice] mishift_els_1 [file join $scratch els_twice.spice]
     exec tclsh $generator chain 40 [file join $scratch hv_chain40.spice]
     list [expr {[read_file [file join $scratch els_twice.spice]] eq [read_file [file join $cases els_twice.spice]]}] \
         [expr {[read_file [file join $scratch hv_chain40.spice]] eq [read_file [file join $cases hv_chain40.spice]]}]

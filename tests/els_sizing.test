@@ -1,7 +1,7 @@
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 source [file join $root benches els_sizing.tcl]
 
-set schematic [bench::read_file [file join $cases els_sizing_cell.spice]]
+set schematic [bench::read_file [file join $cases els_landed.spice]]
 
 # a row in which every figure meets its target exactly at its limit, with
 # some cells replaced
@@ -97,7 +97,7 @@ test edit-sizes {w, l and ng of an instance are replaced and the rest of its lin
 test edit-remove-add {an instance is removed, a device is added, and the order file loses the removed one} -body {
     set base [file join $scratch base mishift_els_1.spice]
     bench::write_file $base $schematic
-    file copy -force [file join $cases els_sizing_cell.order] [file join $scratch base mishift_els_1.order]
+    file copy -force [file join $cases els_landed.order] [file join $scratch base mishift_els_1.order]
     set folder [file join $scratch swapped]
     set netlist [els_sizing::write_candidate $folder $base {{XMPH none} {add XMNX mo EN VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1}}]
     set names [lmap device [dict get [bench::read_subcircuit $netlist mishift_els_1] devices] {lindex $device 0}]

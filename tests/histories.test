@@ -271,6 +271,7 @@ test gap-vddh-rises {the VDDH-rising histories end with VDDH's own rise, VDDL an
 test gap-windows {Y's level is read 1 us after the last event, its extremes and the peak from 1 us to 1 s after it, to 10 fs} -body {
     set history [lindex [resume::gap_histories] 0]
     set found [bench::subcircuit [bench::read_file [file join $root cells mishift_els_1.spice]] mishift_els_1]
+    set net [lsearch [bench::gates $found] mi]
     set deck [history::deck probe header.spice cell.spice mishift_els_1 $found [list $history]]
     set deck [resume::swings [history::peaks $deck [list $history] [list [dict get $history name]]] [list $history] $found]
     set end [expr {[dict get $history end] * 1e-9}]
@@ -286,7 +287,7 @@ test gap-windows {Y's level is read 1 us after the last event, its extremes and 
         lappend found [expr {abs($start - $from) < 1e-14 && abs($stop - $to) < 1e-14}]
     }
     regexp -line {^meas tran ylevel1 find v\(y1\) at=(\S+)$} $deck -> level
-    regexp -line {^meas tran gsettle1_3 find v\(x1.mi\) at=(\S+)$} $deck -> settle
+    regexp -line "^meas tran gsettle1_$net find v\\(x1.mi\\) at=(\\S+)\$" $deck -> settle
     lappend found [expr {abs($level - $from) < 1e-14}] [expr {abs($settle - $end - 1e-3) < 1e-14}]
 } -result {1 1 1 1 1}
 
