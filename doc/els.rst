@@ -418,7 +418,37 @@ and the rising-edge energy misses its 573 fJ by 2%. All three are listed in
 Against other crossings
 -----------------------
 
-COMPARE_TABLE
+.. list-table:: Three ways across at tt, extracted (``reports/els_compare.md``, ``make report-els-compare``; lowest VDDL from ``reports/vmin_corners.md``)
+   :header-rows: 1
+
+   * - Figure
+     - mishift_els_1
+     - mishift_lsup_1 into mishift_isolo_1
+     - sg13g2_LevelUp
+   * - A to Y delay at 50 fF, Y rise / fall (ns)
+     - 1.007 / 1.091
+     - 0.630 / 0.656
+     - 0.723 / 0.766
+   * - A to Y delay at 50 fF, ss, Y rise / fall (ns)
+     - 1.635 / 1.797
+     - 1.054 / 1.055
+     - 1.611 / 1.498
+   * - VDDH energy per Y rise / fall at 7.5 fF (fJ)
+     - 584.7 / 591.6
+     - 382.6 / 257.4
+     - 424.6 / 311.2
+   * - lowest working VDDL, tt and sf at -40 C (V)
+     - 0.704, 0.778
+     - 0.838, 0.898
+     - 0.919, 0.989
+   * - area (um2)
+     - 174.18
+     - 134.27
+     - 95.19
+   * - enable
+     - EN clamps Y low
+     - EN clamps Y low
+     - none
 
 The lowest working VDDL of the three at the five corners of the lowest-supply study is in
 ``reports/vmin_corners.md`` (``make report-vmin``). mishift_els_1 works down to 0.704 V at tt and
