@@ -508,3 +508,66 @@ proc bench::place {} {
     return [list $env(SIGNOFF_DIR) $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) \
         [number $env(SIGNOFF_VDD)] [number $env(SIGNOFF_VDDL)]]
 }
+
+# job pool
+
+# runs each job, at most COUNT at once; a job is a dict of name, command,
+# environment and folder, and each result a dict of ran, status, output,
+# errors and seconds, in the order of the jobs
+proc bench::pool {jobs count} {
+    variable running {}
+    variable done {}
+    set waiting [lsearch -all $jobs *]
+    while {[llength $waiting] || [dict size $running]} {
+        while {[llength $waiting] && [dict size $running] < $count} {
+            set index [lindex $waiting 0]
+            set waiting [lrange $waiting 1 end]
+            start $index [lindex $jobs $index]
+        }
+        if {[dict size $running]} {
+            vwait bench::done
+        }
+    }
+    return [lmap index [lsearch -all $jobs *] {dict get $done $index}]
+}
+
+proc bench::start {index job} {
+    variable running
+    variable done
+    set folder [dict get $job folder]
+    file mkdir $folder
+    set errors [file join $folder stderr.txt]
+    set assignments [lmap {name value} [dict get $job environment] {string cat $name = $value}]
+    set command [concat [list env -u SPICE_USERINIT_DIR] $assignments [dict get $job command]]
+    set started [clock milliseconds]
+    if {[catch {open |[concat $command [list 2> $errors]] r} pipe]} {
+        dict set done $index [dict create ran 1 status 127 output "" errors $pipe seconds 0]
+        return
+    }
+    fconfigure $pipe -blocking 0
+    dict set running $pipe [dict create index $index output "" errors $errors started $started name [dict get $job name]]
+    fileevent $pipe readable [list bench::gather $pipe]
+}
+
+proc bench::gather {pipe} {
+    variable running
+    variable done
+    set state [dict get $running $pipe]
+    dict append state output [read $pipe]
+    if {![eof $pipe]} {
+        dict set running $pipe $state
+        return
+    }
+    fconfigure $pipe -blocking 1
+    set status 0
+    if {[catch {close $pipe} message options]} {
+        set code [dict get $options -errorcode]
+        set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : 1}]
+    }
+    dict unset running $pipe
+    set errors [expr {[file exists [dict get $state errors]] ? [bench::read_file [dict get $state errors]] : ""}]
+    set seconds [expr {([clock milliseconds] - [dict get $state started]) / 1000.0}]
+    puts stderr [format "%s %s in %.1f s" [dict get $state name] [expr {$status ? "failed" : "done"}] $seconds]
+    dict set done [dict get $state index] [dict create ran 1 status $status output [dict get $state output] \
+        errors $errors seconds $seconds]
+}

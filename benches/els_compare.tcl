@@ -5,7 +5,6 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here bench.tcl]
 source [file join $here delay.tcl]
 source [file join $here energy.tcl]
-source [file join $here els_sizing.tcl]
 
 namespace eval els_compare {
     variable root [file dirname $::here]
@@ -359,7 +358,7 @@ proc els_compare::main {arguments} {
     set jobs [jobs $netlist $headers $folder]
     puts stderr "els_compare: [llength $jobs] decks, $count at once"
     set figures {}
-    foreach job $jobs result [els_sizing::pool $jobs $count] {
+    foreach job $jobs result [bench::pool $jobs $count] {
         lassign [dict get $job key] label corner kind load
         dict set figures $label $corner $kind $load [outcome [dict get $job name] $result [dict get $job names]]
     }

@@ -447,69 +447,6 @@ proc els_sizing::better {key other} {
     return 0
 }
 
-# the pool
-
-# runs each job, at most COUNT at once; a job is a dict of name, command,
-# environment and folder, and each result a dict of ran, status, output,
-# errors and seconds, in the order of the jobs
-proc els_sizing::pool {jobs count} {
-    variable running {}
-    variable done {}
-    set waiting [lsearch -all $jobs *]
-    while {[llength $waiting] || [dict size $running]} {
-        while {[llength $waiting] && [dict size $running] < $count} {
-            set index [lindex $waiting 0]
-            set waiting [lrange $waiting 1 end]
-            start $index [lindex $jobs $index]
-        }
-        if {[dict size $running]} {
-            vwait els_sizing::done
-        }
-    }
-    return [lmap index [lsearch -all $jobs *] {dict get $done $index}]
-}
-
-proc els_sizing::start {index job} {
-    variable running
-    variable done
-    set folder [dict get $job folder]
-    file mkdir $folder
-    set errors [file join $folder stderr.txt]
-    set assignments [lmap {name value} [dict get $job environment] {string cat $name = $value}]
-    set command [concat [list env -u SPICE_USERINIT_DIR] $assignments [dict get $job command]]
-    set started [clock milliseconds]
-    if {[catch {open |[concat $command [list 2> $errors]] r} pipe]} {
-        dict set done $index [dict create ran 1 status 127 output "" errors $pipe seconds 0]
-        return
-    }
-    fconfigure $pipe -blocking 0
-    dict set running $pipe [dict create index $index output "" errors $errors started $started name [dict get $job name]]
-    fileevent $pipe readable [list els_sizing::gather $pipe]
-}
-
-proc els_sizing::gather {pipe} {
-    variable running
-    variable done
-    set state [dict get $running $pipe]
-    dict append state output [read $pipe]
-    if {![eof $pipe]} {
-        dict set running $pipe $state
-        return
-    }
-    fconfigure $pipe -blocking 1
-    set status 0
-    if {[catch {close $pipe} message options]} {
-        set code [dict get $options -errorcode]
-        set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : 1}]
-    }
-    dict unset running $pipe
-    set errors [expr {[file exists [dict get $state errors]] ? [bench::read_file [dict get $state errors]] : ""}]
-    set seconds [expr {([clock milliseconds] - [dict get $state started]) / 1000.0}]
-    puts stderr [format "els_sizing: %s %s in %.1f s" [dict get $state name] [expr {$status ? "failed" : "done"}] $seconds]
-    dict set done [dict get $state index] [dict create ran 1 status $status output [dict get $state output] \
-        errors $errors seconds $seconds]
-}
-
 # the jobs of one row: each bench and corner of the runs in a folder of its
 # own, and the drawing of a candidate
 proc els_sizing::jobs {row netlist folder headers draw} {
@@ -785,7 +722,7 @@ proc els_sizing::main {arguments} {
     puts stderr "els_sizing: [llength $draws] drawings, $count at once"
     set outcomes {}
     set extracts {}
-    foreach job $draws result [pool $draws $count] {
+    foreach job $draws result [bench::pool $draws $count] {
         set name [dict get $job row]
         if {[dict get $result status] == 0} {
             if {[catch {area [file join [dict get $job folder] lef $cell.lef] $site} figures]} {
@@ -801,7 +738,7 @@ proc els_sizing::main {arguments} {
         dict set outcomes $name {draw -} [outcome draw $result]
     }
     set drawn {}
-    foreach job $extracts result [pool $extracts $count] {
+    foreach job $extracts result [bench::pool $extracts $count] {
         set name [dict get $job row]
         set path [file join $folder $name extracted $cell.spice]
         if {[dict get $result status] == 0 && [file readable $path]} {
@@ -830,7 +767,7 @@ proc els_sizing::main {arguments} {
     }
     set jobs [lmap pair [lsort -integer -index 0 $ranked] {lindex $pair 1}]
     puts stderr "els_sizing: [llength $jobs] runs of [expr {2 * [llength $order] + 1}] rows, $count at once"
-    foreach job $jobs result [pool $jobs $count] {
+    foreach job $jobs result [bench::pool $jobs $count] {
         dict set outcomes [dict get $job row] [dict get $job run] [outcome [lindex [dict get $job run] 0] $result]
     }
 

@@ -255,45 +255,18 @@ proc charge::job {folder} {
     bench::write_file [file join $folder result.txt] $result\n
 }
 
-proc charge::start {folder} {
-    variable script
-    variable running
-    set pipe [open |[list [info nameofexecutable] $script -job $folder 2>@1] r]
-    fconfigure $pipe -blocking 0
-    dict set running $pipe [list $folder ""]
-    fileevent $pipe readable [list charge::collect $pipe]
-}
-
-proc charge::collect {pipe} {
-    variable running
-    variable failures
-    variable finished
-    lassign [dict get $running $pipe] folder output
-    append output [read $pipe]
-    if {![eof $pipe]} {
-        dict set running $pipe [list $folder $output]
-        return
-    }
-    fconfigure $pipe -blocking 1
-    if {[catch {close $pipe}]} {
-        lappend failures "[file tail $folder]: [string trim $output]"
-    }
-    dict unset running $pipe
-    incr finished
-}
-
 # every job at once, JOBS at a time; returns the results by folder
 proc charge::run_all {folders jobs} {
-    variable running {}
-    variable failures {}
-    variable finished 0
-    set waiting $folders
-    while {[llength $waiting] || [dict size $running]} {
-        while {[llength $waiting] && [dict size $running] < $jobs} {
-            start [lindex $waiting 0]
-            set waiting [lrange $waiting 1 end]
+    variable script
+    set list [lmap folder $folders {
+        dict create name "charge [file tail $folder]" folder $folder environment {} \
+            command [list [info nameofexecutable] $script -job $folder]
+    }]
+    set failures {}
+    foreach folder $folders result [bench::pool $list $jobs] {
+        if {[dict get $result status]} {
+            lappend failures "[file tail $folder]: [string trim "[dict get $result output]\n[dict get $result errors]"]"
         }
-        vwait charge::finished
     }
     if {[llength $failures]} {
         error "charge: [llength $failures] of [llength $folders] bisections failed\n[join $failures \n]"

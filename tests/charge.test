@@ -201,7 +201,7 @@ test command-jobs {a job count that is no whole number fails} -body {
 
 test command-failed-run {a run that cannot judge Y fails the study} -body {
     study -nodes n -jobs 4 [case charge_middle.spice] charge_middle [file join $scratch middle]
-} -match glob -result {1 {charge: 4 of 4 bisections failed*Y is at 1.65 V before the pulse, at no rail*}}
+} -match glob -result {1 {*charge: 4 of 4 bisections failed*Y is at 1.65 V before the pulse, at no rail*}}
 
 # hand check: the node's 100 fF taken from VDDH down to the trip point of
 # the inverter after it, which is read from its DC transfer curve

@@ -274,7 +274,7 @@ test pool-status {each job's output and exit status come back in the order of th
         lappend jobs [dict create name job$value folder [file join $scratch pool $value] environment {SIGNOFF_VDD 3.3} \
             command [list [info nameofexecutable] $script $value $status]]
     }
-    lmap result [els_sizing::pool $jobs 2] {
+    lmap result [bench::pool $jobs 2] {
         list [dict get $result status] [string trim [dict get $result output]] [string trim [dict get $result errors]]
     }
 } -result {{0 {figure = 1.5} {stopping with 0}} {3 {figure = 2.5} {stopping with 3}} {0 {figure = 3.5} {stopping with 0}}}
