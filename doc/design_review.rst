@@ -1120,8 +1120,8 @@ on the schematic, and finding 127 was found while the cell was sized. A cover th
      - The stage times in the CI log.
    * - 121
      - From the review of this change: the A to Y targets at 50 fF (1.0 ns at tt, 1.7 ns at
-       ss) are out of reach at the sizes that the review probed (schematic fall 0.899 ns at tt, 1.443 ns at
-       ss), and the new keepers cost 55 ps on the falling edge at tt.
+       ss) are out of reach at the sizes that the review probed (schematic fall 0.899 ns at
+       tt, 1.443 ns at ss), and the new keepers cost 55 ps on the falling edge at tt.
      - high
      - The cell was sized again on extracted figures (``reports/els_sizing.md``). The drawn
        cell gives 1.091 ns at tt and 1.797 ns at ss, extracted. Both targets are missed and
