@@ -12,4 +12,4 @@ The netlists are those that signoff extract wrote for mishift_els_1 and mishift_
 | sf | sf | 3.6 | 1.2 | -40 | 0.7781 | 0.8977 | 0.9891 |
 | fs | fs | 3.6 | 1.2 | -40 | 0.7043 | 0.7992 | 0.8801 |
 
-Made by `make report-vmin` on commit ca004e756d79455102a99edf2d723a7ab9c49a6d with uncommitted changes.
+Made by `make report-vmin` on commit b518118ab19164ab7e929428b192f3afa87c14fe with uncommitted changes.
