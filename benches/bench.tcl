@@ -571,3 +571,19 @@ proc bench::gather {pipe} {
     dict set done [dict get $state index] [dict create ran 1 status $status output [dict get $state output] \
         errors $errors seconds $seconds]
 }
+
+# the configuration that signoff extract reads for a cell drawn by
+# mishift/draw into FOLDER/draw, its schematic beside it
+proc bench::extract_config {folder cell} {
+    variable root
+    set folder [file normalize $folder]
+    if {[string first $root/ $folder] != 0} {
+        error "bench: $folder is outside the project"
+    }
+    set here [string range $folder [string length $root/] end]
+    set lines [list "include = \"signoff/mishift.limits.toml\"" "name = \"[file tail $folder]\"" "" {[library]} \
+        "cells = \[\"$cell\"\]" "layout = \"$here/draw/gds/{cell}.gds\"" "schematic = \"$here/{cell}.spice\"" \
+        "lef = \[\"$here/draw/lef/{cell}.lef\", \"lef/mishift_site.lef\"\]" "verilog = \"verilog/{cell}.v\"" \
+        "tap = \"mishift_tap_1\"" "bias = {VDDH = \"vdd\", VDDL = \"vddl\"}" "levels = {A = \[0, \"vddl\"\]}"]
+    return [write_file [file join $folder extract.toml] [join $lines \n]\n]
+}

@@ -47,12 +47,7 @@ proc els_caps::landed {commit} {
         bench::write_file [file join $folder $cell.$extension] $text\n
     }
     exec [file join $root mishift draw] $cell [file join $folder $cell.spice] [file join $folder draw] 2>@1
-    set here build/landed
-    set config [bench::write_file [file join $folder extract.toml] [join [list \
-        "include = \"signoff/mishift.limits.toml\"" "name = \"landed\"" "" {[library]} \
-        "cells = \[\"$cell\"\]" "layout = \"$here/draw/gds/{cell}.gds\"" "schematic = \"$here/{cell}.spice\"" \
-        "lef = \[\"$here/draw/lef/{cell}.lef\", \"lef/mishift_site.lef\"\]" "verilog = \"verilog/{cell}.v\"" \
-        "tap = \"mishift_tap_1\"" "bias = {VDDH = \"vdd\", VDDL = \"vddl\"}" "levels = {A = \[0, \"vddl\"\]}"] \n]\n]
+    set config [bench::extract_config $folder $cell]
     exec signoff extract $config $cell --to [file join $folder extracted] --out [file join $folder log] 2>@1
     return [file join $folder extracted $cell.spice]
 }

@@ -273,17 +273,6 @@ proc els_sizing::write_candidate {folder base edits} {
     return $netlist
 }
 
-# the configuration that signoff extract reads for a drawn candidate
-proc els_sizing::extract_config {folder} {
-    variable cell
-    set here [relative $folder]
-    set lines [list "include = \"signoff/mishift.limits.toml\"" "name = \"els_sizing\"" "" "\[library\]" \
-        "cells = \[\"$cell\"\]" "layout = \"$here/draw/gds/{cell}.gds\"" "schematic = \"$here/{cell}.spice\"" \
-        "lef = \[\"$here/draw/lef/{cell}.lef\", \"lef/mishift_site.lef\"\]" "verilog = \"verilog/{cell}.v\"" \
-        "tap = \"mishift_tap_1\"" "bias = {VDDH = \"vdd\", VDDL = \"vddl\"}" "levels = {A = \[0, \"vddl\"\]}"]
-    return [bench::write_file [file join $folder extract.toml] [join $lines \n]\n]
-}
-
 # area
 
 # area in um2 and the sites of a LEF macro
@@ -732,7 +721,7 @@ proc els_sizing::main {arguments} {
             dict set result figures $figures
             set place [file join $folder $name]
             lappend extracts [dict create row $name run {extract -} name "$name extract" folder [file join $place extract-job] \
-                command [list signoff extract [extract_config $place] $cell --to [file join $place extracted] --out [file join $place extract-log]] \
+                command [list signoff extract [bench::extract_config $place $cell] $cell --to [file join $place extracted] --out [file join $place extract-log]] \
                 environment {}]
         }
         dict set outcomes $name {draw -} [outcome draw $result]

@@ -316,5 +316,17 @@ test revision {the revision is the commit, with a note of changes not in it} -bo
 } -result 1
 
 file delete -force {*}[glob -nocomplain -directory $scratch *]
+test extract-config {the extraction configuration names the drawing and schematic beside it} -body {
+    set folder [file join $root build tests extract-config-[pid]]
+    set text [bench::read_file [bench::extract_config $folder mishift_els_1]]
+    set here [string range $folder [string length $root/] end]
+    list [string match "*layout = \"$here/draw/gds/{cell}.gds\"*" $text] \
+        [string match "*schematic = \"$here/{cell}.spice\"*" $text] [expr {[string first {cells = ["mishift_els_1"]} $text] >= 0}]
+} -result {1 1 1}
+
+test extract-config-outside {a folder outside the project is an error} -body {
+    bench::extract_config /tmp/nokit mishift_els_1
+} -returnCodes error -result {bench: /tmp/nokit is outside the project}
+
 cleanupTests
 file delete -force $scratch
