@@ -669,6 +669,17 @@ signoff's logic and arcs checks simulate the extracted cells again at tt, ss and
 mishift_tap_1, which has no logic, the bench ``tap`` (``benches/tap.tcl``) stands in for them
 with the row tap_current, at most 1 nA from VDDH and VDDL together at an operating point.
 
+The arcs check simulates one grid point of each table and its sharp bends. The bench ``tables``
+(``benches/tables.tcl``) judges the committed Liberty of each corner at the two smallest loads of
+every delay and transition table, at every input transition, where the output edges are fastest.
+It drives the input with the straight ramp and reads the thresholds of the Liberty file, holds
+the other inputs at each level at which the pin moves the output and takes the slowest. Each
+point is simulated with a largest step of one eighth of the faster output transition in the table
+and again with half that step. The finer run is judged, and only when the two runs agree within
+a quarter of the allowance, else the bench fails. The row liberty_small_loads allows no entry
+that differs from the finer run by more than 5% or 2 ps. The entries are listed in
+``tables.md`` in the bench's run folder.
+
 Cells
 -----
 

@@ -94,7 +94,7 @@ reads SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has every fail
 | mishift/ | the synthesiser, its driver `mishift/draw` and the finishing step |
 | cells/ | schematics, which are both the synthesiser's input and the LVS reference, order files and the frames of cells without devices |
 | block/ | the block's Verilog, its OpenROAD script, its GDS writer and its figures |
-| benches/ | the shared bench library `bench.tcl` (corners, models, the ngspice runner, numbers, subcircuits, ports and the input edge), the Tcl commands of signoff's benches (vmin, delay, static, isolation, resume, soa, tap), the energy and EN capacitance benches, and the sizing and report scripts |
+| benches/ | the shared bench library `bench.tcl` (corners, models, the ngspice runner, numbers, subcircuits, ports and the input edge), the Tcl commands of signoff's benches (vmin, delay, static, isolation, resume, soa, tap, tables), the energy and EN capacitance benches, and the sizing and report scripts |
 | study/ | the critical charge of chosen nodes, `charge.tcl`, the first part of the upset study |
 | reports/ | short reports of bench runs |
 | scripts/ | the stage timer, the corpus count and the draw-time report |
