@@ -18,7 +18,10 @@ namespace eval char {
     variable typical_transition 0.2
     variable typical_load 0.0075
 
-    variable step 10p
+    # A point whose faster output edge spans fewer than eight coarse steps
+    # runs again with an eighth of that edge as its step.
+    variable coarse_step 10e-12
+    variable divisions 8
     variable start_ns 0.1
 
     # the first run of an arc, at the slowest point, waits this long after
@@ -201,7 +204,8 @@ proc char::swing_volts {cell pin corner} {
 proc char::arc_deck {cell pin sense sides corner header netlist} {
     variable transitions
     variable loads
-    variable step
+    variable coarse_step
+    variable divisions
     variable start_ns
     variable probe_ns
     variable low_pct
@@ -260,7 +264,7 @@ proc char::arc_deck {cell pin sense sides corner header netlist} {
         set ramp [ramp [lindex $transitions end]]
         lappend lines "alterparam ramp=$ramp" "alterparam cl=[lindex $loads end]e-12" \
             "alterparam settle=${probe_ns}e-9" "reset" \
-            [format "tran %s %.6e 0 %s" $step [expr {$t1 + 2 * $ramp + 2 * $probe_ns * 1e-9}] $step]
+            [format "tran %g %.6e 0 %g" $coarse_step [expr {$t1 + 2 * $ramp + 2 * $probe_ns * 1e-9}] $coarse_step]
         lappend lines {*}$measures \
             "let settle = 1.25 * ((d1 + d2 + abs(d1 - d2)) / 2 + (s1 + s2 + abs(s1 - s2)) / 2) + 0.2e-9" \
             "set settle = \"\$&settle\""
@@ -274,8 +278,11 @@ proc char::arc_deck {cell pin sense sides corner header netlist} {
                 lappend lines "alterparam ramp=$ramp" "alterparam cl=${load}e-12" \
                     "alterparam settle=\$settle" "reset" \
                     "let t2 = $edge + \$settle" "let t3 = [expr {$t1 + 2 * $ramp}] + 2 * \$settle" \
-                    "set t2 = \"\$&t2\"" "set t3 = \"\$&t3\"" \
-                    "tran $step \$t3 0 $step"
+                    "set t2 = \"\$&t2\"" "set t3 = \"\$&t3\"" "set step = $coarse_step" \
+                    "tran \$step \$t3 0 \$step" \
+                    {*}[lrange $measures 2 3] \
+                    "let fine = (s1 + s2 - abs(s1 - s2)) / 2 / $divisions" \
+                    "if fine < $coarse_step" "set step = \"\$&fine\"" "tran \$step \$t3 0 \$step" "end"
                 lappend lines {*}$measures \
                     "meas tran qh1 integ i(vvddh) from=$t1 to=\$t2" \
                     "meas tran ql1 integ i(vvddl) from=$t1 to=\$t2" \
@@ -283,7 +290,7 @@ proc char::arc_deck {cell pin sense sides corner header netlist} {
                     "meas tran qh2 integ i(vvddh) from=\$t2 to=\$t3" \
                     "meas tran ql2 integ i(vvddl) from=\$t2 to=\$t3" \
                     "meas tran qi2 integ i(vin) from=\$t2 to=\$t3" \
-                    "echo \"point $index $row $column \$&d1 \$&s1 \$&d2 \$&s2 \$&qh1 \$&ql1 \$&qi1 \$&qh2 \$&ql2 \$&qi2 \$t2 \$t3\""
+                    "echo \"point $index $row $column \$&d1 \$&s1 \$&d2 \$&s2 \$&qh1 \$&ql1 \$&qi1 \$&qh2 \$&ql2 \$&qi2 \$t2 \$t3 \$step\""
                 incr column
             }
             incr row
@@ -311,7 +318,7 @@ proc char::ramp {transition} {
 # the point lines of an arc's log, as a dict of {side row column} to a dict
 # of figures, and its leakage lines as {leak side level} to the currents of
 # VDDH and VDDL; every one must be there, once
-variable char::point_fields {d1 s1 d2 s2 qh1 ql1 qi1 qh2 ql2 qi2 t2 t3}
+variable char::point_fields {d1 s1 d2 s2 qh1 ql1 qi1 qh2 ql2 qi2 t2 t3 step}
 
 proc char::read_points {text sides} {
     variable point_fields

@@ -34,7 +34,8 @@ sizes at random. Findings 108 to 115 were measured on mishift_els_1 before it wa
 hold its state with VDDL off whatever EN does, findings 116 to 120 are findings 19 to 23 of the
 plan review of the fourth plan change, findings 121 to 126 come from a review of that circuit
 change by one reviewer who had only the requirements, the plan and the changed cell, with probes
-on the schematic, and finding 127 was found while the cell was sized. A cover that names a ``signoff/pending`` row is not built yet.
+on the schematic, finding 127 was found while the cell was sized, and finding 128 by the bench
+``tables``. A cover that names a ``signoff/pending`` row is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -1180,3 +1181,9 @@ on the schematic, and finding 127 was found while the cell was sized. A cover th
      - MKO stays 3.0 um long and the order file is that of the signoff run of 1473efb (ff
        0.6825 V). The margin is not shown by any check beyond the vmin bench at three corners.
      - The vmin bench (row els_vddl_min); finding 123.
+   * - 128
+     - ff transitions at 0.365 fF up to 2.7 ps slow (mishift_isolo_1 fall at 0.05 ns: 20.39
+       against 17.70 ps), from the characteriser's 10 ps step.
+     - medium
+     - Points with an output edge under 80 ps run again at an eighth of it.
+     - Row liberty_small_loads (bench ``tables``).

@@ -618,15 +618,17 @@ output both ways is refused.
      - from 50% of the input pin's own supply to 50% of VDDH
    * - transition
      - 20% to 80% of VDDH
-   * - time step
-     - at most 10 ps
+   * - largest time step
+     - 10 ps, or one eighth of the point's faster output transition where that is shorter
 
 An arc's deck loads the models once. It first runs the slowest point (2.0 ns and 50 fF) with 40 ns
 after each edge, and sizes the window after each edge of every grid point from what it measured,
 1.25 times the larger delay plus the larger transition, plus 0.2 ns. Each point is then set with
-``alterparam`` and ``reset`` and holds a rising and a falling input edge. A measure that fails, a
-point missing from the log or a figure that is no number fails the job, and a failed job fails
-``make char``. Where more than one state of the other inputs lets a pin move the output, each is
+``alterparam`` and ``reset`` and holds a rising and a falling input edge. It is simulated with a
+largest step of 10 ps, and where the faster of its two output transitions is under 80 ps it is
+simulated again with a largest step of one eighth of that transition, and its figures are taken
+from that run. A measure that fails, a point missing from the log or a figure that is no number
+fails the job, and a failed job fails ``make char``. Where more than one state of the other inputs lets a pin move the output, each is
 simulated and each table takes the slowest at every point. Every arc of the present cells has one
 such state.
 

@@ -44,7 +44,7 @@ proc full_log {} {
     set lines {"leak 0 0 -1e-12 -2e-12" "leak 0 1 -1e-12 -2e-12"}
     for {set row 0} {$row < 5} {incr row} {
         for {set column 0} {$column < 5} {incr column} {
-            lappend lines "point 0 $row $column 1E-10 2E-11 1.5E-10 2E-11 -1E-13 0 -1E-14 -1E-13 0 1E-14 3E-09 6E-09"
+            lappend lines "point 0 $row $column 1E-10 2E-11 1.5E-10 2E-11 -1E-13 0 -1E-14 -1E-13 0 1E-14 3E-09 6E-09 1e-11"
         }
     }
     return [join $lines \n]
@@ -68,8 +68,8 @@ test char-points-garbled {a point with a figure that is no number fails} -body {
 } -returnCodes error -match glob -result {*d2 is not a number*}
 
 test char-points-short-line {a point line cut short fails} -body {
-    char::read_points [regsub {6E-09\n} [full_log] "\n"] 1
-} -returnCodes error -match glob -result {*point line with 15 words*}
+    char::read_points [regsub {1e-11\n} [full_log] "\n"] 1
+} -returnCodes error -match glob -result {*point line with 16 words*}
 
 test char-points-twice {a point given twice fails} -body {
     char::read_points "[full_log]\n[lindex [split [full_log] \n] end]" 1
@@ -132,6 +132,18 @@ test char-known-cell {delays, slews, pin capacitance and energy of a cell built 
     }
     set errors
 } -result {}
+
+# its slews are the input transitions, so only the 0.05 ns row is faster
+# than eight coarse steps
+test char-known-cell-steps {a point runs again at an eighth of its faster transition where that is under 10 ps} -body {
+    set steps {}
+    foreach line [split [bench::read_file [file join $scratch delay_line arc.log]] \n] {
+        if {[regexp {^point 0 (\d) (\d) .* (\S+)$} $line -> row column step]} {
+            dict lappend steps $row [format %.3g [bench::number $step]]
+        }
+    }
+    lmap row {0 1 2 3 4} {lsort -unique [dict get $steps $row]}
+} -result {6.25e-12 1e-11 1e-11 1e-11 1e-11}
 
 # the committed models against the committed tt Liberty
 proc specify_delays {path} {

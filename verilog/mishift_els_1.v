@@ -14,7 +14,7 @@ module mishift_els_1 (
     assign Y = A & ~EN;
 
     specify
-        (A => Y) = (0.665547, 0.981005);
+        (A => Y) = (0.665483, 0.981047);
         (EN => Y) = (0.154358, 0.141921);
     endspecify
 endmodule

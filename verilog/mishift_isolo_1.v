@@ -14,7 +14,7 @@ module mishift_isolo_1 (
     assign Y = A & ~EN;
 
     specify
-        (A => Y) = (0.192242, 0.186438);
+        (A => Y) = (0.192182, 0.186417);
         (EN => Y) = (0.105038, 0.109228);
     endspecify
 endmodule

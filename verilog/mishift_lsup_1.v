@@ -13,7 +13,7 @@ module mishift_lsup_1 (
     assign Y = A;
 
     specify
-        (A => Y) = (0.295054, 0.389876);
+        (A => Y) = (0.295048, 0.389859);
     endspecify
 endmodule
 `endcelldefine
