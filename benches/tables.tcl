@@ -117,6 +117,7 @@ proc tables::cell_arcs {cell supplies templates} {
             continue
         }
         set function [string trim [liberty_read::attribute $pin function] \"]
+        set rail [pin_supply $pin $supplies]
         foreach timing $timings {
             set related [string trim [liberty_read::attribute $timing related_pin] \"]
             if {![dict exists $inputs $related]} {
@@ -144,7 +145,7 @@ proc tables::cell_arcs {cell supplies templates} {
                     values [liberty_read::numbers [liberty_read::attribute $table values]]]
             }
             set others [lsearch -all -inline -exact -not [dict keys $inputs] $related]
-            lappend arcs [dict create output $output pin $related sense $sense \
+            lappend arcs [dict create output $output rail $rail pin $related sense $sense \
                 sides [sides $function $related $others $sense] tables $found]
         }
     }
@@ -258,12 +259,13 @@ proc tables::deck {cell arc side points library header netlist ports vdd vddl} {
     set node [dict get $bench::wired $pin]
     set out [dict get $bench::wired $output]
     set swing [dict get $volts [dict get $inputs $pin]]
+    set top [dict get $volts [dict get $arc rail]]
     set first [expr {[dict get $arc sense] eq "positive_unate" ? "rise" : "fall"}]
     set second [expr {$first eq "rise" ? "fall" : "rise"}]
-    set low_rise [expr {$vdd * [dict get $thresholds slew_lower_threshold_pct_rise] / 100.0}]
-    set high_rise [expr {$vdd * [dict get $thresholds slew_upper_threshold_pct_rise] / 100.0}]
-    set low_fall [expr {$vdd * [dict get $thresholds slew_lower_threshold_pct_fall] / 100.0}]
-    set high_fall [expr {$vdd * [dict get $thresholds slew_upper_threshold_pct_fall] / 100.0}]
+    set low_rise [expr {$top * [dict get $thresholds slew_lower_threshold_pct_rise] / 100.0}]
+    set high_rise [expr {$top * [dict get $thresholds slew_upper_threshold_pct_rise] / 100.0}]
+    set low_fall [expr {$top * [dict get $thresholds slew_lower_threshold_pct_fall] / 100.0}]
+    set high_fall [expr {$top * [dict get $thresholds slew_upper_threshold_pct_fall] / 100.0}]
     set slews [dict create rise [list $low_rise $high_rise] fall [list $low_fall $high_fall]]
     set t1 [format %.6e [expr {$start_ns * 1e-9}]]
 
@@ -280,8 +282,8 @@ proc tables::deck {cell arc side points library header netlist ports vdd vddl} {
 
     set in_rise [expr {$swing * [dict get $thresholds input_threshold_pct_rise] / 100.0}]
     set in_fall [expr {$swing * [dict get $thresholds input_threshold_pct_fall] / 100.0}]
-    set out_first [expr {$vdd * [dict get $thresholds output_threshold_pct_$first] / 100.0}]
-    set out_second [expr {$vdd * [dict get $thresholds output_threshold_pct_$second] / 100.0}]
+    set out_first [expr {$top * [dict get $thresholds output_threshold_pct_$first] / 100.0}]
+    set out_second [expr {$top * [dict get $thresholds output_threshold_pct_$second] / 100.0}]
     set index 0
     foreach point $points {
         lassign $point transition load step slowest
@@ -308,6 +310,7 @@ proc tables::deck {cell arc side points library header netlist ports vdd vddl} {
 
 # the point lines of a log as {index run} to {d1 s1 d2 s2} in ns; every
 # point must be there at both steps, once
+# A delay may be negative where the output crosses before the input does.
 proc tables::read_log {text count} {
     set found {}
     foreach line [split $text \n] {
@@ -323,9 +326,12 @@ proc tables::read_log {text count} {
             error "tables: point $index run $run twice in the log"
         }
         set figures {}
-        foreach value [lrange $words 3 end] {
-            if {[catch {bench::number $value} seconds] || $seconds <= 0} {
-                error "tables: a figure that is not a positive number: $line"
+        foreach value [lrange $words 3 end] kind {delay transition delay transition} {
+            if {[catch {bench::number $value} seconds]} {
+                error "tables: a figure that is not a number: $line"
+            }
+            if {$kind eq "transition" && $seconds <= 0} {
+                error "tables: a transition that is not positive: $line"
             }
             lappend figures [expr {$seconds * 1e9}]
         }

@@ -95,6 +95,16 @@ test tables-run-report {the report names the entry that is off} -body {
     regexp -all -line {^\| char_delay_line \| A \| 0.05 \| 0.000365 \| cell_fall \| 0.25 \|.*\| off \|$} $text
 } -result 1
 
+test tables-run-output-rail {an output that the library puts on VDDL is judged against VDDL's thresholds} -body {
+    set folder [file join $scratch rail]
+    set text [string map {{function : "A"; related_power_pin : VDDH;} {function : "A"; related_power_pin : VDDL;}} \
+        [delay_line_library]]
+    set liberty [bench::write_file [file join $folder delay_line.lib] $text]
+    set header [bench::header [file join $folder header.spice] tt 3.3 1.2 25]
+    lassign [tables::run $liberty [file join $cases char_delay_line.spice] $header $folder 3.3 1.2] judged off
+    expr {[lindex $off end] >= 20}
+} -result 1
+
 test tables-run-supply {a library whose VDDH is not the run's is an error} -body {
     set folder [file join $scratch supply]
     set liberty [bench::write_file [file join $folder delay_line.lib] [delay_line_library {} 3.6]]
@@ -205,11 +215,15 @@ test tables-log-empty {an empty log fails} -body {
 
 test tables-log-garbled {a figure that is no number fails} -body {
     tables::read_log [string map {1.5E-10 1.5E-1O} [two_point_log]] 1
-} -returnCodes error -match glob -result {*not a positive number*}
+} -returnCodes error -match glob -result {*not a number*}
 
-test tables-log-negative {a negative delay fails} -body {
-    tables::read_log [string map {1.5E-10 -1.5E-10} [two_point_log]] 1
-} -returnCodes error -match glob -result {*not a positive number*}
+test tables-log-negative-transition {a negative transition fails} -body {
+    tables::read_log [string map {2E-11 -2E-11} [two_point_log]] 1
+} -returnCodes error -match glob -result {*transition that is not positive*}
+
+test tables-log-negative-delay {a negative delay is read} -body {
+    dict get [tables::read_log [string map {1.5E-10 -1.5E-10} [two_point_log]] 1] {0 0}
+} -result {0.1 0.02 -0.15 0.02}
 
 test tables-log-twice {a point given twice fails} -body {
     tables::read_log "[two_point_log]\npoint 0 1 1E-10 2E-11 1.5E-10 2E-11" 1
