@@ -98,7 +98,7 @@ the fill cells have no diffusion. ``route.tcl`` reads LU.b from the deck's rule 
 the tap distance to twice that. ``tapcell`` then puts a tap every 40 um in the lowest and
 highest rows and every 80 um, offset by 40 um, in the rows between. The lowest and highest rows
 therefore hold segments of 39.04 um between taps, and ``route.tcl`` stops if the widest cell
-(mishift_els_1, 25.44 um) would not fit in one. A tap distance of LU.b itself left segments
+(mishift_els_1, 23.04 um) would not fit in one. A tap distance of LU.b itself left segments
 shorter than mishift_els_1 (design review finding 87). The routed check runs the kit's whole
 deck, the latch-up rules with it, on the block.
 

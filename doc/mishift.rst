@@ -699,8 +699,8 @@ whole cell (design review findings 43 and 44).
      - 24
      - 87.1
    * - mishift_els_1
-     - 53
-     - 192.33
+     - 48
+     - 174.18
    * - mishift_isolo_1
      - 13
      - 47.17
