@@ -680,7 +680,9 @@ point is simulated with a largest step of one eighth of the faster output transi
 and again with half that step. The finer run is judged, and only when the two runs agree within
 a quarter of the allowance, else the bench fails. The row liberty_small_loads allows no entry
 that differs from the finer run by more than 5% or 2 ps. The entries are listed in
-``tables.md`` in the bench's run folder.
+``tables.md`` in the bench's run folder. signoff's fault char_coarse_step keeps every point of
+the characteriser at 10 ps and characterises mishift_isolo_1 at ff again, and the row must fail
+on the Liberty that it writes.
 
 Cells
 -----
