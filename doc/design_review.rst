@@ -1182,8 +1182,8 @@ on the schematic, finding 127 was found while the cell was sized, and finding 12
        0.6825 V). The margin is not shown by any check beyond the vmin bench at three corners.
      - The vmin bench (row els_vddl_min); finding 123.
    * - 128
-     - ff transitions at 0.365 fF up to 2.7 ps slow (mishift_isolo_1 fall at 0.05 ns: 20.39
-       against 17.70 ps), from the characteriser's 10 ps step.
+     - At ff and 0.365 fF, transitions read up to 2.7 ps slow (mishift_isolo_1: 20.39 against
+       17.70 ps), from the characteriser's 10 ps step.
      - medium
-     - Points with an output edge under 80 ps run again at an eighth of it.
+     - Fast points run again at an eighth of their output edge.
      - Row liberty_small_loads (bench ``tables``).
