@@ -393,7 +393,7 @@ proc tables::judge {table simulated} {
     return [list $table $simulated $error $allowed [expr {$error > $allowed}]]
 }
 
-# every judged entry of one cell as {arc transition load name table
+# every judged entry of one cell as {pin transition load name table
 # simulated error allowed off}
 proc tables::cell {cell library header netlist folder} {
     set ports [char::ports $netlist $cell]
@@ -438,7 +438,7 @@ proc tables::run {liberty netlist header folder vdd vddl} {
         "|---|---|---|---|---|---|---|---|---|---|"]
     set judged 0
     set off 0
-    dict for {cell arcs} [dict get $library cells] {
+    foreach cell [dict keys [dict get $library cells]] {
         foreach row [cell $cell $library $header $netlist $folder] {
             lassign $row pin transition load name table simulated error allowed missed
             lappend lines [format "| %s | %s | %s | %s | %s | %.6g | %.6g | %.3g | %.3g | %s |" $cell $pin \
